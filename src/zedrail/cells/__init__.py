@@ -1,0 +1,35 @@
+"""Cell generators by name, and the flat GDS writer (`zedrail gds`)."""
+
+from pathlib import Path
+
+import klayout.db as db
+
+from zedrail.cells.inv import draw_inv
+from zedrail.cells.tap import draw_tap
+from zedrail.tech import DBU
+
+GENERATORS = {
+    "inv_1": draw_inv,
+    "tap_1": draw_tap,
+}
+
+
+def build(name: str) -> db.Layout:
+    """A layout holding the flat cell `name` as its only top cell."""
+    if name not in GENERATORS:
+        raise KeyError(f"no cell {name!r}; cells: {', '.join(sorted(GENERATORS))}")
+    layout = db.Layout()
+    layout.dbu = DBU
+    cell = GENERATORS[name](layout, name)
+    cell.flatten(True)
+    # drop the PCell variants that flattening left behind, so the GDS holds one cell
+    for other in [c for c in layout.each_cell() if c.cell_index() != cell.cell_index()]:
+        layout.delete_cell(other.cell_index())
+    return layout
+
+
+def write_gds(name: str, out_dir: Path) -> Path:
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / f"{name}.gds"
+    build(name).write(str(path))
+    return path

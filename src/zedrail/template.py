@@ -1,0 +1,144 @@
+"""The zedrail 12-track cell template: every number a cell, its LEF or the flow platform uses.
+
+Each value says the rule or reason behind it. Rule values come from zedrail.tech by the kit's rule
+name; nothing else in the project types these numbers. All lengths in um. Cell coordinates: origin
+at the lower left of the outline, VGND rail centred on y = 0, VPWR on y = HEIGHT, n devices in the
+lower half, p devices in the upper half under the nwell.
+"""
+
+from zedrail.tech import (LI1_OFFSET_X, LI1_OFFSET_Y, LI1_PITCH_X, LI1_PITCH_Y, MET1_PITCH,
+                          rule, snap_down, snap_up)
+
+# ---- outline -------------------------------------------------------------------------------
+TRACKS = 12                                  # request: a 12-track library
+HEIGHT = round(TRACKS * MET1_PITCH, 3)       # 4.08: twelve met1 tracks of the kit's tech LEF
+SITE_NAME = "zr12t"
+SITE_WIDTH = LI1_PITCH_X                     # 0.46: the li1/met2 x pitch, so cells sit on tracks
+
+# ---- supply rails ---------------------------------------------------------------------------
+RAIL_MET1_WIDTH = 0.48                       # request; centred on y = 0 (VGND) and y = HEIGHT (VPWR)
+RAIL_LI1_WIDTH = rule("li.1")                # li1 under the met1 rail, as narrow as li.1 allows
+RAIL_MCON_PITCH = SITE_WIDTH                 # one mcon a site, on the site's centre line, so rails of
+RAIL_MCON_X0 = SITE_WIDTH / 2                # abutted cells carry one unbroken mcon row (ct.2 holds)
+
+# ---- pin access (architecture, Section 2; design review DR-5) -------------------------------
+# A pin covers at least one li1 track crossing with room for an mcon on it. The crossings form
+# the kit's li1 grid; it survives placement on the 0.46 site and flipping because SITE_WIDTH and
+# HEIGHT are whole multiples of its pitches (met1's 0.34 x grid does not survive it).
+PIN_X0 = LI1_OFFSET_X                        # 0.23
+PIN_DX = LI1_PITCH_X                         # 0.46
+PIN_Y0 = LI1_OFFSET_Y                        # 0.17
+PIN_DY = LI1_PITCH_Y                         # 0.34
+PIN_MCON = rule("ct.1")                      # the square a pin must hold around a crossing
+
+# ---- side keep-outs: half of each spacing rule, so any two cells abut cleanly ----------------
+DIFF_SIDE = rule("difftap.3") / 2            # 0.135
+POLY_SIDE = snap_up(rule("poly.2") / 2)      # 0.105
+LI1_SIDE = snap_up(rule("li.3") / 2)         # 0.085
+MET1_SIDE = rule("m1.2") / 2                 # 0.07
+
+# ---- device bands ---------------------------------------------------------------------------
+# Gate contacts sit on the li1 pin row in the middle of the cell (row 5), between the bands.
+PC_Y = round(PIN_Y0 + 5 * PIN_DY, 3)         # 1.87
+# The n band starts where its lowest diffusion contact (licon.5c above the diffusion edge), with
+# its li1 (li.5), keeps li.3 from the VGND rail's li1; that also leaves a gate's endcap (poly.8)
+# more than half of poly.2 from the edge that the flipped row below shares. The p band mirrors it.
+N_DIFF_Y0 = round(RAIL_LI1_WIDTH / 2 + rule("li.3") + rule("li.5") - rule("licon.5c"), 3)  # 0.275
+P_DIFF_Y1 = round(HEIGHT - N_DIFF_Y0, 3)                           # 3.805
+# The bands end where the gate contact row keeps licon.14 from n diffusion and licon.9+psd.5a
+# from p diffusion.
+N_DIFF_Y1 = round(PC_Y - rule("licon.1") / 2 - rule("licon.14"), 3)         # 1.595
+P_DIFF_Y0 = round(PC_Y + rule("licon.1") / 2 + rule("licon.9+psd.5a"), 3)   # 2.19
+N_WIDTH_MAX = round(N_DIFF_Y1 - N_DIFF_Y0, 3)                      # 1.32 one finger
+P_WIDTH_MAX = round(P_DIFF_Y1 - P_DIFF_Y0, 3)                      # 1.615 one finger
+
+# ---- nwell ----------------------------------------------------------------------------------
+# Lower edge: at least difftap.9 above n diffusion and difftap.8 below p diffusion; midway
+# between the two bounds (1.935 and 2.01), on the manufacturing grid.
+NWELL_Y0_MIN = round(N_DIFF_Y1 + rule("difftap.9"), 3)
+NWELL_Y0_MAX = round(P_DIFF_Y0 - rule("difftap.8"), 3)
+NWELL_Y0 = snap_down((NWELL_Y0_MIN + NWELL_Y0_MAX) / 2)            # 1.97
+# Overhang past the top edge and both sides: a one-site cell's nwell is then nwell.1 wide, and
+# flipped rows, which share the top edge, share one well.
+NWELL_OVERHANG = round((rule("nwell.1") - SITE_WIDTH) / 2, 3)     # 0.19
+
+# ---- implants -------------------------------------------------------------------------------
+# nsdm from the bottom edge to nsd.5a past the n band; psdm from nsd.5a below the p band to the
+# top edge. The gap between them (0.345) carries the gate contacts and their npc.
+NSDM_Y1 = round(N_DIFF_Y1 + rule("nsd.5a"), 3)                     # 1.72
+PSDM_Y0 = round(P_DIFF_Y0 - rule("nsd.5a"), 3)                     # 2.065
+# A tap cell turns the implants round (psdm over its p+ tap in the n band, nsdm over its n+ tap
+# in the p band); each keeps nsd.2 from the same implant of a neighbour at the other band.
+TAP_PSDM_Y1 = round(PSDM_Y0 - rule("nsd.2"), 3)                    # 1.685
+TAP_NSDM_Y0 = round(NSDM_Y1 + rule("nsd.2"), 3)                    # 2.10
+PTAP_Y1_MAX = round(TAP_PSDM_Y1 - rule("nsd.5a"), 3)               # 1.56
+NTAP_Y0_MIN = round(max(TAP_NSDM_Y0 + rule("nsd.5a"), NWELL_Y0 + rule("difftap.10")), 3)  # 2.225
+
+# ---- gate contact row -----------------------------------------------------------------------
+NPC_Y0 = round(PC_Y - rule("licon.1") / 2 - rule("licon.15"), 3)  # 1.685
+NPC_Y1 = round(PC_Y + rule("licon.1") / 2 + rule("licon.15"), 3)  # 2.055
+
+# ---- markers --------------------------------------------------------------------------------
+MARKERS = ("areaid.sc", "prBoundary")        # 81/4 and 235/4 over every cell's outline
+
+# ---- devices --------------------------------------------------------------------------------
+L_MIN = rule("poly.1a")                      # 0.15
+KEEPER_L = 1.0                               # long-L keeper (dr_and2_1's issue fixes its sizing)
+
+# ---- tap pitch (latch-up) -------------------------------------------------------------------
+# The flow places tap_1 with OpenROAD's `tapcell -distance D -tapcell_master tap_1 -endcap_master
+# tap_1`. Measured here on OpenROAD 26Q2 (a 14-row floorplan, D = 14 and D = 7): D is first
+# rounded down to whole sites, D' = floor(D / SITE_WIDTH) * SITE_WIDTH; inner rows hold a tap
+# every 2 D', alternate rows offset by D'; the endcap puts a tap at both ends of every row.
+# Along its own row no point is then farther than D' from a tap's centre (rows that share its
+# well only bring taps nearer). Without the endcap a row end lies up to 2 D' from a tap, so the
+# endcap is part of the rule.
+LATCHUP_MAX = min(rule("LU.2"), rule("LU.3"))   # 15: diffusion to a tap of the same well, < 15 um
+TAP_DISTANCE = 14.0                          # D for `tapcell -distance`
+TAP_ENDCAP = True                            # tap_1 is also the endcap
+
+
+def tap_distance_sites(distance: float = TAP_DISTANCE) -> float:
+    """D' of OpenROAD's tapcell: D rounded down to whole sites, um."""
+    return round(int(round(distance * 1000)) // int(round(SITE_WIDTH * 1000)) * SITE_WIDTH, 3)
+
+
+def worst_tap_distance(distance: float = TAP_DISTANCE, endcap: bool = TAP_ENDCAP) -> float:
+    """Largest distance, um, from a point of a row to the centre of a tap in that row."""
+    d = tap_distance_sites(distance)
+    return d if endcap else round(2 * d, 3)
+
+
+def tap_pitch_ok(distance: float = TAP_DISTANCE, endcap: bool = TAP_ENDCAP) -> bool:
+    """True when every diffusion stays under the latch-up limit (LU.2, LU.3)."""
+    return worst_tap_distance(distance, endcap) < LATCHUP_MAX
+
+
+TAP_MARGIN = round(LATCHUP_MAX - worst_tap_distance(), 3)   # 1.2 um left under LU.2/LU.3
+
+
+def check_template() -> list[str]:
+    """Consistency of the numbers above with the rules they cite; empty when all hold."""
+    errs = []
+    if abs(HEIGHT / MET1_PITCH - TRACKS) > 1e-9:
+        errs.append("height is not a whole number of met1 tracks")
+    if not NWELL_Y0_MIN <= NWELL_Y0 <= NWELL_Y0_MAX:
+        errs.append("nwell edge outside its rule bounds")
+    if PSDM_Y0 - NSDM_Y1 < 0:
+        errs.append("nsdm and psdm overlap")
+    if NPC_Y1 - NPC_Y0 < rule("npc.1"):
+        errs.append("npc band narrower than npc.1")
+    if NPC_Y0 - (N_DIFF_Y1 - rule("licon.5c")) < rule("licon.4"):
+        errs.append("npc too near the top n diffusion contact (licon.4)")
+    if (P_DIFF_Y0 + rule("licon.5c")) - NPC_Y1 < rule("licon.4"):
+        errs.append("npc too near the lowest p diffusion contact (licon.4)")
+    if PTAP_Y1_MAX > NWELL_Y0 - rule("difftap.11"):
+        errs.append("p+ tap too near the nwell (difftap.11)")
+    if N_DIFF_Y0 - rule("poly.8") < rule("poly.2") / 2:
+        errs.append("gate endcap too near the bottom edge (poly.2 across the flipped row)")
+    if not tap_pitch_ok():
+        errs.append("tap distance breaks LU.2/LU.3")
+    rows = (HEIGHT - 2 * PIN_Y0) / PIN_DY
+    if abs(rows - round(rows)) > 1e-9:
+        errs.append("pin rows do not map onto themselves when the cell flips in y")
+    return errs

@@ -1,0 +1,1 @@
+"""Views written from the drawn cells: CDL reading, LEF."""
