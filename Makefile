@@ -4,6 +4,8 @@
 #   make views    copy the built LEF into lef/ (the committed views signoff's rebuilt compares)
 SHELL := bash
 PYTHON ?= python3
+# this tree's sources, whichever clone the editable install last pointed at
+export PYTHONPATH := $(CURDIR)/src
 ZEDRAIL := $(PYTHON) -m zedrail.cli
 SIGNOFF_CONFIG := signoff/zedrail.toml
 
