@@ -83,7 +83,6 @@ MARKERS = ("areaid.sc", "prBoundary")        # 81/4 and 235/4 over every cell's 
 
 # ---- devices --------------------------------------------------------------------------------
 L_MIN = rule("poly.1a")                      # 0.15
-KEEPER_L = 1.0                               # long-L keeper (dr_and2_1's issue fixes its sizing)
 
 # ---- tap pitch (latch-up) -------------------------------------------------------------------
 # The flow places tap_1 with OpenROAD's `tapcell -distance D -tapcell_master tap_1 -endcap_master
