@@ -24,8 +24,11 @@ that shows the fix holds and updates the row. State: **holds** (the test or run 
 
 | run | cores | `.ci/run` wall time | budget |
 |---|---|---|---|
-| clean clone of main, first issue | 8 | see below | 30 min |
-| clean clone of main, first issue, `taskset -c 0,1` | 2 | see below | 90 min |
+| `.ci/run` on a clean clone of commit 58db7d7, empty HOME | 8 | 22 s (make test 15 s) | 30 min |
+| the same under `taskset -c 0,1` | 2 | 27 s (make test 19 s) | 90 min |
+
+Both runs end in SIGNOFF OPEN, every failing item on the pending list. The runs are short because only
+the drawn checks of two cells and the lock run yet; each issue re-times them.
 
 The second review of the plan (its cases, one by one) is kept in the document "Design review:
 cases from the second reading".
