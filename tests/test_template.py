@@ -8,8 +8,7 @@ from zedrail.cells import build
 from zedrail.pcells.draw import layer
 from zedrail.pinaccess import ORIENTS, access_points
 from zedrail.tech import rule
-
-import klayout.db as db
+from zedrail.views.lef import rectangles, labelled_shapes
 
 
 def test_template_consistent():
@@ -49,14 +48,9 @@ def test_tap_pitch_without_endcap_fails():
 def pin_rects(cell_name):
     layout = build(cell_name)
     cell = layout.cell(cell_name)
-    li = db.Region(cell.begin_shapes_rec(layer(layout, "li1"))).merged()
-    pins = {}
-    for s in cell.shapes(layer(layout, "li1.label")).each():
-        p = s.text_pos
-        hit = li.interacting(db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
-        pins[s.text_string] = [(b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000)
-                               for poly in hit.each_merged()
-                               for b in [t.bbox() for t in poly.decompose_trapezoids()]]
+    labelled, _ = labelled_shapes(cell, "li1.label", "li1")
+    pins = {name: [(b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000)
+                   for b in rectangles(region)] for name, region in labelled.items()}
     width = cell.bbox_per_layer(layer(layout, "prBoundary")).width() / 1000
     return pins, width
 

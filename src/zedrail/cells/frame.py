@@ -65,9 +65,3 @@ def pin(cell: db.Cell, name: str, x: float, y: float) -> None:
     label(cell, "li1.label", name, x, y)
     box(cell, "li1.pin", x - half, y - half, x + half, y + half)
 
-
-def width(cell: db.Cell) -> float:
-    """Outline width in um, from the prBoundary marker."""
-    from zedrail.pcells.draw import layer
-    r = db.Region(cell.begin_shapes_rec(layer(cell.layout(), "prBoundary")))
-    return r.bbox().width() * cell.layout().dbu

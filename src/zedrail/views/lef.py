@@ -26,7 +26,7 @@ def _um(v: int, dbu: float) -> str:
     return f"{v * dbu:.3f}"
 
 
-def _rects(region: db.Region) -> list:
+def rectangles(region: db.Region) -> list:
     boxes = []
     for poly in region.each_merged():
         for trap in poly.decompose_trapezoids(db.Polygon.TD_htrapezoids):
@@ -35,6 +35,23 @@ def _rects(region: db.Region) -> list:
                 raise LefError(f"a shape is not rectilinear near {b}")
             boxes.append(b)
     return sorted(boxes, key=lambda b: (b.bottom, b.left))
+
+
+def labelled_shapes(top: db.Cell, label_layer: str, metal: str):
+    """({label: merged metal under it}, the metal under no label) of one metal layer."""
+    layout = top.layout()
+    region = db.Region(top.begin_shapes_rec(layer(layout, metal))).merged()
+    found, taken = {}, db.Region()
+    for shape in top.shapes(layer(layout, label_layer)).each():
+        if not shape.is_text():
+            continue
+        pt = shape.text_pos
+        hit = region.interacting(db.Region(db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1)))
+        if hit.is_empty():
+            raise LefError(f"{top.name}: label {shape.text_string} lies on no {metal} shape")
+        found[shape.text_string] = found.get(shape.text_string, db.Region()) + hit
+        taken += hit
+    return found, region - taken
 
 
 def site_lef() -> str:
@@ -68,27 +85,17 @@ def cell_lef(gds: Path, cdl: Path, cell: str) -> str:
     pins = {p: [] for p in sub.ports}                  # port -> [(lef layer, box)]
     obs = []
     for metal_label, metal in LABELS.items():
-        region = db.Region(top.begin_shapes_rec(layer(layout, metal)))
-        region.merge()
-        taken = db.Region()
-        for shape in top.shapes(layer(layout, metal_label)).each():
-            if not shape.is_text():
-                continue
-            name = shape.text_string
+        labelled, rest = labelled_shapes(top, metal_label, metal)
+        for name, region in labelled.items():
             if name not in pins:
                 raise LefError(f"{cell}: label {name} on {metal} is not a port of the CDL")
-            pt = shape.text_pos
-            hit = region.interacting(db.Region(db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1)))
-            if hit.is_empty():
-                raise LefError(f"{cell}: label {name} lies on no {metal} shape")
-            pins[name] += [(metal, b) for b in _rects(hit)]
-            taken += hit
-        obs += [(metal, b) for b in _rects(region - taken)]
+            pins[name] += [(metal, b) for b in rectangles(region)]
+        obs += [(metal, b) for b in rectangles(rest)]
     nwell = db.Region(top.begin_shapes_rec(layer(layout, "nwell"))).merged()
     if "VPB" in pins:
-        pins["VPB"] = [("nwell", b) for b in _rects(nwell)]
+        pins["VPB"] = [("nwell", b) for b in rectangles(nwell)]
     if "VNB" in pins:
-        pins["VNB"] = [("pwell", b) for b in _rects(db.Region(outline) - nwell)]
+        pins["VNB"] = [("pwell", b) for b in rectangles(db.Region(outline) - nwell)]
     missing = [p for p, shapes in pins.items() if not shapes]
     if missing:
         raise LefError(f"{cell}: no drawn shape for port {', '.join(missing)}")

@@ -27,8 +27,9 @@ that shows the fix holds and updates the row. State: **holds** (the test or run 
 | `.ci/run` on a clean clone of commit 58db7d7, empty HOME | 8 | 22 s (make test 15 s) | 30 min |
 | the same under `taskset -c 0,1` | 2 | 27 s (make test 19 s) | 90 min |
 
-Both runs end in SIGNOFF OPEN, every failing item on the pending list. The runs are short because only
-the drawn checks of two cells and the lock run yet; each issue re-times them.
+Both runs end in SIGNOFF OPEN, every failing item on the pending list; lock was not applicable there,
+as those clones had no locked copy beside them. The runs are short because only the drawn checks and
+logic of two cells run yet; each issue re-times them.
 
 The second review of the plan (its cases, one by one) is kept in the document "Design review:
 cases from the second reading".
