@@ -3,7 +3,9 @@
 import klayout.db as db
 import pytest
 
+from zedrail import template as T
 from zedrail.pcells import place
+from zedrail.pcells.mos import kind_and_vt
 from zedrail.pcells.draw import layer
 from zedrail.tech import nm, rule
 
@@ -15,8 +17,8 @@ def draw(pcell, params):
     place(top, pcell, params)
     top.flatten(True)
     return {name: db.Region(top.begin_shapes_rec(layer(layout, name))).merged()
-            for name in ("diff", "tap", "poly", "licon1", "npc", "nsdm", "psdm", "nwell", "li1",
-                         "mcon", "met1", "via", "met2")}
+            for name in ("diff", "tap", "poly", "licon1", "npc", "nsdm", "psdm", "nwell", "hvtp",
+                         "li1", "mcon", "met1", "via", "met2")}
 
 
 def d(name):
@@ -72,9 +74,37 @@ def test_mos_rules(p):
     assert all(g.bbox().width() == nm(p["l"]) for g in gate.each())
 
 
-def test_mos_too_narrow_is_an_error():
-    with pytest.raises(ValueError):
-        draw("Mos", {"kind": "n", "w": 0.35, "l": 0.15, "sd": "cc"})
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_mos_refuses_less_than_the_model_bins(kind):
+    # design review P-8: difftap.2 allows 0.36 in areaid.sc, but the models have no bin below 0.42
+    assert T.W_MIN == pytest.approx(0.42)
+    with pytest.raises(ValueError, match="least width the models have a bin for"):
+        draw("Mos", {"kind": kind, "w": 0.36, "l": 0.15, "sd": "cc"})
+    with pytest.raises(ValueError, match="least width"):
+        draw("Mos", {"kind": kind, "w": 0.415, "l": 0.15, "sd": "cc"})     # one grid step short
+    r = draw("Mos", {"kind": kind, "w": 0.42, "l": 0.15, "sd": "cc"})
+    assert (r["poly"] & r["diff"]).bbox().height() == nm(0.42)
+
+
+def test_hvt_pfet_carries_hvtp():
+    r = draw("Mos", {"kind": "p", "vt": "hvt", "w": 0.42, "l": 0.15, "sd": "cc"})
+    gate = r["poly"] & r["diff"]
+    assert encloses(r["hvtp"], gate, "hvtp.3")
+    assert r["hvtp"].width_check(d("hvtp.1")).is_empty()
+    assert draw("Mos", {"kind": "p", "w": 0.42, "l": 0.15, "sd": "cc"})["hvtp"].is_empty()
+
+
+def test_hvt_nfet_is_an_error():
+    with pytest.raises(ValueError, match="vt must be"):
+        draw("Mos", {"kind": "n", "vt": "hvt", "w": 0.42, "l": 0.15, "sd": "cc"})
+
+
+def test_device_roles_name_drawable_models():
+    assert kind_and_vt(T.DEVICE_ROLES["static_n"]) == ("n", "std")
+    assert kind_and_vt(T.DEVICE_ROLES["static_p"]) == ("p", "hvt")
+    assert kind_and_vt(T.DEVICE_ROLES["keeper"]) == ("p", "hvt")
+    with pytest.raises(ValueError, match="draws none of"):
+        kind_and_vt("sky130_fd_pr__nfet_01v8_lvt")
 
 
 @pytest.mark.parametrize("n", [1, 3])

@@ -2,14 +2,17 @@
 
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from zedrail.cells import write_gds
+from zedrail.views.antenna import diff_areas, gate_areas
 from zedrail.views.cdl import CdlError, read_cdl
 from zedrail.views.lef import LefError, cell_lef
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
+import layouts  # test inputs: tests/cases/layouts.py (conftest puts them on the path)
 INV_CDL = ROOT / "cells/inv_1/inv_1.cdl"
 
 
@@ -18,7 +21,7 @@ def test_cdl_reads_inv_1():
     assert sub.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
     assert sub.direction("A") == "INPUT" and sub.direction("Y") == "OUTPUT"
     assert [(m, p["w"], p["l"]) for _, _, m, p in sub.devices] == [
-        ("sky130_fd_pr__nfet_01v8", 0.65, 0.15), ("sky130_fd_pr__pfet_01v8", 1.0, 0.15)]
+        ("sky130_fd_pr__nfet_01v8", 0.65, 0.15), ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15)]
 
 
 def test_cdl_missing_file():
@@ -74,6 +77,74 @@ def test_lef_wrong_cell(inv_gds):
 
 
 def test_lef_label_not_in_cdl(inv_gds):
-    # a schematic whose ports do not include the layout's labels
-    with pytest.raises(LefError, match="is not a port of the CDL"):
+    # a schematic whose output is Z where the layout labels Y: Y's metal is no port, and Z has none
+    with pytest.raises(LefError, match="no drawn shape for port Z"):
         cell_lef(inv_gds, CASES / "cdl/renamed_port.cdl", "inv_1")
+
+
+def test_inner_label_goes_to_obs(tmp_path):
+    # design review P-9: a node labelled for the benches (dT) is no PIN; its metal is OBS
+    layout = layouts.inv_1_with_inner_label()
+    gds = tmp_path / "inv_1.gds"
+    layout.write(str(gds))
+    lef = cell_lef(gds, INV_CDL, "inv_1")
+    assert "PIN dT" not in lef
+    obs = lef[lef.index("  OBS"):]
+    assert "RECT 0.100 2.500 0.300 3.000 ;" in obs
+    assert [l for l in lef.splitlines() if l.startswith("  PIN ")] == [
+        "  PIN A", "  PIN VGND", "  PIN VNB", "  PIN VPB", "  PIN VPWR", "  PIN Y"]
+
+
+# Hand calculations of inv_1's antenna areas (the kit's inv_1 LEF: 0.2475 and 0.429)
+INV_GATE_AREA = 0.65 * 0.15 + 1.0 * 0.15            # nfet W x L + pfet W x L = 0.2475 um2
+# Each drain is an outer contacted region: licon.5a + licon.1 + licon.11 = 0.04 + 0.17 + 0.055
+# = 0.265 um long (more than poly.7, 0.25), across the device's W: (0.65 + 1.0) x 0.265.
+INV_DRAIN_LENGTH = 0.04 + 0.17 + 0.055
+INV_DIFF_AREA = (0.65 + 1.0) * INV_DRAIN_LENGTH     # 0.43725 um2
+
+
+def test_inv_1_antenna_areas_by_hand(inv_gds):
+    assert INV_GATE_AREA == pytest.approx(0.2475)
+    sub = read_cdl(INV_CDL, "inv_1")
+    assert gate_areas(sub) == {"A": pytest.approx(INV_GATE_AREA, abs=1e-9)}
+    layout = db.Layout()
+    layout.read(str(inv_gds))
+    areas = diff_areas(layout.cell("inv_1"), ["Y", "VGND", "VPWR"])
+    assert areas["Y"] == pytest.approx(INV_DIFF_AREA, abs=1e-9)
+    assert areas["VGND"] == pytest.approx(0.65 * INV_DRAIN_LENGTH, abs=1e-9)   # the n source
+    assert areas["VPWR"] == pytest.approx(1.0 * INV_DRAIN_LENGTH, abs=1e-9)    # the p source
+    lef = cell_lef(inv_gds, INV_CDL, "inv_1")
+    a, y = lef[lef.index("  PIN A\n"):lef.index("  END A\n")], lef[lef.index("  PIN Y\n"):]
+    assert "ANTENNAGATEAREA 0.247500 ;" in a and "ANTENNADIFFAREA" not in a
+    assert "ANTENNADIFFAREA 0.437250 ;" in y and "ANTENNAGATEAREA" not in y
+
+
+def test_gate_areas_sum_and_skip():
+    # A drives three gates (one with m=2); B drives none and gets no area
+    sub = read_cdl(CASES / "cdl/two_gates.cdl", "inv_1")
+    assert gate_areas(sub) == {"A": pytest.approx(0.65 * 0.15 + 2 * 0.42 * 0.15 + 1.0 * 0.15)}
+
+
+@pytest.mark.parametrize("cell", ["tap_1", "fill_1"])
+def test_no_antenna_without_signal_pins(cell, tmp_path):
+    lef = cell_lef(write_gds(cell, tmp_path), ROOT / f"cells/{cell}/{cell}.cdl", cell)
+    assert "ANTENNA" not in lef
+
+
+def test_fill_1_is_a_spacer(tmp_path):
+    lef = cell_lef(write_gds("fill_1", tmp_path), ROOT / "cells/fill_1/fill_1.cdl", "fill_1")
+    assert "  CLASS CORE SPACER ;" in lef
+    assert [l for l in lef.splitlines() if l.startswith("  PIN ")] == [
+        "  PIN VGND", "  PIN VNB", "  PIN VPB", "  PIN VPWR"]
+
+
+def test_gate_area_of_a_device_without_l_fails(inv_gds):
+    with pytest.raises(CdlError, match="device XMN0 has no l"):
+        cell_lef(inv_gds, CASES / "cdl/no_length.cdl", "inv_1")
+
+
+def test_diff_area_of_an_unknown_net_fails(inv_gds):
+    layout = db.Layout()
+    layout.read(str(inv_gds))
+    with pytest.raises(ValueError, match="no net Z"):
+        diff_areas(layout.cell("inv_1"), ["Z"])

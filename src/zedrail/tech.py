@@ -69,6 +69,8 @@ RULES = {
     "nwell.2a": 1.27,      # nwell min spacing
     "hvtp.1": 0.38,        # hvtp min width
     "hvtp.2": 0.38,        # hvtp min spacing
+    "hvtp.3": 0.18,        # hvtp enclosure of a pfet gate
+    "hvtp.4": 0.18,        # hvtp spacing to a pfet gate outside it
     # li1
     "li.1": 0.17,          # li1 min width
     "li.3": 0.17,          # li1 min spacing

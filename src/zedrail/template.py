@@ -6,8 +6,8 @@ at the lower left of the outline, VGND rail centred on y = 0, VPWR on y = HEIGHT
 lower half, p devices in the upper half under the nwell.
 """
 
-from zedrail.tech import (LI1_OFFSET_X, LI1_OFFSET_Y, LI1_PITCH_X, LI1_PITCH_Y, MET1_PITCH,
-                          rule, snap_down, snap_up)
+from zedrail.tech import (LI1_OFFSET_X, LI1_OFFSET_Y, LI1_PITCH_X, LI1_PITCH_Y, MET1_PITCH, NFET,
+                          PFET_HVT, rule, snap_down, snap_up)
 
 # ---- outline -------------------------------------------------------------------------------
 TRACKS = 12                                  # request: a 12-track library
@@ -63,16 +63,29 @@ NWELL_Y0 = snap_down((NWELL_Y0_MIN + NWELL_Y0_MAX) / 2)            # 1.97
 NWELL_OVERHANG = round((rule("nwell.1") - SITE_WIDTH) / 2, 3)     # 0.19
 
 # ---- implants -------------------------------------------------------------------------------
-# nsdm from the bottom edge to nsd.5a past the n band; psdm from nsd.5a below the p band to the
-# top edge. The gap between them (0.345) carries the gate contacts and their npc.
+# nsdm from below the bottom edge to nsd.5a past the n band; psdm from nsd.5a below the p band to
+# above the top edge. The gap between them (0.345) carries the gate contacts and their npc.
 NSDM_Y1 = round(N_DIFF_Y1 + rule("nsd.5a"), 3)                     # 1.72
 PSDM_Y0 = round(P_DIFF_Y0 - rule("nsd.5a"), 3)                     # 2.065
-# A tap cell turns the implants round (psdm over its p+ tap in the n band, nsdm over its n+ tap
-# in the p band); each keeps nsd.2 from the same implant of a neighbour at the other band.
+# Both implants run half of nsd.1 past the rail edges, as the kit's cells do: a cell then carries
+# the row's implant (nsdm at VGND, psdm at VPWR) in a strip nsd.1 wide centred on each rail. Where
+# two cells of adjacent rows meet at one corner (a gap between them), their implants then share an
+# edge nsd.1 long; implants that stopped at the edge would touch at a single point (nsdm.1, nsdm.2,
+# psdm.1 and psdm.2 errors in a routed block: design review P-2).
+IMPLANT_PAST_EDGE = round(rule("nsd.1") / 2, 3)                    # 0.19
+NSDM_Y0 = -IMPLANT_PAST_EDGE                                       # -0.19
+PSDM_Y1 = round(HEIGHT + IMPLANT_PAST_EDGE, 3)                     # 4.27
+# A tap cell turns the implants round between the strips (psdm over its p+ tap in the n band,
+# nsdm over its n+ tap in the p band); each keeps nsd.2 from the same implant of a neighbour at
+# the other band, and each tap starts nsd.5a inside its own implant, past the strip.
+TAP_PSDM_Y0 = IMPLANT_PAST_EDGE                                    # 0.19
 TAP_PSDM_Y1 = round(PSDM_Y0 - rule("nsd.2"), 3)                    # 1.685
 TAP_NSDM_Y0 = round(NSDM_Y1 + rule("nsd.2"), 3)                    # 2.10
+TAP_NSDM_Y1 = round(HEIGHT - IMPLANT_PAST_EDGE, 3)                 # 3.89
+PTAP_Y0_MIN = round(TAP_PSDM_Y0 + rule("nsd.5a"), 3)               # 0.315
 PTAP_Y1_MAX = round(TAP_PSDM_Y1 - rule("nsd.5a"), 3)               # 1.56
 NTAP_Y0_MIN = round(max(TAP_NSDM_Y0 + rule("nsd.5a"), NWELL_Y0 + rule("difftap.10")), 3)  # 2.225
+NTAP_Y1_MAX = round(TAP_NSDM_Y1 - rule("nsd.5a"), 3)               # 3.765
 
 # ---- gate contact row -----------------------------------------------------------------------
 NPC_Y0 = round(PC_Y - rule("licon.1") / 2 - rule("licon.15"), 3)  # 1.685
@@ -83,6 +96,32 @@ MARKERS = ("areaid.sc", "prBoundary")        # 81/4 and 235/4 over every cell's 
 
 # ---- devices --------------------------------------------------------------------------------
 L_MIN = rule("poly.1a")                      # 0.15
+# Least drawn W: the models have no bin below 0.42 for nfet_01v8 and pfet_01v8_hvt (ngspice: 'could
+# not find a valid modelname' for nfet_01v8 at W 0.36; design review P-8), although difftap.2
+# allows 0.36 inside areaid.sc. Mos refuses less.
+W_MIN = 0.42
+
+# Vt of each device role (model names of zedrail.tech). The kit's hd cells use pfet_01v8_hvt for
+# every pfet; the static cells do the same, so their drive, input load and leakage compare one to
+# one with the kit's cells (the kit's Liberty is the reference of every comparison), and the off
+# pfets leak less. One hvtp band then covers the whole p band of every cell (below), so no pfet
+# ever sits within hvtp.4 of an hvtp edge at a cell side, whatever abuts it.
+DEVICE_ROLES = {
+    "static_n": NFET,         # nfet_01v8: the kit's hd cells use it for every nfet
+    "static_p": PFET_HVT,     # pfet_01v8_hvt: as the kit's hd cells, reason above
+    "keeper": PFET_HVT,       # the request fixes the keeper as pfet_01v8_hvt with a long L
+}
+# The domino roles (precharge pfet, foot and pull-down nfets, output inverter) are fixed with
+# dr_and2_1's circuit study; any pfet among them is hvt while the band covers the p band.
+
+# hvtp band: from the nwell's lower edge to half of hvtp.1 past the top edge, the full width of
+# every cell (tap and fill included), so abutted and flipped rows form one band. It encloses every
+# pfet gate by P_DIFF_Y0 - NWELL_Y0 = 0.22 >= hvtp.3. It runs past the top edge for the reason the
+# implants do: a band that stopped at the edge met a diagonal neighbour in the next row at a single
+# point (hvtp.1 and hvtp.2 errors, seen in a probe of cells placed with gaps in flipped rows).
+HVTP_PAST_EDGE = round(rule("hvtp.1") / 2, 3)                      # 0.19
+HVTP_Y0 = NWELL_Y0                                                 # 1.97
+HVTP_Y1 = round(HEIGHT + HVTP_PAST_EDGE, 3)                        # 4.27
 
 # ---- tap pitch (latch-up) -------------------------------------------------------------------
 # The flow places tap_1 with OpenROAD's `tapcell -distance D -tapcell_master tap_1 -endcap_master
@@ -131,6 +170,16 @@ def check_template() -> list[str]:
         errs.append("npc too near the top n diffusion contact (licon.4)")
     if (P_DIFF_Y0 + rule("licon.5c")) - NPC_Y1 < rule("licon.4"):
         errs.append("npc too near the lowest p diffusion contact (licon.4)")
+    if 2 * IMPLANT_PAST_EDGE < rule("nsd.1") - 1e-9:
+        errs.append("implant strip across a rail narrower than nsd.1")
+    if P_DIFF_Y0 - HVTP_Y0 < rule("hvtp.3") - 1e-9:
+        errs.append("hvtp band encloses the pfet gates by less than hvtp.3")
+    if HVTP_Y1 - HVTP_Y0 < rule("hvtp.1") - 1e-9 or 2 * HVTP_PAST_EDGE < rule("hvtp.1") - 1e-9:
+        errs.append("hvtp band, or its strip across VPWR, narrower than hvtp.1")
+    for name, (y0, y1) in {"p+ tap": (PTAP_Y0_MIN, PTAP_Y1_MAX),
+                           "n+ tap": (NTAP_Y0_MIN, NTAP_Y1_MAX)}.items():
+        if y1 - y0 < rule("licon.1") + 2 * rule("licon.7") - 1e-9:
+            errs.append(f"{name} band too short for a contacted tap")
     if PTAP_Y1_MAX > NWELL_Y0 - rule("difftap.11"):
         errs.append("p+ tap too near the nwell (difftap.11)")
     if N_DIFF_Y0 - rule("poly.8") < rule("poly.2") / 2:

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from zedrail.cells.fill import draw_fill
+from zedrail.cells.frame import check_frame
 from zedrail.cells.inv import draw_inv
 from zedrail.cells.tap import draw_tap
 from zedrail.tech import DBU
@@ -11,11 +13,12 @@ from zedrail.tech import DBU
 GENERATORS = {
     "inv_1": draw_inv,
     "tap_1": draw_tap,
+    "fill_1": draw_fill,
 }
 
 
-def build(name: str) -> db.Layout:
-    """A layout holding the flat cell `name` as its only top cell."""
+def draw(name: str) -> db.Layout:
+    """A layout holding the flat cell `name` as its only top cell, as its generator draws it."""
     if name not in GENERATORS:
         raise KeyError(f"no cell {name!r}; cells: {', '.join(sorted(GENERATORS))}")
     layout = db.Layout()
@@ -25,6 +28,15 @@ def build(name: str) -> db.Layout:
     # drop the PCell variants that flattening left behind, so the GDS holds one cell
     for other in [c for c in layout.each_cell() if c.cell_index() != cell.cell_index()]:
         layout.delete_cell(other.cell_index())
+    return layout
+
+
+def build(name: str) -> db.Layout:
+    """draw(name), refused when its frame breaks the template (check_frame)."""
+    layout = draw(name)
+    errs = check_frame(layout.cell(name))
+    if errs:
+        raise ValueError("; ".join(errs))
     return layout
 
 

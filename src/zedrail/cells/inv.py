@@ -12,10 +12,11 @@ from zedrail.cells.frame import new_cell, pin
 from zedrail.pcells import place
 from zedrail.pcells.contacts import row_extent
 from zedrail.pcells.draw import box
-from zedrail.pcells.mos import mos_geometry
+from zedrail.pcells.mos import kind_and_vt, mos_geometry
 from zedrail.tech import rule
 
-# Sizes as the kit's inv_1 (nfet 0.65, pfet 1.0), so drive and input load compare one to one.
+# Sizes as the kit's inv_1 (nfet 0.65, pfet 1.0), so drive and input load compare one to one;
+# device models by the template's roles static_n and static_p.
 SIZES = {"inv_1": {"sites": 3, "wn": 0.65, "wp": 1.0}}
 
 
@@ -29,8 +30,11 @@ def draw_inv(layout: db.Layout, name: str) -> db.Cell:
     x0 = round(w - T.DIFF_SIDE - gn.width, 3)          # right-aligned: the drain column meets the
     yn = T.N_DIFF_Y0                                   # right-hand pin track
     yp = round(T.P_DIFF_Y1 - size["wp"], 3)
-    place(cell, "Mos", {"kind": "n", "w": size["wn"], "l": l, "sd": "cc"}, x0, yn)
-    place(cell, "Mos", {"kind": "p", "w": size["wp"], "l": l, "sd": "cc"}, x0, yp)
+    # implants, nwell and hvtp come from the frame's bands
+    for role, wd, y in (("static_n", size["wn"], yn), ("static_p", size["wp"], yp)):
+        kind, vt = kind_and_vt(T.DEVICE_ROLES[role])
+        place(cell, "Mos", {"kind": kind, "vt": vt, "w": wd, "l": l, "sd": "cc", "implant": False},
+              x0, y)
     half = rule("licon.1") / 2
     # sources to the rails
     xs = x0 + gn.contact_x(0)

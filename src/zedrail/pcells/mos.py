@@ -1,4 +1,5 @@
-"""Fingered nfet_01v8 / pfet_01v8: diffusion, gates, source/drain contact columns and their li1.
+"""Fingered nfet_01v8 / pfet_01v8 / pfet_01v8_hvt: diffusion, gates, source/drain contact columns
+and their li1.
 
 Origin at the diffusion's lower left; gates run in y across a diffusion of height W. Each gap
 between gates (and each outer end) is a source/drain region, contacted ('c') or not ('u', a
@@ -13,8 +14,18 @@ import klayout.db as db
 
 from zedrail.pcells.checked import record
 
+from zedrail import template as T
 from zedrail.pcells.draw import box, cut_positions
-from zedrail.tech import rule
+from zedrail.tech import NFET, PFET, PFET_HVT, rule
+
+VT_OF_MODEL = {NFET: "std", PFET: "std", PFET_HVT: "hvt"}
+
+
+def kind_and_vt(model: str) -> tuple:
+    """Mos parameters (kind, vt) of a kit model name."""
+    if model not in VT_OF_MODEL:
+        raise ValueError(f"Mos draws none of {model!r}; it draws {', '.join(VT_OF_MODEL)}")
+    return ("p" if model in (PFET, PFET_HVT) else "n"), VT_OF_MODEL[model]
 
 
 @dataclass(frozen=True)
@@ -48,8 +59,8 @@ class MosGeometry:
 def mos_geometry(w: float, l: float, sd: str) -> MosGeometry:
     if len(sd) < 2 or set(sd) - {"c", "u"}:
         raise ValueError(f"sd must be 'c'/'u' per region, at least two: {sd!r}")
-    if w < rule("difftap.2.sc") - 1e-9:
-        raise ValueError(f"W {w} below the standard-cell minimum")
+    if w < T.W_MIN - 1e-9:
+        raise ValueError(f"W {w} below {T.W_MIN}, the least width the models have a bin for")
     if l < rule("poly.1a") - 1e-9:
         raise ValueError(f"L {l} below poly.1a")
     lic = rule("licon.1")
@@ -73,13 +84,16 @@ def mos_geometry(w: float, l: float, sd: str) -> MosGeometry:
 
 
 def draw_mos(cell: db.Cell, kind: str, w: float, l: float, sd: str, x: float = 0, y: float = 0,
-             implant: bool = True) -> MosGeometry:
+             implant: bool = True, vt: str = "std") -> MosGeometry:
     """Draw one device into `cell` with its diffusion's lower left at (x, y); returns its geometry.
 
-    kind is 'n' (nfet_01v8: nsdm) or 'p' (pfet_01v8: psdm and nwell).
+    kind is 'n' (nfet_01v8: nsdm) or 'p' (pfet_01v8: psdm and nwell; with vt 'hvt',
+    pfet_01v8_hvt: hvtp too). implant False leaves implants, well and hvtp to the cell's frame.
     """
     if kind not in ("n", "p"):
         raise ValueError(f"kind must be 'n' or 'p', not {kind!r}")
+    if vt not in ("std", "hvt") or (vt == "hvt" and kind != "p"):
+        raise ValueError(f"vt must be 'std', or 'hvt' for a pfet, not {vt!r} for kind {kind!r}")
     g = mos_geometry(w, l, sd)
     box(cell, "diff", x, y, x + g.width, y + w)
     endcap = rule("poly.8")
@@ -100,11 +114,14 @@ def draw_mos(cell: db.Cell, kind: str, w: float, l: float, sd: str, x: float = 0
         if kind == "p":
             e = rule("difftap.8")
             box(cell, "nwell", x - e, y - e, x + g.width + e, y + w + e)
+        if vt == "hvt":
+            e = rule("hvtp.3")
+            box(cell, "hvtp", x - e, y - e, x + g.width + e, y + w + e)
     return g
 
 
 class Mos(db.PCellDeclarationHelper):
-    """PCell: a fingered nfet_01v8 or pfet_01v8."""
+    """PCell: a fingered nfet_01v8, pfet_01v8 or pfet_01v8_hvt."""
 
     def __init__(self):
         super().__init__()
@@ -112,11 +129,12 @@ class Mos(db.PCellDeclarationHelper):
         self.param("w", self.TypeDouble, "width (um)", default=0.65)
         self.param("l", self.TypeDouble, "length (um)", default=0.15)
         self.param("sd", self.TypeString, "source/drain regions: c contacted, u bare", default="cc")
-        self.param("implant", self.TypeBoolean, "draw implant (and nwell)", default=True)
+        self.param("implant", self.TypeBoolean, "draw implant (and nwell, hvtp)", default=True)
+        self.param("vt", self.TypeString, "std, or hvt for a pfet", default="std")
 
     def display_text_impl(self):
-        return f"{self.kind}fet W={self.w} L={self.l} {self.sd}"
+        return f"{self.kind}fet {self.vt} W={self.w} L={self.l} {self.sd}"
 
     @record
     def produce_impl(self):
-        draw_mos(self.cell, self.kind, self.w, self.l, self.sd, implant=self.implant)
+        draw_mos(self.cell, self.kind, self.w, self.l, self.sd, implant=self.implant, vt=self.vt)

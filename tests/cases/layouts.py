@@ -1,0 +1,70 @@
+"""Test inputs: variants of our drawn cells, written for the tests (not product layouts).
+
+Each returns a flat layout as zedrail.cells.draw gives it (no frame check), changed in one way the tests name:
+implants that stop at the rail edges (the template before design review P-2), a tap cell without
+the row's implant strips, implants one grid step short of or past their strip, an hvtp band that stops short of its strip
+or is missing, and
+an inner node labelled dT on li1 (design review P-9).
+"""
+
+import klayout.db as db
+
+from zedrail import template as T
+from zedrail.cells import draw
+from zedrail.pcells.draw import box, label, layer
+from zedrail.tech import DBU, nm
+
+
+def _clip(layout: db.Layout, name: str, y0: float, y1: float) -> None:
+    cell = layout.top_cell()
+    li = layer(layout, name)
+    keep = db.Region(cell.shapes(li)) & db.Region(db.Box(-10**6, nm(y0), 10**6, nm(y1)))
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(keep)
+
+
+def implants_at(name: str, below: float, above: float) -> db.Layout:
+    """`name` with nsdm cut off `below` um under VGND and psdm `above` um over VPWR."""
+    layout = draw(name)
+    _clip(layout, "nsdm", -below, T.HEIGHT + 1)
+    _clip(layout, "psdm", -1, T.HEIGHT + above)
+    return layout
+
+
+def old_edges(name: str) -> db.Layout:
+    """`name` with both implants stopping at the outline, as the template drew them before P-2."""
+    return implants_at(name, 0.0, 0.0)
+
+
+def tap_without_strips() -> db.Layout:
+    """tap_1 whose own implants run to the edges over its rails (no row implant in the strips)."""
+    layout = draw("tap_1")
+    cell = layout.top_cell()
+    w = cell.bbox_per_layer(layer(layout, "prBoundary")).width() * DBU
+    for name in ("nsdm", "psdm"):
+        cell.shapes(layer(layout, name)).clear()
+    box(cell, "psdm", 0, T.NSDM_Y0, w, T.TAP_PSDM_Y1)
+    box(cell, "nsdm", 0, T.TAP_NSDM_Y0, w, T.PSDM_Y1)
+    return layout
+
+
+def hvtp_to(name: str, top: float) -> db.Layout:
+    """`name` with its hvtp band cut off at y = top um (the kit's cells stop it at the edge)."""
+    layout = draw(name)
+    _clip(layout, "hvtp", -1, top)
+    return layout
+
+
+def without_hvtp(name: str) -> db.Layout:
+    layout = draw(name)
+    layout.top_cell().shapes(layer(layout, "hvtp")).clear()
+    return layout
+
+
+def inv_1_with_inner_label() -> db.Layout:
+    """inv_1 with one more li1 shape, clear of its other li1, labelled dT (no port of its CDL)."""
+    layout = draw("inv_1")
+    cell = layout.top_cell()
+    box(cell, "li1", 0.10, 2.50, 0.30, 3.00)
+    label(cell, "li1.label", "dT", 0.20, 2.75)
+    return layout
