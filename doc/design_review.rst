@@ -1,11 +1,196 @@
-Design review: cases from the second reading
-============================================
+Design review: findings and the tests that hold them
+=====================================================
+
+One row per finding of the design review of the architecture: the first round (DR-1 to DR-11),
+the second review's probes and its reading between parts (P-1 to P-13), and the cases of the
+second reading. Each issue that builds the part a finding concerns adds the test or run that shows
+the fix holds and updates the row. State: **holds** (the test or run exists and passes), **open**
+(the part is not built yet; the part that will carry it is named by its step in the architecture's
+order of work, Section 12).
+
+First round (DR-1 to DR-11)
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 46 24
+
+   * - id
+     - finding
+     - test or run that shows the fix
+     - state
+   * - DR-1
+     - CTS leaves domino CLK pins unbalanced
+     - a shuttle row comparing each register's CLK arrival with its driver's in the extracted macro
+     - open: the shuttle macro (step 11)
+   * - DR-2
+     - register-driven races unguarded, and only at lenient corners
+     - spec row dr_dfxtp_1_race (locked, with ``at``); just-past clock-skew cases for each driver
+     - open: dr_dfxtp_1 (step 8)
+   * - DR-3
+     - ring-oscillator divider gives runt pulses
+     - a shuttle row on the pin's frequency and duty cycle; a test with the latch removed must fail it
+     - open: the shuttle macro (step 11)
+   * - DR-4
+     - routed check cannot see every cell
+     - a test comparing the masters of the final database with the library's row cells; signoff's
+       routed check
+     - open: the ORFS platform and test block (step 4)
+   * - DR-5
+     - pin access grid does not survive placement
+     - ``tests/test_template.py``: inv_1's A and Y each hold an mcon square on an li1 track crossing
+       at sites 0, 1, 7, 30, rows 0, 1, 4, in N, FS, FN and S; a pin exactly round one crossing is
+       reached in all four, the same pin one 5 nm grid step off is reached in none, and a pin on
+       met1's 0.17 x grid is not reached
+     - holds for inv_1 (pytest in ``make test``); tap_1 and fill_1 have no signal pins; each new
+       cell adds its pins to that test
+   * - DR-6
+     - Icarus samples a precharged zero
+     - the Icarus/ngspice comparison run; a test that a planted flipped LFSR bit is reported with
+       its cycle
+     - open: the shuttle acceptance (step 11)
+   * - DR-7
+     - kit side-channel figures undefined; missing figures fail
+     - tests of the post-processing on a never-moving output and on unequal values in both orders
+     - open: the side-channel study (step 9)
+   * - DR-8
+     - the 8-core budget does not bound a 2-core CI
+     - ``.ci/run`` on a clean clone, timed on all cores and under ``taskset -c 0,1``; each issue's
+       closing note gives both times. The budget is now the request's (P-13): within 60 minutes
+       under ``taskset -c 0,1`` and 20 on all cores
+     - holds: see "CI time" below
+   * - DR-9
+     - characterisation pays the model load per point
+     - the characteriser prints its job count per corner; a test that a corner's job list stays
+       within 100
+     - open: the characteriser (step 3)
+   * - DR-10
+     - the macro transient does not fit as planned
+     - shuttle.toml's bench minutes from a measured run; the acceptance run's time in the issue's
+       note
+     - open: the shuttle macro (step 11)
+   * - DR-11
+     - the hold figure is censored
+     - spec rows dr_and2_1_hold / dr_xor2_1_hold (locked); the keeper_cut fault; a just-past case
+     - open: dr_and2_1's circuit and layout (steps 5 and 6)
+
+Second review (P-1 to P-13)
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 46 24
+
+   * - id
+     - finding
+     - test or run that shows the fix
+     - state
+   * - P-1
+     - the hold row cannot tell a cut keeper from a working one
+     - the locked hold rows (hold_leak_x at least 1000, the node's own leakage defined with gmin at
+       most 1e-15 S), copied into the project; ``signoff lock`` passes in the work tree. Then the
+       margin benches and the keeper_cut fault at both CI corners
+     - lock copied; the rest open: dr_and2_1's circuit (step 5)
+   * - P-2
+     - implants stop at the rail edge
+     - drawn part: ``tests/test_frame.py``. Every cell's nsdm reaches 0.19 below VGND and its psdm
+       0.19 above VPWR; tap_1 keeps nsdm across VGND and psdm across VPWR and starts each tap
+       nsd.5a inside its own implant; the old edges, tap_1 without its strips and a strip one 5 nm
+       step short are refused by ``check_frame``, which ``zedrail gds`` runs on every cell. The same
+       held for the hvtp band this issue added: a probe of inv_1, tap_1 and fill_1 placed with gaps
+       in flipped rows (the kit's KLayout deck) showed hvtp.1 and hvtp.2 errors where a band that
+       stopped at the edge met a diagonal neighbour, and none once it ran 0.19 past VPWR; with
+       every gap filled, three staggered rows gave no error at all. Routed part: signoff's routed
+       check on the test block
+     - drawn part holds; routed part open: the test block (step 4)
+   * - P-3
+     - no filler
+     - drawn part: fill_1 (one site, rails, nwell, implant and hvtp bands, markers, no devices; LEF
+       CLASS CORE SPACER) passes drc (both decks), lvs, pex, lef and abutment with inv_1 and tap_1
+       in every pair and flip (signoff run of the clean clone in "CI time"). Routed part: signoff's
+       routed check on the test block
+     - drawn part holds; routed part open: the test block (step 4)
+   * - P-4
+     - the LEF has no antenna areas
+     - ``tests/test_views.py``: inv_1's ANTENNAGATEAREA 0.2475 against 0.65 x 0.15 + 1.0 x 0.15,
+       and its ANTENNADIFFAREA 0.43725 against (0.65 + 1.0) x 0.265, the drain's drawn length
+       (licon.5a + licon.1 + licon.11), written out in the test; the kit's inv_1 LEF has 0.2475 and
+       0.429 (its drains are 0.26 long). Pins that drive no gate get none; a device without a size
+       fails with its name
+     - holds; OpenROAD reading them is P-11
+   * - P-5
+     - a tap that no longer ties its well passes every cell check
+     - signoff's routed check; a [[fault]] that deletes tap_1's strap and must fail routed's LVS
+     - open: the test block (step 4)
+   * - P-6
+     - the planned dr_and2_1 topology leaks the data in its supply charge
+     - the topology study's table in doc/; later the side-channel rows on the extracted netlist
+     - open: dr_and2_1's circuit (step 5)
+   * - P-7
+     - characterisation on a "c" netlist drops real resistance
+     - parasitics "rc" for every cell with devices; signoff's pex and arcs on that netlist
+     - open: the characteriser (step 3)
+   * - P-8
+     - the least width is not the rule's
+     - ``tests/test_pcells.py``: ``Mos`` refuses W 0.36 and 0.415 (one grid step short) and draws
+       0.42, for nfet and pfet; the template's W_MIN carries the reason
+     - holds
+   * - P-9
+     - inner node labels stop the LEF writer
+     - ``tests/test_views.py``: inv_1 with one more li1 shape labelled dT (a test input) gives no
+       PIN dT and that shape in OBS; a label that names no port leaves the port without metal,
+       which fails with its name
+     - holds
+   * - P-10
+     - a cell fault reaches the routed check only as a stale block
+     - the block's GDS re-streamed from the cells' GDS by a make dependency; the tap-strap fault
+       fails routed's LVS, not ``uses``
+     - open: the test block (step 4)
+   * - P-11
+     - antennas are checked nowhere
+     - OpenROAD's check_antennas on the test block and the macro; a violation fails the make target
+     - open: the test block (step 4)
+   * - P-12
+     - fixed netlist variants go stale, and the hold bound has no just-past case
+     - named variants applied at run time to whichever netlist is simulated; hold_leak_x just under
+       and just over 1000
+     - open: dr_and2_1's circuit (step 5)
+   * - P-13
+     - the CI budget was looser than the request
+     - ``.ci/run`` on a clean clone within 60 minutes under ``taskset -c 0,1`` and 20 on all cores
+     - holds: see "CI time" below
+
+CI time (DR-8, P-13)
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 10 25 15
+
+   * - run
+     - cores
+     - ``.ci/run`` wall time
+     - budget
+   * - ``.ci/run`` on a clean clone of commit 58db7d7, empty HOME
+     - 8
+     - 22 s (make test 15 s)
+     - 30 min (then)
+   * - the same under ``taskset -c 0,1``
+     - 2
+     - 27 s (make test 19 s)
+     - 90 min (then)
+
+Those runs ended in SIGNOFF OPEN, every failing item on the pending list; lock was not applicable
+there, as those clones had no locked copy beside them. Each issue re-times them.
+
+Cases from the second reading
+-----------------------------
 
 Cases found by reading the plan and the specification a second time, without simulation. Each entry
 says whether the case held for the plan, what the project does about it, and where that stands.
 
 Case 1: dr_and2_1 loads aT with twice the gates of aF
------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 *Held.* Counting gates in yT = aT.bT and yF = aF.(bT + bF) + aT.bF: aT drives two devices, aF one,
 bT and bF two each. Dummies with their gates tied off balance only the dynamic nodes, so whenever

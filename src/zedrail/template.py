@@ -107,7 +107,7 @@ W_MIN = 0.42
 # pfets leak less. One hvtp band then covers the whole p band of every cell (below), so no pfet
 # ever sits within hvtp.4 of an hvtp edge at a cell side, whatever abuts it.
 DEVICE_ROLES = {
-    "static_n": NFET,         # nfet_01v8: the kit's hd cells use it for every nfet
+    "static_n": NFET,         # nfet_01v8: the kit's hd cells use it (a few use special_nfet_01v8)
     "static_p": PFET_HVT,     # pfet_01v8_hvt: as the kit's hd cells, reason above
     "keeper": PFET_HVT,       # the request fixes the keeper as pfet_01v8_hvt with a long L
 }
@@ -170,6 +170,8 @@ def check_template() -> list[str]:
         errs.append("npc too near the top n diffusion contact (licon.4)")
     if (P_DIFF_Y0 + rule("licon.5c")) - NPC_Y1 < rule("licon.4"):
         errs.append("npc too near the lowest p diffusion contact (licon.4)")
+    if W_MIN < rule("difftap.2.sc") - 1e-9:
+        errs.append("least W below difftap.2 inside areaid.sc")
     if 2 * IMPLANT_PAST_EDGE < rule("nsd.1") - 1e-9:
         errs.append("implant strip across a rail narrower than nsd.1")
     if P_DIFF_Y0 - HVTP_Y0 < rule("hvtp.3") - 1e-9:

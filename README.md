@@ -4,8 +4,8 @@ A Python package and a 12-track standard-cell library for SKY130 that draws, des
 characterises dual-rail domino gates with keepers (the ASIC form of the dynamic differential logic of
 partial-DDL designs), and builds a shuttle macro to bring them up in silicon.
 
-So far the library holds the template, our own PCells, `inv_1` and `tap_1`; everything not built yet
-is a row of `signoff/pending`, which `make test` prints.
+So far the library holds the template, our own PCells, `inv_1`, `tap_1` and `fill_1`; everything
+not built yet is a row of `signoff/pending`, which `make test` prints.
 
 ## On a fresh machine
 
@@ -30,13 +30,13 @@ is a row of `signoff/pending`, which `make test` prints.
 | `src/zedrail/template.py` | the 12-track template: every number, with its rule or reason |
 | `src/zedrail/tech.py` | the kit's layer numbers and the design rules the PCells use, by rule name |
 | `src/zedrail/pcells/` | our PCells on klayout.db: `mos.py`, `contacts.py`, `wells.py` |
-| `src/zedrail/cells/` | cell generators (`frame.py` is the outline, rails, wells and implants all share) |
-| `src/zedrail/views/` | the CDL reader and the LEF writer |
+| `src/zedrail/cells/` | cell generators (`frame.py`: the outline, rails, wells, implant and hvtp bands all share, and the check that refuses a frame breaking the template) |
+| `src/zedrail/views/` | the CDL reader, the LEF writer and its antenna areas |
 | `cells/<cell>/` | hand-written CDL and Verilog (with `specify`) |
 | `lef/` | LEF written by `make views` from the drawn GDS (committed; signoff compares it with a rebuild) |
 | `signoff/` | `zedrail.toml`, the locked `zedrail.limits.toml`, and `pending` |
-| `docs/review.md` | the design review's findings and the test or run that shows each fix |
-| `tests/` | pytest; `tests/cases` holds test inputs written here |
+| `doc/design_review.rst` | the design review's findings, the test or run that shows each fix, and the CI times |
+| `tests/` | pytest; `tests/cases` holds test inputs written here (CDL files, layout variants) |
 
 Built files go to `build/` and are never committed: `build/gds/<cell>.gds`, `build/lef/`.
 
