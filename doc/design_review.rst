@@ -171,7 +171,15 @@ CI time (DR-8, P-13)
      - cores
      - ``.ci/run`` wall time
      - budget
-   * - ``.ci/run`` on a clean clone of commit 58db7d7, empty HOME
+   * - ``.ci/run`` on a clean clone of commit e03bc0a with the shared copy beside it, empty HOME
+     - 8
+     - 14 s (make test 10 s)
+     - 20 min
+   * - the same under ``taskset -c 0,1``
+     - 2
+     - 14 s (make test 10 s)
+     - 60 min
+   * - ``.ci/run`` on a clean clone of commit 58db7d7, empty HOME (an earlier issue)
      - 8
      - 22 s (make test 15 s)
      - 30 min (then)
@@ -180,8 +188,10 @@ CI time (DR-8, P-13)
      - 27 s (make test 19 s)
      - 90 min (then)
 
-Those runs ended in SIGNOFF OPEN, every failing item on the pending list; lock was not applicable
-there, as those clones had no locked copy beside them. Each issue re-times them.
+Every run ended in SIGNOFF OPEN, each failing item on the pending list. In the runs of e03bc0a the
+clone had the shared copy beside it, so lock ran and passed; in those of 58db7d7 it had none, and
+lock was not applicable. The runs are short because only the drawn checks and logic of three cells
+run yet; each issue re-times them.
 
 Cases from the second reading
 -----------------------------
