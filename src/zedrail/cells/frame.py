@@ -74,7 +74,6 @@ def pin(cell: db.Cell, name: str, x: float, y: float) -> None:
     box(cell, "li1.pin", x - half, y - half, x + half, y + half)
 
 
-
 def _covers(outer: db.Region, x0: float, y0: float, x1: float, y1: float) -> bool:
     return (db.Region(db.Box(nm(x0), nm(y0), nm(x1), nm(y1))) - outer).is_empty()
 
