@@ -1,6 +1,6 @@
 """The frame every cell shares (design review P-2): implants half of nsd.1 past both rails, tap_1's
-row-implant strips, the hvtp band; variants drawn for the test are refused by check_frame and build."""
-
+row-implant strips, the hvtp band; variants drawn for the test are refused by check_frame and
+build."""
 
 import klayout.db as db
 import pytest
@@ -46,7 +46,8 @@ def test_tap_1_strips_and_taps():
     assert len(taps) == 2
     ptap, ntap = taps
     # each tap starts nsd.5a inside its own implant, past the strip across its rail
-    assert ptap.bottom == nm(0.19 + rule("nsd.5a")) and ntap.top == nm(T.HEIGHT - 0.19 - rule("nsd.5a"))
+    assert ptap.bottom == nm(0.19 + rule("nsd.5a"))
+    assert ntap.top == nm(T.HEIGHT - 0.19 - rule("nsd.5a"))
     assert (db.Region(ptap) - psdm).is_empty() and (db.Region(ntap) - nsdm).is_empty()
 
 
@@ -97,17 +98,6 @@ def test_missing_hvtp_is_refused():
 
 
 def test_build_refuses_a_generator_with_old_edges(monkeypatch):
-    def old_inv(layout, name):
-        cell = cells.GENERATORS["inv_1"](layout, "inv_1")
-        cell.name = name
-        cell.flatten(True)
-        for lay in ("nsdm", "psdm"):
-            keep = db.Region(cell.shapes(layer(layout, lay))) & db.Region(cell.bbox_per_layer(
-                layer(layout, "prBoundary")))
-            cell.shapes(layer(layout, lay)).clear()
-            cell.shapes(layer(layout, lay)).insert(keep)
-        return cell
-
-    monkeypatch.setitem(cells.GENERATORS, "inv_old", old_inv)
+    monkeypatch.setitem(cells.GENERATORS, "inv_old", layouts.old_edges_generator)
     with pytest.raises(ValueError, match="nsdm does not cover"):
         build("inv_old")

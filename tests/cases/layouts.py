@@ -1,23 +1,22 @@
 """Test inputs: variants of our drawn cells, written for the tests (not product layouts).
 
-Each returns a flat layout as zedrail.cells.draw gives it (no frame check), changed in one way the tests name:
-implants that stop at the rail edges (the template before design review P-2), a tap cell without
-the row's implant strips, implants one grid step short of or past their strip, an hvtp band that stops short of its strip
-or is missing, and
-an inner node labelled dT on li1 (design review P-9).
+Each returns a flat layout as zedrail.cells.draw gives it (no frame check), changed in one way
+the tests name: implants that stop at the rail edges (the template before design review P-2), a
+tap cell without the row's implant strips, implants one grid step short of their strip, an hvtp
+band that stops short of its strip or is missing, and an inner node labelled dT on li1 (design
+review P-9). `old_edges_generator` is a cell generator that draws inv_1 with the old edges.
 """
 
 import klayout.db as db
 
 from zedrail import template as T
-from zedrail.cells import draw
+from zedrail.cells import GENERATORS, draw
 from zedrail.pcells.draw import box, label, layer
 from zedrail.tech import DBU, nm
 
 
-def _clip(layout: db.Layout, name: str, y0: float, y1: float) -> None:
-    cell = layout.top_cell()
-    li = layer(layout, name)
+def _clip(cell: db.Cell, name: str, y0: float, y1: float) -> None:
+    li = layer(cell.layout(), name)
     keep = db.Region(cell.shapes(li)) & db.Region(db.Box(-10**6, nm(y0), 10**6, nm(y1)))
     cell.shapes(li).clear()
     cell.shapes(li).insert(keep)
@@ -26,14 +25,24 @@ def _clip(layout: db.Layout, name: str, y0: float, y1: float) -> None:
 def implants_at(name: str, below: float, above: float) -> db.Layout:
     """`name` with nsdm cut off `below` um under VGND and psdm `above` um over VPWR."""
     layout = draw(name)
-    _clip(layout, "nsdm", -below, T.HEIGHT + 1)
-    _clip(layout, "psdm", -1, T.HEIGHT + above)
+    _clip(layout.top_cell(), "nsdm", -below, T.HEIGHT + 1)
+    _clip(layout.top_cell(), "psdm", -1, T.HEIGHT + above)
     return layout
 
 
 def old_edges(name: str) -> db.Layout:
     """`name` with both implants stopping at the outline, as the template drew them before P-2."""
     return implants_at(name, 0.0, 0.0)
+
+
+def old_edges_generator(layout: db.Layout, name: str) -> db.Cell:
+    """A generator for zedrail.cells.GENERATORS: inv_1, named `name`, with the old edges."""
+    cell = GENERATORS["inv_1"](layout, "inv_1")
+    cell.name = name
+    cell.flatten(True)
+    for implant in ("nsdm", "psdm"):
+        _clip(cell, implant, 0.0, T.HEIGHT)
+    return cell
 
 
 def tap_without_strips() -> db.Layout:
@@ -51,7 +60,7 @@ def tap_without_strips() -> db.Layout:
 def hvtp_to(name: str, top: float) -> db.Layout:
     """`name` with its hvtp band cut off at y = top um (the kit's cells stop it at the edge)."""
     layout = draw(name)
-    _clip(layout, "hvtp", -1, top)
+    _clip(layout.top_cell(), "hvtp", -1, top)
     return layout
 
 

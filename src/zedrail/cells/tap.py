@@ -2,8 +2,8 @@
 
 A p+ tap fills the n band from the template's PTAP_Y0_MIN to PTAP_Y1_MAX and an n+ tap the p band
 from NTAP_Y0_MIN to NTAP_Y1_MAX, each nsd.5a inside its own implant, clear of the row's implant
-strips across the rails; each keeps DIFF_SIDE from the cell sides. Ports as the kit's tap cell: VPWR and VGND
-only, the wells being tied inside.
+strips across the rails; each keeps DIFF_SIDE from the cell sides. Ports as the kit's tap cell:
+VPWR and VGND only, the wells being tied inside.
 """
 
 import klayout.db as db

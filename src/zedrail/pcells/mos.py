@@ -12,9 +12,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from zedrail.pcells.checked import record
-
 from zedrail import template as T
+from zedrail.pcells.checked import record
 from zedrail.pcells.draw import box, cut_positions
 from zedrail.tech import NFET, PFET, PFET_HVT, rule
 

@@ -27,6 +27,8 @@ def gate_areas(sub: Subckt) -> dict:
 
 def diff_areas(top: db.Cell, nets: list) -> dict:
     """{net: um2 of source/drain diffusion on it} for the labelled nets named."""
+    if not nets:
+        return {}
     layout = top.layout()
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
