@@ -154,6 +154,36 @@ def tap_pitch_ok(distance: float = TAP_DISTANCE, endcap: bool = TAP_ENDCAP) -> b
 
 TAP_MARGIN = round(LATCHUP_MAX - worst_tap_distance(), 3)   # 1.2 um left under LU.2/LU.3
 
+# ---- characterisation (architecture, Section 6) ---------------------------------------------
+# Thresholds (delay at 50%, slew 20-80%, derate 1.0) and each drive's grid of input slew and output
+# load are read from the kit's Liberty of the same corner, from the kit inverter of that drive, so
+# that our tables and the kit's sit on the same points; none is typed here.
+LIB_NAME = "zedrail_12t"                     # lib/zedrail_12t__<corner>.lib
+CHAR_GRID_CELL = "sky130_fd_sc_hd__inv_{drive}"
+CHAR_MAX_PROCESSES = 100                     # architecture, Section 6: ngspice processes a corner
+# The input edge starts this long after the operating point at t = 0, so the run opens flat.
+CHAR_T0_NS = 0.05
+# A run lasts the input ramp, then CHAR_SETTLE_NS plus CHAR_SETTLE_NS_PER_PF for each pF of load.
+# The kit's inv_1 at ss (its Liberty) makes a 20-80% output transition of about 12 ns a pF; from
+# 50% to within 1% of the rail takes about 2.8 of those (ln 50 / ln 4 for an RC edge), 34 ns a pF;
+# the run allows 60. A run whose output ends more than CHAR_SETTLED x VDD from its rail is refused,
+# never measured.
+CHAR_SETTLE_NS = 2.0
+CHAR_SETTLE_NS_PER_PF = 60.0
+CHAR_SETTLED = 0.01
+# Largest time step of a run: its length over CHAR_STEPS, never above CHAR_TMAX_PS_MAX nor below
+# CHAR_TMAX_PS_MIN; the fastest edges (10 ps) then hold about ten steps from 20% to 80%.
+CHAR_STEPS = 2000
+CHAR_TMAX_PS_MIN = 1.0
+CHAR_TMAX_PS_MAX = 10.0
+# Leakage operating points run with gmin at most this, S: ngspice's default 1e-12 S across every
+# junction adds about VDD x 1e-12 A a node, more than the devices' own leakage (inv_1 at tt with A
+# low: 3.4 pW at the default, 0.21 pW at 1e-15, in signoff's arcs check of this characteriser).
+CHAR_LEAKAGE_GMIN = 1e-15
+# The Verilog specify delays are the tt Liberty's cell_rise and cell_fall at this grid entry
+# (input slew index, load index): the middle of the 7 x 7 grid.
+VERILOG_DELAY_ENTRY = (3, 3)
+
 
 def check_template() -> list[str]:
     """Consistency of the numbers above with the rules they cite; empty when all hold."""

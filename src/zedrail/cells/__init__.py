@@ -1,4 +1,5 @@
-"""Cell generators by name, and the flat GDS writer (`zedrail gds`)."""
+"""Cell generators by name, their Liberty functions and outline areas, and the flat GDS writer
+(`zedrail gds`)."""
 
 from pathlib import Path
 
@@ -6,15 +7,19 @@ import klayout.db as db
 
 from zedrail.cells.fill import draw_fill
 from zedrail.cells.frame import check_frame
+from zedrail.cells.inv import FUNCTIONS as INV_FUNCTIONS
 from zedrail.cells.inv import draw_inv
 from zedrail.cells.tap import draw_tap
-from zedrail.tech import DBU
+from zedrail.tech import DBU, LAYERS
 
 GENERATORS = {
     "inv_1": draw_inv,
     "tap_1": draw_tap,
     "fill_1": draw_fill,
 }
+
+# Liberty function of each output; physical cells (tap, fill) have none and no arcs.
+FUNCTIONS = {**INV_FUNCTIONS, "tap_1": {}, "fill_1": {}}
 
 
 def draw(name: str) -> db.Layout:
@@ -45,3 +50,12 @@ def write_gds(name: str, out_dir: Path) -> Path:
     path = out_dir / f"{name}.gds"
     build(name).write(str(path))
     return path
+
+
+def outline_area(name: str) -> float:
+    """Area of the cell's prBoundary outline, um2: the LEF SIZE and the Liberty area."""
+    layout = draw(name)
+    box = layout.top_cell().bbox_per_layer(layout.layer(*LAYERS["prBoundary"]))
+    if box.empty():
+        raise ValueError(f"{name} has no prBoundary outline")
+    return round(box.width() * box.height() * DBU * DBU, 6)

@@ -1,0 +1,151 @@
+"""A cell as the characteriser sees it: ports in netlist order, function of each output, supplies,
+drive and area; from these its arcs, each arc's side states and the leakage states.
+
+Our cells take their function from zedrail.cells.FUNCTIONS and their area from the drawn outline;
+a kit cell (sky130_fd_sc_hd__*) takes both from the kit's Liberty of the corner. Either way the
+netlist is the one `signoff extract` writes, build/extracted/CELL.spice.
+"""
+
+import itertools
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.boolean_functions import parse_boolean_function
+
+from zedrail.char import kitlib
+
+# supply ports by the kit's names: Liberty pg_type, and whether it sits at VDD
+SUPPLIES = {
+    "VPWR": ("primary_power", True),
+    "VGND": ("primary_ground", False),
+    "VPB": ("nwell", True),
+    "VNB": ("pwell", False),
+}
+EXTRACTED = Path("build/extracted")
+
+
+class CellError(ValueError):
+    """A cell the characteriser can't describe: no netlist, an unknown port, a bad function."""
+
+
+@dataclass(frozen=True)
+class Arc:
+    related: str                       # input pin
+    pin: str                           # output pin
+    sense: str                         # positive_unate, negative_unate or non_unate
+    side_states: tuple                 # each a tuple of (input, 0/1) for the other inputs
+
+
+@dataclass
+class CellSpec:
+    name: str
+    ports: tuple[str, ...]
+    functions: dict[str, str]          # output -> Liberty function
+    area: float
+    netlist: Path
+    drive: int = 1
+    inputs: tuple[str, ...] = field(init=False)
+
+    def __post_init__(self):
+        ins = set()
+        self._expr = {}
+        for out, f in self.functions.items():
+            try:
+                e = parse_boolean_function(f)
+            except Exception as err:
+                raise CellError(f"{self.name}: function {f!r} of {out} does not parse: {err}")
+            self._expr[out] = e
+            ins |= {str(s) for s in e.free_symbols}
+        for p in ins | set(self.functions):
+            if p not in self.ports:
+                raise CellError(f"{self.name}: pin {p} of its function is not a port")
+        for p in self.ports:
+            if p not in ins and p not in self.functions and p not in SUPPLIES:
+                raise CellError(f"{self.name}: port {p} is no input, output or supply")
+        self.inputs = tuple(p for p in self.ports if p in ins)
+
+    @property
+    def supplies(self) -> tuple[str, ...]:
+        return tuple(p for p in self.ports if p in SUPPLIES)
+
+    def value(self, out: str, state: dict[str, int]) -> int:
+        e = self._expr[out]
+        return int(bool(e.subs({s: bool(state[str(s)]) for s in e.free_symbols})))
+
+    def arcs(self) -> list[Arc]:
+        """Every input -> output pair the function makes sensitive, with its side states."""
+        out = []
+        for pin in self.functions:
+            for rel in self.inputs:
+                others = [p for p in self.inputs if p != rel]
+                sides, senses = [], set()
+                for vals in itertools.product((0, 1), repeat=len(others)):
+                    st = dict(zip(others, vals))
+                    lo, hi = self.value(pin, {**st, rel: 0}), self.value(pin, {**st, rel: 1})
+                    if lo != hi:
+                        sides.append(tuple(zip(others, vals)))
+                        senses.add("positive_unate" if hi > lo else "negative_unate")
+                if sides:
+                    sense = senses.pop() if len(senses) == 1 else "non_unate"
+                    out.append(Arc(rel, pin, sense, tuple(sides)))
+        return out
+
+    def leakage_states(self) -> list[dict[str, int]]:
+        return [dict(zip(self.inputs, v)) for v in itertools.product((0, 1), repeat=len(self.inputs))]
+
+
+def when(state: dict[str, int]) -> str:
+    """A Liberty `when` for an input state, in the kit's form: "!A&B"."""
+    return "&".join(p if v else f"!{p}" for p, v in state.items())
+
+
+def subckt_ports(netlist: Path, name: str) -> tuple[str, ...]:
+    """The port order of .subckt `name` in a SPICE netlist (continuation lines joined)."""
+    if not netlist.is_file():
+        raise CellError(f"no netlist {netlist}: run `signoff extract signoff/zedrail.toml {name}`")
+    lines = []
+    for raw in netlist.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for ln in lines:
+        tok = ln.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == name:
+            return tuple(t for t in tok[2:] if "=" not in t)
+    raise CellError(f"{netlist} has no .subckt {name}")
+
+
+def drive_of(name: str) -> int:
+    tail = name.rsplit("_", 1)[-1]
+    if not tail.isdigit():
+        raise CellError(f"{name}: no drive suffix _N in its name")
+    return int(tail)
+
+
+def own_cell(name: str, netlist_dir: Path = EXTRACTED) -> CellSpec:
+    from zedrail.cells import FUNCTIONS, outline_area
+    if name not in FUNCTIONS:
+        raise CellError(f"no cell {name!r} in the library; cells: {', '.join(sorted(FUNCTIONS))}")
+    path = netlist_dir / f"{name}.spice"
+    return CellSpec(name, subckt_ports(path, name), FUNCTIONS[name], outline_area(name), path,
+                    drive_of(name))
+
+
+def kit_cell(name: str, corner_name: str, netlist_dir: Path = EXTRACTED) -> CellSpec:
+    entry = kitlib.kit_cell(corner_name, name)
+    funcs = {}
+    for pin in entry.get_groups("pin"):
+        if kitlib.plain(pin.get("direction")) == "output":
+            if pin.get("function") is None:
+                raise CellError(f"{name}: output {kitlib.plain(pin.args[0])} has no function")
+            funcs[kitlib.plain(pin.args[0])] = kitlib.plain(pin["function"])
+    path = netlist_dir / f"{name}.spice"
+    return CellSpec(name, subckt_ports(path, name), funcs, float(entry["area"]), path,
+                    drive_of(name))
+
+
+def cell_spec(name: str, corner_name: str, netlist_dir: Path = EXTRACTED) -> CellSpec:
+    if name.startswith(kitlib.KIT_PREFIX):
+        return kit_cell(name, corner_name, netlist_dir)
+    return own_cell(name, netlist_dir)

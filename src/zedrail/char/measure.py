@@ -1,0 +1,112 @@
+"""Figures from the waveforms a job wrote (ngspice wrdata, one file a run), in post-processing.
+
+Definitions (the Liberty figures of zedrail, architecture Section 6):
+- delay: output crossing at output_threshold_pct minus input crossing at input_threshold_pct;
+- slew: output time between the lower and upper slew thresholds, over slew_derate_from_library;
+- internal energy of an output edge: the energy the supplies at VDD deliver over the run, less the
+  static power of the state before the input's threshold crossing and of the state after it, less
+  C_load x VDD^2 when the output rises (the supply's charge of the load); pJ;
+- input capacitance: the charge the related input's source delivers over the run, over its swing;
+- leakage of a state: the power every source delivers at the operating point, nW.
+A file that is missing, cut short or unreadable, or a run that does not settle, raises RunError.
+"""
+
+from pathlib import Path
+
+import numpy as np
+
+from zedrail import template as T
+
+
+class RunError(RuntimeError):
+    """ngspice output that can't be measured; the message names the file and why."""
+
+
+def read_wave(path: Path, names: list[str], tstop_s: float | None = None) -> dict[str, np.ndarray]:
+    """Columns `names` of a wrdata file (with wr_singlescale and wr_vecnames), by header name."""
+    if not path.is_file():
+        raise RunError(f"{path}: missing (ngspice wrote no output for this run; see the job's log)")
+    text = path.read_text().splitlines()
+    if not text:
+        raise RunError(f"{path}: empty")
+    head = text[0].split()
+    missing = [n for n in names if n not in head]
+    if missing:
+        raise RunError(f"{path}: no column {', '.join(missing)} in header {' '.join(head)}")
+    rows = [ln.split() for ln in text[1:] if ln.strip()]
+    if not rows:
+        raise RunError(f"{path}: no data rows")
+    for k, r in enumerate(rows, start=2):
+        if len(r) != len(head):
+            raise RunError(f"{path}: line {k} has {len(r)} values, the header names {len(head)}")
+    try:
+        data = np.array([[float(x) for x in r] for r in rows])
+    except ValueError as e:
+        raise RunError(f"{path}: unreadable number ({e})") from None
+    if not np.all(np.isfinite(data)):
+        raise RunError(f"{path}: a value is not finite")
+    cols = {n: data[:, head.index(n)] for n in names}
+    if tstop_s is not None:
+        t = data[:, 0]
+        if data.shape[0] < 3 or np.any(np.diff(t) <= 0):
+            raise RunError(f"{path}: time does not increase")
+        if t[-1] < tstop_s * (1 - 1e-6):
+            raise RunError(f"{path}: run ends at {t[-1]:.4e} s, before its stop {tstop_s:.4e} s")
+        cols["time"] = t
+    return cols
+
+
+def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, after: float = 0.0) -> float:
+    """First time after `after` at which v crosses `level` going up (rising) or down."""
+    s = (v >= level) if rising else (v <= level)
+    idx = np.nonzero(s[1:] & ~s[:-1] & (t[1:] > after))[0]
+    if idx.size == 0:
+        raise RunError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V")
+    k = idx[0]
+    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+def integral(t: np.ndarray, y: np.ndarray) -> float:
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2)
+
+
+def measure_arc_run(w: dict, run, vdd: float, th: dict, rel: str, pin: str,
+                    power: list[str]) -> dict[str, float]:
+    """delay_ns, slew_ns, energy_pj, cap_pf of one run of an arc."""
+    t, vin, vout = w["time"], w[f"v({rel})"], w[f"v({pin})"]
+    in_rise, out_rise = run.in_edge == "rise", run.out_edge == "rise"
+    start, end = (0.0, vdd) if out_rise else (vdd, 0.0)
+    tol = T.CHAR_SETTLED * vdd
+    if abs(vout[0] - start) > tol:
+        raise RunError(f"{run.file}: output starts at {vout[0]:.3f} V, not at {start} V")
+    if abs(vout[-1] - end) > tol:
+        raise RunError(f"{run.file}: output ends at {vout[-1]:.3f} V, not settled at {end} V")
+    edge = "rise" if in_rise else "fall"
+    t_in = crossing(t, vin, vdd * th[f"input_threshold_pct_{edge}"] / 100, in_rise)
+    oe = run.out_edge
+    try:
+        t_out = crossing(t, vout, vdd * th[f"output_threshold_pct_{oe}"] / 100, out_rise)
+        lo = crossing(t, vout, vdd * th[f"slew_lower_threshold_pct_{oe}"] / 100, out_rise)
+        hi = crossing(t, vout, vdd * th[f"slew_upper_threshold_pct_{oe}"] / 100, out_rise)
+    except RunError as e:
+        raise RunError(f"{run.file}: output {e}") from None
+    p = -vdd * sum(w[f"i({s})"] for s in power)          # W, delivered by the supplies
+    e_static = p[0] * t_in + p[-1] * (t[-1] - t_in)
+    e = integral(t, p) - e_static - (run.load_pf * 1e-12 * vdd ** 2 if out_rise else 0.0)
+    q_in = -integral(t, w[f"i(v_{rel})"])
+    swing = vdd if in_rise else -vdd
+    return {"delay_ns": (t_out - t_in) * 1e9,
+            "slew_ns": abs(hi - lo) * 1e9 / th["slew_derate_from_library"],
+            "energy_pj": e * 1e12,
+            "cap_pf": q_in / swing * 1e12}
+
+
+def leakage_nw(w: dict, voltages: dict[str, float]) -> float:
+    """Power every source delivers at an operating point, nW; voltages by source name."""
+    total = 0.0
+    for src, v in voltages.items():
+        col = w[f"i({src})"]
+        if col.size != 1:
+            raise RunError(f"an operating point has {col.size} rows of i({src}), not one")
+        total += -v * float(col[0])
+    return total * 1e9

@@ -1,0 +1,300 @@
+"""Characteriser, fast parts: corners and kit, cell arcs, job plan, worst picks, output limits,
+waveform reading and measuring (with hand-worked waveforms), Liberty writing, Verilog blocks."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from zedrail import template as T
+from zedrail.char import corners as C
+from zedrail.char import deck as D
+from zedrail.char import jobs as J
+from zedrail.char import libwrite as W
+from zedrail.char import measure as M
+from zedrail.char import verilog as V
+from zedrail.char.cellspec import CellError, CellSpec, subckt_ports, when
+from zedrail.char.kitlib import Grid
+from zedrail.char.limits import output_limits
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+LIMITS = ROOT / "signoff/zedrail.limits.toml"
+TH = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+      "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
+      "slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
+      "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
+      "slew_derate_from_library": 1.0}
+PORTS2 = ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y")
+
+
+def spec(name="nand2_1", functions=None, ports=PORTS2):
+    functions = {"Y": "!(A&B)"} if functions is None else functions
+    return CellSpec(name, ports, functions, 1.0, Path("none.spice"), 1)
+
+
+# ---- corners and kit -------------------------------------------------------------------------
+
+def test_corners_come_from_the_locked_configuration():
+    cs = C.corners(LIMITS)
+    assert [(c.name, c.process, c.vdd, c.temp) for c in cs] == [
+        ("tt_025C_1v80", "tt", 1.8, 25.0), ("ss_100C_1v60", "ss", 1.6, 100.0)]
+
+
+def test_corner_not_in_configuration_fails():
+    with pytest.raises(C.CornerError, match="no corner 'ff_n40C_1v95'"):
+        C.corner("ff_n40C_1v95", LIMITS)
+
+
+def test_kit_not_on_this_machine_fails(tmp_path):
+    cfg = tmp_path / "nokit.toml"
+    cfg.write_text(LIMITS.read_text().replace('kit = "sky130"', 'kit = "nokit"'))
+    with pytest.raises(C.CornerError, match="kit 'nokit'"):
+        C.model_library(cfg)
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(C.CornerError, match="no configuration"):
+        C.corners(tmp_path / "absent.toml")
+
+
+def test_cli_refuses_unknown_corner(capsys):
+    from zedrail.cli import main
+    assert main(["liberty", "--corner", "nocorner", "inv_1"]) == 1
+    assert "no corner 'nocorner'" in capsys.readouterr().err
+
+
+# ---- cells: arcs, senses, side states --------------------------------------------------------
+
+def test_nand2_arcs_are_negative_with_one_side_state_each():
+    arcs = spec().arcs()
+    assert [(a.related, a.pin, a.sense, a.side_states) for a in arcs] == [
+        ("A", "Y", "negative_unate", ((("B", 1),),)),
+        ("B", "Y", "negative_unate", ((("A", 1),),))]
+
+
+def test_xor_arcs_are_non_unate_with_both_side_states():
+    a = spec("xor2_1", {"Y": "A^B"}).arcs()[0]
+    assert a.sense == "non_unate" and a.side_states == ((("B", 0),), (("B", 1),))
+
+
+def test_leakage_states_and_when():
+    st = spec().leakage_states()
+    assert [when(s) for s in st] == ["!A&!B", "!A&B", "A&!B", "A&B"]
+
+
+@pytest.mark.parametrize("functions,ports,message", [
+    ({"Y": "!(A&C)"}, PORTS2, "pin C of its function is not a port"),
+    ({"Y": "!A"}, PORTS2, "port B is no input, output or supply"),
+    ({"Y": "!(A&"}, PORTS2, "does not parse"),
+])
+def test_bad_cell_descriptions_fail(functions, ports, message):
+    with pytest.raises(CellError, match=message):
+        spec("bad_1", functions, ports)
+
+
+def test_missing_netlist_names_signoff_extract(tmp_path):
+    with pytest.raises(CellError, match="signoff extract"):
+        subckt_ports(tmp_path / "inv_1.spice", "inv_1")
+
+
+def test_subckt_ports_joins_continuation_lines(tmp_path):
+    p = tmp_path / "x.spice"
+    p.write_text("* x\n.subckt x A B\n+ VGND VPWR Y\nM1 a b c d e\n.ends\n")
+    assert subckt_ports(p, "x") == ("A", "B", "VGND", "VPWR", "Y")
+    with pytest.raises(CellError, match="no .subckt y"):
+        subckt_ports(p, "y")
+
+
+# ---- job plan --------------------------------------------------------------------------------
+
+def test_plan_holds_100_jobs_a_corner():
+    cells = [spec(f"inv_{k}", {"Y": "!A"}, ("A", "VGND", "VPWR", "Y")) for k in range(50)]
+    assert len(J.plan(cells)) == T.CHAR_MAX_PROCESSES == 100
+
+
+def test_plan_refuses_101_jobs():
+    cells = [spec(f"nand2_{k}") for k in range(33)]               # 33 x (2 arcs + leakage) = 99
+    cells.append(spec("inv_x", {"Y": "!A"}, ("A", "VGND", "VPWR", "Y")))   # + 2 = 101
+    with pytest.raises(J.PlanError, match="101 jobs"):
+        J.plan(cells)
+
+
+def test_physical_cells_have_no_jobs():
+    assert J.plan([spec("fill_1", {}, ("VGND", "VNB", "VPB", "VPWR"))]) == []
+
+
+# ---- worst picks (side states) ---------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_side_state_in_both_orders(order):
+    slow = np.array([[2.0, 1.0], [5.0, 3.0]])
+    fast = np.array([[1.0, 4.0], [5.0, 2.0]])
+    pair = [slow, fast] if order == 0 else [fast, slow]
+    assert (J.worst(pair) == np.array([[2.0, 4.0], [5.0, 3.0]])).all()
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        J.worst([])
+
+
+# ---- max_capacitance and max_transition ------------------------------------------------------
+
+SLEWS, LOADS = [0.1, 1.0, 2.0], [0.01, 0.1, 0.2]
+
+
+def test_limits_within_the_grid():
+    t = np.array([[0.1, 0.8, 1.4], [0.2, 0.9, 1.45], [0.3, 1.0, 9.0]])   # last row: slew > limit
+    assert output_limits([t], SLEWS, LOADS, 1.5) == (0.2, 1.45)
+
+
+def test_limits_just_past_at_the_last_load():
+    t = np.array([[0.1, 0.8, 1.4], [0.2, 1.0, 1.501], [0.3, 1.0, 9.0]])
+    cap, tr = output_limits([t], SLEWS, LOADS, 1.5)
+    assert tr == 1.5 and cap == pytest.approx(0.1 + 0.5 / 0.501 * 0.1)
+    assert cap < 0.2
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_limits_take_the_worst_table_in_both_orders(order):
+    rise = np.array([[0.1, 1.0, 2.0], [0.1, 1.0, 2.0], [0, 0, 0]])
+    fall = np.array([[0.1, 0.5, 1.0], [0.1, 0.5, 1.0], [0, 0, 0]])
+    tables = [rise, fall] if order == 0 else [fall, rise]
+    assert output_limits(tables, SLEWS, LOADS, 1.5) == (pytest.approx(0.15), 1.5)
+
+
+def test_limits_fail_when_the_least_load_is_past():
+    t = np.full((3, 3), 2.0)
+    with pytest.raises(ValueError, match="least load"):
+        output_limits([t], SLEWS, LOADS, 1.5)
+
+
+# ---- deck plan -------------------------------------------------------------------------------
+
+def test_arc_runs_cover_sides_edges_and_grid():
+    grid = Grid((0.01, 0.1), (0.001, 0.01, 0.1))
+    cell = spec("xor2_1", {"Y": "A^B"})
+    runs = D.arc_runs(cell, cell.arcs()[0], grid, TH)
+    assert len(runs) == 2 * 2 * 2 * 3 and len({r.file for r in runs}) == len(runs)
+    r = runs[0]                          # B = 0, A rises: Y rises
+    assert (r.side, r.in_edge, r.out_edge) == ((("B", 0),), "rise", "rise")
+    assert r.tstop_ns == pytest.approx(T.CHAR_T0_NS + 0.01 / 0.6 + T.CHAR_SETTLE_NS
+                                       + T.CHAR_SETTLE_NS_PER_PF * 0.001)
+    assert [x.out_edge for x in runs if x.side == (("B", 1),) and x.in_edge == "rise"][0] == "fall"
+
+
+def test_ramp_is_slew_over_the_threshold_span():
+    assert D.ramp_ns(0.6, TH) == pytest.approx(1.0)
+    bad = {**TH, "slew_upper_threshold_pct_fall": 90.0}
+    with pytest.raises(ValueError):
+        D.slew_span(bad)
+
+
+# ---- waveforms: missing and garbled fail -----------------------------------------------------
+
+NAMES = ["v(a)", "v(y)", "i(v_vpwr)", "i(v_vpb)", "i(v_a)"]
+
+
+@pytest.mark.parametrize("case,message", [
+    ("absent.txt", "missing"),
+    ("empty.txt", "empty"),
+    ("garbled_number.txt", "unreadable number"),
+    ("missing_column.txt", "no column i\\(v_vpwr\\)"),
+    ("short_row.txt", "line 3 has 3 values"),
+    ("cut_short.txt", "before its stop"),
+])
+def test_bad_ngspice_output_fails(case, message):
+    with pytest.raises(M.RunError, match=message):
+        M.read_wave(CASES / "ngspice" / case, NAMES, tstop_s=1e-9)
+
+
+def ramp(t, t0, t1, v0, v1):
+    return np.interp(t, [t0, t1], [v0, v1])
+
+
+def hand_wave(out_rise: bool, end_level=None):
+    """Input ramps 1.0 to 2.0 ns, output ramps 1.5 to 2.5 ns, VPWR gives 1 mA from 1.5 to 2.5 ns
+    (1 pC, 1.8 pJ), the input source 2 uA over the input ramp (2 fC)."""
+    t = np.linspace(0, 5e-9, 5001)
+    vdd = 1.8
+    o0, o1 = (0.0, vdd) if out_rise else (vdd, 0.0)
+    vy = ramp(t, 1.5e-9, 2.5e-9, o0, o1 if end_level is None else end_level)
+    ivpwr = -np.where((t > 1.5e-9) & (t < 2.5e-9), 1e-3, 0.0)
+    ia = -np.where((t > 1.0e-9) & (t < 2.0e-9), 2e-6, 0.0)
+    return {"time": t, "v(a)": ramp(t, 1e-9, 2e-9, vdd - o0, vdd - o1), "v(y)": vy,
+            "i(v_vpwr)": ivpwr, "i(v_vpb)": 0 * t, "i(v_a)": ia}
+
+
+def hand_run(out_rise: bool, load_pf=0.1):
+    return D.Run(0, (), "fall" if out_rise else "rise", "rise" if out_rise else "fall",
+                 0, 0, 0.6, load_pf, 5.0)
+
+
+@pytest.mark.parametrize("out_rise", [True, False])
+def test_measure_against_hand_worked_waveform(out_rise):
+    m = M.measure_arc_run(hand_wave(out_rise), hand_run(out_rise), 1.8, TH, "a", "y",
+                          ["v_vpwr"])
+    assert m["delay_ns"] == pytest.approx(0.5, abs=1e-3)          # 2.0 - 1.5
+    assert m["slew_ns"] == pytest.approx(0.6, abs=1e-3)           # 20% to 80% of a 1 ns ramp
+    # 1 pC from VPWR at 1.8 V is 1.8 pJ; a rising output charged the 0.1 pF load: less 0.324 pJ
+    assert m["energy_pj"] == pytest.approx(1.8 - (0.324 if out_rise else 0.0), rel=2e-3)
+    # 2 fC over a 1.8 V swing, with the swing's sign: 1.111 fF either way
+    assert m["cap_pf"] == pytest.approx(2e-15 / 1.8 * 1e12 * (1 if not out_rise else -1), rel=2e-3)
+
+
+def test_unsettled_output_is_refused():
+    with pytest.raises(M.RunError, match="not settled"):
+        M.measure_arc_run(hand_wave(True, end_level=1.7), hand_run(True), 1.8, TH, "a", "y",
+                          ["v_vpwr"])
+
+
+def test_no_crossing_is_refused():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(M.RunError, match="no rising crossing"):
+        M.crossing(t, 0 * t, 0.9, True)
+
+
+def test_measure_arc_fails_on_a_missing_run(tmp_path):
+    cell = spec("inv_9", {"Y": "!A"}, ("A", "VGND", "VNB", "VPB", "VPWR", "Y"))
+    grid = Grid((0.01,), (0.001,))
+    runs = D.arc_runs(cell, cell.arcs()[0], grid, TH)
+    with pytest.raises(M.RunError, match="missing"):
+        J.measure_arc(J.Job(cell, "arc", cell.arcs()[0]), runs, tmp_path,
+                      C.Corner("tt", "tt", 1.8, 25), TH, grid)
+
+
+# ---- Liberty writing and Verilog blocks ------------------------------------------------------
+
+def test_written_liberty_names_its_generator_and_reads_back(tmp_path):
+    lib = W.library({}, C.Corner("tt_025C_1v80", "tt", 1.8, 25), TH, 1.5, "x__tt_025C_1v80")
+    p = W.write(lib, tmp_path / "x.lib", "x: generated by a test")
+    assert p.read_text().startswith("/* x: generated by a test */\nlibrary (")
+    back = W.read(p)
+    assert float(back["nom_voltage"]) == 1.8 and float(back["default_max_transition"]) == 1.5
+
+
+def test_reading_a_garbled_liberty_fails(tmp_path):
+    p = tmp_path / "bad.lib"
+    p.write_text("library (x) {\n  cell (y) {\n")
+    with pytest.raises(Exception):
+        W.read(p)
+    with pytest.raises(FileNotFoundError):
+        W.read(tmp_path / "absent.lib")
+
+
+def test_verilog_block_replaces_only_its_lines():
+    src = f"module m;\n  // hand\n  {V.BEGIN}\n  old\n  {V.END}\nendmodule\n"
+    out = V.with_delays(src, [("A", "Y", 0.1234, 0.0876, 0.12, 0.0095)], "lib_tt")
+    assert "(A => Y) = (0.123, 0.088);" in out and "old" not in out
+    assert out.startswith("module m;\n  // hand\n") and out.endswith("endmodule\n")
+
+
+@pytest.mark.parametrize("src,arcs", [
+    ("module m;\nendmodule\n", [("A", "Y", 0.1, 0.1, 0.1, 0.1)]),          # no block
+    (f"{V.END}\n{V.BEGIN}\n", [("A", "Y", 0.1, 0.1, 0.1, 0.1)]),           # END before BEGIN
+    (f"{V.BEGIN}\n{V.END}\n", []),                                           # block, no arc
+])
+def test_verilog_block_errors(src, arcs):
+    with pytest.raises(ValueError):
+        V.with_delays(src, arcs, "lib_tt")

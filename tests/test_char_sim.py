@@ -1,0 +1,188 @@
+"""Characteriser against second simulations and hand calculations, on the committed Liberty.
+
+What signoff's arcs check does not re-simulate to our definition is compared here at one point:
+internal energy (against the supply charge of a plain ngspice deck, split into the load's C x V^2
+and the device charge), leakage (against a DC operating point per state), the Verilog delays
+(against the Liberty entry they are), max_capacitance and max_transition (against their
+definition), and the grid and thresholds (against the kit's Liberty). Needs the extracted netlist
+(`make extract`); without it the tests fail.
+"""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from zedrail import template as T
+from zedrail.char import corners as C
+from zedrail.char import kitlib as K
+from zedrail.char import libwrite as W
+from zedrail.char import verilog as V
+from zedrail.char.kitlib import plain
+from zedrail.char.limits import output_limits
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build/extracted/inv_1.spice"
+TT = C.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+
+
+def committed(corner=TT):
+    return ROOT / "lib" / f"{W.lib_name(corner)}.lib"
+
+
+def cell(lib, name):
+    return [c for c in lib.get_groups("cell") if plain(c.args[0]) == name][0]
+
+
+def pin(cellg, name):
+    return [p for p in cellg.get_groups("pin") if plain(p.args[0]) == name][0]
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    assert NETLIST.is_file(), f"no {NETLIST}: run `make extract` first"
+    return NETLIST
+
+
+@pytest.fixture(scope="module")
+def tt_lib():
+    return W.read(committed())
+
+
+def ngspice(deck: str, where: Path) -> str:
+    (where / "t.sp").write_text(deck)
+    env = {**os.environ, "OMP_NUM_THREADS": "1"}
+    r = subprocess.run(["ngspice", "-b", "t.sp"], cwd=where, env=env, capture_output=True,
+                       text=True)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    return r.stdout
+
+
+def values(stdout: str, names: list[str]) -> dict[str, float]:
+    """`name = value` lines of ngspice's output; each name must be there once."""
+    out = {}
+    for ln in stdout.splitlines():
+        parts = ln.replace("=", " = ").split()
+        if len(parts) >= 3 and parts[1] == "=" and parts[0].lower() in names:
+            out[parts[0].lower()] = float(parts[2])
+    missing = [n for n in names if n not in out]
+    assert not missing, f"ngspice printed no {missing}"
+    return out
+
+
+HEAD = f""".lib "{C.model_library(ROOT / 'signoff/zedrail.limits.toml')}" tt
+.include "{NETLIST}"
+.temp 25
+xdut a vgnd vnb vpb vpwr y inv_1
+v_vpwr vpwr 0 1.8
+v_vpb vpb 0 1.8
+v_vgnd vgnd 0 0
+v_vnb vnb 0 0
+"""
+
+
+@pytest.mark.parametrize("state", [0, 1])
+def test_leakage_against_an_operating_point(netlist, tt_lib, tmp_path, state):
+    deck = (f"* inv_1 leakage, A = {state}: a DC operating point at gmin 1e-15\n" + HEAD +
+            f"v_a a 0 {1.8 * state}\n.option gmin=1e-15\n.control\nop\n"
+            "print i(v_vpwr) i(v_vpb) i(v_a)\nquit\n.endc\n.end\n")
+    got = values(ngspice(deck, tmp_path), ["i(v_vpwr)", "i(v_vpb)", "i(v_a)"])
+    # every source's power: VPWR and VPB at 1.8 V, A at 1.8 V x state; nW
+    p_nw = -1.8 * (got["i(v_vpwr)"] + got["i(v_vpb)"] + state * got["i(v_a)"]) * 1e9
+    lk = {plain(g["when"]): float(g["value"]) for g in cell(tt_lib, "inv_1").get_groups("leakage_power")}
+    assert lk["A" if state else "!A"] == pytest.approx(p_nw, rel=0.01)
+    assert lk["!A" if state else "A"] != pytest.approx(p_nw, rel=0.2)    # states not swapped
+
+
+def supply_charge(tmp_path, in_rise: bool, slew_ns: float, load_pf: float) -> float:
+    """Charge VPWR and VPB deliver, C, over one input edge into the load, by .meas integ."""
+    v0, v1 = (0, 1.8) if in_rise else (1.8, 0)
+    t0, ramp = 0.05, slew_ns / 0.6
+    stop = t0 + ramp + T.CHAR_SETTLE_NS + T.CHAR_SETTLE_NS_PER_PF * load_pf
+    deck = (f"* inv_1 supply charge, input {'rise' if in_rise else 'fall'}\n" + HEAD +
+            f"v_a a 0 pwl(0 {v0} {t0}n {v0} {t0 + ramp}n {v1})\nc_load y 0 {load_pf}p\n"
+            f".tran 1p {stop}n\n.meas tran q_vpwr integ i(v_vpwr) from=0 to={stop}n\n"
+            f".meas tran q_vpb integ i(v_vpb) from=0 to={stop}n\n.end\n")
+    got = values(ngspice(deck, tmp_path), ["q_vpwr", "q_vpb"])
+    return -(got["q_vpwr"] + got["q_vpb"])
+
+
+def test_internal_energy_against_load_and_device_charge(netlist, tt_lib, tmp_path):
+    i, j = T.VERILOG_DELAY_ENTRY
+    y = pin(cell(tt_lib, "inv_1"), "Y")
+    ip = y.get_groups("internal_power")[0]
+    slew = float(ip.get_group("rise_power").get_array("index_1").ravel()[i])
+    load = float(ip.get_group("rise_power").get_array("index_2").ravel()[j])
+    vdd = 1.8
+    # output rise (input falls): the supplies give Q; the load takes C_L x VDD of it, which costs
+    # C_L x VDD^2 from the supply; the device charge is the rest, and costs Q_dev x VDD
+    q_rise = supply_charge(tmp_path, False, slew, load)
+    q_load = load * 1e-12 * vdd
+    q_dev = q_rise - q_load
+    e_rise_pj = q_dev * vdd * 1e12
+    lib_rise = float(ip.get_group("rise_power").get_array("values")[i, j])
+    assert q_dev > 0 and q_load > q_dev                          # at this load the load dominates
+    assert lib_rise == pytest.approx(e_rise_pj, rel=0.03)
+    # the device charge holds at least the output's extracted wiring capacitance
+    wire_f = sum(float(t[3]) for t in (ln.split() for ln in netlist.read_text().splitlines())
+                 if t and t[0].startswith("Cw") and any(n.startswith("Y") for n in t[1:3]))
+    assert q_dev > wire_f * vdd
+    # output fall (input rises): no load term; what the supplies give is all device charge
+    q_fall = supply_charge(tmp_path, True, slew, load)
+    lib_fall = float(ip.get_group("fall_power").get_array("values")[i, j])
+    assert lib_fall == pytest.approx(q_fall * vdd * 1e12, abs=0.1e-3)
+    assert abs(lib_fall) < 0.5 * lib_rise                        # rise and fall not swapped
+
+
+def test_verilog_delays_are_the_tt_table_entry(tt_lib):
+    i, j = T.VERILOG_DELAY_ENTRY
+    text = (ROOT / "cells/inv_1/inv_1.v").read_text()
+    y = pin(cell(tt_lib, "inv_1"), "Y")
+    tg = y.get_groups("timing")[0]
+    rise = float(tg.get_group("cell_rise").get_array("values")[i, j])
+    fall = float(tg.get_group("cell_fall").get_array("values")[i, j])
+    line = [ln for ln in text.splitlines() if "(A => Y)" in ln]
+    assert len(line) == 1
+    got = [float(x) for x in line[0].rsplit("=", 1)[1].strip(" ();").split(",")]
+    assert got == [pytest.approx(rise, abs=0.5e-3), pytest.approx(fall, abs=0.5e-3)]
+    assert rise != pytest.approx(fall, abs=1e-3)                 # an order swap would show
+
+
+def test_verilog_is_what_the_generator_writes(tt_lib, tmp_path):
+    for c in ("inv_1", "tap_1", "fill_1"):
+        src = ROOT / "cells" / c / f"{c}.v"
+        arcs = V.delays(committed(), c)
+        assert V.with_delays(src.read_text(), arcs, committed().stem) == src.read_text()
+
+
+@pytest.mark.parametrize("corner", C.corners(ROOT / "signoff/zedrail.limits.toml"),
+                         ids=lambda c: c.name)
+def test_limits_grid_and_thresholds_as_defined(corner):
+    lib = W.read(committed(corner))
+    kit_limit = K.max_transition(corner.name)
+    assert float(lib["default_max_transition"]) == kit_limit
+    for k, v in K.thresholds(corner.name).items():
+        assert float(lib[k]) == v
+    inv = cell(lib, "inv_1")
+    assert float(pin(inv, "A")["max_transition"]) == kit_limit
+    y = pin(inv, "Y")
+    tg = y.get_groups("timing")[0]
+    grid = K.grid(corner.name, 1)
+    rt = tg.get_group("rise_transition")
+    assert tuple(rt.get_array("index_1").ravel()) == pytest.approx(grid.slews)
+    assert tuple(rt.get_array("index_2").ravel()) == pytest.approx(grid.loads)
+    trans = [tg.get_group(k).get_array("values") for k in ("rise_transition", "fall_transition")]
+    cap, tr = output_limits(trans, grid.slews, grid.loads, kit_limit)
+    assert float(y["max_capacitance"]) == pytest.approx(cap, abs=1e-9)
+    assert float(y["max_transition"]) == pytest.approx(tr, abs=1e-9)
+    assert float(y["max_transition"]) <= kit_limit
+
+
+def test_physical_cells_carry_area_and_supplies_only(tt_lib):
+    for name, pins in (("tap_1", ["VGND", "VPWR"]), ("fill_1", ["VGND", "VNB", "VPB", "VPWR"])):
+        c = cell(tt_lib, name)
+        assert [plain(p.args[0]) for p in c.get_groups("pg_pin")] == pins
+        assert c.get_groups("pin") == [] and c.get("cell_leakage_power") is None
+        assert float(c["area"]) == pytest.approx(1.8768)
