@@ -63,7 +63,9 @@ First round (DR-1 to DR-11)
      - characterisation pays the model load per point
      - the characteriser prints its job count per corner; a test that a corner's job list stays
        within 100
-     - open: the characteriser (step 3)
+     - holds: one ngspice process an arc (models loaded once, every point in one session), one
+       folder a job, ``-j`` by count; ``tests/test_char.py``: a plan of 100 jobs passes and one of
+       101 is refused. inv_1: 2 jobs a corner, 6 s a corner on 8 cores (CI run of 497c8e1)
    * - DR-10
      - the macro transient does not fit as planned
      - shuttle.toml's bench minutes from a measured run; the acceptance run's time in the issue's
@@ -129,7 +131,8 @@ Second review (P-1 to P-13)
    * - P-7
      - characterisation on a "c" netlist drops real resistance
      - parasitics "rc" for every cell with devices; signoff's pex and arcs on that netlist
-     - open: the characteriser (step 3)
+     - holds: inv_1 has ``parasitics = "rc"``; the characteriser simulates the netlist
+       ``signoff extract`` writes, and signoff's arcs pass on it at tt and ss (CI run of 497c8e1)
    * - P-8
      - the least width is not the rule's
      - ``tests/test_pcells.py``: ``Mos`` refuses W 0.36 and 0.415 (one grid step short) and draws
@@ -171,6 +174,14 @@ CI time (DR-8, P-13)
      - cores
      - ``.ci/run`` wall time
      - budget
+   * - ``.ci/run`` on a clean clone of commit 497c8e1 with the shared copy beside it, empty HOME
+     - 8
+     - 56 s (make test 52 s)
+     - 20 min
+   * - the same under ``taskset -c 0,1``
+     - 2
+     - 55 s (make test 51 s)
+     - 60 min
    * - ``.ci/run`` on a clean clone of commit e03bc0a with the shared copy beside it, empty HOME
      - 8
      - 14 s (make test 10 s)
@@ -188,10 +199,11 @@ CI time (DR-8, P-13)
      - 27 s (make test 19 s)
      - 90 min (then)
 
-Every run ended in SIGNOFF OPEN, each failing item on the pending list. In the runs of e03bc0a the
-clone had the shared copy beside it, so lock ran and passed; in those of 58db7d7 it had none, and
-lock was not applicable. The runs are short because only the drawn checks and logic of three cells
-run yet; each issue re-times them.
+Every run ended in SIGNOFF OPEN, each failing item on the pending list. In the runs of 497c8e1 and
+e03bc0a the clone had the shared copy beside it, so lock ran and passed; in those of 58db7d7 it had
+none, and lock was not applicable. From 497c8e1 on, make test characterises both corners (about
+6 s a corner for inv_1, and about 5 s a corner to read the kit's Liberty) and runs the
+characteriser's ngspice tests; each issue re-times the runs.
 
 Cases from the second reading
 -----------------------------

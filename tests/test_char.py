@@ -243,10 +243,16 @@ def test_measure_against_hand_worked_waveform(out_rise):
     assert m["cap_pf"] == pytest.approx(2e-15 / 1.8 * 1e12 * (1 if not out_rise else -1), rel=2e-3)
 
 
-def test_unsettled_output_is_refused():
-    with pytest.raises(M.RunError, match="not settled"):
-        M.measure_arc_run(hand_wave(True, end_level=1.7), hand_run(True), 1.8, TH, "a", "y",
-                          ["v_vpwr"])
+@pytest.mark.parametrize("end_level,refused", [(1.8 - 0.0181, True), (1.8 - 0.0179, False)])
+def test_settling_limit_just_past_and_within(end_level, refused):
+    """The output must end within CHAR_SETTLED x VDD (18 mV at 1.8 V) of its rail."""
+    assert T.CHAR_SETTLED * 1.8 == pytest.approx(0.018)
+    args = (hand_wave(True, end_level=end_level), hand_run(True), 1.8, TH, "a", "y", ["v_vpwr"])
+    if refused:
+        with pytest.raises(M.RunError, match="not settled"):
+            M.measure_arc_run(*args)
+    else:
+        assert M.measure_arc_run(*args)["delay_ns"] > 0
 
 
 def test_no_crossing_is_refused():

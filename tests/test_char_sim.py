@@ -186,3 +186,15 @@ def test_physical_cells_carry_area_and_supplies_only(tt_lib):
         assert [plain(p.args[0]) for p in c.get_groups("pg_pin")] == pins
         assert c.get_groups("pin") == [] and c.get("cell_leakage_power") is None
         assert float(c["area"]) == pytest.approx(1.8768)
+
+
+def test_kit_cell_takes_function_and_area_from_the_kit_liberty(tmp_path):
+    from zedrail.char.cellspec import cell_spec
+    (tmp_path / "sky130_fd_sc_hd__nand2_1.spice").write_text(
+        "* stand-in netlist: only its port line is read here\n"
+        ".subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y\n.ends\n")
+    c = cell_spec("sky130_fd_sc_hd__nand2_1", TT.name, tmp_path)
+    assert c.functions == {"Y": "(!A) | (!B)"} and c.area == pytest.approx(3.7536)
+    assert [a.sense for a in c.arcs()] == ["negative_unate", "negative_unate"]
+    with pytest.raises(K.KitLibError, match="no cell sky130_fd_sc_hd__nokit_1"):
+        cell_spec("sky130_fd_sc_hd__nokit_1", TT.name, tmp_path)

@@ -6,6 +6,8 @@
     zedrail liberty [--corner C] [-j N] [CELL ...]
                                 Liberty of each corner from ngspice runs on build/extracted/CELL.spice
                                 to --out (build/lib); kit cells (sky130_fd_sc_hd__*) too, by name
+    zedrail compare OURS KIT --kit-by-us LIB
+                                our cell beside the kit's at the middle grid entry, a Markdown table
     zedrail verilog [CELL ...]  each cell's Verilog with specify delays from the tt Liberty in
                                 --lib-dir (lib), to --out (build/verilog)
 """
@@ -40,7 +42,17 @@ def main(argv=None) -> int:
     vg.add_argument("cells", nargs="*")
     vg.add_argument("--lib-dir", default="lib", help="folder of the tt Liberty (default lib)")
     vg.add_argument("--out", default="build/verilog")
+    cp = sub.add_parser("compare", help="our cell beside the kit's at the middle grid entry (Markdown)")
+    cp.add_argument("ours")
+    cp.add_argument("kit")
+    cp.add_argument("--corner", default="tt_025C_1v80")
+    cp.add_argument("--lib", default="lib/zedrail_12t__tt_025C_1v80.lib", help="our Liberty")
+    cp.add_argument("--kit-by-us", required=True, help="the kit cell's Liberty from zedrail liberty")
     args = ap.parse_args(argv)
+    if args.step == "compare":
+        from zedrail.char.compare import table
+        print(table(args.ours, args.kit, Path(args.lib), Path(args.kit_by_us), args.corner), end="")
+        return 0
     if args.step == "cells":
         print("\n".join(GENERATORS))
         return 0
