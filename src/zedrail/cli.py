@@ -35,7 +35,8 @@ def main(argv=None) -> int:
     lb = sub.add_parser("liberty", help="characterise cells into one Liberty file a corner")
     lb.add_argument("cells", nargs="*")
     lb.add_argument("--corner", action="append", help="a corner of the configuration (default all)")
-    lb.add_argument("-j", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+    lb.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)),
+                    help="ngspice processes at once (default: the cores this process may use)")
     lb.add_argument("--out", default="build/lib")
     lb.add_argument("--name", default=None, help="library base name (default zedrail_12t)")
     vg = sub.add_parser("verilog", help="write Verilog with specify delays from the tt Liberty")
@@ -45,13 +46,14 @@ def main(argv=None) -> int:
     cp = sub.add_parser("compare", help="our cell beside the kit's at the middle grid entry (Markdown)")
     cp.add_argument("ours")
     cp.add_argument("kit")
-    cp.add_argument("--corner", default="tt_025C_1v80")
-    cp.add_argument("--lib", default="lib/zedrail_12t__tt_025C_1v80.lib", help="our Liberty")
+    cp.add_argument("--lib", default=None, help="our tt Liberty (default: lib/'s)")
     cp.add_argument("--kit-by-us", required=True, help="the kit cell's Liberty from zedrail liberty")
     args = ap.parse_args(argv)
     if args.step == "compare":
         from zedrail.char.compare import table
-        print(table(args.ours, args.kit, Path(args.lib), Path(args.kit_by_us), args.corner), end="")
+        from zedrail.char.verilog import tt_corner, tt_lib
+        lib = Path(args.lib) if args.lib else tt_lib()
+        print(table(args.ours, args.kit, lib, Path(args.kit_by_us), tt_corner().name), end="")
         return 0
     if args.step == "cells":
         print("\n".join(GENERATORS))
