@@ -6,11 +6,11 @@ from pathlib import Path
 import klayout.db as db
 
 from zedrail.cells.fill import draw_fill
-from zedrail.cells.frame import check_frame
+from zedrail.cells.frame import check_frame, outline
 from zedrail.cells.inv import FUNCTIONS as INV_FUNCTIONS
 from zedrail.cells.inv import draw_inv
 from zedrail.cells.tap import draw_tap
-from zedrail.tech import DBU, LAYERS
+from zedrail.tech import DBU
 
 GENERATORS = {
     "inv_1": draw_inv,
@@ -54,8 +54,8 @@ def write_gds(name: str, out_dir: Path) -> Path:
 
 def outline_area(name: str) -> float:
     """Area of the cell's prBoundary outline, um2: the LEF SIZE and the Liberty area."""
-    layout = draw(name)
-    box = layout.top_cell().bbox_per_layer(layout.layer(*LAYERS["prBoundary"]))
+    layout = draw(name)                  # held: a cell's box needs its layout alive
+    box = outline(layout.top_cell())
     if box.empty():
         raise ValueError(f"{name} has no prBoundary outline")
     return round(box.width() * box.height() * DBU * DBU, 6)

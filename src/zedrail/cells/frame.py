@@ -78,6 +78,11 @@ def _covers(outer: db.Region, x0: float, y0: float, x1: float, y1: float) -> boo
     return (db.Region(db.Box(nm(x0), nm(y0), nm(x1), nm(y1))) - outer).is_empty()
 
 
+def outline(cell: db.Cell) -> db.Box:
+    """The cell's prBoundary box in database units; empty when it has none."""
+    return db.Region(cell.begin_shapes_rec(layer(cell.layout(), "prBoundary"))).bbox()
+
+
 def check_frame(cell: db.Cell) -> list:
     """What in a drawn cell's frame breaks the template; empty when it holds.
 
@@ -86,10 +91,10 @@ def check_frame(cell: db.Cell) -> list:
     its outline widened by those strips, and covers its p band with hvtp up to HVTP_Y1.
     """
     layout = cell.layout()
-    outline = db.Region(cell.begin_shapes_rec(layer(layout, "prBoundary"))).bbox()
-    if outline.empty():
+    box = outline(cell)
+    if box.empty():
         return [f"{cell.name}: no prBoundary"]
-    w, h, e = outline.width() * layout.dbu, T.HEIGHT, T.IMPLANT_PAST_EDGE
+    w, h, e = box.width() * layout.dbu, T.HEIGHT, T.IMPLANT_PAST_EDGE
     got = {name: db.Region(cell.begin_shapes_rec(layer(layout, name))).merged()
            for name in ("nsdm", "psdm", "hvtp")}
     errs = []

@@ -13,6 +13,7 @@ from pathlib import Path
 from liberty.boolean_functions import parse_boolean_function
 
 from zedrail.char import kitlib
+from zedrail.views.cdl import logical_lines
 
 # supply ports by the kit's names: Liberty pg_type, and whether it sits at VDD
 SUPPLIES = {
@@ -103,13 +104,7 @@ def subckt_ports(netlist: Path, name: str) -> tuple[str, ...]:
     """The port order of .subckt `name` in a SPICE netlist (continuation lines joined)."""
     if not netlist.is_file():
         raise CellError(f"no netlist {netlist}: run `signoff extract signoff/zedrail.toml {name}`")
-    lines = []
-    for raw in netlist.read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for ln in lines:
+    for _, ln in logical_lines(netlist.read_text(), CellError):
         tok = ln.split()
         if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == name:
             return tuple(t for t in tok[2:] if "=" not in t)

@@ -112,7 +112,7 @@ def measure_arc(job: Job, runs: list, where: Path, corner: Corner, th: dict,
         try:
             m = M.measure_arc_run(w, r, vdd, th, arc.related, arc.pin, power)
         except M.RunError as e:
-            raise M.RunError(f"{where / r.file}: {e}") from None
+            raise M.RunError(f"{where}: {e}") from None
         t = per_side.setdefault(r.side, {k: np.full(shape, np.nan) for k in TABLES})
         t[f"cell_{r.out_edge}"][r.i_slew, r.i_load] = m["delay_ns"]
         t[f"{r.out_edge}_transition"][r.i_slew, r.i_load] = m["slew_ns"]

@@ -27,14 +27,14 @@ class Subckt:
         return DIRECTIONS[self.pininfo[port]]
 
 
-def _lines(text: str):
+def logical_lines(text: str, error=CdlError):
     """Logical lines with their first physical line number; '+' continues the previous line."""
     out = []
     for n, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if line.startswith("+"):
             if not out:
-                raise CdlError(f"line {n}: continuation with nothing to continue")
+                raise error(f"line {n}: continuation with nothing to continue")
             out[-1] = (out[-1][0], out[-1][1] + " " + line[1:].strip())
         elif line:
             out.append((n, line))
@@ -46,7 +46,7 @@ def read_cdl(path, cell: str) -> Subckt:
     if not path.is_file():
         raise CdlError(f"{path}: no such CDL file")
     sub = None
-    for n, line in _lines(path.read_text()):
+    for n, line in logical_lines(path.read_text()):
         words = line.split()
         key = words[0].upper()
         where = f"{path}:{n}"

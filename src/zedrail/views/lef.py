@@ -12,6 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from zedrail import template as T
+from zedrail.cells.frame import outline
 from zedrail.pcells.draw import layer
 from zedrail.views.antenna import diff_areas, gate_areas
 from zedrail.views.cdl import read_cdl
@@ -78,10 +79,10 @@ def cell_lef(gds: Path, cdl: Path, cell: str) -> str:
         raise LefError(f"{gds}: no cell {cell}")
     sub = read_cdl(cdl, cell)
     dbu = layout.dbu
-    outline = db.Region(top.begin_shapes_rec(layer(layout, "prBoundary"))).bbox()
-    if outline.empty() or outline.left != 0 or outline.bottom != 0:
+    box = outline(top)
+    if box.empty() or box.left != 0 or box.bottom != 0:
         raise LefError(f"{gds}: {cell} has no prBoundary at the origin")
-    w, h = outline.width() * dbu, outline.height() * dbu
+    w, h = box.width() * dbu, box.height() * dbu
     if abs(h - T.HEIGHT) > 1e-6 or abs(w / T.SITE_WIDTH - round(w / T.SITE_WIDTH)) > 1e-6:
         raise LefError(f"{cell}: outline {w} x {h} is not on the {T.SITE_NAME} site")
 
@@ -99,7 +100,7 @@ def cell_lef(gds: Path, cdl: Path, cell: str) -> str:
     if "VPB" in pins:
         pins["VPB"] = [("nwell", b) for b in rectangles(nwell)]
     if "VNB" in pins:
-        pins["VNB"] = [("pwell", b) for b in rectangles(db.Region(outline) - nwell)]
+        pins["VNB"] = [("pwell", b) for b in rectangles(db.Region(box) - nwell)]
     missing = [p for p, shapes in pins.items() if not shapes]
     if missing:
         raise LefError(f"{cell}: no drawn shape for port {', '.join(missing)}")
