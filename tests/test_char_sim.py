@@ -9,6 +9,7 @@ definition), and the grid and thresholds (against the kit's Liberty). Needs the 
 """
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -198,3 +199,30 @@ def test_kit_cell_takes_function_and_area_from_the_kit_liberty(tmp_path):
     assert [a.sense for a in c.arcs()] == ["negative_unate", "negative_unate"]
     with pytest.raises(K.KitLibError, match="no cell sky130_fd_sc_hd__nokit_1"):
         cell_spec("sky130_fd_sc_hd__nokit_1", TT.name, tmp_path)
+
+
+def test_opensta_reports_power_from_the_committed_liberty(tmp_path):
+    """Power tables are indexed by input_transition_time, as Liberty names it in power templates;
+    indexed by input_net_transition, OpenSTA's report_power stops with STA-0226 (seen in the
+    first routed block's reports). Leakage of one inv_1 is the mean of its two states."""
+    lib = ROOT / "lib" / f"{T.LIB_NAME}__{TT.name}.lib"
+    text = lib.read_text()
+    power = text[text.index("power_lut_template"):]
+    assert "variable_1 : input_transition_time" in power.split("}")[0]
+    (tmp_path / "top.v").write_text("module top (a, y);\n  input a;\n  output y;\n"
+                                    "  inv_1 u0 (.A(a), .Y(y));\nendmodule\n")
+    (tmp_path / "power.tcl").write_text(
+        f"read_liberty {lib}\nread_verilog {tmp_path / 'top.v'}\nlink_design top\n"
+        "create_clock -name c -period 10\nset_input_delay 0 -clock c [all_inputs]\n"
+        "set_output_delay 0 -clock c [all_outputs]\nreport_power -digits 6\n")
+    run = subprocess.run(["sta", "-exit", "-no_init", "-no_splash", str(tmp_path / "power.tcl")],
+                         capture_output=True, text=True)
+    out = run.stdout + run.stderr
+    assert run.returncode == 0 and "226" not in out, out
+    total = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", out, re.M)
+    assert total, out
+    leak_w = float(total[3])
+    states = [float(v) for v in re.findall(r"leakage_power \(\) \{\s*value : ([\d.eE+-]+);",
+                                           text[text.index("cell (\"inv_1\")"):])]
+    assert len(states) == 2
+    assert leak_w == pytest.approx(1e-9 * sum(states) / 2, rel=0.01)

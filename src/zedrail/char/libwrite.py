@@ -20,7 +20,10 @@ from zedrail.char.limits import output_limits
 DIGITS = 10
 UNITS = [("time_unit", "1ns"), ("voltage_unit", "1V"), ("current_unit", "1mA"),
          ("leakage_power_unit", "1nW"), ("pulling_resistance_unit", "1kohm")]
-TEMPLATE_VARS = ("input_net_transition", "total_output_net_capacitance")
+# Liberty names the input slew differently in timing and power templates; OpenSTA's report_power
+# stops (STA-0226, unsupported table axes) on a power table indexed by input_net_transition.
+TEMPLATE_VARS = {"lu_table_template": ("input_net_transition", "total_output_net_capacitance"),
+                 "power_lut_template": ("input_transition_time", "total_output_net_capacitance")}
 
 
 def lib_name(corner: Corner, base: str = T.LIB_NAME) -> str:
@@ -44,8 +47,9 @@ def table(kind: str, template: str, slews, loads, values: np.ndarray) -> Group:
 
 def lut_template(kind: str, name: str, n1: int, n2: int) -> Group:
     g = Group(kind, [EscapedString(name)])
-    g.attributes += [Attribute("variable_1", TEMPLATE_VARS[0]),
-                     Attribute("variable_2", TEMPLATE_VARS[1]),
+    var1, var2 = TEMPLATE_VARS[kind]
+    g.attributes += [Attribute("variable_1", var1),
+                     Attribute("variable_2", var2),
                      Attribute("index_1", [row(range(1, n1 + 1))]),
                      Attribute("index_2", [row(range(1, n2 + 1))])]
     return g
