@@ -1,10 +1,15 @@
 # zedrail: build the library's views and sign them off.
-#   make          set up the package and build every view (GDS, LEF, Liberty, Verilog delays)
+#   make          set up the package, build every view (GDS, LEF, Liberty, Verilog delays) and
+#                 route the test block
 #   make lib      Liberty of every corner from ngspice on the extracted netlists (build/lib)
 #   make verilog  each cell's Verilog with specify delays from the tt Liberty (build/verilog)
 #   make test     pytest, then `signoff run signoff/zedrail.toml`; prints signoff/pending
-#   make views    copy the built LEF, Liberty and Verilog into lef/, lib/ and cells/ (the
-#                 committed views signoff's rebuilt compares)
+#   make block    place and route the test block on platform/zedrail12t with ORFS (build/block);
+#                 check_antennas fails it on any violation; its GDS is re-streamed whenever a
+#                 cell's GDS changes
+#   make views    copy the built LEF, Liberty, Verilog, platform files and block sources into
+#                 lef/, lib/, cells/, platform/ and block/ (the committed views signoff's rebuilt
+#                 compares)
 SHELL := bash
 PYTHON ?= python3
 # this tree's sources, whichever clone the editable install last pointed at
@@ -14,9 +19,14 @@ SIGNOFF_CONFIG := signoff/zedrail.toml
 # ngspice processes at once for the characteriser (one thread each)
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup gds lef extract lib verilog views compare test pytest signoff clean
+CELLS := $(shell $(ZEDRAIL) cells)
+CELL_GDS := $(CELLS:%=build/gds/%.gds)
+SOURCES := $(shell find src/zedrail -name '*.py')
 
-all: setup gds lef lib verilog
+.PHONY: all setup gds lef extract lib verilog platform blocksrc block views compare test pytest \
+	signoff clean
+
+all: setup gds lef lib verilog block
 
 setup: build/.setup
 
@@ -24,7 +34,10 @@ build/.setup: pyproject.toml
 	$(PYTHON) -m pip install -q -e '.[test]'
 	mkdir -p build && touch $@
 
-gds: setup
+# every cell's GDS, redrawn when a source changes (the block's GDS follows them)
+gds: $(CELL_GDS)
+
+$(CELL_GDS) &: $(SOURCES) build/.setup
 	$(ZEDRAIL) gds --out build/gds
 
 lef: gds
@@ -53,16 +66,55 @@ compare: lib
 	  $(ZEDRAIL) compare inv_1 $(KIT_INV) --lib build/lib/zedrail_12t__tt_025C_1v80.lib \
 	    --kit-by-us build/compare/kit_by_zedrail__tt_025C_1v80.lib; } > doc/kit_comparison.md
 
-views: lef lib verilog
+platform: lef
+	$(ZEDRAIL) platform --lef-dir build/lef --out build/platform/zedrail12t
+
+blocksrc: setup
+	$(ZEDRAIL) block --out build/blocksrc
+
+# ---- the routed test block (architecture, Section 8) ----
+# The flow reads the committed platform and block sources (held equal to a rebuild by signoff's
+# rebuilt), so `make gds` after a cell change re-streams the block without routing it again.
+# ORFS runs its steps one at a time (its Makefile is not -j safe) on $(JOBS) cores.
+ORFS = env -u MAKEFLAGS -u MFLAGS $(MAKE) -C $(FLOW_HOME) --no-print-directory \
+	DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block/orfs NUM_CORES=$(JOBS)
+BLOCK_RESULTS := build/block/orfs/results/zedrail12t/zedrail_block/base
+BLOCK_INPUTS := $(wildcard platform/zedrail12t/*.* platform/zedrail12t/lef/*.lef block/*.*) \
+	$(wildcard lib/*tt_025C_1v80.lib)
+
+build/block/6_final.odb: $(BLOCK_INPUTS) | $(CELL_GDS)
+	rm -rf build/block && mkdir -p build/block
+	env time -f %e -o build/block/flow_seconds.txt $(ORFS) finish
+	BLOCK_ODB=$(BLOCK_RESULTS)/6_final.odb ANTENNA_REPORT=build/block/antennas.rpt \
+	  openroad -exit -no_init -no_splash block/antennas.tcl > build/block/antennas.log 2>&1
+	$(ZEDRAIL) antennas build/block/antennas.log
+	cp -r build/block/orfs/logs/zedrail12t/zedrail_block/base build/block/logs
+	cp $(BLOCK_RESULTS)/6_final.def $(BLOCK_RESULTS)/6_final.v build/block/
+	cp $(BLOCK_RESULTS)/6_final.odb $@
+
+build/block/6_final.gds: build/block/6_final.odb $(CELL_GDS)
+	$(ORFS) do-gds
+	cp $(BLOCK_RESULTS)/6_final.gds $@
+
+block: build/block/6_final.gds
+	@$(ZEDRAIL) block-report build/block --cores $(JOBS) \
+	  --run "make block at $$(git describe --always --dirty 2>/dev/null || echo 'a tree with no git')" \
+	  | tee build/block/report.md
+
+views: lef lib verilog platform blocksrc
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
-	for c in $$($(ZEDRAIL) cells); do cp build/verilog/$$c.v cells/$$c/$$c.v; done
+	for c in $(CELLS); do cp build/verilog/$$c.v cells/$$c/$$c.v; done
+	mkdir -p platform/zedrail12t/lef
+	cp build/platform/zedrail12t/*.* platform/zedrail12t/
+	cp build/platform/zedrail12t/lef/*.lef platform/zedrail12t/lef/
+	cp build/blocksrc/*.* block/
 
-pytest: setup extract
+pytest: setup extract block
 	$(PYTHON) -m pytest -q
 
 # OPEN (every failure is on signoff/pending) and PASS pass; FAIL and ERROR fail.
-signoff: gds lef lib verilog
+signoff: gds lef lib verilog platform blocksrc block
 	@set -o pipefail; signoff run $(SIGNOFF_CONFIG) | tee build/signoff.txt; rc=$$?; \
 	echo; echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; \
 	exit $$rc

@@ -10,6 +10,12 @@
                                 our cell beside the kit's at the middle grid entry, a Markdown table
     zedrail verilog [CELL ...]  each cell's Verilog with specify delays from the tt Liberty in
                                 --lib-dir (lib), to --out (build/verilog)
+    zedrail platform            the ORFS platform's generated files, to --out
+                                (build/platform/zedrail12t)
+    zedrail block               the test block's netlist, SDC and ORFS config, to --out
+                                (build/blocksrc)
+    zedrail antennas LOG        fails unless OpenROAD's check_antennas log has no violation
+    zedrail block-report DIR    the routed block's figures (Markdown) from the flow's files in DIR
 """
 
 import argparse
@@ -48,7 +54,20 @@ def main(argv=None) -> int:
     cp.add_argument("kit")
     cp.add_argument("--lib", default=None, help="our tt Liberty (default: lib/'s)")
     cp.add_argument("--kit-by-us", required=True, help="the kit cell's Liberty from zedrail liberty")
+    pf = sub.add_parser("platform", help="write the ORFS platform's generated files")
+    pf.add_argument("--lef-dir", default="build/lef")
+    pf.add_argument("--out", default="build/platform/zedrail12t")
+    bk = sub.add_parser("block", help="write the test block's netlist, SDC and ORFS config")
+    bk.add_argument("--out", default="build/blocksrc")
+    an = sub.add_parser("antennas", help="fail on any violation in a check_antennas log")
+    an.add_argument("log")
+    br = sub.add_parser("block-report", help="the routed block's figures as Markdown")
+    br.add_argument("dir", help="the flow's results, reports and logs, as make block leaves them")
+    br.add_argument("--run", required=True, help="what made the run, e.g. a commit")
+    br.add_argument("--cores", type=int, required=True, help="the cores the flow was given")
     args = ap.parse_args(argv)
+    if args.step in ("platform", "block", "antennas", "block-report"):
+        return block_steps(args)
     if args.step == "compare":
         from zedrail.char.compare import table
         from zedrail.char.verilog import tt_corner, tt_lib
@@ -107,6 +126,36 @@ def verilog(args) -> int:
         print(f"zedrail verilog: {e}", file=sys.stderr)
         return 1
     return 0
+
+
+def block_steps(args) -> int:
+    from zedrail import block, platform
+    try:
+        if args.step == "platform":
+            paths = platform.write(Path(args.out), Path(args.lef_dir))
+        elif args.step == "block":
+            paths = block.write_sources(Path(args.out))
+        elif args.step == "antennas":
+            counts = block.antenna_counts(Path(args.log).read_text())
+            print(f"check_antennas: {counts['net']} net and {counts['pin']} pin violations")
+            return 1 if counts["net"] or counts["pin"] else 0
+        else:
+            d = Path(args.dir)
+            print(block.report(d / "6_final.def", Path("platform") / platform_lef(),
+                               d / "logs" / "5_2_route.log", d / "antennas.log",
+                               sorted((d / "logs").glob("[1-6]_*.log")),
+                               d / "flow_seconds.txt", args.run, args.cores), end="")
+            return 0
+    except (ValueError, FileNotFoundError) as e:
+        print(f"zedrail {args.step}: {e}", file=sys.stderr)
+        return 1
+    print("\n".join(str(p) for p in paths))
+    return 0
+
+
+def platform_lef() -> str:
+    from zedrail import template as T
+    return f"{T.PLATFORM_NAME}/lef/{T.LIB_NAME}.lef"
 
 
 if __name__ == "__main__":

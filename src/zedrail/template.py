@@ -184,6 +184,28 @@ CHAR_LEAKAGE_GMIN = 1e-15
 # (input slew index, load index): the middle of the 7 x 7 grid.
 VERILOG_DELAY_ENTRY = (3, 3)
 
+# ---- ORFS platform and routed test block (architecture, Section 8) ----------------------------
+PLATFORM_NAME = "zedrail12t"                 # platform/zedrail12t, PLATFORM for ORFS
+TAP_CELL = "tap_1"                           # the flow's tap and endcap (tapcell.tcl)
+FILL_CELLS = ("fill_1",)                     # the flow's FILL_CELLS
+# The test block: BLOCK_INPUTS trunks of BLOCK_TRUNK_STAGES cells, each trunk's end fanning out to
+# BLOCK_FANOUT branches of BLOCK_BRANCH_STAGES cells, each branch ending at an output port, so
+# no instance is dead logic (the flow's floorplan removes dead logic). 2 x (20 + 4 x 40) = 360
+# inverters, about the 376 of the first routing probe (architecture, Section 8).
+BLOCK_NAME = "zedrail_block"
+BLOCK_INPUTS = 2
+BLOCK_TRUNK_STAGES = 20
+BLOCK_FANOUT = 4
+BLOCK_BRANCH_STAGES = 40
+# Ports stay few: a small die has a few hundred pin slots and the flow stops with PPL-0024 when
+# they run out (216 slots on this block's die in its first run).
+BLOCK_MAX_PORTS = 16
+BLOCK_CORE_UTILIZATION = 70                  # %, cell area over core area, taps and fill aside
+BLOCK_CORE_MARGIN = 2.0                      # um from die to core; the flow snaps it to sites and rows
+BLOCK_ASPECT_RATIO = 1.0                     # core height over width
+# A combinational block: a virtual clock of this period times its port-to-port paths.
+BLOCK_PERIOD_NS = 10.0
+
 
 def check_template() -> list[str]:
     """Consistency of the numbers above with the rules they cite; empty when all hold."""

@@ -19,7 +19,7 @@ from zedrail.views.cdl import read_cdl
 
 LABELS = {"li1.label": "li1", "met1.label": "met1"}
 SUPPLY_USE = {"VPWR": "POWER", "VGND": "GROUND", "VPB": "POWER", "VNB": "GROUND"}
-CLASSES = {"tap_1": "CORE WELLTAP", "fill_1": "CORE SPACER"}     # the rest: CORE
+CLASSES = {T.TAP_CELL: "CORE WELLTAP", **{f: "CORE SPACER" for f in T.FILL_CELLS}}  # the rest: CORE
 
 
 class LefError(ValueError):
