@@ -33,9 +33,13 @@ First round (DR-1 to DR-11)
      - open: the shuttle macro (step 11)
    * - DR-4
      - routed check cannot see every cell
-     - a test comparing the masters of the final database with the library's row cells; signoff's
-       routed check
-     - open: the ORFS platform and test block (step 4)
+     - ``tests/test_block.py``: the masters of the routed block's final DEF are exactly the library's
+       row cells (inv_1 360, as generated; tap_1 and fill_1 placed by the flow); a list with one
+       master fewer or one from elsewhere fails, naming it; a missing, garbled or miscounted DEF
+       fails with its reason. Every instance is dont_touch from the power-grid step on and the
+       repair steps are off (platform/zedrail12t/config.mk). signoff's routed check: every row cell
+       used as now drawn
+     - holds (pytest and signoff in ``make test``; clean-clone CI run of dca231a)
    * - DR-5
      - pin access grid does not survive placement
      - ``tests/test_template.py``: inv_1's A and Y each hold an mcon square on an li1 track crossing
@@ -103,15 +107,18 @@ Second review (P-1 to P-13)
        in flipped rows (the kit's KLayout deck) showed hvtp.1 and hvtp.2 errors where a band that
        stopped at the edge met a diagonal neighbour, and none once it ran 0.19 past VPWR; with
        every gap filled, three staggered rows gave no error at all. Routed part: signoff's routed
-       check on the test block
-     - drawn part holds; routed part open: the test block (step 4)
+       check (KLayout and Magic DRC) on the test block, whose cells of adjacent rows meet at a
+       corner in 656 places (fill_1/inv_1 294, inv_1/inv_1 232, inv_1/tap_1 50, fill_1/tap_1 40,
+       fill_1/fill_1 40; the block's report, counted from its DEF)
+     - holds: routed DRC finds no violation (clean-clone CI run of dca231a)
    * - P-3
      - no filler
      - drawn part: fill_1 (one site, rails, nwell, implant and hvtp bands, markers, no devices; LEF
        CLASS CORE SPACER) passes drc (both decks), lvs, pex, lef and abutment with inv_1 and tap_1
        in every pair and flip (signoff run of the clean clone in "CI time"). Routed part: signoff's
-       routed check on the test block
-     - drawn part holds; routed part open: the test block (step 4)
+       routed check on the test block, whose rows the flow fills with 267 fill_1 (utilisation with
+       fill 100%); DRC finds no nwell or LU error and LVS matches every body
+     - holds (clean-clone CI run of dca231a)
    * - P-4
      - the LEF has no antenna areas
      - ``tests/test_views.py``: inv_1's ANTENNAGATEAREA 0.2475 against 0.65 x 0.15 + 1.0 x 0.15,
@@ -122,8 +129,11 @@ Second review (P-1 to P-13)
      - holds; OpenROAD reading them is P-11
    * - P-5
      - a tap that no longer ties its well passes every cell check
-     - signoff's routed check; a [[fault]] that deletes tap_1's strap and must fail routed's LVS
-     - open: the test block (step 4)
+     - the [[fault]] tap_strap_cut (``tests/cases/faults/tap_strap_cut.patch``) deletes tap_1's li1
+       strap from the n+ tap to VPWR; its build (``make block``) redraws the GDS and re-streams the
+       block; signoff's faults check finds routed's LVS failing: "port vdd lacks 360 pfet_01v8_hvt
+       body", the rows' wells left as their own nets
+     - holds (faults check of the clean-clone CI run of dca231a)
    * - P-6
      - the planned dr_and2_1 topology leaks the data in its supply charge
      - the topology study's table in doc/; later the side-channel rows on the extracted netlist
@@ -146,13 +156,19 @@ Second review (P-1 to P-13)
      - holds
    * - P-10
      - a cell fault reaches the routed check only as a stale block
-     - the block's GDS re-streamed from the cells' GDS by a make dependency; the tap-strap fault
-       fails routed's LVS, not ``uses``
-     - open: the test block (step 4)
+     - the block's GDS (``build/block/6_final.gds``) depends in the Makefile on every cell's GDS,
+       which depends on the sources; the tap-strap fault's build redraws tap_1 and re-streams the
+       block without routing it again, ``uses`` passes and LVS fails (P-5)
+     - holds (faults check of the clean-clone CI run of dca231a)
    * - P-11
      - antennas are checked nowhere
-     - OpenROAD's check_antennas on the test block and the macro; a violation fails the make target
-     - open: the test block (step 4)
+     - ``make block`` runs OpenROAD's check_antennas on the routed block and fails on any
+       violation (``zedrail antennas``): 0 net and 0 pin violations, so no diode cell is needed
+       yet. ``tests/test_block.py`` plants inv_1's input on a li1 wire 5% past and 5% short of
+       the length at which li1's side-area ratio reaches 75 (the kit's tech LEF, no diffusion):
+       the first fails, the second passes, and OpenROAD's ratio agrees with 2 L t / G within 2%,
+       so it reads inv_1's ANTENNAGATEAREA. The shuttle macro's check comes with the macro
+     - holds for the test block (clean-clone CI run of dca231a); open for the macro (step 11)
    * - P-12
      - fixed netlist variants go stale, and the hold bound has no just-past case
      - named variants applied at run time to whichever netlist is simulated; hold_leak_x just under

@@ -275,3 +275,14 @@ def test_utilisation_agrees_with_the_flows_own_design_area_lines():
         assert area == pytest.approx(um2, abs=0.5)
         assert 100 * area / a["core"] == pytest.approx(pct, abs=0.5)
     assert a["logic"] + a["taps"] + a["fill"] == pytest.approx(a["core"])
+
+
+def test_diagonal_meetings_both_ways_and_none_where_edges_miss():
+    """u0 (lower row) ends at 1.38 where f1 (upper) starts; u1 (upper) ends at 3.22 where f0
+    (lower) starts; t0 ends at 1.84 where u1 starts; f0 ends at 3.68 where u2 starts. u2's
+    right edge and f1's meet nothing."""
+    widths = {"inv_1": 1380, "tap_1": 460, "fill_1": 460}
+    found = B.diagonal_meetings(CASES / "diagonal.def", widths)
+    assert found == {("fill_1", "inv_1"): 3, ("inv_1", "tap_1"): 1}
+    with pytest.raises(B.BlockError, match="u0 is a inv_1, whose width is unknown"):
+        B.diagonal_meetings(CASES / "diagonal.def", {"tap_1": 460, "fill_1": 460})

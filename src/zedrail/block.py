@@ -227,6 +227,29 @@ def wall_seconds(path: Path) -> float:
     return float(text)
 
 
+def diagonal_meetings(final_def: Path, widths: dict) -> dict:
+    """{(master, master): count} of places where a cell's right edge in one row lies on the
+    left edge of a cell in the row above or below: there the two meet at a corner only, which the
+    abutment check (side by side, and stacked on one edge) never tries (design review P-2)."""
+    text = final_def.read_text()
+    rows = {}
+    for name, master, x, y in re.findall(
+            r"^\s*- (\S+) (\S+) .*?\( (-?\d+) (-?\d+) \) [NSEFW]{1,2}", text, re.M):
+        if master not in widths:
+            raise BlockError(f"{final_def}: {name} is a {master}, whose width is unknown")
+        rows.setdefault(int(y), []).append((int(x), int(x) + widths[master], master))
+    counts = {}
+    ys = sorted(rows)
+    for lower, upper in zip(ys, ys[1:]):
+        for here, there in ((rows[lower], rows[upper]), (rows[upper], rows[lower])):
+            starts = {x0: m for x0, _, m in there}
+            for _, x1, m in here:
+                if x1 in starts:
+                    key = tuple(sorted((m, starts[x1])))
+                    counts[key] = counts.get(key, 0) + 1
+    return counts
+
+
 def areas(final_def: Path, lef: Path) -> dict:
     """Core, logic-cell, tap and fill areas (um2) of a placed block, from its DEF and LEF."""
     rows = def_rows(final_def)
@@ -254,6 +277,9 @@ def report(final_def: Path, lef: Path, route_log: Path, antenna_log: Path, logs:
     core, logic, taps, fill = a["core"], a["logic"], a["taps"], a["fill"]
     viol = route_violations(route_log.read_text())
     ant = antenna_counts(antenna_log.read_text())
+    dbu = int(re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", final_def.read_text(), re.M)[1])
+    widths = {m: round(w * dbu) for m, (w, _) in lef_sizes(lef).items()}
+    diag = diagonal_meetings(final_def, widths)
     lines = [f"Routed test block `{T.BLOCK_NAME}` on platform {T.PLATFORM_NAME}, run: {run}.", "",
              "| figure | value |", "|---|---|",
              f"| rows x sites | {a['rows']} x {a['row_sites']} of {a['site']} "
@@ -264,6 +290,8 @@ def report(final_def: Path, lef: Path, route_log: Path, antenna_log: Path, logs:
              f"| utilisation, with fill | {100 * (logic + taps + fill) / core:.1f}% |",
              "| instances | " + ", ".join(f"{m} {n}" for m, n in sorted(a["masters"].items()))
              + " |",
+             f"| corners where cells of adjacent rows meet | {sum(diag.values())}: "
+             + ", ".join(f"{a}/{b} {n}" for (a, b), n in sorted(diag.items())) + " |",
              "| detailed-route violations by iteration | "
              + ", ".join(str(v) for v in viol) + " |",
              f"| detailed-route violations at the end | {viol[-1]} |",

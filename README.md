@@ -5,16 +5,19 @@ characterises dual-rail domino gates with keepers (the ASIC form of the dynamic 
 partial-DDL designs), and builds a shuttle macro to bring them up in silicon.
 
 So far the library holds the template, our own PCells, `inv_1`, `tap_1` and `fill_1`, their LEF,
-and Liberty at tt and ss from our own characteriser; everything not built yet is a row of
-`signoff/pending`, which `make test` prints.
+Liberty at tt and ss from our own characteriser, an ORFS platform (`platform/zedrail12t`) and a
+routed test block of every row cell; everything not built yet is a row of `signoff/pending`, which
+`make test` prints.
 
 ## On a fresh machine
 
     make          # installs the package (pip install -e .) and builds every view: GDS, LEF,
-                  # Liberty of each corner, the Verilog specify delays
+                  # Liberty of each corner, the Verilog specify delays; routes the test block
     make lib      # Liberty alone (JOBS=N ngspice processes at once; default: the core count)
-    make views    # copies what was built into lef/, lib/ and cells/ (the committed views)
-    make test     # pytest, then the sign-off run; prints signoff/pending
+    make block    # places and routes the test block with ORFS into build/block (see below)
+    make views    # copies what was built into lef/, lib/, cells/, platform/ and block/ (the
+                  # committed views)
+    make test     # the test block, pytest, then the sign-off run; prints signoff/pending
 
 `.ci/run` does the same with an empty HOME, after checking that the tools it calls are present.
 
@@ -30,6 +33,9 @@ and Liberty at tt and ss from our own characteriser; everything not built yet is
 - The SKY130 kit under `$PDK_ROOT` (`sky130A`): signoff's checks read it; the characteriser takes
   its models (`libs.tech/combined`) and, from the kit's Liberty of the same corner, its thresholds,
   transition limit and each drive's grid (the kit inverter of that drive).
+- OpenROAD-flow-scripts at `$FLOW_HOME` with its sky130hd platform, OpenROAD (`openroad`, `sta`)
+  and KLayout, for the test block; GNU `time` (Debian's package `time`, which `.ci/run` installs
+  when it is missing) records the flow's wall time.
 
 ## Layout of the repository
 
@@ -44,13 +50,17 @@ and Liberty at tt and ss from our own characteriser; everything not built yet is
 | `cells/<cell>/` | hand-written CDL and Verilog; the Verilog's `specify` block is written by `zedrail verilog` |
 | `lef/` | LEF written by `make views` from the drawn GDS (committed; signoff compares it with a rebuild) |
 | `lib/` | Liberty of each corner, written by `make views` from `make lib` (committed; compared likewise) |
+| `src/zedrail/platform.py`, `platform/zedrail12t/` | the ORFS platform: `config.mk`, `tapcell.tcl` and `lef/zedrail_12t.lef` generated (committed, compared likewise); `setRC.tcl` and the two step hooks hand-written |
+| `src/zedrail/block.py`, `block/` | the test block: its netlist, SDC and ORFS `config.mk` generated (committed, compared likewise); the dont_touch hook and the check_antennas script hand-written |
 | `signoff/` | `zedrail.toml`, the locked `zedrail.limits.toml`, and `pending` |
 | `doc/design_review.rst` | the design review's findings, the test or run that shows each fix, and the CI times |
 | `tests/` | pytest; `tests/cases` holds test inputs written here (CDL files, layout variants) |
 
 Built files go to `build/` and are never committed: `build/gds/<cell>.gds`, `build/lef/`,
 `build/extracted/` (the netlists `signoff extract` writes), `build/char/` (one folder a job, with
-its deck, log and waveforms), `build/lib/`, `build/verilog/`.
+its deck, log and waveforms), `build/lib/`, `build/verilog/`, `build/platform/`, `build/blocksrc/`,
+`build/block/` (the flow's work folder `orfs/`, and `6_final.odb`, `.def`, `.v`, `.gds`, the logs,
+the antenna log and `report.md`).
 
 ## Commands
 
@@ -63,6 +73,11 @@ its deck, log and waveforms), `build/lib/`, `build/verilog/`.
                                too, after `signoff extract signoff/zedrail.toml CELL`, to set ours
                                beside the kit's (--name names the library)
     zedrail verilog [CELL ...] each cell's Verilog with specify delays from the tt Liberty
+    zedrail platform           the platform's generated files (build/platform/zedrail12t)
+    zedrail block              the test block's netlist, SDC and ORFS config (build/blocksrc)
+    zedrail antennas LOG       exit 1 unless OpenROAD's check_antennas log shows no violation
+    zedrail block-report DIR --run R --cores N
+                               the routed block's figures as a Markdown table
 
 ## Characterisation
 
@@ -76,3 +91,38 @@ the slowest side state. The definitions of energy, leakage, capacitance, max_cap
 max_transition are in the docstrings of `char/measure.py` and `char/limits.py`. The kit's Liberty
 has no tap or fill cell; tap_1 and fill_1 are in ours as its decap cells are in the kit's: area and
 supply pins, no timing.
+
+## The ORFS platform and the test block
+
+`platform/zedrail12t` is an ORFS platform of the library: use it with `PLATFORM = zedrail12t` and
+`PLATFORM_HOME = <this project>/platform`, after `make gds`. It reads the kit's tech LEF,
+make_tracks.tcl, pdn.tcl (met1 follow-pins 0.48 wide on the cell rails), fastroute.tcl, setRC.tcl,
+KLayout tech and RC rules from `$FLOW_HOME/platforms/sky130hd`, and copies none. SC_LEF is one file,
+the SITE first; PLACE_SITE is the template's site; `tapcell.tcl` places tap_1 as tap and endcap at
+the template's distance; FILL_CELLS is fill_1; LIB_FILES is our tt Liberty; GDS_FILES our drawn
+cells.
+
+The stock flow assumes cells the library does not have yet. Until they land, these steps are off,
+each by a setting in `platform/zedrail12t/config.mk` that gives its reason, and each comes back on
+when its cell does:
+
+| step | off by | reason | back with |
+|---|---|---|---|
+| synthesis, tie fan-out repair | `SYNTH_NETLIST_FILES` in the design; `SKIP_REPAIR_TIE_FANOUT` | no tie cell | conb_1 |
+| repair_design in the resize step | `PRE_RESIZE_TCL` hook `no_buffer_resize.tcl` | no buffer: RSZ-0022 "no buffers found" | buf_4 |
+| timing repair, timing-driven placement, port buffering | `SKIP_INCREMENTAL_REPAIR`, `SKIP_CTS_REPAIR_TIMING`, `GPL_TIMING_DRIVEN=0`, `DONT_BUFFER_PORTS`, `REMOVE_ABC_BUFFERS` | they insert, resize or remove buffers | buf_4 |
+| clock_tree_synthesis | `PRE_CTS_TCL` hook `no_clock_buffer_cts.tcl` | no clock buffer: RSZ-0110 | clkbuf_8 |
+| antenna repair | `SKIP_ANTENNA_REPAIR*` | no diode cell; check_antennas still runs on the routed block and any violation fails `make block` | a diode cell, if one is needed |
+
+The test block (`block/`, generated by `zedrail block` from the template) is a structural netlist
+that instantiates every row cell the flow does not place itself: 360 inv_1 in two trunks that fan
+out to four branches each, ten ports; the flow adds tap_1 and fill_1. Every instance is dont_touch
+from the power-grid step on. `make block` runs ORFS on it (`NUM_CORES=$(JOBS)`, ORFS's steps one
+after another) into `build/block/orfs`, runs OpenROAD's check_antennas on the final database and
+fails on any violation, and prints `build/block/report.md` (rows, sites, utilisation, detailed-route
+violations by iteration, antennas, time). The route reads the committed platform and block files;
+the block's GDS is re-streamed from the cells' GDS whenever one of them changes, so a cell fault
+reaches signoff's routed LVS. signoff's `[routed]` checks that the block uses every row cell as now
+drawn and that its GDS passes DRC and LVS with each transistor's body; `tests/test_block.py`
+checks that its masters are exactly the row cells (design review DR-4). The tap-strap fault
+(`tests/cases/faults/tap_strap_cut.patch`) must fail routed's LVS.
