@@ -53,6 +53,7 @@ routed test block of every row cell; everything not built yet is a row of `signo
 | `src/zedrail/platform.py`, `platform/zedrail12t/` | the ORFS platform: `config.mk`, `tapcell.tcl` and `lef/zedrail_12t.lef` generated (committed, compared likewise); `setRC.tcl` and the two step hooks hand-written |
 | `src/zedrail/block.py`, `block/` | the test block: its netlist, SDC and ORFS `config.mk` generated (committed, compared likewise); the dont_touch hook and the check_antennas script hand-written |
 | `signoff/` | `zedrail.toml`, the locked `zedrail.limits.toml`, and `pending` |
+| `doc/test_block.md` | the routed test block's figures, written by `make block-doc` |
 | `doc/design_review.rst` | the design review's findings, the test or run that shows each fix, and the CI times |
 | `tests/` | pytest; `tests/cases` holds test inputs written here (CDL files, layout variants) |
 
