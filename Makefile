@@ -3,7 +3,8 @@
 #                 route the test block
 #   make lib      Liberty of every corner from ngspice on the extracted netlists (build/lib)
 #   make verilog  each cell's Verilog with specify delays from the tt Liberty (build/verilog)
-#   make test     pytest, then `signoff run signoff/zedrail.toml`; prints signoff/pending
+#   make test     the test block, pytest, then `signoff run signoff/zedrail.toml`; prints
+#                 signoff/pending
 #   make block    place and route the test block on platform/zedrail12t with ORFS (build/block);
 #                 check_antennas fails it on any violation; its GDS is re-streamed whenever a
 #                 cell's GDS changes
@@ -79,8 +80,8 @@ blocksrc: setup
 ORFS = env -u MAKEFLAGS -u MFLAGS $(MAKE) -C $(FLOW_HOME) --no-print-directory \
 	DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block/orfs NUM_CORES=$(JOBS)
 BLOCK_RESULTS := build/block/orfs/results/zedrail12t/zedrail_block/base
-BLOCK_INPUTS := $(wildcard platform/zedrail12t/*.* platform/zedrail12t/lef/*.lef block/*.*) \
-	$(wildcard lib/*tt_025C_1v80.lib)
+BLOCK_INPUTS := $(wildcard platform/zedrail12t/*.* platform/zedrail12t/lef/*.lef block/*.* \
+	lib/*.lib)
 
 build/block/6_final.odb: $(BLOCK_INPUTS) | $(CELL_GDS)
 	rm -rf build/block && mkdir -p build/block
@@ -97,7 +98,7 @@ build/block/6_final.gds: build/block/6_final.odb $(CELL_GDS)
 	cp $(BLOCK_RESULTS)/6_final.gds $@
 
 block: build/block/6_final.gds
-	@$(ZEDRAIL) block-report build/block --cores $(JOBS) \
+	@set -o pipefail; $(ZEDRAIL) block-report build/block --cores $(JOBS) \
 	  --run "make block at $$(git describe --always --dirty 2>/dev/null || echo 'a tree with no git')" \
 	  | tee build/block/report.md
 
