@@ -190,6 +190,15 @@ CI time (DR-8, P-13)
      - cores
      - ``.ci/run`` wall time
      - budget
+   * - ``.ci/run`` on a clean clone of commit 7dc7cf6 with the shared copy beside it, empty HOME
+       (with the routed test block)
+     - 8
+     - 85 s (make test 81 s)
+     - 20 min
+   * - the same under ``taskset -c 0,1``
+     - 2
+     - 73 s (make test 70 s)
+     - 60 min
    * - ``.ci/run`` on a clean clone of commit 497c8e1 with the shared copy beside it, empty HOME
      - 8
      - 56 s (make test 52 s)
