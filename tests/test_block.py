@@ -217,7 +217,7 @@ def test_check_antennas_reads_our_gate_area_as_a_hand_calculation_says(tmp_path,
     length = scale * limit * gate / (2 * thickness)
     (tmp_path / "planted.def").write_text(planted_def(length))
     script = tmp_path / "run.tcl"
-    script.write_text(f"read_lef {tlef}\nread_lef {ROOT / 'platform/zedrail12t/lef/zedrail_12t.lef'}\n"
+    script.write_text(f"read_lef {tlef}\nread_lef {ROOT / P.lef_file()}\n"
                       f"read_def {tmp_path / 'planted.def'}\ncheck_antennas -verbose -net a\n")
     log = tmp_path / "antennas.log"
     run = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)],
@@ -266,7 +266,7 @@ def test_elapsed_and_wall_time_readers(tmp_path):
 def test_utilisation_agrees_with_the_flows_own_design_area_lines():
     """A second computation: the flow's report_design_area after the floorplan (logic cells) and
     after tapcell (with taps), which prints whole um2 and whole percent."""
-    a = B.areas(ROUTED_DEF, ROOT / "platform" / "zedrail12t" / "lef" / "zedrail_12t.lef")
+    a = B.areas(ROUTED_DEF, ROOT / P.lef_file())
     logs = ROOT / "build" / "block" / "logs"
     for log, area in (("2_1_floorplan.log", a["logic"]),
                       ("2_3_floorplan_tapcell.log", a["logic"] + a["taps"])):
@@ -286,3 +286,25 @@ def test_diagonal_meetings_both_ways_and_none_where_edges_miss():
     assert found == {("fill_1", "inv_1"): 3, ("inv_1", "tap_1"): 1}
     with pytest.raises(B.BlockError, match="u0 is a inv_1, whose width is unknown"):
         B.diagonal_meetings(CASES / "diagonal.def", {"tap_1": 460, "fill_1": 460})
+
+
+def test_lef_sizes_come_from_each_macros_own_block(tmp_path):
+    """A MACRO with no SIZE is refused, never given the next MACRO's."""
+    lef = tmp_path / "x.lef"
+    good = "SITE s\n  SIZE 0.460 BY 4.080 ;\nEND s\n\nMACRO b\n  SIZE 1.380 BY 4.080 ;\nEND b\n"
+    lef.write_text(good)
+    assert B.lef_sizes(lef) == {"s": (0.46, 4.08), "b": (1.38, 4.08)}
+    lef.write_text("MACRO a\n  CLASS CORE ;\nEND a\n\n" + good)
+    with pytest.raises(B.BlockError, match="a has no SIZE"):
+        B.lef_sizes(lef)
+    lef.write_text("VERSION 5.7 ;\n")
+    with pytest.raises(B.BlockError, match="no SITE or MACRO"):
+        B.lef_sizes(lef)
+
+
+def test_an_unplaced_component_is_refused_by_the_corner_count(tmp_path):
+    d = tmp_path / "unplaced.def"
+    d.write_text((CASES / "diagonal.def").read_text().replace("+ PLACED ( 3680 4080 ) FS ", ""))
+    assert B.def_masters(d)["inv_1"] == 3
+    with pytest.raises(B.BlockError, match="u2 is not placed"):
+        B.diagonal_meetings(d, {"inv_1": 1380, "tap_1": 460, "fill_1": 460})

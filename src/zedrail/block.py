@@ -60,11 +60,11 @@ def ports(t=T) -> tuple[list, list]:
     return ins, outs
 
 
-def netlist(logic=LOGIC_CELLS, library=tuple(GENERATORS), t=T, pins=cell_pins) -> str:
+def netlist(logic=LOGIC_CELLS, library=tuple(GENERATORS), t=T) -> str:
     """Structural Verilog of the test block."""
     check_cells(logic, library, t)
     ins, outs = ports(t)
-    cell_pin = {c: pins(c) for c in logic}
+    cell_pin = {c: cell_pins(c) for c in logic}
     wires, body = [], []
 
     def stage(src: str, dst: str) -> None:
@@ -131,8 +131,9 @@ def write_sources(out: Path, t=T) -> list[Path]:
 
 # ---- the routed result --------------------------------------------------------------------
 
-def def_masters(path: Path) -> dict:
-    """{master: instance count} of a DEF's COMPONENTS; a missing or garbled DEF raises."""
+def def_components(path: Path) -> list[tuple[str, str, int | None, int | None]]:
+    """[(instance, master, x, y)] of a DEF's COMPONENTS, the place in DEF units (None where the
+    component is not placed); a missing or garbled DEF raises."""
     if not path.is_file():
         raise BlockError(f"no DEF {path}: route the test block first (make block)")
     text = path.read_text()
@@ -140,14 +141,24 @@ def def_masters(path: Path) -> dict:
     if not sec:
         raise BlockError(f"{path}: no COMPONENTS section")
     entries = [e.strip() for e in sec.group(2).split(";") if e.strip()]
-    counts = {}
+    found = []
     for e in entries:
         m = re.match(r"-\s+(\S+)\s+(\S+)", e)
         if not m:
             raise BlockError(f"{path}: unreadable component {e[:60]!r}")
-        counts[m.group(2)] = counts.get(m.group(2), 0) + 1
-    if sum(counts.values()) != int(sec.group(1)):
-        raise BlockError(f"{path}: COMPONENTS says {sec.group(1)}, {sum(counts.values())} read")
+        at = re.search(r"\+\s*(?:PLACED|FIXED|COVER)\s*\(\s*(-?\d+)\s+(-?\d+)\s*\)", e)
+        x, y = (int(at[1]), int(at[2])) if at else (None, None)
+        found.append((m[1], m[2], x, y))
+    if len(found) != int(sec.group(1)):
+        raise BlockError(f"{path}: COMPONENTS says {sec.group(1)}, {len(found)} read")
+    return found
+
+
+def def_masters(path: Path) -> dict:
+    """{master: instance count} of a DEF's COMPONENTS."""
+    counts = {}
+    for _, master, _, _ in def_components(path):
+        counts[master] = counts.get(master, 0) + 1
     return counts
 
 
@@ -188,11 +199,16 @@ def def_rows(path: Path) -> list[tuple[str, int]]:
 
 
 def lef_sizes(path: Path) -> dict:
-    """{SITE or MACRO name: (width, height)} um, from a LEF's SIZE lines."""
-    sizes = {m: (float(w), float(h)) for m, w, h in re.findall(
-        r"^(?:MACRO|SITE) (\S+)\n(?:.*\n)*?\s+SIZE ([\d.]+) BY ([\d.]+) ;", path.read_text(), re.M)}
+    """{SITE or MACRO name: (width, height)} um, each from the SIZE line inside its own block."""
+    sizes = {}
+    for name, body in re.findall(r"^(?:MACRO|SITE) (\S+)\n(.*?)^END \1\n", path.read_text(),
+                                 re.S | re.M):
+        size = re.search(r"^\s+SIZE ([\d.]+) BY ([\d.]+) ;", body, re.M)
+        if not size:
+            raise BlockError(f"{path}: {name} has no SIZE")
+        sizes[name] = (float(size[1]), float(size[2]))
     if not sizes:
-        raise BlockError(f"{path}: no SITE or MACRO with a SIZE")
+        raise BlockError(f"{path}: no SITE or MACRO")
     return sizes
 
 
@@ -231,13 +247,13 @@ def diagonal_meetings(final_def: Path, widths: dict) -> dict:
     """{(master, master): count} of places where a cell's right edge in one row lies on the
     left edge of a cell in the row above or below: there the two meet at a corner only, which the
     abutment check (side by side, and stacked on one edge) never tries (design review P-2)."""
-    text = final_def.read_text()
     rows = {}
-    for name, master, x, y in re.findall(
-            r"^\s*- (\S+) (\S+) .*?\( (-?\d+) (-?\d+) \) [NSEFW]{1,2}", text, re.M):
+    for name, master, x, y in def_components(final_def):
         if master not in widths:
             raise BlockError(f"{final_def}: {name} is a {master}, whose width is unknown")
-        rows.setdefault(int(y), []).append((int(x), int(x) + widths[master], master))
+        if x is None:
+            raise BlockError(f"{final_def}: {name} is not placed")
+        rows.setdefault(y, []).append((x, x + widths[master], master))
     counts = {}
     ys = sorted(rows)
     for lower, upper in zip(ys, ys[1:]):
@@ -291,7 +307,7 @@ def report(final_def: Path, lef: Path, route_log: Path, antenna_log: Path, logs:
              "| instances | " + ", ".join(f"{m} {n}" for m, n in sorted(a["masters"].items()))
              + " |",
              f"| corners where cells of adjacent rows meet | {sum(diag.values())}: "
-             + ", ".join(f"{a}/{b} {n}" for (a, b), n in sorted(diag.items())) + " |",
+             + ", ".join(f"{m1}/{m2} {n}" for (m1, m2), n in sorted(diag.items())) + " |",
              "| detailed-route violations by iteration | "
              + ", ".join(str(v) for v in viol) + " |",
              f"| detailed-route violations at the end | {viol[-1]} |",

@@ -141,7 +141,7 @@ def block_steps(args) -> int:
             return 1 if counts["net"] or counts["pin"] else 0
         else:
             d = Path(args.dir)
-            print(block.report(d / "6_final.def", Path("platform") / platform_lef(),
+            print(block.report(d / "6_final.def", platform.lef_file(),
                                d / "logs" / "5_2_route.log", d / "antennas.log",
                                sorted((d / "logs").glob("[1-6]_*.log")),
                                d / "flow_seconds.txt", args.run, args.cores), end="")
@@ -151,11 +151,6 @@ def block_steps(args) -> int:
         return 1
     print("\n".join(str(p) for p in paths))
     return 0
-
-
-def platform_lef() -> str:
-    from zedrail import template as T
-    return f"{T.PLATFORM_NAME}/lef/{T.LIB_NAME}.lef"
 
 
 if __name__ == "__main__":

@@ -73,7 +73,7 @@ export KLAYOUT_TECH_FILE = $(SKY130HD)/sky130hd.lyt
 export RCX_RULES = $(SKY130HD)/rcx_patterns.rules
 
 # Our cells: one SC_LEF (the SITE first), the Liberty of the tt corner, the drawn GDS.
-export SC_LEF = $(PLATFORM_DIR)/lef/{t.LIB_NAME}.lef
+export SC_LEF = $(PLATFORM_DIR)/{lef_file(Path(), t).as_posix()}
 export LIB_FILES = $(ZEDRAIL_ROOT)/lib/{lib} $(ADDITIONAL_LIBS)
 export GDS_FILES = $(foreach c,{gds},$(ZEDRAIL_ROOT)/build/gds/$(c).gds) $(ADDITIONAL_GDS)
 export PLACE_SITE = {t.SITE_NAME}
@@ -116,9 +116,14 @@ export SKIP_ANTENNA_REPAIR_POST_DRT ?= 1
 """
 
 
+def lef_file(platform_dir: Path = Path("platform") / T.PLATFORM_NAME, t=T) -> Path:
+    """The platform's merged LEF (its SC_LEF) in a platform folder."""
+    return platform_dir / "lef" / f"{t.LIB_NAME}.lef"
+
+
 def write(out: Path, lef_dir: Path, t=T) -> list[Path]:
     files = {out / "config.mk": config_mk(t=t), out / "tapcell.tcl": tapcell_tcl(t),
-             out / "lef" / f"{t.LIB_NAME}.lef": merged_lef(lef_dir, t=t)}
+             lef_file(out, t): merged_lef(lef_dir, t=t)}
     for path, text in files.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
