@@ -16,6 +16,10 @@
                                 (build/blocksrc)
     zedrail antennas LOG        fails unless OpenROAD's check_antennas log has no violation
     zedrail block-report DIR    the routed block's figures (Markdown) from the flow's files in DIR
+    zedrail margins CELL        a domino cell's keeper, charge-sharing and hold figures at one corner
+    zedrail onehot CELL         its one-rail violations at one corner
+    zedrail study CELL NETLIST ...
+                                the circuit study of candidate netlists at every corner (Markdown)
 """
 
 import argparse
@@ -65,7 +69,26 @@ def main(argv=None) -> int:
     br.add_argument("dir", help="the flow's results, reports and logs, as make block leaves them")
     br.add_argument("--run", required=True, help="what made the run, e.g. a commit")
     br.add_argument("--cores", type=int, required=True, help="the cores the flow was given")
+    for name, text in (("margins", "keeper, charge-sharing and hold figures of a domino cell"),
+                       ("onehot", "one-rail violations of a domino cell")):
+        b = sub.add_parser(name, help=text)
+        b.add_argument("cell")
+        b.add_argument("--netlist", help="CDL or extracted netlist (default: $SIGNOFF_NETLIST)")
+        b.add_argument("--corner", help="a corner of the configuration (default: signoff's)")
+        b.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR or build/study/...)")
+        b.add_argument("--edit", action="append", default=[],
+                       help="an edit of the netlist, as zedrail.study.netlist reads it")
+        if name == "margins":
+            b.add_argument("--parts", default="keeper,sharing,hold")
+    st = sub.add_parser("study", help="the circuit study of candidate netlists (Markdown)")
+    st.add_argument("cell")
+    st.add_argument("netlists", nargs="+", help="NAME=PATH of each candidate; the first is chosen")
+    st.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)),
+                    help="ngspice sessions at once (default: the cores this process may use)")
+    st.add_argument("--run", required=True, help="what made the run, e.g. a commit")
     args = ap.parse_args(argv)
+    if args.step in ("margins", "onehot", "study"):
+        return study_steps(args)
     if args.step in ("platform", "block", "antennas", "block-report"):
         return block_steps(args)
     if args.step == "compare":
@@ -150,6 +173,29 @@ def block_steps(args) -> int:
         print(f"zedrail {args.step}: {e}", file=sys.stderr)
         return 1
     print("\n".join(str(p) for p in paths))
+    return 0
+
+
+def study_steps(args) -> int:
+    from zedrail.study import run
+    from zedrail.study.netlist import StudyError
+    try:
+        if args.step == "study":
+            from zedrail.study.report import study
+            candidates = [item.partition("=")[::2] for item in args.netlists]
+            print(study(args.cell, [(n, Path(p)) for n, p in candidates], args.j, args.run), end="")
+            return 0
+        netlist, setup, folder = run.bench_inputs(args.cell, args.netlist, args.corner, args.dir,
+                                                  args.step)
+        if args.step == "margins":
+            figures = run.margins(args.cell, netlist, setup, folder, args.edit,
+                                  tuple(args.parts.split(",")))
+        else:
+            figures = run.onehot(args.cell, netlist, setup, folder, args.edit)
+    except (StudyError, ValueError, FileNotFoundError) as e:
+        print(f"zedrail {args.step}: {e}", file=sys.stderr)
+        return 1
+    run.print_figures(figures)
     return 0
 
 

@@ -184,6 +184,48 @@ CHAR_LEAKAGE_GMIN = 1e-15
 # (input slew index, load index): the middle of the 7 x 7 grid.
 VERILOG_DELAY_ENTRY = (3, 3)
 
+# ---- domino benches: dynamic margins, one rail, supply charge ---------------------------------
+# Every bench drives ideal straight edges of STUDY_EDGE_PS (0 to 100%) and loads each output rail
+# with STUDY_LOAD_FF, the load at which the kit's and2_1 is compared (about two domino inputs
+# and their wire). A cycle is a precharge half (CLK low) then an evaluate half, each
+# STUDY_HALF_NS: long enough for the slow-fall output stages to reach 10% of VDD at ss.
+STUDY_EDGE_PS = 50.0
+STUDY_LOAD_FF = 5.0
+STUDY_HALF_NS = 2.0
+# Domino input timing: the valid rail rises STUDY_INPUT_DELAY_NS after CLK rises, as the output
+# of a driving domino stage does, and falls back to the spacer as long after CLK falls. In the
+# charge-sharing sequences the inputs fall STUDY_INPUT_DELAY_NS before CLK falls instead, so the
+# internal nodes they discharged stay discharged into the next evaluation. Where an order puts one
+# input first, the other follows STUDY_SKEW_NS later.
+STUDY_INPUT_DELAY_NS = 0.3
+STUDY_SKEW_NS = 0.3
+# Largest time step of the cycle-by-cycle runs: a fifth of an edge.
+STUDY_TMAX_PS = 10.0
+# Thresholds, share of VDD: a rail has risen above RAIL_HIGH, stays low below RAIL_LOW; a held
+# node fails below HOLD_LEVEL; the keeper trips when the dynamic node crosses KEEPER_TRIP_LEVEL.
+RAIL_HIGH = 0.9
+RAIL_LOW = 0.1
+HOLD_LEVEL = 0.9
+KEEPER_TRIP_LEVEL = 0.5
+# Keeper contention: the last input ramps from 0 to VDD over KEEPER_RAMP_NS, two thousand edges,
+# so the trip level is the DC one (a test compares it with a .dc sweep).
+KEEPER_RAMP_NS = 100.0
+# Hold, with CLK stopped high: the node must stay above HOLD_LEVEL for HOLD_WINDOW_MS under an
+# added leak; hold_ms is read over HOLD_TIME_WINDOW_MS. The window starts HOLD_SETTLE_NS after
+# the inputs arrive, so a charge-sharing dip that the keeper restores is not read as a leak. Time
+# steps are at most HOLD_TMAX_US (a 10 ms run is then some 1000 points, not a million), and gmin is
+# CHAR_LEAKAGE_GMIN, so the node's own leakage is the devices' and not gmin's.
+HOLD_WINDOW_MS = 10.0
+HOLD_TIME_WINDOW_MS = 20.0
+HOLD_SETTLE_NS = 5.0
+HOLD_TMAX_US = 10.0
+# The survived leak is found by one run whose added leak sweeps from HOLD_SCAN_FROM to HOLD_SCAN_TO
+# times the node's own leakage, then runs with a constant leak a factor HOLD_BRACKET apart, one
+# that holds and one that does not.
+HOLD_SCAN_FROM = 1e-2
+HOLD_SCAN_TO = 1e9
+HOLD_BRACKET = 1.01
+
 # ---- ORFS platform and routed test block (architecture, Section 8) ----------------------------
 PLATFORM_NAME = "zedrail12t"                 # platform/zedrail12t, PLATFORM for ORFS
 TAP_CELL = "tap_1"                           # the flow's tap and endcap (tapcell.tcl)

@@ -1,0 +1,372 @@
+"""The domino benches: keeper contention, charge sharing, hold, one rail, and the supply charge per
+cycle. Each runs one ngspice session at one corner on whichever netlist it is given, with the
+edits of zedrail.study.netlist applied, and returns its figures by name.
+"""
+
+import itertools
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from zedrail import template as T
+from zedrail.study import measure as M
+from zedrail.study import stimulus as S
+from zedrail.study.netlist import StudyError, Subckt, apply_edits, read_subckt
+from zedrail.study.sim import Session, Setup
+
+SUPPLY_LEVELS = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
+
+
+@dataclass(frozen=True)
+class DualRail:
+    name: str
+    pairs: tuple                # input pairs, each with rails <pair>T and <pair>F
+    out: str                    # output pair
+    function: object            # valid input values -> valid output value
+
+    def value(self, values: tuple) -> int:
+        return int(self.function(*values))
+
+    def valid(self) -> list[tuple]:
+        return list(itertools.product((0, 1), repeat=len(self.pairs)))
+
+    def node(self, value: int) -> str:
+        """Dynamic node of the output rail that rises for `value`."""
+        return f"d{'T' if value else 'F'}"
+
+    def rail(self, value: int) -> str:
+        return f"{self.out}{'T' if value else 'F'}"
+
+
+CELLS = {"dr_and2_1": DualRail("dr_and2_1", ("a", "b"), "y", lambda a, b: a & b)}
+
+
+def dual_rail(name: str) -> DualRail:
+    if name not in CELLS:
+        raise StudyError(f"no dual-rail cell {name!r}; the benches know {', '.join(CELLS)}")
+    return CELLS[name]
+
+
+def de_bruijn(symbols: list) -> list:
+    """A sequence in which every ordered pair of symbols follows each other exactly once."""
+    n, seq, a = len(symbols), [], [0] * (2 * len(symbols))
+
+    def db(t, p):
+        if t > 2:
+            if 2 % p == 0:
+                seq.extend(a[1:p + 1])
+        else:
+            a[t] = a[t - p]
+            db(t + 1, p)
+            for j in range(a[t - p] + 1, n):
+                a[t] = j
+                db(t + 1, t)
+
+    db(1, 1)
+    return [symbols[i] for i in seq + seq[:1]]
+
+
+class Bench:
+    """One session; circuits are loaded into it one after another."""
+
+    def __init__(self, cell: DualRail, netlist: Path, setup: Setup, folder: Path, edits=()):
+        self.cell, self.setup, self.folder = cell, setup, Path(folder)
+        self.sub = apply_edits(read_subckt(netlist, cell.name), list(edits))
+        known = set(SUPPLY_LEVELS) | {"CLK"} | {f"{p}{r}" for p in cell.pairs + (cell.out,)
+                                                for r in "TF"}
+        if set(self.sub.ports) != known:
+            raise StudyError(f"{cell.name} has ports {' '.join(self.sub.ports)}; the benches "
+                             f"drive {' '.join(sorted(known))}")
+        self.session = Session(self.folder)
+        self.vdd = setup.vdd
+
+    def load(self, name: str, sources: dict, sub: Subckt | None = None, params: dict | None = None,
+             extra: list | None = None) -> None:
+        """A circuit of the cell with `sources` (port -> ngspice source text) on its inputs, the
+        supplies at their levels and STUDY_LOAD_FF on each output rail."""
+        sub = sub or self.sub
+        (self.folder / f"{name}.cell.sp").write_text(sub.text())
+        lines = [f"* zedrail study {name}: {self.cell.name} at {self.setup.name}", self.setup.header,
+                 f".include {name}.cell.sp", f".option gmin={T.CHAR_LEAKAGE_GMIN:g}"]
+        lines += [f".param {k}={v:.6e}" for k, v in (params or {}).items()]
+        lines += [f"xdut {' '.join(sub.ports)} {sub.name}"]
+        for port in sub.ports:
+            if port in SUPPLY_LEVELS:
+                lines.append(f"v_{port} {port} 0 {'{vdd}' if SUPPLY_LEVELS[port] else 0}")
+            elif port in sources:
+                if sources[port] is not None:       # None: driven by a circuit in `extra`
+                    lines.append(f"v_{port} {port} 0 {sources[port]}")
+            elif port.startswith(self.cell.out):
+                lines.append(f"c_{port} {port} 0 {T.STUDY_LOAD_FF * 1e-15:.4e}")
+            else:
+                raise StudyError(f"circuit {name}: nothing drives {port}")
+        lines += (extra or []) + [".end", ""]
+        (self.folder / f"{name}.sp").write_text("\n".join(lines))
+        self.session.command([f"source {name}.sp"])
+
+    def close(self):
+        self.session.close()
+
+    # ---- keeper contention ----
+    def keeper_trip(self) -> dict:
+        cell, half = self.cell, T.STUDY_HALF_NS * S.NS
+        delay, ramp = T.STUDY_INPUT_DELAY_NS * S.NS, T.KEEPER_RAMP_NS * S.NS
+        clk = S.Wave()
+        ins = {f"{p}{r}": S.Wave() for p in cell.pairs for r in "TF"}
+        cases, t = [], 0.0
+        for values in cell.valid():
+            for last in range(len(cell.pairs)):
+                rise = t + half
+                clk.go(rise, 1.0)
+                for i, (p, v) in enumerate(zip(cell.pairs, values)):
+                    rail = f"{p}{'T' if v else 'F'}"
+                    if i == last:
+                        ins[rail].go(rise + delay, 1.0, duration=ramp)
+                        cases.append((values, rail, rise + delay, rise + delay + ramp))
+                    else:
+                        ins[rail].go(rise + delay, 1.0)
+                fall = rise + delay + ramp + half
+                for w in ins.values():
+                    w.go(fall - delay, 0.0)
+                clk.go(fall, 0.0)
+                t = fall
+        self.load("keeper", {"CLK": clk.pwl(), **{r: w.pwl() for r, w in ins.items()}})
+        nodes = sorted({cell.node(v) for v in (0, 1)})
+        vecs = [f"v({r})" for r in ins] + [f"v(xdut.{n})" for n in nodes]
+        w = self.session.tran(t + half, ramp / 2000, "keeper.txt", vecs)
+        levels = []
+        for values, rail, t0, t1 in cases:
+            node = f"v(xdut.{cell.node(cell.value(values))})"
+            levels.append(M.trip_level_pct(w["time"], w[f"v({rail})"], w[node], self.vdd, t0, t1))
+        return {"keeper_trip_pct": max(levels), "keeper_trip_min_pct": min(levels)}
+
+    # ---- charge sharing ----
+    def charge_sharing(self) -> dict:
+        cell = self.cell
+        # The first pair's order leaves the same nodes discharged: both its inputs are up before
+        # they return to the spacer.
+        seqs = [(p1, p2, "together", o2) for p1 in cell.valid() for p2 in cell.valid()
+                for o2 in S.ORDERS]
+        pairs = [v for s in seqs for v in s[:2]]
+        orders = [o for s in seqs for o in s[2:]]
+        clk, ins = S.domino_cycles(pairs, cell.pairs, orders, before_fall=True)
+        self.load("sharing", {"CLK": clk.pwl(), **{r: w.pwl() for r, w in ins.items()}})
+        vecs = [f"v(xdut.{cell.node(v)})" for v in (1, 0)] + [f"v({cell.rail(v)})" for v in (1, 0)]
+        tstop = S.clk_rise(len(pairs))
+        w = self.session.tran(tstop, T.STUDY_TMAX_PS * 1e-12, "sharing.txt", vecs)
+        droop, glitch = [], []
+        for k in range(1, len(pairs), 2):
+            low = 1 - cell.value(pairs[k])
+            t0, t1 = S.clk_rise(k), S.clk_fall(k) - T.STUDY_INPUT_DELAY_NS * S.NS
+            droop.append(M.droop_pct(w["time"], w[f"v(xdut.{cell.node(low)})"], self.vdd, t0, t1))
+            glitch.append(M.rise_pct(w["time"], w[f"v({cell.rail(low)})"], self.vdd, t0, t1))
+        return {"cs_droop_pct": max(droop), "cs_glitch_pct": max(glitch)}
+
+    # ---- hold with CLK stopped high ----
+    def hold_cases(self) -> list[tuple]:
+        """(input state, unevaluated rail value) pairs; a state holds a value or None (spacer)
+        for each input pair."""
+        cases = []
+        for state in itertools.product((None, 0, 1), repeat=len(self.cell.pairs)):
+            for value in (1, 0):
+                if None in state or self.cell.value(state) != value:
+                    cases.append((state, value))
+        return cases
+
+    def _state_params(self, state: tuple) -> dict:
+        return {f"s_{r.lower()}": lvl for p, v in zip(self.cell.pairs, state)
+                for r, lvl in S.rails(p, v).items()}
+
+    def own_leakage(self) -> dict:
+        """Current, A, that holds each case's node at VDD with CLK high and the inputs at their
+        state: the node's own leakage."""
+        out = {}
+        rails = [f"{p}{r}" for p in self.cell.pairs for r in "TF"]
+        for value in (1, 0):
+            node = self.cell.node(value)
+            sub = apply_edits(self.sub, [])
+            sub.added.append(f"v_own {node} 0 {{vdd}}")
+            params = {f"s_{r.lower()}": 0.0 for r in rails}
+            self.load(f"own_{node}", {"CLK": "{vdd}", **{r: f"{{vdd*s_{r.lower()}}}" for r in rails}},
+                      sub=sub, params=params)
+            for k, (state, v) in enumerate(self.hold_cases()):
+                if v != value:
+                    continue
+                self.session.command([f"alterparam {p}={x:g}"
+                                      for p, x in self._state_params(state).items()])
+                w = self.session.op(f"own_{node}_{k}.txt", ["i(v.xdut.v_own)"])
+                current = -float(w["i(v.xdut.v_own)"][0])
+                if not current > 0:
+                    raise StudyError(f"{node} in state {state}: the holding current is "
+                                     f"{current:.3e} A, not a leak")
+                out[(state, v)] = current
+        return out
+
+    def _hold_circuit(self) -> float:
+        """Loads the hold circuit; returns the time its hold window starts. A dynamic node draws
+        il_<node> + ir_<node> x 10^(kr x t) besides its own leakage: a constant added leak, and a
+        leak that sweeps decades in one run."""
+        half, delay = T.STUDY_HALF_NS * S.NS, T.STUDY_INPUT_DELAY_NS * S.NS
+        edge = T.STUDY_EDGE_PS * 1e-12
+        sub = apply_edits(self.sub, [])
+        nodes = [self.cell.node(v).lower() for v in (1, 0)]
+        sub.added += [f"b_hold_{n} {n} 0 i={{il_{n}}} + {{ir_{n}}} * pow(10, {{kr}} * time)"
+                      for n in nodes]
+        rails = [f"{p}{r}" for p in self.cell.pairs for r in "TF"]
+        params = {**{f"s_{r.lower()}": 0.0 for r in rails}, "kr": 0.0,
+                  **{f"{k}_{n}": 0.0 for n in nodes for k in ("il", "ir")}}
+        clk = f"pwl(0 0 {half:.4e} 0 {half + edge:.4e} {{vdd}})"
+        t_in = half + delay
+        sources = {r: f"pwl(0 0 {t_in:.4e} 0 {t_in + edge:.4e} {{vdd*s_{r.lower()}}})"
+                   for r in rails}
+        self.load("hold", {"CLK": clk, **sources}, sub=sub, params=params)
+        return t_in + T.HOLD_SETTLE_NS * S.NS
+
+    def _hold_run(self, k: int, state: tuple, value: int, tag: str, length: float, t0: float,
+                  constant: float = 0.0, sweep: tuple | None = None) -> dict:
+        """One hold run of a case: the node's waveform, with a constant added leak, A, or a leak
+        that sweeps from sweep[0] A at t0 by sweep[1] decades over the run."""
+        node = self.cell.node(value)
+        sets = {**self._state_params(state), "kr": 0.0,
+                **{f"{k_}_{self.cell.node(v).lower()}": 0.0 for v in (0, 1) for k_ in ("il", "ir")}}
+        sets[f"il_{node.lower()}"] = constant
+        if sweep:
+            rate = sweep[1] / length
+            sets["kr"] = rate
+            sets[f"ir_{node.lower()}"] = sweep[0] * 10 ** (-rate * t0)
+        self.session.command([f"alterparam {p}={x:.6e}" for p, x in sets.items()])
+        return self.session.tran(t0 + length, T.HOLD_TMAX_US * 1e-6, f"hold_{k}_{tag}.txt",
+                                 [f"v(xdut.{node})"])
+
+    def hold(self) -> dict:
+        """hold_leak_x: for each case, a sweep of the added leak over HOLD_SCAN_FROM to
+        HOLD_SCAN_TO x the node's own leakage finds where the node falls below HOLD_LEVEL; runs with
+        a constant leak then bracket that point within HOLD_BRACKET (the lower one holds for
+        HOLD_WINDOW_MS, the upper one does not), stepping the bracket by HOLD_BRACKET until they
+        do. hold_ms: the least time any case's node stays up with no added leak."""
+        own = self.own_leakage()
+        t0 = self._hold_circuit()
+        window, long_window = T.HOLD_WINDOW_MS * 1e-3, T.HOLD_TIME_WINDOW_MS * 1e-3
+        decades = math.log10(T.HOLD_SCAN_TO / T.HOLD_SCAN_FROM)
+        ratios, times = {}, {}
+        for k, (state, value) in enumerate(self.hold_cases()):
+            i_own = own[(state, value)]
+            node = f"v(xdut.{self.cell.node(value)})"
+
+            def survives(x, tag):
+                w = self._hold_run(k, state, value, tag, window, t0, constant=x * i_own)
+                return M.held_for(w["time"], w[node], self.vdd, t0, window) >= window
+
+            w = self._hold_run(k, state, value, "sweep", window, t0,
+                               sweep=(T.HOLD_SCAN_FROM * i_own, decades))
+            held = M.held_for(w["time"], w[node], self.vdd, t0, window)
+            x = T.HOLD_SCAN_FROM * 10 ** (decades * held / window)
+            lo, hi, step = x / T.HOLD_BRACKET, x, 0
+            while not survives(lo, f"lo{step}"):
+                lo, hi, step = lo / T.HOLD_BRACKET, lo, step + 1
+                if lo < T.HOLD_SCAN_FROM:
+                    lo = 0.0
+                    break
+            while lo and survives(hi, f"hi{step}"):
+                lo, hi, step = hi, hi * T.HOLD_BRACKET, step + 1
+                if hi > T.HOLD_SCAN_TO:
+                    break
+            ratios[(state, value)] = lo
+            w = self._hold_run(k, state, value, "free", long_window, t0)
+            times[(state, value)] = M.held_for(w["time"], w[node], self.vdd, t0, long_window)
+        worst = min(ratios, key=ratios.get)
+        return {"hold_leak_x": ratios[worst], "hold_ms": min(times.values()) * 1e3,
+                "own_leak_pa": own[worst] * 1e12}
+
+    # ---- one rail, and the supply charge of every pair after every pair ----
+    def sequence(self) -> list[tuple]:
+        """A warm-up cycle, then every valid pair after every valid pair."""
+        seq = de_bruijn(self.cell.valid())
+        return [seq[-2]] + seq
+
+    def one_rail(self) -> dict:
+        cell = self.cell
+        pairs = self.sequence()
+        clk, ins = S.domino_cycles(pairs, cell.pairs)
+        self.load("onehot", {"CLK": clk.pwl(), **{r: w.pwl() for r, w in ins.items()}})
+        vecs = [f"v({cell.rail(v)})" for v in (1, 0)]
+        w = self.session.tran(S.clk_rise(len(pairs)), T.STUDY_TMAX_PS * 1e-12, "onehot.txt", vecs)
+        faults = []
+        for k, values in enumerate(pairs):
+            found = M.evaluation_faults(w["time"], w[f"v({cell.rail(1)})"], w[f"v({cell.rail(0)})"],
+                                        self.vdd, cell.value(values), S.clk_rise(k), S.clk_fall(k),
+                                        S.clk_rise(k + 1) - T.STUDY_EDGE_PS * 1e-12)
+            faults += [f"cycle {k} {values}: {f}" for f in found]
+        return {"violations": len({f.split(":")[0] for f in faults}), "faults": faults}
+
+    def charge(self, drivers: bool = False, early: bool = False) -> dict:
+        """The VPWR charge of each cycle, from one CLK rise to the next, keyed by (previous pair,
+        pair), over a sequence holding every valid pair after every valid pair; its spread and
+        NSD; and the CLK to output delay (50% to 50%) of each rail, the slowest over the pairs.
+
+        drivers: each input pair comes from a copy of the cell as a buffer (its other pair held
+        at the valid value that passes the first), on the same VPWR, so the charge the input
+        stages draw is counted. early: the pairs change halfway through the precharge, so they
+        are valid before CLK rises, instead of the domino timing."""
+        cell = self.cell
+        pairs = self.sequence()
+        if early:
+            clk, ins = S.Wave(), {f"{p}{r}": S.Wave() for p in cell.pairs for r in "TF"}
+            for k, values in enumerate(pairs):
+                t = S.clk_rise(k) - T.STUDY_HALF_NS * S.NS / 2
+                for p, v in zip(cell.pairs, values):
+                    for rail, level in S.rails(p, v).items():
+                        ins[rail].go(t, level)
+                clk.go(S.clk_rise(k), 1.0)
+                clk.go(S.clk_fall(k), 0.0)
+        else:
+            clk, ins = S.domino_cycles(pairs, cell.pairs)
+        sources = {"CLK": clk.pwl()}
+        extra = []
+        if drivers:
+            for i, p in enumerate(cell.pairs):
+                hold = self._buffer_value(i)
+                ports = []
+                for port in self.sub.ports:
+                    pair = port[:-1]
+                    if port in SUPPLY_LEVELS or port == "CLK":
+                        ports.append(port)
+                    elif pair == cell.out:
+                        ports.append(f"{p}{port[-1]}")
+                    elif pair == p:
+                        ports.append(f"drive_{port}")
+                    else:
+                        ports.append("VPWR" if S.rails(pair, hold)[port] else "VGND")
+                extra.append(f"xdrive_{p} {' '.join(ports)} {self.sub.name}")
+                extra += [f"v_drive_{p}{r} drive_{p}{r} 0 {ins[f'{p}{r}'].pwl()}" for r in "TF"]
+            sources.update({r: None for r in ins})
+        else:
+            sources.update({r: w.pwl() for r, w in ins.items()})
+        self.load("charge", sources, extra=extra)
+        vecs = ["i(v_VPWR)", "v(CLK)"] + [f"v({cell.rail(v)})" for v in (1, 0)]
+        tstop = S.clk_rise(len(pairs))
+        w = self.session.tran(tstop, T.STUDY_TMAX_PS * 1e-12, "charge.txt", vecs)
+        charges, delays = {}, {1: [], 0: []}
+        for k in range(1, len(pairs)):
+            q = M.supply_charge(w["time"], w["i(v_VPWR)"], S.clk_rise(k), S.clk_rise(k + 1))
+            charges[(pairs[k - 1], pairs[k])] = q
+            value = cell.value(pairs[k])
+            t_clk = M.crossing_up(w["time"], w["v(CLK)"], self.vdd / 2, S.clk_rise(k) - 1e-12)
+            t_out = M.crossing_up(w["time"], w[f"v({cell.rail(value)})"], self.vdd / 2, t_clk)
+            delays[value].append(t_out - t_clk)
+        figures = M.spread(charges)
+        figures["delay_T_ps"] = max(delays[1]) * 1e12
+        figures["delay_F_ps"] = max(delays[0]) * 1e12
+        figures["charges"] = charges
+        return figures
+
+    def _buffer_value(self, i: int) -> int:
+        """A valid value of every pair but the i-th that makes the cell pass that pair through."""
+        cell = self.cell
+        for hold in (1, 0):
+            if all(cell.value(tuple(v if j == i else hold for j in range(len(cell.pairs)))) == v
+                   for v in (0, 1)):
+                return hold
+        raise StudyError(f"{cell.name} passes pair {cell.pairs[i]} through for no held value")
