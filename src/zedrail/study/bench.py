@@ -136,11 +136,13 @@ class Bench:
         nodes = sorted({cell.node(v) for v in (0, 1)})
         vecs = [f"v({r})" for r in ins] + [f"v(xdut.{n})" for n in nodes]
         w = self.session.tran(t + half, ramp / 2000, "keeper.txt", vecs)
-        levels = []
+        levels = {}
         for values, rail, t0, t1 in cases:
             node = f"v(xdut.{cell.node(cell.value(values))})"
-            levels.append(M.trip_level_pct(w["time"], w[f"v({rail})"], w[node], self.vdd, t0, t1))
-        return {"keeper_trip_pct": max(levels), "keeper_trip_min_pct": min(levels)}
+            levels[(values, rail)] = M.trip_level_pct(w["time"], w[f"v({rail})"], w[node],
+                                                      self.vdd, t0, t1)
+        return {"keeper_trip_pct": max(levels.values()), "keeper_trip_min_pct": min(levels.values()),
+                "keeper_cases": levels}
 
     # ---- charge sharing ----
     def charge_sharing(self) -> dict:
@@ -207,13 +209,17 @@ class Bench:
     def _hold_circuit(self) -> float:
         """Loads the hold circuit; returns the time its hold window starts. A dynamic node draws
         il_<node> + ir_<node> x 10^(kr x t) besides its own leakage: a constant added leak, and a
-        leak that sweeps decades in one run."""
+        leak that sweeps decades in one run (held to that value while the node is above
+        HOLD_LEVEL x VDD, where it is read)."""
         half, delay = T.STUDY_HALF_NS * S.NS, T.STUDY_INPUT_DELAY_NS * S.NS
         edge = T.STUDY_EDGE_PS * 1e-12
         sub = apply_edits(self.sub, [])
         nodes = [self.cell.node(v).lower() for v in (1, 0)]
-        sub.added += [f"b_hold_{n} {n} 0 i={{il_{n}}} + {{ir_{n}}} * pow(10, {{kr}} * time)"
-                      for n in nodes]
+        # The sweeping leak fades below HOLD_LEVEL x VDD, down to nothing at 0 V: past the point
+        # it is read at, a current swept to HOLD_SCAN_TO x a large own leakage would otherwise
+        # drive the node hundreds of volts below ground.
+        sub.added += [f"b_hold_{n} {n} 0 i={{il_{n}}} + {{ir_{n}}} * pow(10, {{kr}} * time) * "
+                      f"min(1, max(0, v({n}) / ({T.HOLD_LEVEL:g} * {{vdd}})))" for n in nodes]
         rails = [f"{p}{r}" for p in self.cell.pairs for r in "TF"]
         params = {**{f"s_{r.lower()}": 0.0 for r in rails}, "kr": 0.0,
                   **{f"{k}_{n}": 0.0 for n in nodes for k in ("il", "ir")}}
@@ -240,12 +246,42 @@ class Bench:
         return self.session.tran(t0 + length, T.HOLD_TMAX_US * 1e-6, f"hold_{k}_{tag}.txt",
                                  [f"v(xdut.{node})"])
 
+    @staticmethod
+    def _bracket(x: float, survives) -> float:
+        """The largest multiple that survives, within HOLD_BRACKET, searched from an estimate x:
+        decade steps until a bracket holds it, then bisection in log steps. Below HOLD_SCAN_FROM
+        it is 0; above HOLD_SCAN_TO, the last multiple that survived."""
+        x = min(max(x, T.HOLD_SCAN_FROM), T.HOLD_SCAN_TO)
+        lo, hi, step = x / T.HOLD_BRACKET, x, 0
+        if survives(lo, "e0"):
+            while survives(hi, f"u{step}"):
+                lo, hi, step = hi, hi * 10, step + 1
+                if lo >= T.HOLD_SCAN_TO:
+                    return lo
+        else:
+            while True:
+                hi, lo, step = lo, lo / 10, step + 1
+                if lo < T.HOLD_SCAN_FROM:
+                    if not survives(T.HOLD_SCAN_FROM, "floor"):
+                        return 0.0
+                    lo = T.HOLD_SCAN_FROM
+                    break
+                if survives(lo, f"d{step}"):
+                    break
+        while hi / lo > T.HOLD_BRACKET:
+            mid, step = math.sqrt(lo * hi), step + 1
+            if survives(mid, f"b{step}"):
+                lo = mid
+            else:
+                hi = mid
+        return lo
+
     def hold(self) -> dict:
-        """hold_leak_x: for each case, a sweep of the added leak over HOLD_SCAN_FROM to
-        HOLD_SCAN_TO x the node's own leakage finds where the node falls below HOLD_LEVEL; runs with
-        a constant leak then bracket that point within HOLD_BRACKET (the lower one holds for
-        HOLD_WINDOW_MS, the upper one does not), stepping the bracket by HOLD_BRACKET until they
-        do. hold_ms: the least time any case's node stays up with no added leak."""
+        """hold_leak_x: the least over the cases of the added leak, as a multiple of the node's own
+        leakage, that the node survives for HOLD_WINDOW_MS. A run whose leak sweeps from
+        HOLD_SCAN_FROM to HOLD_SCAN_TO x the own leakage estimates it, and runs with a constant
+        leak bracket it (_bracket). hold_ms: the least time any case's node stays up with no added
+        leak, over HOLD_TIME_WINDOW_MS."""
         own = self.own_leakage()
         t0 = self._hold_circuit()
         window, long_window = T.HOLD_WINDOW_MS * 1e-3, T.HOLD_TIME_WINDOW_MS * 1e-3
@@ -263,22 +299,12 @@ class Bench:
                                sweep=(T.HOLD_SCAN_FROM * i_own, decades))
             held = M.held_for(w["time"], w[node], self.vdd, t0, window)
             x = T.HOLD_SCAN_FROM * 10 ** (decades * held / window)
-            lo, hi, step = x / T.HOLD_BRACKET, x, 0
-            while not survives(lo, f"lo{step}"):
-                lo, hi, step = lo / T.HOLD_BRACKET, lo, step + 1
-                if lo < T.HOLD_SCAN_FROM:
-                    lo = 0.0
-                    break
-            while lo and survives(hi, f"hi{step}"):
-                lo, hi, step = hi, hi * T.HOLD_BRACKET, step + 1
-                if hi > T.HOLD_SCAN_TO:
-                    break
-            ratios[(state, value)] = lo
+            ratios[(state, value)] = self._bracket(x, survives)
             w = self._hold_run(k, state, value, "free", long_window, t0)
             times[(state, value)] = M.held_for(w["time"], w[node], self.vdd, t0, long_window)
         worst = min(ratios, key=ratios.get)
         return {"hold_leak_x": ratios[worst], "hold_ms": min(times.values()) * 1e3,
-                "own_leak_pa": own[worst] * 1e12}
+                "own_leak_pa": own[worst] * 1e12, "hold_cases": ratios, "own_leak": own}
 
     # ---- one rail, and the supply charge of every pair after every pair ----
     def sequence(self) -> list[tuple]:

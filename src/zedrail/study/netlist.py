@@ -10,7 +10,7 @@ the cell's .subckt in it and leave the file itself alone. An edit is one line of
     cut_keeper NODE        the keeper of dynamic node NODE no longer reaches it
     tie NET SUPPLY         every gate on NET driven from SUPPLY instead
 
-A keeper is a pfet from VPWR to a dynamic node whose gate is not CLK. Edits name nets as the
+A keeper is a pfet from VPWR to a precharged node whose gate is not CLK. Edits name nets as the
 netlist does; the dynamic nodes dT and dF are labelled in the layout, so they keep their names
 after extraction.
 """
@@ -75,7 +75,15 @@ class Subckt:
     def nets(self) -> set:
         return {n for d in self.devices for n in d.nets} | set(self.ports)
 
+    def precharged(self, node: str) -> bool:
+        return any(d.model in PFETS and d.nets[1] == "CLK" and {d.nets[0], d.nets[2]} == {node, "VPWR"}
+                   for d in self.devices)
+
     def keepers(self, node: str) -> list:
+        """pfets from VPWR to a precharged node whose gate is not CLK (an output inverter's pfet
+        also runs from VPWR to a node in a loop, but its node has no precharge pfet)."""
+        if not self.precharged(node):
+            return []
         return [d for d in self.devices if d.model in PFETS and d.nets[1] != "CLK"
                 and {d.nets[0], d.nets[2]} == {node, "VPWR"}]
 

@@ -11,6 +11,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from zedrail import template as T
 from zedrail.char.corners import corner as find_corner
 from zedrail.char.corners import model_library
@@ -68,6 +70,22 @@ def setup_for(corner_name: str) -> Setup:
     return Setup("\n".join(header), c.vdd, c.name)
 
 
+def read_run(path: Path, vectors: list[str], tstop: float) -> dict:
+    """A transient's waveforms and time. ngspice may write one time point twice (at a
+    breakpoint); the repeat is dropped. Time must then increase and reach tstop."""
+    try:
+        w = read_wave(path, vectors + ["time"])
+    except RunError as e:
+        raise StudyError(str(e)) from None
+    t = w["time"]
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    if np.any(np.diff(t) < 0) or keep.sum() < 3:
+        raise StudyError(f"{path}: time does not increase")
+    if t[-1] < tstop * (1 - 1e-6):
+        raise StudyError(f"{path}: run ends at {t[-1]:.4e} s, before its stop {tstop:.4e} s")
+    return {k: v[keep] for k, v in w.items()}
+
+
 class Session:
     def __init__(self, folder: Path):
         self.folder = Path(folder)
@@ -111,10 +129,7 @@ class Session:
         """One transient from 0 to tstop; the waveforms of `vectors` and time, read back."""
         self.command(["reset", f"tran {tmax:.4e} {tstop:.6e} 0 {tmax:.4e}",
                       f"wrdata {file} {' '.join(vectors)}", "destroy all"])
-        try:
-            return read_wave(self.folder / file, vectors, tstop)
-        except RunError as e:
-            raise StudyError(str(e)) from None
+        return read_run(self.folder / file, vectors, tstop)
 
     def op(self, file: str, vectors: list[str]) -> dict:
         self.command(["reset", "op", f"wrdata {file} {' '.join(vectors)}", "destroy all"])

@@ -1,0 +1,360 @@
+"""The domino benches' post-processing on synthetic waveforms, their netlist edits and stimuli,
+the candidate schematics' junctions, and signoff/schematics.toml's rows against the lock. No
+ngspice here; tests/test_study_sim.py runs it."""
+
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from zedrail import template as T
+from zedrail.study import measure as M
+from zedrail.study import stimulus as S
+from zedrail.study.bench import Bench, de_bruijn, dual_rail
+from zedrail.study.junctions import junction, matches
+from zedrail.study.netlist import StudyError, apply_edits, read_subckt, spice_number
+from zedrail.study.sim import read_run
+from zedrail.views.cdl import read_cdl
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/study"
+CHOSEN = ROOT / "cells/dr_and2_1/dr_and2_1.cdl"
+CANDIDATES = [CHOSEN, *sorted((ROOT / "benches/dr_and2_1").glob("*.cdl"))]
+VDD = 1.8
+
+
+def ramp_down(t, t0, t1, v0=VDD, v1=0.0):
+    return np.interp(t, [t0, t1], [v0, v1])
+
+
+# ---- keeper trip ----
+def test_trip_level_reads_the_input_at_the_node_crossing():
+    t = np.linspace(0, 100e-9, 1001)
+    v_in = VDD * t / 100e-9
+    v_node = np.where(t < 40e-9, VDD, ramp_down(t, 40e-9, 42e-9))
+    level = M.trip_level_pct(t, v_in, v_node, VDD, 0, 100e-9)
+    assert level == pytest.approx(100 * 41e-9 / 100e-9, abs=0.2)
+
+
+def test_trip_level_of_a_node_that_never_crosses_is_the_ramp_end():
+    t = np.linspace(0, 100e-9, 101)
+    level = M.trip_level_pct(t, VDD * t / 100e-9, np.full_like(t, VDD), VDD, 0, 100e-9)
+    assert level == pytest.approx(100)
+
+
+def test_trip_level_refuses_an_empty_window():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(StudyError, match="empty"):
+        M.trip_level_pct(t, t, t, VDD, 1e-9, 0.5e-9)
+
+
+# ---- charge sharing ----
+def test_droop_and_glitch_take_the_extreme_inside_the_window_only():
+    t = np.linspace(0, 10e-9, 1001)
+    node = np.full_like(t, VDD)
+    node[(t > 2e-9) & (t < 3e-9)] = 0.8 * VDD        # inside: a 20% droop
+    node[t > 8e-9] = 0.1 * VDD                      # after the window
+    out = np.zeros_like(t)
+    out[(t > 2e-9) & (t < 3e-9)] = 0.05 * VDD
+    assert M.droop_pct(t, node, VDD, 1e-9, 5e-9) == pytest.approx(20)
+    assert M.rise_pct(t, out, VDD, 1e-9, 5e-9) == pytest.approx(5)
+
+
+def test_a_node_above_vdd_droops_by_nothing():
+    t = np.linspace(0, 1e-9, 11)
+    assert M.droop_pct(t, np.full_like(t, VDD + 0.01), VDD, 0, 1e-9) == 0.0
+
+
+# ---- hold ----
+def test_a_node_that_holds_gives_the_window_never_zero():
+    t = np.linspace(0, 20e-3, 201)
+    assert M.held_for(t, np.full_like(t, VDD), VDD, 0.0, 20e-3) == 20e-3
+
+
+def test_hold_time_is_the_crossing_of_the_hold_level():
+    t = np.linspace(0, 10e-3, 1001)
+    v = ramp_down(t, 0, 10e-3, VDD, 0.8 * VDD)        # crosses 90% halfway
+    assert M.held_for(t, v, VDD, 0.0, 10e-3) == pytest.approx(5e-3, rel=1e-3)
+
+
+def test_hold_refuses_a_run_shorter_than_its_window():
+    t = np.linspace(0, 5e-3, 11)
+    with pytest.raises(StudyError, match="before the hold window"):
+        M.held_for(t, np.full_like(t, VDD), VDD, 0.0, 10e-3)
+
+
+def bracket(limit):
+    """Bench._bracket on a node that survives every multiple up to `limit`."""
+    return Bench._bracket(limit * 3, lambda x, tag: x <= limit)
+
+
+@pytest.mark.parametrize("limit", [1000 * 0.99, 1000 * 1.01, 37.0, 2.5e7])
+def test_bracket_finds_the_largest_surviving_multiple(limit):
+    found = bracket(limit)
+    assert found <= limit < found * T.HOLD_BRACKET
+
+
+def test_bracket_from_an_estimate_below_the_limit():
+    found = Bench._bracket(10.0, lambda x, tag: x <= 5e4)
+    assert found <= 5e4 < found * T.HOLD_BRACKET
+
+
+def test_bracket_of_a_node_that_survives_no_added_leak_is_zero():
+    assert Bench._bracket(1.0, lambda x, tag: False) == 0.0
+
+
+def test_bracket_stops_at_the_end_of_the_scan():
+    assert Bench._bracket(1e12, lambda x, tag: True) >= T.HOLD_SCAN_TO / T.HOLD_BRACKET
+
+
+# ---- one rail ----
+def rails(t, rise_t, rise_f, t_rise, t_fall):
+    on = (t > t_rise + 0.1e-9) & (t < t_fall)
+    return np.where(on, VDD * rise_t, 0.0), np.where(on, VDD * rise_f, 0.0)
+
+
+@pytest.mark.parametrize("case, expected, rise_t, rise_f, count", [
+    ("good T", 1, 1.0, 0.0, 0),
+    ("good F", 0, 0.0, 1.0, 0),
+    ("both rails rise", 1, 1.0, 1.0, 1),
+    ("neither rises", 1, 0.0, 0.0, 1),
+    ("the wrong rail rises", 0, 1.0, 0.0, 2),
+    ("the other rail just past 10%", 1, 1.0, 0.11, 1),
+    ("the other rail just under 10%", 1, 1.0, 0.09, 0),
+    ("the rail just under 90%", 1, 0.89, 0.0, 1),
+])
+def test_evaluation_faults(case, expected, rise_t, rise_f, count):
+    t = np.linspace(0, 4e-9, 401)
+    vt, vf = rails(t, rise_t, rise_f, 2e-9, 3.5e-9)
+    assert len(M.evaluation_faults(t, vt, vf, VDD, expected, 2e-9, 3.5e-9, 3.9e-9)) == count, case
+
+
+def test_a_rail_stuck_high_in_precharge_is_counted():
+    t = np.linspace(0, 4e-9, 401)
+    vt, vf = rails(t, 1.0, 0.0, 2e-9, 3.5e-9)
+    vt[t >= 3.5e-9] = VDD
+    faults = M.evaluation_faults(t, vt, vf, VDD, 1, 2e-9, 3.5e-9, 3.9e-9)
+    assert faults == ["the T rail was still up at the end of the precharge"]
+
+
+# ---- supply charge ----
+def test_supply_charge_of_a_constant_current():
+    t = np.linspace(0, 4e-9, 41)
+    assert M.supply_charge(t, np.full_like(t, -1e-6), 1.05e-9, 3.05e-9) == pytest.approx(2e-15)
+
+
+def test_supply_charge_refuses_a_window_outside_the_run():
+    t = np.linspace(0, 4e-9, 41)
+    with pytest.raises(StudyError, match="not inside"):
+        M.supply_charge(t, t, 1e-9, 5e-9)
+
+
+@pytest.mark.parametrize("order", [(10e-15, 9e-15), (9e-15, 10e-15)])
+def test_spread_in_both_orders(order):
+    s = M.spread({"a": order[0], "b": order[1]})
+    assert s["charge_spread_pct"] == pytest.approx(10)
+    assert s["charge_nsd_pct"] == pytest.approx(100 * 0.5e-15 / 9.5e-15)
+
+
+def test_spread_refuses_one_charge_and_a_negative_one():
+    with pytest.raises(StudyError):
+        M.spread({"a": 1e-15})
+    with pytest.raises(StudyError, match="not positive"):
+        M.spread({"a": 1e-15, "b": -1e-15})
+
+
+def test_de_bruijn_holds_every_pair_after_every_pair_once():
+    pairs = dual_rail("dr_and2_1").valid()
+    seq = de_bruijn(pairs)
+    follows = list(zip(seq, seq[1:]))
+    assert sorted(follows) == sorted((a, b) for a in pairs for b in pairs)
+
+
+# ---- waveform files ----
+@pytest.mark.parametrize("name, message", [
+    ("missing.txt", "missing"),
+    ("garbled.txt", "unreadable number"),
+    ("short_row.txt", "values, the header names"),
+    ("cut_short.txt", "before its stop"),
+    ("backwards.txt", "does not increase"),
+])
+def test_bad_waveform_files_fail_with_their_reason(name, message):
+    with pytest.raises(StudyError, match=message):
+        read_run(CASES / name, ["v(xdut.dT)"], 3e-9)
+
+
+def test_a_repeated_time_point_is_dropped():
+    w = read_run(CASES / "repeated_point.txt", ["v(xdut.dT)"], 3e-9)
+    assert list(w["time"]) == sorted(set(w["time"]))
+
+
+# ---- stimulus ----
+def test_domino_inputs_arrive_after_clk_rises_and_leave_after_it_falls():
+    clk, ins = S.domino_cycles([(1, 0)], ("a", "b"), ["a_first"])
+    rise, fall = S.clk_rise(0), S.clk_fall(0)
+    a_up = ins["aT"].points[0][0]
+    b_up = ins["bF"].points[0][0]
+    assert a_up == pytest.approx(rise + T.STUDY_INPUT_DELAY_NS * 1e-9)
+    assert b_up == pytest.approx(a_up + T.STUDY_SKEW_NS * 1e-9)
+    assert ins["aT"].points[2][0] == pytest.approx(fall + T.STUDY_INPUT_DELAY_NS * 1e-9)
+    assert ins["aF"].points == [] and ins["bT"].points == []
+
+
+def test_sharing_inputs_leave_before_clk_falls():
+    _, ins = S.domino_cycles([(1, 1)], ("a", "b"), before_fall=True)
+    assert ins["aT"].points[2][0] == pytest.approx(S.clk_fall(0) - T.STUDY_INPUT_DELAY_NS * 1e-9)
+
+
+def test_a_wave_refuses_an_edge_back_in_time():
+    w = S.Wave()
+    w.go(2e-9, 1.0)
+    with pytest.raises(ValueError, match="before the last"):
+        w.go(1e-9, 0.0)
+
+
+# ---- netlist edits ----
+@pytest.fixture(scope="module")
+def chosen():
+    return read_subckt(CHOSEN, "dr_and2_1")
+
+
+def test_the_keepers_are_found_by_their_connections(chosen):
+    assert [d.name for d in chosen.keepers("dT")] == ["XKT"]
+    assert [d.name for d in chosen.keepers("dF")] == ["XKF"]
+
+
+def test_cut_keeper_leaves_its_node(chosen):
+    cut = apply_edits(chosen, ["cut_keeper dT"])
+    keeper = [d for d in cut.devices if d.name == "XKT"][0]
+    assert "dT" not in keeper.nets and "dT_cut" in keeper.nets
+    assert [d.nets for d in cut.devices if d.name == "XKF"] == \
+        [d.nets for d in chosen.devices if d.name == "XKF"]
+
+
+def test_keeper_scale_touches_the_keepers_alone(chosen):
+    wide = apply_edits(chosen, ["keeper w 2"])
+    for old, new in zip(chosen.devices, wide.devices):
+        factor = 2 if old.name in ("XKT", "XKF") else 1
+        w_old = float(dict(p.split("=") for p in old.params)["w"])
+        w_new = float(dict(p.split("=") for p in new.params)["w"])
+        assert w_new == pytest.approx(factor * w_old), old.name
+
+
+def test_added_elements_and_a_tied_gate(chosen):
+    e = apply_edits(chosen, ["cap nT 1.5f", "couple f dT 2f", "leak dF 1n", "tie aT VPWR"])
+    assert e.added == ["c_edit0 nT 0 1.500000e-15", "c_edit1 f dT 2.000000e-15",
+                       "i_edit2 dF 0 1.000000e-09"]
+    assert all(d.nets[1] != "aT" for d in e.devices)
+    assert chosen.added == [] and any(d.nets[1] == "aT" for d in chosen.devices)
+
+
+@pytest.mark.parametrize("edit, message", [
+    ("cap nowhere 1f", "no net nowhere"),
+    ("cut_keeper nT", "no keeper on nT"),
+    ("keeper q 2", "cannot read"),
+    ("tie nT VPWR", "no gate on nT"),
+    ("cap nT lots", "not a number"),
+    ("", "empty"),
+])
+def test_bad_edits_are_refused(chosen, edit, message):
+    with pytest.raises(StudyError, match=message):
+        apply_edits(chosen, [edit])
+
+
+def test_spice_numbers():
+    assert spice_number("1.5f") == pytest.approx(1.5e-15)
+    assert spice_number("2meg") == pytest.approx(2e6)
+    assert spice_number("3e-12") == pytest.approx(3e-12)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_such.cdl", "no such netlist"),
+    ("no_ends.cdl", "no complete"),
+    ("stray_line.cdl", "cannot read"),
+])
+def test_bad_netlists_are_refused(name, message):
+    with pytest.raises(StudyError, match=message):
+        read_subckt(CASES / name, "dr_and2_1")
+
+
+# ---- the candidate schematics ----
+@pytest.mark.parametrize("path", CANDIDATES, ids=lambda p: p.stem)
+def test_every_junction_is_a_pcell_region(path):
+    for name, nets, model, p in read_cdl(path, "dr_and2_1").devices:
+        for side, area, perim in (("drain", "ad", "pd"), ("source", "as", "ps")):
+            assert matches(p["w"], p[area], p[perim]) is not None, f"{path.name} {name} {side}"
+
+
+def test_a_mistyped_junction_matches_no_region():
+    area, perim = junction(0.84, "ic")
+    assert matches(0.84, area * 1.1, perim) is None
+    assert matches(0.84, area, perim + 0.01) is None
+
+
+@pytest.mark.parametrize("path", CANDIDATES, ids=lambda p: p.stem)
+def test_every_input_rail_loads_the_same_gates(path):
+    sub = read_cdl(path, "dr_and2_1")
+    loads = {r: sorted((p["w"], p["l"]) for _, nets, _, p in sub.devices if nets[1] == r)
+             for r in ("aT", "aF", "bT", "bF")}
+    assert len({tuple(v) for v in loads.values()}) == 1, loads
+
+
+@pytest.mark.parametrize("path", CANDIDATES, ids=lambda p: p.stem)
+def test_every_keeper_is_a_long_hvt_pfet(path):
+    sub = read_subckt(path, "dr_and2_1")
+    for node in ("dT", "dF"):
+        (keeper,) = sub.keepers(node)
+        assert keeper.model == "sky130_fd_pr__pfet_01v8_hvt"
+        assert float(dict(p.split("=") for p in keeper.params)["l"]) > T.L_MIN
+
+
+@pytest.mark.parametrize("path", CANDIDATES, ids=lambda p: p.stem)
+def test_every_width_has_a_model_bin(path):
+    for name, _, _, p in read_cdl(path, "dr_and2_1").devices:
+        assert p["w"] >= T.W_MIN, name
+
+
+# ---- signoff/schematics.toml against the lock ----
+def restated(config: Path) -> tuple[list, list]:
+    with open(config, "rb") as f:
+        cfg = tomllib.load(f)
+    return cfg.get("spec", []), cfg.get("corner", [])
+
+
+def differences(config: Path, locked: Path) -> list[str]:
+    """Every restated row or corner that differs from the locked one of its name, or is not in
+    the lock."""
+    rows, corners = restated(config)
+    with open(locked, "rb") as f:
+        lock = tomllib.load(f)
+    by_name = {r["name"]: r for r in lock["spec"]}
+    out = [f"row {r['name']}" for r in rows if by_name.get(r["name"]) != r]
+    lock_corners = {c["name"]: c for c in lock["corner"]}
+    out += [f"corner {c['name']}" for c in corners if lock_corners.get(c["name"]) != c]
+    if {c["name"] for c in corners} != set(lock_corners):
+        out.append("corner list")
+    return out
+
+
+def test_schematics_rows_equal_the_locked_rows():
+    config = ROOT / "signoff/schematics.toml"
+    assert restated(config)[0], "no restated row"
+    assert differences(config, ROOT / "signoff/zedrail.limits.toml") == []
+
+
+@pytest.mark.parametrize("case, found", [
+    ("limit_differs.toml", ["row dr_and2_1_keeper_trip"]),
+    ("unknown_row.toml", ["row dr_and2_1_keeper_trip_loose"]),
+    ("corner_differs.toml", ["corner ss_100C_1v60"]),
+])
+def test_a_restated_row_that_differs_fails(case, found):
+    assert differences(CASES / case, ROOT / "signoff/zedrail.limits.toml") == found
+
+
+def test_every_restated_row_names_a_bench_of_the_file():
+    with open(ROOT / "signoff/schematics.toml", "rb") as f:
+        cfg = tomllib.load(f)
+    benches = {b["name"] for b in cfg["bench"]}
+    assert {r["figure"].split(".")[0] for r in cfg["spec"]} <= benches
+
