@@ -3,8 +3,9 @@
 #                 route the test block
 #   make lib      Liberty of every corner from ngspice on the extracted netlists (build/lib)
 #   make verilog  each cell's Verilog with specify delays from the tt Liberty (build/verilog)
-#   make test     the test block, pytest, then `signoff run signoff/zedrail.toml`; prints
-#                 signoff/pending
+#   make test     the test block, pytest, then `signoff run` of signoff/zedrail.toml and
+#                 signoff/schematics.toml; prints signoff/pending
+#   make study    the dr_and2_1 circuit study's tables into doc/dr_and2_1_study.md
 #   make block    place and route the test block on platform/zedrail12t with ORFS (build/block);
 #                 check_antennas fails it on any violation; its GDS is re-streamed whenever a
 #                 cell's GDS changes
@@ -17,6 +18,8 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/src
 ZEDRAIL := $(PYTHON) -m zedrail.cli
 SIGNOFF_CONFIG := signoff/zedrail.toml
+# cells judged on their schematics until they are drawn
+SCHEMATICS_CONFIG := signoff/schematics.toml
 # ngspice processes at once for the characteriser (one thread each)
 JOBS ?= $(shell nproc)
 
@@ -25,7 +28,7 @@ CELL_GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find src/zedrail -name '*.py')
 
 .PHONY: all setup gds lef extract lib verilog platform blocksrc block block-doc views compare test pytest \
-	signoff clean
+	signoff study clean
 
 all: setup gds lef lib verilog block
 
@@ -120,11 +123,22 @@ views: lef lib verilog platform blocksrc
 pytest: setup extract block
 	$(PYTHON) -m pytest -q
 
-# OPEN (every failure is on signoff/pending) and PASS pass; FAIL and ERROR fail.
+# OPEN (every failure is on signoff/pending) and PASS pass; FAIL and ERROR of either file fail.
 signoff: gds lef lib verilog platform blocksrc block
 	@set -o pipefail; signoff run $(SIGNOFF_CONFIG) | tee build/signoff.txt; rc=$$?; \
+	signoff run $(SCHEMATICS_CONFIG) | tee build/signoff_schematics.txt; rc2=$$?; \
 	echo; echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; \
-	exit $$rc
+	[ $$rc = 0 ] && [ $$rc2 = 0 ]
+
+# doc/dr_and2_1_study.md: the tables between its BEGIN and END lines, from every candidate at
+# every locked corner; the chosen topology is the cell's CDL
+STUDY_CANDIDATES := precharged=cells/dr_and2_1/dr_and2_1.cdl \
+	independent=benches/dr_and2_1/independent.cdl tree=benches/dr_and2_1/tree.cdl
+study: setup
+	$(ZEDRAIL) study dr_and2_1 $(STUDY_CANDIDATES) -j $(JOBS) \
+	  --run "make study at $$(git describe --always --dirty 2>/dev/null || echo 'a tree with no git')" \
+	  > build/dr_and2_1_study.md
+	$(PYTHON) -m zedrail.study.report --into doc/dr_and2_1_study.md build/dr_and2_1_study.md
 
 test: pytest signoff
 

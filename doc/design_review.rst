@@ -78,7 +78,11 @@ First round (DR-1 to DR-11)
    * - DR-11
      - the hold figure is censored
      - spec rows dr_and2_1_hold / dr_xor2_1_hold (locked); the keeper_cut fault; a just-past case
-     - open: dr_and2_1's circuit and layout (steps 5 and 6)
+     - holds on dr_and2_1's schematic: ``zedrail margins`` reads hold_leak_x as the survived leak
+       over the node's own leakage (gmin 1e-15 S, steps of at most 10 us) and hold_ms over 20 ms,
+       which a good node prints as 20; ``tests/test_study_sim.py``: a fixed leak of 2.7 nA on dT
+       puts hold_leak_x just under 1000 and 2.6 nA just over, and the cut keeper gives 0 at both
+       CI corners. The keeper_cut layout fault comes with the layout (step 6)
 
 Second review (P-1 to P-13)
 ---------------------------
@@ -94,9 +98,12 @@ Second review (P-1 to P-13)
    * - P-1
      - the hold row cannot tell a cut keeper from a working one
      - the locked hold rows (hold_leak_x at least 1000, the node's own leakage defined with gmin at
-       most 1e-15 S), copied into the project; ``signoff lock`` passes in the work tree. Then the
-       margin benches and the keeper_cut fault at both CI corners
-     - lock copied; the rest open: dr_and2_1's circuit (step 5)
+       most 1e-15 S), copied into the project; the margin bench on dr_and2_1's schematic through
+       signoff/schematics.toml; ``tests/test_study_sim.py``: the keeper cut from dT (a netlist
+       edit) survives no added leak at tt and ss (hold_leak_x 0; its node falls below 90% of VDD
+       after 4.3 ms at tt and 0.26 ms at ss), while the cell holds 8e6 (tt) and 3e5 (ss) times its
+       node's leakage
+     - holds on the schematic; the keeper_cut layout fault comes with the layout (step 6)
    * - P-2
      - implants stop at the rail edge
      - drawn part: ``tests/test_frame.py``. Every cell's nsdm reaches 0.19 below VGND and its psdm
@@ -136,8 +143,12 @@ Second review (P-1 to P-13)
      - holds (faults check of the clean-clone CI run of dca231a)
    * - P-6
      - the planned dr_and2_1 topology leaks the data in its supply charge
-     - the topology study's table in doc/; later the side-channel rows on the extracted netlist
-     - open: dr_and2_1's circuit (step 5)
+     - doc/dr_and2_1_study.md (``make study``): three topologies at tt and ss; the chosen one, every
+       internal node and a shared foot precharged, spreads its supply charge by under 0.2% (ideal
+       inputs, real driving stages, static inputs) where the planned one spreads it by 10 to 16%;
+       the layout must match dT to dF and nT to y within a quarter of a femtofarad (1.75 fC per fF).
+       The side-channel rows on the extracted netlist come with the side-channel study
+     - holds on the schematic; open on the extracted netlist (steps 6 and 9)
    * - P-7
      - characterisation on a "c" netlist drops real resistance
      - parasitics "rc" for every cell with devices; signoff's pex and arcs on that netlist
@@ -173,11 +184,76 @@ Second review (P-1 to P-13)
      - fixed netlist variants go stale, and the hold bound has no just-past case
      - named variants applied at run time to whichever netlist is simulated; hold_leak_x just under
        and just over 1000
-     - open: dr_and2_1's circuit (step 5)
+     - holds: ``tests/cases/variants/dr_and2_1.toml`` holds each margin and one-rail row's just-past
+       case and its twin as netlist edits (a stronger keeper, the foot coupled to dT, the output
+       rails coupled, a fixed leak on dT, aT tied high); ``tests/test_study_sim.py`` asserts that
+       each past case fails its row and its twin meets it at tt
    * - P-13
      - the CI budget was looser than the request
      - ``.ci/run`` on a clean clone within 60 minutes under ``taskset -c 0,1`` and 20 on all cores
      - holds: see "CI time" below
+
+Third review (R-1 to R-12)
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 46 24
+
+   * - id
+     - finding
+     - test or run that shows the fix
+     - state
+   * - R-1
+     - the kit comparison mixes extraction modes
+     - both columns from netlists extracted the same way, a mixed pair refused
+     - open: the repairs step (5a)
+   * - R-2
+     - ``make`` does not build what signoff compares
+     - ``.ci/run`` runs ``make``, then the test command
+     - open: the repairs step (5a)
+   * - R-3
+     - the run window is fitted to the inverter
+     - window tests; the kit's xor2_1 characterised at ss
+     - open: the repairs step (5a)
+   * - R-4
+     - a cell's views are spread over five places
+     - the tree; parametrised cell tests
+     - open: the repairs step (5a)
+   * - R-5
+     - comments point at the plan
+     - reading
+     - open: the repairs step (5a)
+   * - R-6
+     - a LEF supply pin may lose SHAPE ABUTMENT unnoticed
+     - a test on every supply pin of every LEF
+     - open: the repairs step (5a)
+   * - R-7, R-9
+     - a cell drawn before its timing views stops the build
+     - one list of cells awaiting timing views; a test ties it to the pending rows
+     - open: dr_and2_1's layout (step 6)
+   * - R-8
+     - schematic benches cannot run in the kind-cells configuration
+     - signoff/schematics.toml (kind models, the CDL as schematic, ``no_liberty``) runs
+       margins_dr_and2_1 and onehot_dr_and2_1 as command benches at both locked corners;
+       ``tests/test_study.py`` holds its restated rows and corners equal to the lock and fails on
+       a row whose limit differs, a row the lock lacks and a corner that differs; ``make test``
+       fails on FAIL or ERROR of either configuration
+     - holds: SIGNOFF PASS of signoff/schematics.toml in ``make test``
+   * - R-10
+     - ``make`` then ``make test`` characterises twice
+     - extraction and Liberty as file targets
+     - open: the repairs step (5a)
+   * - R-11
+     - a bare pending row hides a regression of a caught fault
+     - signoff/pending names zedrail:faults:keeper_cut, :swap_rails_lvs and :swap_rails_logic, so
+       the caught tap_strap_cut is covered by no row; the spec rows are one row a cell
+       (zedrail:spec:dr_and2_1_* and so on)
+     - holds (``signoff lock`` and the faults check of ``make test``)
+   * - R-12
+     - a cell without devices may lose a well label unnoticed
+     - a test requiring a GDS label for every CDL port of every cell
+     - open: the repairs step (5a)
 
 CI time (DR-8, P-13)
 --------------------

@@ -6,8 +6,9 @@ partial-DDL designs), and builds a shuttle macro to bring them up in silicon.
 
 So far the library holds the template, our own PCells, `inv_1`, `tap_1` and `fill_1`, their LEF,
 Liberty at tt and ss from our own characteriser, an ORFS platform (`platform/zedrail12t`) and a
-routed test block of every row cell; everything not built yet is a row of `signoff/pending`, which
-`make test` prints.
+routed test block of every row cell. `dr_and2_1` has its circuit: the schematic the circuit study
+chose (`doc/dr_and2_1_study.md`), which the domino benches judge until it is drawn. Everything
+not built yet is a row of `signoff/pending`, which `make test` prints.
 
 ## On a fresh machine
 
@@ -17,16 +18,18 @@ routed test block of every row cell; everything not built yet is a row of `signo
     make block    # places and routes the test block with ORFS into build/block (see below)
     make views    # copies what was built into lef/, lib/, cells/, platform/ and block/ (the
                   # committed views)
-    make test     # the test block, pytest, then the sign-off run; prints signoff/pending
+    make test     # the test block, pytest, then both sign-off runs; prints signoff/pending
+    make study    # dr_and2_1's circuit study: its tables in doc/dr_and2_1_study.md
 
 `.ci/run` does the same with an empty HOME, after checking that the tools it calls are present.
 
 ## Tools the project needs
 
 - `signoff`, the project's sign-off command (`signoff help`). `make test` runs
-  `signoff run signoff/zedrail.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is
-  signed off. `SIGNOFF OPEN` means every failing item is on `signoff/pending`. `make test` accepts
-  PASS and OPEN and fails on FAIL or ERROR.
+  `signoff run signoff/zedrail.toml` (the drawn cells) and `signoff run signoff/schematics.toml`
+  (domino cells not drawn yet, on their schematics). The last line of each is its verdict, and
+  only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is on
+  `signoff/pending`. `make test` accepts PASS and OPEN and fails on FAIL or ERROR of either.
 - Python 3.10 or newer with the `klayout`, `numpy` and `liberty-parser` modules (installed by
   `make setup`), and pytest. Liberty is read and written only through liberty-parser.
 - ngspice (one thread a process), which the characteriser runs.
@@ -47,15 +50,18 @@ routed test block of every row cell; everything not built yet is a row of `signo
 | `src/zedrail/cells/` | cell generators (`frame.py`: the outline, rails, wells, implant and hvtp bands all share, and the check that refuses a frame breaking the template) |
 | `src/zedrail/views/` | the CDL reader, the LEF writer and its antenna areas |
 | `src/zedrail/char/` | the characteriser: jobs, ngspice decks, measurements, Liberty writer, Verilog delays |
+| `src/zedrail/study/` | the domino benches (keeper, charge sharing, hold, one rail, supply charge), the netlist edits they apply, and the circuit study |
+| `benches/dr_and2_1/` | the topologies the circuit study set beside the chosen `cells/dr_and2_1/dr_and2_1.cdl` |
 | `cells/<cell>/` | hand-written CDL and Verilog; the Verilog's `specify` block is written by `zedrail verilog` |
 | `lef/` | LEF written by `make views` from the drawn GDS (committed; signoff compares it with a rebuild) |
 | `lib/` | Liberty of each corner, written by `make views` from `make lib` (committed; compared likewise) |
 | `src/zedrail/platform.py`, `platform/zedrail12t/` | the ORFS platform: `config.mk`, `tapcell.tcl` and `lef/zedrail_12t.lef` generated (committed, compared likewise); `setRC.tcl` and the two step hooks hand-written |
 | `src/zedrail/block.py`, `block/` | the test block: its netlist, SDC and ORFS `config.mk` generated (committed, compared likewise); the dont_touch hook and the check_antennas script hand-written |
-| `signoff/` | `zedrail.toml`, the locked `zedrail.limits.toml`, and `pending` |
+| `signoff/` | `zedrail.toml`, the locked `zedrail.limits.toml`, `schematics.toml` (cells judged on their schematics, the locked rows restated), and `pending` |
 | `doc/test_block.md` | the routed test block's figures, written by `make block-doc` |
+| `doc/dr_and2_1_study.md` | dr_and2_1's circuit study: candidates, figures at tt and ss, the choice, sizes, the layout match it needs; tables written by `make study` |
 | `doc/design_review.rst` | the design review's findings, the test or run that shows each fix, and the CI times |
-| `tests/` | pytest; `tests/cases` holds test inputs written here (CDL files, layout variants) |
+| `tests/` | pytest; `tests/cases` holds test inputs written here (CDL files, layout variants, the domino rows' just-past cases in `variants/`) |
 
 Built files go to `build/` and are never committed: `build/gds/<cell>.gds`, `build/lef/`,
 `build/extracted/` (the netlists `signoff extract` writes), `build/char/` (one folder a job, with
@@ -79,6 +85,13 @@ the antenna log and `report.md`).
     zedrail antennas LOG       exit 1 unless OpenROAD's check_antennas log shows no violation
     zedrail block-report DIR --run R --cores N
                                the routed block's figures as a Markdown table
+    zedrail margins CELL       keeper_trip_pct, cs_droop_pct, cs_glitch_pct, hold_leak_x, hold_ms
+    zedrail onehot CELL        violations
+                               both at one corner, on --netlist at --corner, or under signoff on
+                               $SIGNOFF_NETLIST; --edit applies a netlist edit (a capacitance, a
+                               coupling, a leak, a keeper scaled or cut, a gate tied)
+    zedrail study CELL NAME=NETLIST ...
+                               the circuit study of candidate netlists (Markdown tables)
 
 ## Characterisation
 
@@ -92,6 +105,17 @@ the slowest side state. The definitions of energy, leakage, capacitance, max_cap
 max_transition are in the docstrings of `char/measure.py` and `char/limits.py`. The kit's Liberty
 has no tap or fill cell; tap_1 and fill_1 are in ours as its decap cells are in the kit's: area and
 supply pins, no timing.
+
+## Domino benches
+
+`zedrail margins` and `zedrail onehot` are the benches signoff runs as `command` benches for
+each domino cell, at each corner: one ngspice session a bench and corner, driven through its pipe
+so that the hold search can choose its next run while the models stay loaded. The netlist is an
+argument (the CDL until the cell is drawn, then the extracted one), and every figure is computed
+from the waveforms, never by a `.meas`; the definitions are in `doc/dr_and2_1_study.md` and the
+docstrings of `study/bench.py`. A bench can edit the netlist it simulates (`--edit`), which is
+how the study measures the wiring sensitivity and how each row's just-past case and its twin
+(`tests/cases/variants/`) are applied to whichever netlist is current.
 
 ## The ORFS platform and the test block
 
