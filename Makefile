@@ -133,6 +133,8 @@ signoff: gds lef lib verilog platform blocksrc block
 # doc/dr_and2_1_study.md: the tables between its BEGIN and END lines, from every candidate at
 # every locked corner; the chosen topology is the cell's CDL
 STUDY_CANDIDATES := precharged=cells/dr_and2_1/dr_and2_1.cdl \
+	first_sizes=benches/dr_and2_1/precharged_first_sizes.cdl \
+	svt_outputs=benches/dr_and2_1/precharged_svt_outputs.cdl \
 	independent=benches/dr_and2_1/independent.cdl tree=benches/dr_and2_1/tree.cdl
 study: setup
 	$(ZEDRAIL) study dr_and2_1 $(STUDY_CANDIDATES) -j $(JOBS) \

@@ -49,6 +49,18 @@ def test_trip_level_refuses_an_empty_window():
         M.trip_level_pct(t, t, t, VDD, 1e-9, 0.5e-9)
 
 
+# ---- picking the worst case ----
+@pytest.mark.parametrize("cases", [{"a": 1.0, "b": 2.0}, {"b": 2.0, "a": 1.0}])
+def test_worst_in_both_orders(cases):
+    assert M.worst(cases, True) == ("b", 2.0)
+    assert M.worst(cases, False) == ("a", 1.0)
+
+
+def test_worst_of_nothing_is_refused():
+    with pytest.raises(StudyError, match="no case"):
+        M.worst({}, True)
+
+
 # ---- charge sharing ----
 def test_droop_and_glitch_take_the_extreme_inside_the_window_only():
     t = np.linspace(0, 10e-9, 1001)

@@ -141,8 +141,8 @@ class Bench:
             node = f"v(xdut.{cell.node(cell.value(values))})"
             levels[(values, rail)] = M.trip_level_pct(w["time"], w[f"v({rail})"], w[node],
                                                       self.vdd, t0, t1)
-        return {"keeper_trip_pct": max(levels.values()), "keeper_trip_min_pct": min(levels.values()),
-                "keeper_cases": levels}
+        return {"keeper_trip_pct": M.worst(levels, True)[1],
+                "keeper_trip_min_pct": M.worst(levels, False)[1], "keeper_cases": levels}
 
     # ---- charge sharing ----
     def charge_sharing(self) -> dict:
@@ -158,13 +158,13 @@ class Bench:
         vecs = [f"v(xdut.{cell.node(v)})" for v in (1, 0)] + [f"v({cell.rail(v)})" for v in (1, 0)]
         tstop = S.clk_rise(len(pairs))
         w = self.session.tran(tstop, T.STUDY_TMAX_PS * 1e-12, "sharing.txt", vecs)
-        droop, glitch = [], []
+        droop, glitch = {}, {}
         for k in range(1, len(pairs), 2):
             low = 1 - cell.value(pairs[k])
             t0, t1 = S.clk_rise(k), S.clk_fall(k) - T.STUDY_INPUT_DELAY_NS * S.NS
-            droop.append(M.droop_pct(w["time"], w[f"v(xdut.{cell.node(low)})"], self.vdd, t0, t1))
-            glitch.append(M.rise_pct(w["time"], w[f"v({cell.rail(low)})"], self.vdd, t0, t1))
-        return {"cs_droop_pct": max(droop), "cs_glitch_pct": max(glitch)}
+            droop[k] = M.droop_pct(w["time"], w[f"v(xdut.{cell.node(low)})"], self.vdd, t0, t1)
+            glitch[k] = M.rise_pct(w["time"], w[f"v({cell.rail(low)})"], self.vdd, t0, t1)
+        return {"cs_droop_pct": M.worst(droop, True)[1], "cs_glitch_pct": M.worst(glitch, True)[1]}
 
     # ---- hold with CLK stopped high ----
     def hold_cases(self) -> list[tuple]:
@@ -302,8 +302,8 @@ class Bench:
             ratios[(state, value)] = self._bracket(x, survives)
             w = self._hold_run(k, state, value, "free", long_window, t0)
             times[(state, value)] = M.held_for(w["time"], w[node], self.vdd, t0, long_window)
-        worst = min(ratios, key=ratios.get)
-        return {"hold_leak_x": ratios[worst], "hold_ms": min(times.values()) * 1e3,
+        worst = M.worst(ratios, False)[0]
+        return {"hold_leak_x": ratios[worst], "hold_ms": M.worst(times, False)[1] * 1e3,
                 "own_leak_pa": own[worst] * 1e12, "hold_cases": ratios, "own_leak": own}
 
     # ---- one rail, and the supply charge of every pair after every pair ----
@@ -374,17 +374,17 @@ class Bench:
         vecs = ["i(v_VPWR)", "v(CLK)"] + [f"v({cell.rail(v)})" for v in (1, 0)]
         tstop = S.clk_rise(len(pairs))
         w = self.session.tran(tstop, T.STUDY_TMAX_PS * 1e-12, "charge.txt", vecs)
-        charges, delays = {}, {1: [], 0: []}
+        charges, delays = {}, {1: {}, 0: {}}
         for k in range(1, len(pairs)):
             q = M.supply_charge(w["time"], w["i(v_VPWR)"], S.clk_rise(k), S.clk_rise(k + 1))
             charges[(pairs[k - 1], pairs[k])] = q
             value = cell.value(pairs[k])
             t_clk = M.crossing_up(w["time"], w["v(CLK)"], self.vdd / 2, S.clk_rise(k) - 1e-12)
             t_out = M.crossing_up(w["time"], w[f"v({cell.rail(value)})"], self.vdd / 2, t_clk)
-            delays[value].append(t_out - t_clk)
+            delays[value][k] = t_out - t_clk
         figures = M.spread(charges)
-        figures["delay_T_ps"] = max(delays[1]) * 1e12
-        figures["delay_F_ps"] = max(delays[0]) * 1e12
+        figures["delay_T_ps"] = M.worst(delays[1], True)[1] * 1e12
+        figures["delay_F_ps"] = M.worst(delays[0], True)[1] * 1e12
         figures["charges"] = charges
         return figures
 

@@ -10,6 +10,15 @@ from zedrail import template as T
 from zedrail.study.netlist import StudyError
 
 
+def worst(cases: dict, larger_is_worse: bool) -> tuple:
+    """(case, value) of the worst of a figure's cases: the largest or the least value."""
+    if not cases:
+        raise StudyError("no case to take the worst of")
+    pick = max if larger_is_worse else min
+    key = pick(cases, key=cases.get)
+    return key, cases[key]
+
+
 def window(t: np.ndarray, t0: float, t1: float) -> np.ndarray:
     """Indices of the samples in [t0, t1]; a window with fewer than two is refused."""
     if t1 <= t0:
