@@ -8,8 +8,6 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from zedrail import template as T
 from zedrail.study import measure as M
 from zedrail.study import stimulus as S

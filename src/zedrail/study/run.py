@@ -2,8 +2,8 @@
 
 Under signoff ($SIGNOFF_HEADER set) a bench simulates $SIGNOFF_NETLIST at the corner signoff
 gives, in $SIGNOFF_DIR. By hand, --netlist and --corner choose them and the run folder is
-build/study/CELL/CORNER/BENCH. Figures are printed as "name = value"; lines starting with '#' say
-where a figure came from.
+build/study/CELL/CORNER/BENCH. Figures are printed as "name = value"; each one-rail fault follows
+on a line of its own starting with '#'.
 """
 
 import os

@@ -13,7 +13,6 @@ from pathlib import Path
 
 import numpy as np
 
-from zedrail import template as T
 from zedrail.char.corners import corner as find_corner
 from zedrail.char.corners import model_library
 from zedrail.char.measure import RunError, read_wave
