@@ -171,3 +171,11 @@ def test_clk_to_output_delay_against_a_second_run(bench):
 
     assert early == pytest.approx((cross(y) - cross(clk_v)) * 1e12, abs=2.0)
     assert not math.isnan(early)
+
+
+def test_violations_of_a_tied_rail_against_a_count_by_hand(results, bench):
+    """aT tied high: a pair (0, 1) then raises yT (aT.bT) and yF (aF.bT) both, and no other pair
+    goes wrong (with a = 0 and b = 0, yT needs bT). So the count is the sequence's (0, 1) cycles."""
+    assert variants()["one_rail"]["past"] == ["tie aT VPWR"]
+    expected = sum(1 for pair in bench.sequence() if pair == (0, 1))
+    assert results[("one_rail", "past", TT)]["violations"] == expected
