@@ -266,6 +266,15 @@ CI time (DR-8, P-13)
      - cores
      - ``.ci/run`` wall time
      - budget
+   * - ``.ci/run`` on a clean clone of commit b131d37 with the shared copy beside it, empty HOME
+       (with dr_and2_1's benches: the study tests in pytest and signoff/schematics.toml)
+     - 8
+     - 320 s (make test 311 s)
+     - 20 min
+   * - the same under ``taskset -c 0,1``, of commit c4b6a69 (one more pytest case)
+     - 2
+     - 399 s (make test 387 s)
+     - 60 min
    * - ``.ci/run`` on a clean clone of commit 7dc7cf6 with the shared copy beside it, empty HOME
        (with the routed test block)
      - 8
@@ -304,7 +313,10 @@ Every run ended in SIGNOFF OPEN, each failing item on the pending list. In the r
 e03bc0a the clone had the shared copy beside it, so lock ran and passed; in those of 58db7d7 it had
 none, and lock was not applicable. From 497c8e1 on, make test characterises both corners (about
 6 s a corner for inv_1, and about 5 s a corner to read the kit's Liberty) and runs the
-characteriser's ngspice tests; each issue re-times the runs.
+characteriser's ngspice tests; each issue re-times the runs. From b131d37 on, make test also runs the
+domino benches: pytest, study tests included, took 95 s on 8 cores and 167 s on 2, and
+signoff/schematics.toml's spec and faults checks 30 s and 45 s on 8 cores, 27 s and 29 s on 2
+(SIGNOFF PASS, the keeper-cut fault caught).
 
 Cases from the second reading
 -----------------------------

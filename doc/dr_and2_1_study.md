@@ -43,7 +43,8 @@ carries 5 fF. These numbers live in `src/zedrail/template.py`.
   largest rise of its output, from CLK rising until the inputs fall.
 - hold_leak_x: CLK stopped high after a precharge, for each input state that leaves a rail
   unevaluated (14 cases): the added leak the node survives above 90% of VDD for 10 ms, over the
-  node's own leakage (the current that holds it at VDD, gmin 1e-15 S); least over the cases.
+  node's own leakage (the current that holds it at VDD, gmin 1e-15 S, time steps of at most
+  10 us); least over the cases.
   hold_ms: the least time any such node stays above 90% with no added leak, over 20 ms.
 - violations: every pair after every pair; an evaluation counts once if the rail of the expected
   value stays below 90% of VDD, the other rail rises above 10%, or either rail is above 10% at the
