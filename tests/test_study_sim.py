@@ -17,9 +17,9 @@ import pytest
 from zedrail.char.corners import corners
 from zedrail.char.measure import read_wave
 from zedrail.study.bench import Bench, dual_rail
-from zedrail.study.netlist import apply_edits
+from zedrail.study.netlist import StudyError, apply_edits
 from zedrail.study.run import margins, onehot
-from zedrail.study.sim import setup_for
+from zedrail.study.sim import Session, setup_for
 
 ROOT = Path(__file__).resolve().parents[1]
 CDL = ROOT / "cells/dr_and2_1/dr_and2_1.cdl"
@@ -86,6 +86,20 @@ def test_just_past_case_fails_and_its_twin_passes(results, name):
 def test_a_cut_keeper_fails_the_hold_row(results, corner):
     row = limits()["dr_and2_1_hold"]
     assert not meets(row, results[("keeper_cut", "past", corner)]["hold_leak_x"])
+
+
+def test_an_ngspice_error_stops_the_bench(tmp_path):
+    with Session(tmp_path) as session:
+        with pytest.raises(StudyError, match="any circuits loaded"):
+            session.command(["tran 1n 10n"])
+
+
+def test_a_run_that_writes_nothing_is_not_read_from_an_earlier_file(tmp_path):
+    (tmp_path / "run.txt").write_text(" time v(x)\n 0 0\n 1e-9 0\n 2e-9 0\n")
+    with Session(tmp_path) as session:
+        with pytest.raises(StudyError):
+            session.tran(2e-9, 1e-11, "run.txt", ["v(x)"])
+    assert not (tmp_path / "run.txt").exists()
 
 
 # ---- hand calculations and second simulations ----

@@ -126,11 +126,13 @@ class Session:
 
     def tran(self, tstop: float, tmax: float, file: str, vectors: list[str]) -> dict:
         """One transient from 0 to tstop; the waveforms of `vectors` and time, read back."""
+        (self.folder / file).unlink(missing_ok=True)          # never read an earlier run's file
         self.command(["reset", f"tran {tmax:.4e} {tstop:.6e} 0 {tmax:.4e}",
                       f"wrdata {file} {' '.join(vectors)}", "destroy all"])
         return read_run(self.folder / file, vectors, tstop)
 
     def op(self, file: str, vectors: list[str]) -> dict:
+        (self.folder / file).unlink(missing_ok=True)
         self.command(["reset", "op", f"wrdata {file} {' '.join(vectors)}", "destroy all"])
         try:
             return read_wave(self.folder / file, vectors)
