@@ -1,17 +1,4 @@
-# zedrail: build the library's views and sign them off.
-#   make          set up the package, build every view (GDS, LEF, Liberty, Verilog delays) and
-#                 route the test block
-#   make lib      Liberty of every corner from ngspice on the extracted netlists (build/lib)
-#   make verilog  each cell's Verilog with specify delays from the tt Liberty (build/verilog)
-#   make test     the test block, pytest, then `signoff run` of signoff/zedrail.toml and
-#                 signoff/schematics.toml; prints signoff/pending
-#   make study    the dr_and2_1 circuit study's tables into doc/dr_and2_1_study.md
-#   make block    place and route the test block on platform/zedrail12t with ORFS (build/block);
-#                 check_antennas fails it on any violation; its GDS is re-streamed whenever a
-#                 cell's GDS changes
-#   make views    copy the built LEF, Liberty, Verilog, platform files and block sources into
-#                 lef/, lib/, cells/, platform/ and block/ (the committed views signoff's rebuilt
-#                 compares)
+# zedrail: build the library's views and sign them off; the README names the targets.
 SHELL := bash
 PYTHON ?= python3
 # this tree's sources, whichever clone the editable install last pointed at
@@ -25,12 +12,21 @@ JOBS ?= $(shell nproc)
 
 CELLS := $(shell $(ZEDRAIL) cells)
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
-SOURCES := $(shell find src/zedrail -name '*.py')
+CELL_CDL := $(foreach c,$(CELLS),cells/$(c)/$(c).cdl)
+# what the drawing reads: the generators, our PCells, the rules and the template
+LAYOUT_SOURCES := $(wildcard src/zedrail/cells/*.py src/zedrail/pcells/*.py) src/zedrail/tech.py \
+	src/zedrail/template.py
+CHAR_SOURCES := $(wildcard src/zedrail/char/*.py) src/zedrail/template.py
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(shell $(PYTHON) -c "from zedrail.char.corners import corners; \
+	from zedrail.char.libwrite import lib_name; \
+	print(' '.join(f'build/lib/{lib_name(c)}.lib' for c in corners()))")
 
 .PHONY: all setup gds lef extract lib verilog platform blocksrc block block-doc views compare test pytest \
 	signoff study clean
 
-all: setup gds lef lib verilog block
+# every view that signoff compares with a rebuild, and the routed block
+all: setup gds lef lib verilog platform blocksrc block
 
 setup: build/.setup
 
@@ -38,23 +34,28 @@ build/.setup: pyproject.toml
 	$(PYTHON) -m pip install -q -e '.[test]'
 	mkdir -p build && touch $@
 
-# every cell's GDS, redrawn when a source changes (the block's GDS follows them)
+# every cell's GDS, redrawn when its drawing changes (the block's GDS follows them)
 gds: $(CELL_GDS)
 
-$(CELL_GDS) &: $(SOURCES) build/.setup
+$(CELL_GDS) &: $(LAYOUT_SOURCES) build/.setup
 	$(ZEDRAIL) gds --out build/gds
 
+# build/cells/CELL/CELL.lef and build/lef/zr12t.lef, as the committed tree holds them
 lef: gds
-	$(ZEDRAIL) lef --gds build/gds --out build/lef
+	$(ZEDRAIL) lef --gds build/gds --out build
 
 # the netlists signoff re-simulates, which the characteriser therefore simulates
-extract: gds
-	signoff extract $(SIGNOFF_CONFIG) $$($(ZEDRAIL) cells)
+extract: $(EXTRACTED)
 
-lib: extract
+$(EXTRACTED) &: $(CELL_GDS) $(CELL_CDL) $(SIGNOFF_CONFIG) signoff/zedrail.limits.toml
+	signoff extract $(SIGNOFF_CONFIG) $(CELLS)
+
+lib: $(LIBS)
+
+$(LIBS) &: $(EXTRACTED) $(CHAR_SOURCES) signoff/zedrail.limits.toml
 	$(ZEDRAIL) liberty -j $(JOBS) --out build/lib
 
-verilog: lib
+verilog: $(LIBS)
 	$(ZEDRAIL) verilog --lib-dir build/lib --out build/verilog
 
 # doc/kit_comparison.md: inv_1 beside sky130_fd_sc_hd__inv_1 at tt (the kit cell characterised
@@ -71,7 +72,7 @@ compare: lib
 	    --kit-by-us build/compare/kit_by_zedrail__tt_025C_1v80.lib; } > doc/kit_comparison.md
 
 platform: lef
-	$(ZEDRAIL) platform --lef-dir build/lef --out build/platform/zedrail12t
+	$(ZEDRAIL) platform --views build --out build/platform/zedrail12t
 
 blocksrc: setup
 	$(ZEDRAIL) block --out build/blocksrc
@@ -112,9 +113,9 @@ block-doc: block
 	  cat build/block/report.md; } > doc/test_block.md
 
 views: lef lib verilog platform blocksrc
-	cp build/lef/*.lef lef/
+	for c in $(CELLS); do cp build/cells/$$c/$$c.lef build/verilog/$$c.v cells/$$c/; done
+	cp build/lef/zr12t.lef lef/
 	cp build/lib/*.lib lib/
-	for c in $(CELLS); do cp build/verilog/$$c.v cells/$$c/$$c.v; done
 	mkdir -p platform/zedrail12t/lef
 	cp build/platform/zedrail12t/*.* platform/zedrail12t/
 	cp build/platform/zedrail12t/lef/*.lef platform/zedrail12t/lef/

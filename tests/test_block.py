@@ -14,6 +14,7 @@ from zedrail import platform as P
 from zedrail import template as T
 from zedrail.cells import GENERATORS
 from zedrail.cli import main
+from zedrail.views import cell_view, site_lef_file
 
 ROOT = Path(__file__).resolve().parents[1]
 ROUTED_DEF = ROOT / "build" / "block" / "6_final.def"
@@ -115,7 +116,7 @@ def test_a_changed_template_value_changes_the_generated_files():
 
 
 def test_merged_lef_has_the_site_first_then_every_macro():
-    text = P.merged_lef(ROOT / "lef")
+    text = P.merged_lef(ROOT)
     heads = re.findall(r"^(SITE|MACRO) (\S+)$", text, re.M)
     assert heads == [("SITE", T.SITE_NAME)] + [("MACRO", c) for c in GENERATORS]
     assert text.count("END LIBRARY") == 1
@@ -124,9 +125,14 @@ def test_merged_lef_has_the_site_first_then_every_macro():
 def test_merged_lef_refuses_a_missing_or_garbled_lef(tmp_path):
     with pytest.raises(P.PlatformError, match="no LEF"):
         P.merged_lef(tmp_path)
-    for name in [T.SITE_NAME, *GENERATORS]:
-        (tmp_path / f"{name}.lef").write_text((ROOT / "lef" / f"{name}.lef").read_text())
-    (tmp_path / "inv_1.lef").write_text("VERSION 5.7 ;\nMACRO inv_1\n  SIZE 1 BY 1 ;\n")
+    site = site_lef_file(tmp_path)
+    site.parent.mkdir(parents=True)
+    site.write_text(site_lef_file(ROOT).read_text())
+    for name in GENERATORS:
+        lef = cell_view(tmp_path, name, "lef")
+        lef.parent.mkdir(parents=True)
+        lef.write_text(cell_view(ROOT, name, "lef").read_text())
+    cell_view(tmp_path, "inv_1", "lef").write_text("VERSION 5.7 ;\nMACRO inv_1\n  SIZE 1 BY 1 ;\n")
     with pytest.raises(P.PlatformError, match="inv_1.lef: no MACRO inv_1"):
         P.merged_lef(tmp_path)
 
@@ -195,7 +201,7 @@ def lef_value(path: Path, layer: str, key: str) -> float:
 def planted_def(length_um: float) -> str:
     """inv_1's input A wired on li1 from a block pin; the pin brings no diffusion."""
     pin = re.search(r"PIN A\n(?:.*\n)*?\s+RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;",
-                    (ROOT / "lef" / "inv_1.lef").read_text())
+                    cell_view(ROOT, "inv_1", "lef").read_text())
     x0, y0, x1, y1 = (float(v) for v in pin.groups())
     xa, ya = 150 + (x0 + x1) / 2, (y0 + y1) / 2
     xs = xa - length_um
@@ -213,7 +219,8 @@ def test_check_antennas_reads_our_gate_area_as_a_hand_calculation_says(tmp_path,
     tlef = Path(os.environ["FLOW_HOME"]) / "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef"
     limit = lef_value(tlef, "li1", "ANTENNADIFFSIDEAREARATIO")
     thickness = lef_value(tlef, "li1", "THICKNESS")
-    gate = float(re.search(r"ANTENNAGATEAREA ([\d.]+)", (ROOT / "lef" / "inv_1.lef").read_text())[1])
+    lef = cell_view(ROOT, "inv_1", "lef").read_text()
+    gate = float(re.search(r"ANTENNAGATEAREA ([\d.]+)", lef)[1])
     length = scale * limit * gate / (2 * thickness)
     (tmp_path / "planted.def").write_text(planted_def(length))
     script = tmp_path / "run.tcl"

@@ -1,7 +1,8 @@
 """The `zedrail` command: build the library's views one step at a time.
 
     zedrail gds [CELL ...]      flat GDS to build/gds/<cell>.gds
-    zedrail lef [CELL ...]      LEF from build/gds and cells/<cell>/<cell>.cdl to --out (lef/)
+    zedrail lef [CELL ...]      LEF from build/gds and cells/<cell>/<cell>.cdl into the view tree
+                                --out (cells/<cell>/<cell>.lef and lef/zr12t.lef below it)
     zedrail cells               the cell names, one a line
     zedrail liberty [--corner C] [-j N] [CELL ...]
                                 Liberty of each corner from ngspice runs on build/extracted/CELL.spice
@@ -28,6 +29,7 @@ import sys
 from pathlib import Path
 
 from zedrail.cells import GENERATORS, write_gds
+from zedrail.views import cell_view, site_lef_file
 from zedrail.views.lef import site_lef, write_lef
 
 
@@ -40,7 +42,7 @@ def main(argv=None) -> int:
     l = sub.add_parser("lef", help="write LEF from the drawn GDS")
     l.add_argument("cells", nargs="*")
     l.add_argument("--gds", default="build/gds")
-    l.add_argument("--out", default="lef")
+    l.add_argument("--out", default=".", help="root of the view tree (default: the project's)")
     sub.add_parser("cells", help="list the cells")
     lb = sub.add_parser("liberty", help="characterise cells into one Liberty file a corner")
     lb.add_argument("cells", nargs="*")
@@ -59,7 +61,7 @@ def main(argv=None) -> int:
     cp.add_argument("--lib", default=None, help="our tt Liberty (default: lib/'s)")
     cp.add_argument("--kit-by-us", required=True, help="the kit cell's Liberty from zedrail liberty")
     pf = sub.add_parser("platform", help="write the ORFS platform's generated files")
-    pf.add_argument("--lef-dir", default="build/lef")
+    pf.add_argument("--views", default="build", help="view tree holding the LEF (default build)")
     pf.add_argument("--out", default="build/platform/zedrail12t")
     bk = sub.add_parser("block", help="write the test block's netlist, SDC and ORFS config")
     bk.add_argument("--out", default="build/blocksrc")
@@ -113,12 +115,13 @@ def main(argv=None) -> int:
         for c in cells:
             print(write_gds(c, Path(args.out)))
     elif args.step == "lef":
-        out = Path(args.out)
-        out.mkdir(parents=True, exist_ok=True)
-        (out / "zr12t.lef").write_text(site_lef())
+        site = site_lef_file(Path(args.out))
+        site.parent.mkdir(parents=True, exist_ok=True)
+        site.write_text(site_lef())
         for c in cells:
-            print(write_lef(Path(args.gds) / f"{c}.gds", Path("cells") / c / f"{c}.cdl", c,
-                            out / f"{c}.lef"))
+            out = cell_view(Path(args.out), c, "lef")
+            out.parent.mkdir(parents=True, exist_ok=True)
+            print(write_lef(Path(args.gds) / f"{c}.gds", cell_view(Path("."), c, "cdl"), c, out))
     return 0
 
 
@@ -155,7 +158,7 @@ def block_steps(args) -> int:
     from zedrail import block, platform
     try:
         if args.step == "platform":
-            paths = platform.write(Path(args.out), Path(args.lef_dir))
+            paths = platform.write(Path(args.out), Path(args.views))
         elif args.step == "block":
             paths = block.write_sources(Path(args.out))
         elif args.step == "antennas":
