@@ -42,12 +42,13 @@ First round (DR-1 to DR-11)
      - holds (pytest and signoff in ``make test``; clean-clone CI run of dca231a)
    * - DR-5
      - pin access grid does not survive placement
-     - ``tests/test_template.py``: inv_1's A and Y each hold an mcon square on an li1 track crossing
-       at sites 0, 1, 7, 30, rows 0, 1, 4, in N, FS, FN and S; a pin exactly round one crossing is
-       reached in all four, the same pin one 5 nm grid step off is reached in none, and a pin on
-       met1's 0.17 x grid is not reached
-     - holds for inv_1 (pytest in ``make test``); tap_1 and fill_1 have no signal pins; each new
-       cell adds its pins to that test
+     - ``tests/test_cells.py``: every signal pin of every cell the package draws (inv_1's A and Y
+       today) holds an mcon square on an li1 track crossing at sites 0, 1, 7, 30, rows 0, 1, 4, in
+       N, FS, FN and S; ``tests/test_template.py``: a pin exactly round one crossing is reached in
+       all four, the same pin one 5 nm grid step off is reached in none, and a pin on met1's 0.17 x
+       grid is not reached
+     - holds (pytest in ``make test``); tap_1 and fill_1 have no signal pins; a new cell is tested
+       without editing the test
    * - DR-6
      - Icarus samples a precharged zero
      - the Icarus/ngspice comparison run; a test that a planted flipped LFSR bit is reported with
@@ -210,24 +211,29 @@ Third review (R-1 to R-12)
      - open: the repairs step (5a)
    * - R-2
      - ``make`` does not build what signoff compares
-     - ``.ci/run`` runs ``make``, then the test command
-     - open: the repairs step (5a)
+     - the default target builds the platform's and the block's generated files too; ``.ci/run``
+       runs ``make``, then the test command
+     - holds (the CI runs in "CI time")
    * - R-3
      - the run window is fitted to the inverter
      - window tests; the kit's xor2_1 characterised at ss
      - open: the repairs step (5a)
    * - R-4
      - a cell's views are spread over five places
-     - the tree; parametrised cell tests
-     - open: the repairs step (5a)
+     - cells/CELL holds the cell's CDL, Verilog and LEF (lef/ keeps the SITE, lib/ one file a corner);
+       ``zedrail lef`` writes the same tree under build/, which the platform reads and signoff's
+       rebuilt compares; ``tests/test_cells.py`` runs its tests over every cell the package draws
+       through one parametrised fixture
+     - holds
    * - R-5
      - comments point at the plan
      - reading
      - open: the repairs step (5a)
    * - R-6
      - a LEF supply pin may lose SHAPE ABUTMENT unnoticed
-     - a test on every supply pin of every LEF
-     - open: the repairs step (5a)
+     - ``tests/test_cells.py``: VPWR and VGND of every cell's committed LEF carry SHAPE ABUTMENT, as
+       the kit's do; a copy of fill_1's LEF without it on VGND (``tests/cases/lef``) is found
+     - holds
    * - R-7, R-9
      - a cell drawn before its timing views stops the build
      - one list of cells awaiting timing views; a test ties it to the pending rows
@@ -242,8 +248,11 @@ Third review (R-1 to R-12)
      - holds: SIGNOFF PASS of signoff/schematics.toml in ``make test``
    * - R-10
      - ``make`` then ``make test`` characterises twice
-     - extraction and Liberty as file targets
-     - open: the repairs step (5a)
+     - extraction and Liberty are file targets with their inputs (the cells' GDS and CDL, the
+       configuration and limits, the characteriser's sources and the template); on a built tree a
+       second ``make`` ran no ngspice and no flow (7 s) and ``make -n test`` lists neither
+       ``signoff extract`` nor ``zedrail liberty``
+     - holds
    * - R-11
      - a bare pending row hides a regression of a caught fault
      - signoff/pending names zedrail:faults:keeper_cut, :swap_rails_lvs and :swap_rails_logic, so
@@ -252,8 +261,10 @@ Third review (R-1 to R-12)
      - holds (``signoff lock`` and the faults check of ``make test``)
    * - R-12
      - a cell without devices may lose a well label unnoticed
-     - a test requiring a GDS label for every CDL port of every cell
-     - open: the repairs step (5a)
+     - ``tests/test_cells.py``: every CDL port of every cell has a label in its GDS; fill_1 drawn
+       without VNB is found. signoff's lvs does not ask a cell without devices for its well labels
+       (its pins may be joined to its rails), so this test, not signoff, judges them
+     - holds
 
 CI time (DR-8, P-13)
 --------------------

@@ -51,7 +51,7 @@ def test_tap_1_strips_and_taps():
     assert (db.Region(ptap) - psdm).is_empty() and (db.Region(ntap) - nsdm).is_empty()
 
 
-@pytest.mark.parametrize("name", ["inv_1", "tap_1", "fill_1"])
+@pytest.mark.parametrize("name", sorted(GENERATORS))
 def test_old_edges_are_refused(name):
     layout = layouts.old_edges(name)
     errs = check_frame(layout.top_cell())

@@ -55,16 +55,6 @@ def pin_rects(cell_name):
     return pins, width
 
 
-@pytest.mark.parametrize("orient", ORIENTS)
-@pytest.mark.parametrize("site", [0, 1, 7, 30])
-@pytest.mark.parametrize("row", [0, 1, 4])
-def test_inv_1_pins_reach_a_crossing(orient, site, row):
-    pins, width = pin_rects("inv_1")
-    assert set(pins) == {"A", "Y"}
-    for name, rects in pins.items():
-        assert access_points(rects, width, site, row, orient), f"{name} at {site},{row},{orient}"
-
-
 EXACT = [(0.145, 1.785, 0.315, 1.955)]      # exactly one mcon square round crossing (0.23, 1.87)
 
 

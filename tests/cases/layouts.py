@@ -3,8 +3,9 @@
 Each returns a flat layout as zedrail.cells.draw gives it (no frame check), changed in one way
 the tests name: implants that stop at the rail edges (the template before design review P-2), a
 tap cell without the row's implant strips, implants one grid step short of their strip, an hvtp
-band that stops short of its strip or is missing, and an inner node labelled dT on li1 (design
-review P-9). `old_edges_generator` is a cell generator that draws inv_1 with the old edges.
+band that stops short of its strip or is missing, an inner node labelled dT on li1 (design
+review P-9), and a cell whose label of one port is deleted (design review R-12).
+`old_edges_generator` is a cell generator that draws inv_1 with the old edges.
 """
 
 import klayout.db as db
@@ -76,4 +77,15 @@ def inv_1_with_inner_label() -> db.Layout:
     cell = layout.top_cell()
     box(cell, "li1", 0.10, 2.50, 0.30, 3.00)
     label(cell, "li1.label", "dT", 0.20, 2.75)
+    return layout
+
+
+def without_label(name: str, text: str) -> db.Layout:
+    """`name` with every label `text` deleted, on whatever layer it stands."""
+    layout = draw(name)
+    cell = layout.top_cell()
+    for li in layout.layer_indexes():
+        doomed = [s for s in cell.shapes(li).each() if s.is_text() and s.text_string == text]
+        for s in doomed:
+            cell.shapes(li).erase(s)
     return layout
