@@ -77,7 +77,7 @@ platform: lef
 blocksrc: setup
 	$(ZEDRAIL) block --out build/blocksrc
 
-# ---- the routed test block (architecture, Section 8) ----
+# ---- the routed test block ----
 # The flow reads the committed platform and block sources (held equal to a rebuild by signoff's
 # rebuilt), so `make gds` after a cell change re-streams the block without routing it again.
 # ORFS runs its steps one at a time (its Makefile is not -j safe) on $(JOBS) cores.

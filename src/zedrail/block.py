@@ -1,5 +1,6 @@
-"""The routed test block (architecture, Section 8): its generated netlist and SDC, and the reading
-of the routed result (masters placed, antenna counts).
+"""The routed test block, which puts every row cell through the flow and signoff's routed check:
+its generated netlist and SDC, and the reading of the routed result (masters placed, antenna
+counts).
 
 The netlist instantiates every row cell of the library that the flow does not place itself: the
 logic cells of LOGIC_CELLS in chains and fan-outs (BLOCK_INPUTS trunks, each ending in a fan-out

@@ -1,4 +1,4 @@
-"""Pin access on the li1 track grid in placed coordinates (architecture, Section 2; DR-5).
+"""Pin access on the li1 track grid in placed coordinates (design review DR-5).
 
 A pin is reachable when, after the cell is placed on a site and oriented as the row wants, its
 li1 holds a whole mcon square centred on a crossing of the kit's li1 tracks. Rows start on the

@@ -1,5 +1,4 @@
-"""The ORFS platform platform/zedrail12t (architecture, Section 8): the files that hold template
-values, generated here.
+"""The ORFS platform platform/zedrail12t: the files that hold template values, generated here.
 
 config.mk, tapcell.tcl and the merged cell LEF (lef/zedrail_12t.lef: the SITE first, then every
 cell's MACRO, since the flow reads SC_LEF as one file and the macros name the site). The platform

@@ -1,5 +1,5 @@
-"""Specify delays of each cell's Verilog, written from the tt Liberty (the request: Verilog delays
-from Liberty, none typed by hand).
+"""Specify delays of each cell's Verilog, written from the tt Liberty, so that no delay is typed by
+hand and each one is a table entry signoff can check.
 
 A cell's Verilog (cells/CELL/CELL.v) is hand-written except the lines from BEGIN to END below,
 which this generator replaces: for each timing arc, cell_rise and cell_fall at the grid entry

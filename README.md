@@ -12,11 +12,13 @@ not built yet is a row of `signoff/pending`, which `make test` prints.
 
 ## On a fresh machine
 
-    make          # installs the package (pip install -e .) and builds every view: GDS, LEF,
-                  # Liberty of each corner, the Verilog specify delays; routes the test block
+    make          # installs the package (pip install -e .) and builds every view signoff
+                  # compares: GDS, LEF, Liberty of each corner, the Verilog specify delays, the
+                  # platform's and the test block's generated files; routes the test block. A
+                  # second make on a built tree runs no ngspice and no flow
     make lib      # Liberty alone (JOBS=N ngspice processes at once; default: the core count)
     make block    # places and routes the test block with ORFS into build/block (see below)
-    make views    # copies what was built into lef/, lib/, cells/, platform/ and block/ (the
+    make views    # copies what was built into cells/, lef/, lib/, platform/ and block/ (the
                   # committed views)
     make test     # the test block, pytest, then both sign-off runs; prints signoff/pending
     make study    # dr_and2_1's circuit study: its tables in doc/dr_and2_1_study.md
@@ -52,18 +54,20 @@ not built yet is a row of `signoff/pending`, which `make test` prints.
 | `src/zedrail/char/` | the characteriser: jobs, ngspice decks, measurements, Liberty writer, Verilog delays |
 | `src/zedrail/study/` | the domino benches (keeper, charge sharing, hold, one rail, supply charge), the netlist edits they apply, and the circuit study |
 | `benches/dr_and2_1/` | the topologies the circuit study set beside the chosen `cells/dr_and2_1/dr_and2_1.cdl` |
-| `cells/<cell>/` | hand-written CDL and Verilog; the Verilog's `specify` block is written by `zedrail verilog` |
-| `lef/` | LEF written by `make views` from the drawn GDS (committed; signoff compares it with a rebuild) |
+| `cells/<cell>/` | every committed view of a cell: the hand-written CDL, the Verilog (its `specify` block written by `zedrail verilog`) and the LEF written from the drawn GDS by `make views` (signoff compares it with a rebuild) |
+| `lef/` | the SITE's LEF, `zr12t.lef` |
 | `lib/` | Liberty of each corner, written by `make views` from `make lib` (committed; compared likewise) |
 | `src/zedrail/platform.py`, `platform/zedrail12t/` | the ORFS platform: `config.mk`, `tapcell.tcl` and `lef/zedrail_12t.lef` generated (committed, compared likewise); `setRC.tcl` and the two step hooks hand-written |
 | `src/zedrail/block.py`, `block/` | the test block: its netlist, SDC and ORFS `config.mk` generated (committed, compared likewise); the dont_touch hook and the check_antennas script hand-written |
 | `signoff/` | `zedrail.toml`, the locked `zedrail.limits.toml`, `schematics.toml` (cells judged on their schematics, the locked rows restated), and `pending` |
 | `doc/test_block.md` | the routed test block's figures, written by `make block-doc` |
+| `doc/kit_comparison.md` | our cells beside the kit's, written by `make compare` |
 | `doc/dr_and2_1_study.md` | dr_and2_1's circuit study: candidates, figures at tt and ss, the choice, sizes, the layout match it needs; tables written by `make study` |
 | `doc/design_review.rst` | the design review's findings, the test or run that shows each fix, and the CI times |
 | `tests/` | pytest; `tests/cases` holds test inputs written here (CDL files, layout variants, the domino rows' just-past cases in `variants/`) |
 
-Built files go to `build/` and are never committed: `build/gds/<cell>.gds`, `build/lef/`,
+Built files go to `build/` and are never committed: `build/gds/<cell>.gds`, the view tree's
+`build/cells/<cell>/<cell>.lef` and `build/lef/zr12t.lef`,
 `build/extracted/` (the netlists `signoff extract` writes), `build/char/` (one folder a job, with
 its deck, log and waveforms), `build/lib/`, `build/verilog/`, `build/platform/`, `build/blocksrc/`,
 `build/block/` (the flow's work folder `orfs/`, and `6_final.odb`, `.def`, `.v`, `.gds`, the logs,
@@ -71,27 +75,9 @@ the antenna log and `report.md`).
 
 ## Commands
 
-    zedrail gds [CELL ...]     flat GDS in build/gds
-    zedrail lef [CELL ...]     LEF from the drawn GDS and the CDL (--out lef/ or build/lef)
-    zedrail cells              the cells the package draws
-    zedrail liberty [--corner C] [-j N] [CELL ...]
-                               Liberty of each corner of the locked configuration, from ngspice
-                               runs on build/extracted/CELL.spice; a kit cell (sky130_fd_sc_hd__inv_1)
-                               too, after `signoff extract signoff/zedrail.toml CELL`, to set ours
-                               beside the kit's (--name names the library)
-    zedrail verilog [CELL ...] each cell's Verilog with specify delays from the tt Liberty
-    zedrail platform           the platform's generated files (build/platform/zedrail12t)
-    zedrail block              the test block's netlist, SDC and ORFS config (build/blocksrc)
-    zedrail antennas LOG       exit 1 unless OpenROAD's check_antennas log shows no violation
-    zedrail block-report DIR --run R --cores N
-                               the routed block's figures as a Markdown table
-    zedrail margins CELL       keeper_trip_pct, cs_droop_pct, cs_glitch_pct, hold_leak_x, hold_ms
-    zedrail onehot CELL        violations
-                               both at one corner, on --netlist at --corner, or under signoff on
-                               $SIGNOFF_NETLIST; --edit applies a netlist edit (a capacitance, a
-                               coupling, a leak, a keeper scaled or cut, a gate tied)
-    zedrail study CELL NAME=NETLIST ...
-                               the circuit study of candidate netlists (Markdown tables)
+Each step of the Makefile is a `zedrail` command (`zedrail -h` lists them, `zedrail STEP -h`
+gives a step's options), so a step can be run alone: one cell's GDS, LEF or Liberty, a kit cell
+characterised beside ours, the test block's files, or a domino bench on a given netlist.
 
 ## Characterisation
 
