@@ -84,6 +84,8 @@ def cell_group(res: CellResult, limit: float, templates: tuple[str, str]) -> Gro
     cell = res.cell
     g = Group("cell", [EscapedString(cell.name)])
     g.attributes.append(Attribute("area", num(cell.area)))
+
+    # leakage: the mean over the states, then each state
     if res.leakage_nw:
         g.attributes.append(Attribute("cell_leakage_power",
                                       num(float(np.mean([v for _, v in res.leakage_nw])))))
@@ -94,6 +96,8 @@ def cell_group(res: CellResult, limit: float, templates: tuple[str, str]) -> Gro
                 lk.attributes.append(Attribute("when", EscapedString(when(st))))
             g.groups.append(lk)
     g.groups += pg_pins(cell)
+
+    # inputs: the larger capacitance over the arcs each drives
     for p in cell.inputs:
         caps = [a.cap_pf for a in res.arcs if a.arc.related == p]
         if not caps:
@@ -106,6 +110,8 @@ def cell_group(res: CellResult, limit: float, templates: tuple[str, str]) -> Gro
                            Attribute("max_transition", num(limit)),
                            Attribute("rise_capacitance", num(rise))] + related_supplies(cell)
         g.groups.append(pin)
+
+    # outputs: limits, then each arc's timing and internal power
     for p, f in cell.functions.items():
         arcs = [a for a in res.arcs if a.arc.pin == p]
         slews, loads = res.grid.slews, res.grid.loads
@@ -136,6 +142,8 @@ def cell_group(res: CellResult, limit: float, templates: tuple[str, str]) -> Gro
 def library(results: dict[str, CellResult], corner: Corner, th: dict, limit: float,
             name: str) -> Group:
     lib = Group("library", [EscapedString(name)])
+
+    # header: units, defaults, thresholds, supplies
     a = lib.attributes
     a += [Attribute("technology", ['"cmos"']), Attribute("delay_model", "table_lookup")]
     a += [Attribute(k, EscapedString(v)) for k, v in UNITS]
@@ -147,11 +155,14 @@ def library(results: dict[str, CellResult], corner: Corner, th: dict, limit: flo
     a += [Attribute(k, num(v)) for k, v in sorted(th.items())]
     a += [Attribute("voltage_map", [f'"{p}"', num(corner.vdd if hi else 0.0)])
           for p, (_, hi) in SUPPLIES.items()]
+
     oc = Group("operating_conditions", [EscapedString(corner.name)])
     oc.attributes += [Attribute("process", 1.0), Attribute("temperature", num(corner.temp)),
                       Attribute("voltage", num(corner.vdd)),
                       Attribute("tree_type", EscapedString("balanced_tree"))]
     lib.groups.append(oc)
+
+    # one template pair, as every cell sits on a grid of the same size
     sizes = {(len(r.grid.slews), len(r.grid.loads)) for r in results.values() if r.grid and r.arcs}
     if len(sizes) > 1:
         raise ValueError(f"grids of different sizes {sorted(sizes)} in one library")
@@ -162,6 +173,8 @@ def library(results: dict[str, CellResult], corner: Corner, th: dict, limit: flo
         lib.groups.append(lut_template("power_lut_template", templates[1], n1, n2))
     else:
         templates = ("", "")
+
+    # cells in name order, so the file does not depend on the plan's order
     lib.groups += [cell_group(results[n], limit, templates) for n in sorted(results)]
     return lib
 
