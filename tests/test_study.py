@@ -370,3 +370,9 @@ def test_every_restated_row_names_a_bench_of_the_file():
     benches = {b["name"] for b in cfg["bench"]}
     assert {r["figure"].split(".")[0] for r in cfg["spec"]} <= benches
 
+
+
+def test_an_outer_junction_is_what_magic_extracts():
+    """inv_1's nfet (W 0.65) drain, an outer contacted region: Magic's extraction of the drawn cell
+    writes ad=0.17225 pd=1.83, that is 0.65 x 0.265 and 2 x (0.265 + 0.65), gate edge included."""
+    assert junction(0.65, "oc") == pytest.approx((0.17225, 1.83))

@@ -4,22 +4,22 @@
 * two gates and couples into no dynamic node. Sizes as the chosen dr_and2_1.
 .SUBCKT dr_and2_1 CLK aF aT bF bT VGND VNB VPB VPWR yF yT
 *.PININFO CLK:I aF:I aT:I bF:I bT:I VGND:P VNB:P VPB:P VPWR:P yF:O yT:O
-XPT dT CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.0588 as=0.0588 pd=0.28 ps=0.28
-XKT dT yT VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.5 ad=0.0588 as=0.1113 pd=0.28 ps=0.95
-XOPT yT dT VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.3975 as=0.21 pd=2.03 ps=0.28
-XONT yT dT VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1113 as=0.0588 pd=0.95 ps=0.28
-XNT1 dT aT nT VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2226 as=0.0882 pd=1.37 ps=0.21
-XNT2 nT bT fT VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.0882 as=0.0882 pd=0.21 ps=0.21
-XFT fT CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1323 as=0.1764 pd=0.21 ps=0.28
-XPF dF CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.0588 as=0.0588 pd=0.28 ps=0.28
-XKF dF yF VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.5 ad=0.0588 as=0.1113 pd=0.28 ps=0.95
-XOPF yF dF VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.3975 as=0.21 pd=2.03 ps=0.28
-XONF yF dF VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1113 as=0.0588 pd=0.95 ps=0.28
-XNF1 dF aF x VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1176 pd=0.28 ps=0.28
-XNF2 x bT fF VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1176 pd=0.28 ps=0.28
-XNF3 x bF fF VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2226 as=0.1176 pd=1.37 ps=0.28
-XNF4 dF aT y VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.0882 pd=0.28 ps=0.21
-XNF5 y bF fF VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.0882 as=0.1176 pd=0.21 ps=0.28
-XFF fF CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.1764 pd=0.28 ps=0.28
-XDA VGND aF VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2226 as=0.1176 pd=1.37 ps=0.28
+XPT dT CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.0588 as=0.0588 pd=0.7 ps=0.7
+XKT dT yT VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.5 ad=0.0588 as=0.1113 pd=0.7 ps=1.37
+XOPT yT dT VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.3975 as=0.21 pd=3.53 ps=1.78
+XONT yT dT VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1113 as=0.0588 pd=1.37 ps=0.7
+XNT1 dT aT nT VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2226 as=0.0882 pd=2.21 ps=1.05
+XNT2 nT bT fT VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.0882 as=0.0882 pd=1.05 ps=1.05
+XFT fT CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1323 as=0.1764 pd=1.47 ps=1.54
+XPF dF CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.0588 as=0.0588 pd=0.7 ps=0.7
+XKF dF yF VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.5 ad=0.0588 as=0.1113 pd=0.7 ps=1.37
+XOPF yF dF VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.3975 as=0.21 pd=3.53 ps=1.78
+XONF yF dF VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1113 as=0.0588 pd=1.37 ps=0.7
+XNF1 dF aF x VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1176 pd=1.12 ps=1.12
+XNF2 x bT fF VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1176 pd=1.12 ps=1.12
+XNF3 x bF fF VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2226 as=0.1176 pd=2.21 ps=1.12
+XNF4 dF aT y VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.0882 pd=1.12 ps=1.05
+XNF5 y bF fF VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.0882 as=0.1176 pd=1.05 ps=1.12
+XFF fF CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.1764 pd=1.54 ps=1.54
+XDA VGND aF VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2226 as=0.1176 pd=2.21 ps=1.12
 .ENDS dr_and2_1

@@ -207,9 +207,10 @@ RAIL_HIGH = 0.9
 RAIL_LOW = 0.1
 HOLD_LEVEL = 0.9
 KEEPER_TRIP_LEVEL = 0.5
-# Keeper contention: the last input ramps from 0 to VDD over KEEPER_RAMP_NS, two thousand edges,
-# so the trip level is the DC one (a test compares it with a .dc sweep).
-KEEPER_RAMP_NS = 100.0
+# Keeper contention: the last input ramps from 0 to VDD over KEEPER_RAMP_NS, twenty thousand
+# edges, so the trip level is within a fraction of a percent of the DC one (a test compares it
+# with a .dc sweep; over 100 ns the node lagged the DC fold by 1% of VDD).
+KEEPER_RAMP_NS = 1000.0
 # Hold, with CLK stopped high: the node must stay above HOLD_LEVEL for HOLD_WINDOW_MS under an
 # added leak; hold_ms is read over HOLD_TIME_WINDOW_MS. The window starts HOLD_SETTLE_NS after
 # the inputs arrive, so a charge-sharing dip that the keeper restores is not read as a leak. Time

@@ -2,9 +2,10 @@
 
 A device terminal sits on one of three regions of zedrail.pcells.mos: an outer contacted region
 ("oc"), half of an inner contacted region shared with the next gate ("ic"), or half of an inner
-bare region between two gates of a series stack ("ib"). The models' permod = 1 leaves the gate edge
-out of PS and PD, so an outer region counts its two sides and its end, and a shared region its two
-sides, split with the neighbour.
+bare region between two gates of a series stack ("ib"). The models' permod = 1 takes PS and PD
+as the whole perimeter and subtracts the gate edge itself (BSIM4: Pseff = PS - Weff), as Magic's
+extraction writes them; so an outer region counts its sides, its end and its gate edge, and a
+shared region its sides and both gate edges, split with the neighbour.
 """
 
 from zedrail.pcells.mos import mos_geometry
@@ -27,8 +28,8 @@ def junction(w: float, kind: str) -> tuple[float, float]:
         raise ValueError(f"region kind {kind!r} is none of {', '.join(KINDS)}")
     x = region_widths()[kind]
     if kind == "oc":
-        return round(w * x, 6), round(2 * x + w, 6)
-    return round(w * x / 2, 6), round(x, 6)
+        return round(w * x, 6), round(2 * (x + w), 6)
+    return round(w * x / 2, 6), round(x + w, 6)
 
 
 def matches(w: float, area: float, perimeter: float, tol: float = 1e-4) -> str | None:

@@ -8,8 +8,8 @@
 row = "dr_and2_1_keeper_trip"
 bench = "margins:keeper"
 figure = "keeper_trip_pct"
-past = ["keeper w 4"]
-twin = ["keeper w 3.8"]
+past = ["keeper w 4.4"]
+twin = ["keeper w 4.2"]
 
 # the shared foot, which falls in every evaluation, coupled to dT
 [cs_droop]

@@ -34,7 +34,7 @@ domino timing: a valid rail rises 0.3 ns after CLK rises and falls back to the s
 CLK falls; a cycle is 2 ns of precharge and 2 ns of evaluation; edges take 50 ps; each output rail
 carries 5 fF. These numbers live in `src/zedrail/template.py`.
 
-- keeper_trip: for every valid pair and either input last, the last input ramps over 100 ns with
+- keeper_trip: for every valid pair and either input last, the last input ramps over 1 us with
   the other valid; the input level at which the evaluating node crosses VDD/2, worst (and least)
   over the eight cases.
 - cs_droop and cs_glitch: every pair after every pair, the second pair in each arrival order (a
