@@ -102,7 +102,7 @@ Second review (P-1 to P-13)
        most 1e-15 S), copied into the project; the margin bench on dr_and2_1's schematic through
        signoff/schematics.toml; ``tests/test_study_sim.py``: the keeper cut from dT (a netlist
        edit) survives no added leak at tt and ss (hold_leak_x 0; its node falls below 90% of VDD
-       after 4.3 ms at tt and 0.26 ms at ss), while the cell holds 8e6 (tt) and 3e5 (ss) times its
+       after 4.3 ms at tt and 0.18 ms at ss), while the cell holds 7.7e6 (tt) and 2.2e5 (ss) times its
        node's leakage
      - holds on the schematic; the keeper_cut layout fault comes with the layout (step 6)
    * - P-2
@@ -147,7 +147,7 @@ Second review (P-1 to P-13)
      - doc/dr_and2_1_study.md (``make study``): three topologies at tt and ss; the chosen one, every
        internal node and a shared foot precharged, spreads its supply charge by under 0.2% (ideal
        inputs, real driving stages, static inputs) where the planned one spreads it by 10 to 16%;
-       the layout must match dT to dF and nT to y within a quarter of a femtofarad (1.75 fC per fF).
+       the layout must match dT to dF and nT to y within a quarter of a femtofarad (1.76 fC per fF).
        The side-channel rows on the extracted netlist come with the side-channel study
      - holds on the schematic; open on the extracted netlist (steps 6 and 9)
    * - P-7

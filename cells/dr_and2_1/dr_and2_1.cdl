@@ -3,8 +3,8 @@
 * foot f, which both rails share, is precharged, so every valid pair discharges f, x, one of nT
 * and y (their junctions match) and one dynamic node, each from VDD, whatever came before.
 * Sizes, chosen at tt_025C_1v80 and ss_100C_1v60 by the circuit study (doc/dr_and2_1_study.md):
-*   pull-down nfets 0.84: keeper_trip stays under 50% of VDD at ss with room (51.2 at 0.65)
-*   keeper 0.42/1.5: weak enough for that trip level, still holding 2.8e5 x its node's leakage
+*   pull-down nfets 0.84: keeper_trip stays under 50% of VDD at ss with room (50.2 at 0.65)
+*   keeper 0.42/1.5: weak enough for that trip level, still holding 2.2e5 x its node's leakage
 *   foot 1.26: it discharges the precharged foot and one rail's stack every cycle
 *   output inverter p 1.5, n 0.42: skewed for a fast rise in evaluate and a slow fall in precharge
 *   precharge pfets 0.42, the least width: the precharge half leaves them ample time
