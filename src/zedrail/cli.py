@@ -7,8 +7,8 @@
     zedrail liberty [--corner C] [-j N] [CELL ...]
                                 Liberty of each corner from ngspice runs on build/extracted/CELL.spice
                                 to --out (build/lib); kit cells (sky130_fd_sc_hd__*) too, by name
-    zedrail compare OURS KIT --kit-by-us LIB
-                                our cell beside the kit's at the middle grid entry, a Markdown table
+    zedrail compare CELL ...    our cells beside the kit's at the middle grid entry of every corner,
+                                both characterised from netlists extracted the same way (Markdown)
     zedrail verilog [CELL ...]  each cell's Verilog with specify delays from the tt Liberty in
                                 --lib-dir (lib), to --out (build/verilog)
     zedrail platform            the ORFS platform's generated files, to --out
@@ -28,7 +28,7 @@ import os
 import sys
 from pathlib import Path
 
-from zedrail.cells import GENERATORS, write_gds
+from zedrail.cells import FUNCTIONS, GENERATORS, write_gds
 from zedrail.views import cell_view, site_lef_file
 from zedrail.views.lef import site_lef, write_lef
 
@@ -43,7 +43,8 @@ def main(argv=None) -> int:
     l.add_argument("cells", nargs="*")
     l.add_argument("--gds", default="build/gds")
     l.add_argument("--out", default=".", help="root of the view tree (default: the project's)")
-    sub.add_parser("cells", help="list the cells")
+    cs = sub.add_parser("cells", help="list the cells")
+    cs.add_argument("--logic", action="store_true", help="only the cells with outputs")
     lb = sub.add_parser("liberty", help="characterise cells into one Liberty file a corner")
     lb.add_argument("cells", nargs="*")
     lb.add_argument("--corner", action="append", help="a corner of the configuration (default all)")
@@ -51,15 +52,19 @@ def main(argv=None) -> int:
                     help="ngspice processes at once (default: the cores this process may use)")
     lb.add_argument("--out", default="build/lib")
     lb.add_argument("--name", default=None, help="library base name (default zedrail_12t)")
+    lb.add_argument("--netlists", default="build/extracted",
+                    help="folder of the extracted netlists CELL.spice (default build/extracted)")
+    lb.add_argument("--work", default="build/char", help="folder of the jobs' run folders")
     vg = sub.add_parser("verilog", help="write Verilog with specify delays from the tt Liberty")
     vg.add_argument("cells", nargs="*")
     vg.add_argument("--lib-dir", default="lib", help="folder of the tt Liberty (default lib)")
     vg.add_argument("--out", default="build/verilog")
-    cp = sub.add_parser("compare", help="our cell beside the kit's at the middle grid entry (Markdown)")
-    cp.add_argument("ours")
-    cp.add_argument("kit")
-    cp.add_argument("--lib", default=None, help="our tt Liberty (default: lib/'s)")
-    cp.add_argument("--kit-by-us", required=True, help="the kit cell's Liberty from zedrail liberty")
+    cp = sub.add_parser("compare", help="our cells beside the kit's at the middle grid entry (Markdown)")
+    cp.add_argument("cells", nargs="+", help="our cells, each beside sky130_fd_sc_hd__CELL")
+    cp.add_argument("--netlists", required=True, help="folder of both sides' extracted netlists")
+    cp.add_argument("--libs", required=True, help="folder of the Liberty of both sides, a corner a file")
+    cp.add_argument("--name", required=True, help="that Liberty's base name")
+    cp.add_argument("--run", required=True, help="what made the run, e.g. a commit")
     pf = sub.add_parser("platform", help="write the ORFS platform's generated files")
     pf.add_argument("--views", default="build", help="view tree holding the LEF (default build)")
     pf.add_argument("--out", default="build/platform/zedrail12t")
@@ -94,13 +99,16 @@ def main(argv=None) -> int:
     if args.step in ("platform", "block", "antennas", "block-report"):
         return block_steps(args)
     if args.step == "compare":
-        from zedrail.char.compare import table
-        from zedrail.char.verilog import tt_corner, tt_lib
-        lib = Path(args.lib) if args.lib else tt_lib()
-        print(table(args.ours, args.kit, lib, Path(args.kit_by_us), tt_corner().name), end="")
+        from zedrail.char.compare import tables
+        try:
+            print(tables(args.cells, Path(args.netlists), Path(args.libs), args.name, args.run),
+                  end="")
+        except ValueError as e:
+            print(f"zedrail compare: {e}", file=sys.stderr)
+            return 1
         return 0
     if args.step == "cells":
-        print("\n".join(GENERATORS))
+        print("\n".join(c for c in GENERATORS if not args.logic or FUNCTIONS[c]))
         return 0
     if args.step == "liberty":
         return liberty(args)
@@ -136,7 +144,8 @@ def liberty(args) -> int:
         chosen = [C.corner(n) for n in args.corner] if args.corner else C.corners()
         for corner in chosen:
             print(characterise_corner(args.cells or list(GENERATORS), corner, Path(args.out),
-                                      args.j, base=args.name or T.LIB_NAME))
+                                      args.j, base=args.name or T.LIB_NAME,
+                                      netlist_dir=Path(args.netlists), work=Path(args.work)))
     except (ValueError, RuntimeError, FileNotFoundError) as e:
         print(f"zedrail liberty: {e}", file=sys.stderr)
         return 1
