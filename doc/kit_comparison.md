@@ -46,7 +46,8 @@ tt) and within 9% in input capacitance: the devices are the kit's sizes, so the 
 in wiring. Ours is as wide and 1.5 times as tall (a 12-track row against the kit's 9-track one),
 which makes its area 1.5 times the kit's. The energy rows of the first two columns follow our
 definitions (the characteriser's documentation); the kit's Liberty defines internal energy
-otherwise, so its energy rows are not comparable. The kit's Liberty is 14 to 26% faster on the
-rising edges through its hvt pfet than its own cell characterised here, and at ss its leakage is
-about 800 times what our characteriser finds for the same cell; signoff's arcs check agrees with
-our characteriser on our cell's leakage at both corners.
+otherwise, so its energy rows are not comparable. Against its own cell characterised here, the
+kit's Liberty is 12 to 21% faster on the rising edges (through the hvt pfet), 1 to 4% slower on
+the falling ones at tt and 17 to 20% slower at ss; at ss its leakage is about 780 times what our
+characteriser finds for the same cell. signoff's arcs check agrees with our characteriser on our
+cell's leakage at both corners.
