@@ -1,5 +1,6 @@
 """Characteriser, fast parts: corners and kit, cell arcs, job plan, worst picks, output limits,
-waveform reading and measuring (with hand-worked waveforms), Liberty writing, Verilog blocks."""
+waveform reading and measuring (with hand-worked waveforms), re-runs of runs that did not settle
+(ngspice stubbed), Liberty writing, Verilog blocks."""
 
 from pathlib import Path
 
@@ -184,6 +185,19 @@ def test_arc_runs_cover_sides_edges_and_grid():
     assert [x.out_edge for x in runs if x.side == (("B", 1),) and x.in_edge == "rise"][0] == "fall"
 
 
+def test_a_longer_window_stretches_the_settling_time_only():
+    cell = spec("inv_9", {"Y": "!A"}, ("A", "VGND", "VNB", "VPB", "VPWR", "Y"))
+    r = D.arc_runs(cell, cell.arcs()[0], Grid((0.01,), (0.001, 0.1)), TH)[1]
+    settle = T.CHAR_SETTLE_NS + T.CHAR_SETTLE_NS_PER_PF * 0.1
+    for k in range(T.CHAR_RERUNS + 1):
+        again = D.longer(r, TH, k)
+        assert again.tstop_ns == pytest.approx(T.CHAR_T0_NS + 0.01 / 0.6
+                                               + settle * T.CHAR_RERUN_FACTOR ** k)
+        assert (again.index, again.side, again.i_load) == (r.index, r.side, r.i_load)
+    assert D.longer(r, TH, 0) == r and r.file == "run_0001.txt"
+    assert D.longer(r, TH, 2).file == "run_0001_rerun2.txt"
+
+
 def test_ramp_is_slew_over_the_threshold_span():
     assert D.ramp_ns(0.6, TH) == pytest.approx(1.0)
     bad = {**TH, "slew_upper_threshold_pct_fall": 90.0}
@@ -266,8 +280,138 @@ def test_measure_arc_fails_on_a_missing_run(tmp_path):
     grid = Grid((0.01,), (0.001,))
     runs = D.arc_runs(cell, cell.arcs()[0], grid, TH)
     with pytest.raises(M.RunError, match="missing"):
-        J.measure_arc(J.Job(cell, "arc", cell.arcs()[0]), runs, tmp_path,
-                      C.Corner("tt", "tt", 1.8, 25), TH, grid)
+        J.settle_arc(J.Job(cell, "arc", cell.arcs()[0]), runs, tmp_path,
+                     C.Corner("tt", "tt", 1.8, 25), grid, TH, Path("none.lib"))
+
+
+# ---- re-runs of unsettled runs, with ngspice stubbed -----------------------------------------
+
+TT = C.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+GRID = Grid((0.01, 0.02, 0.05, 0.1), (0.001, 0.002, 0.005, 0.01))    # holds the middle entry
+NEVER, OFF_START = "never", "off start"
+
+
+class StubNgspice:
+    """Writes the waveforms a deck names, as ngspice would. A run's output reaches its rail in the
+    window `settles` gives by run index (0, the first, when absent; k, the k-th re-run); NEVER
+    stops 2 x CHAR_SETTLED x VDD short of it; OFF_START starts away from its first rail."""
+
+    def __init__(self, runs, settles, write_reruns=True, rerun_code=0):
+        self.runs = {r.index: r for r in runs}
+        self.settles = settles
+        self.write_reruns, self.rerun_code = write_reruns, rerun_code
+        self.decks = []
+
+    def __call__(self, where: Path, deck: str, log: str) -> int:
+        self.decks.append(deck)
+        if deck != "deck.sp" and not self.write_reruns:
+            return self.rerun_code
+        stop = None
+        for ln in (where / deck).read_text().splitlines():
+            tok = ln.split()
+            if tok[:1] == ["tran"]:
+                stop = float(tok[2])
+            elif tok[:1] == ["wrdata"]:
+                r = self.runs[int(tok[1][4:8])]
+                self.write(where / tok[1], tok[2:], r, stop, self.settles.get(r.index, 0))
+        return 0 if deck == "deck.sp" else self.rerun_code
+
+    @staticmethod
+    def write(path: Path, names: list[str], r: D.Run, stop_s: float, settle):
+        vdd = TT.vdd
+        t = np.linspace(0, stop_s, 401)
+        t0 = T.CHAR_T0_NS * 1e-9
+        t1 = t0 + D.ramp_ns(r.slew_ns, TH) * 1e-9
+        vin = ramp(t, t0, t1, *((0, vdd) if r.in_edge == "rise" else (vdd, 0)))
+        start, end = (0.0, vdd) if r.out_edge == "rise" else (vdd, 0.0)
+        if settle in (NEVER, OFF_START):
+            last = D.run_length_ns(r.slew_ns, r.load_pf, TH) * 1e-9
+            done = (t1 + last) / 2
+            if settle == NEVER:
+                end += (start - end) * 2 * T.CHAR_SETTLED
+            else:
+                start += (end - start) * 2 * T.CHAR_SETTLED
+        else:
+            before = D.run_length_ns(r.slew_ns, r.load_pf, TH, settle - 1) * 1e-9 if settle else t1
+            done = (before + D.run_length_ns(r.slew_ns, r.load_pf, TH, settle) * 1e-9) / 2
+        vout = ramp(t, (t0 + t1) / 2, done, start, end)
+        cols = {"v(A)": vin, "v(Y)": vout}
+        data = np.column_stack([t] + [cols.get(n, 0 * t) for n in names])
+        np.savetxt(path, data, fmt="%.9e", header=" ".join(["time"] + names), comments="")
+
+
+def stubbed(tmp_path, settles, **stub):
+    cell = spec("inv_9", {"Y": "!A"}, ("A", "VGND", "VNB", "VPB", "VPWR", "Y"))
+    job = J.Job(cell, "arc", cell.arcs()[0])
+    runs = J.write_job(job, TT, GRID, TH, Path("models.lib"), tmp_path)
+    ngspice = StubNgspice(runs, settles, **stub)
+    return ngspice, lambda: J.run_job(job, runs, tmp_path, TT, GRID, TH, Path("models.lib"),
+                                      ngspice)
+
+
+def wrdata(deck: Path) -> list[str]:
+    return [ln.split()[1] for ln in deck.read_text().splitlines() if ln.startswith("wrdata")]
+
+
+def test_runs_that_settle_in_the_first_window_run_once(tmp_path):
+    ngspice, job = stubbed(tmp_path, {})
+    result, counts = job()
+    assert ngspice.decks == ["deck.sp"] and counts == []
+    assert np.isfinite(result.tables["cell_fall"]).all()
+
+
+def test_a_run_that_settles_in_the_second_window_runs_again_alone(tmp_path):
+    ngspice, job = stubbed(tmp_path, {5: 1})
+    result, counts = job()
+    assert ngspice.decks == ["deck.sp", "deck_rerun1.sp"] and counts == [1]
+    assert wrdata(tmp_path / "deck_rerun1.sp") == ["run_0005_rerun1.txt"]
+    first = (tmp_path / "deck.sp").read_text().split("wrdata run_0005.txt")[0].splitlines()[-1]
+    again = (tmp_path / "deck_rerun1.sp").read_text().split("wrdata")[0].splitlines()[-1]
+    step, stop = first.split()[1], float(again.split()[2])
+    r = ngspice.runs[5]
+    assert again.split()[1] == step                     # the first window's time step
+    assert stop == pytest.approx(D.run_length_ns(r.slew_ns, r.load_pf, TH, 1) * 1e-9, rel=1e-6)
+    assert np.isfinite(result.tables["cell_fall"]).all()
+
+
+def test_a_run_that_never_settles_is_refused(tmp_path):
+    ngspice, job = stubbed(tmp_path, {5: NEVER})
+    last = f"run_0005_rerun{T.CHAR_RERUNS}.txt"
+    with pytest.raises(M.RunError, match=f"{last}: output ends at 0.036 V, not settled at 0.0 V"):
+        job()
+    assert len(ngspice.decks) == 1 + T.CHAR_RERUNS
+
+
+@pytest.mark.parametrize("window,refused", [(T.CHAR_RERUNS, False), (T.CHAR_RERUNS + 1, True)])
+def test_rerun_count_at_and_just_past(tmp_path, window, refused):
+    ngspice, job = stubbed(tmp_path, {5: window, 20: 1})
+    if refused:
+        with pytest.raises(M.RunError, match="run_0005_rerun.*not settled"):
+            job()
+    else:
+        _, counts = job()
+        assert counts == [2] + [1] * (T.CHAR_RERUNS - 1)
+    assert len(ngspice.decks) == 1 + T.CHAR_RERUNS
+
+
+def test_a_run_that_starts_off_its_rail_is_refused_without_a_rerun(tmp_path):
+    ngspice, job = stubbed(tmp_path, {5: OFF_START})
+    with pytest.raises(M.RunError, match="run_0005.txt: output starts at"):
+        job()
+    assert ngspice.decks == ["deck.sp"]
+
+
+def test_a_rerun_that_writes_nothing_fails_though_an_old_file_is_there(tmp_path):
+    tmp_path.joinpath("run_0005_rerun1.txt").write_text("left by an earlier characterisation\n")
+    _, job = stubbed(tmp_path, {5: 1}, write_reruns=False)
+    with pytest.raises(M.RunError, match="run_0005_rerun1.txt: missing"):
+        job()
+
+
+def test_a_rerun_whose_ngspice_fails_is_refused(tmp_path):
+    _, job = stubbed(tmp_path, {5: 1}, rerun_code=1)
+    with pytest.raises(M.RunError, match="ngspice exited with 1; see ngspice_rerun1.log"):
+        job()
 
 
 # ---- Liberty writing and Verilog blocks ------------------------------------------------------
@@ -304,3 +448,4 @@ def test_verilog_block_replaces_only_its_lines():
 def test_verilog_block_errors(src, arcs):
     with pytest.raises(ValueError):
         V.with_delays(src, arcs, "lib_tt")
+

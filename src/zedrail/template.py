@@ -171,6 +171,12 @@ CHAR_T0_NS = 0.05
 CHAR_SETTLE_NS = 2.0
 CHAR_SETTLE_NS_PER_PF = 60.0
 CHAR_SETTLED = 0.01
+# A run that has not settled runs again, in a further ngspice process of its job, its settling time
+# CHAR_RERUN_FACTOR times longer each time, at most CHAR_RERUNS times; then it is refused. The last
+# window allows 240 ns a pF, past the 200 or so that the kit's slowest drive-1 cell at ss needs
+# (a2111oi_1: about 70 ns a pF 20-80% in its Liberty, times 2.8).
+CHAR_RERUNS = 2
+CHAR_RERUN_FACTOR = 2.0     # a run just short of settling costs twice its window again, not four
 # Largest time step of a run: its length over CHAR_STEPS, never above CHAR_TMAX_PS_MAX nor below
 # CHAR_TMAX_PS_MIN; the fastest edges (10 ps) then hold about ten steps from 20% to 80%.
 CHAR_STEPS = 2000

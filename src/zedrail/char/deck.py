@@ -1,12 +1,13 @@
 """ngspice decks of one characterisation job: one arc of one cell at one corner, or one cell's
 leakage states. A deck loads the models once and runs every point in one session (alterparam and
-reset), writing each run's waveforms to its own file; nothing is measured in ngspice.
+reset), writing each run's waveforms to its own file; nothing is measured in ngspice. A re-run
+deck holds only the runs that did not settle, each in a longer window.
 
 Every source that feeds the cell is named v_<port>; the input edge is a straight ramp whose 20-80%
 (the kit's slew thresholds) time is the table's input slew, as signoff drives its re-simulation.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from zedrail import template as T
@@ -26,10 +27,12 @@ class Run:
     slew_ns: float
     load_pf: float
     tstop_ns: float
+    rerun: int = 0               # 0 in the first window, k in the k-th longer one
 
     @property
     def file(self) -> str:
-        return f"run_{self.index:04d}.txt"
+        tail = f"_rerun{self.rerun}" if self.rerun else ""
+        return f"run_{self.index:04d}{tail}.txt"
 
 
 def slew_span(th: dict) -> float:
@@ -46,8 +49,15 @@ def ramp_ns(slew_ns: float, th: dict) -> float:
     return slew_ns / slew_span(th)
 
 
-def run_length_ns(slew_ns: float, load_pf: float, th: dict) -> float:
-    return T.CHAR_T0_NS + ramp_ns(slew_ns, th) + T.CHAR_SETTLE_NS + T.CHAR_SETTLE_NS_PER_PF * load_pf
+def run_length_ns(slew_ns: float, load_pf: float, th: dict, rerun: int = 0) -> float:
+    factor = T.CHAR_RERUN_FACTOR ** rerun
+    return (T.CHAR_T0_NS + ramp_ns(slew_ns, th) + T.CHAR_SETTLE_NS * factor
+            + T.CHAR_SETTLE_NS_PER_PF * load_pf * factor)
+
+
+def longer(run: Run, th: dict, rerun: int) -> Run:
+    """The run again, its settling time CHAR_RERUN_FACTOR ** rerun times the first window's."""
+    return replace(run, rerun=rerun, tstop_ns=run_length_ns(run.slew_ns, run.load_pf, th, rerun))
 
 
 def tmax_ns(tstop_ns: float) -> float:
@@ -94,11 +104,15 @@ def power_sources(cell: CellSpec) -> list[str]:
     return [f"v_{p}" for p in cell.supplies if SUPPLIES[p][1]]
 
 
-def arc_deck(cell: CellSpec, arc: Arc, corner: Corner, grid: Grid, th: dict,
-             models: Path) -> tuple[str, list[Run]]:
-    runs = arc_runs(cell, arc, grid, th)
+def arc_deck(cell: CellSpec, arc: Arc, corner: Corner, grid: Grid, th: dict, models: Path,
+             runs: list[Run] | None = None) -> tuple[str, list[Run]]:
+    """The deck of every run of an arc, or of the given runs (a re-run)."""
+    runs = arc_runs(cell, arc, grid, th) if runs is None else runs
     span = slew_span(th)
-    lines = _header(f"zedrail arc {cell.name} {arc.related}->{arc.pin}", cell, corner, models)
+    title = f"zedrail arc {cell.name} {arc.related}->{arc.pin}"
+    if runs and runs[0].rerun:
+        title += f", re-run {runs[0].rerun} of the runs that did not settle"
+    lines = _header(title, cell, corner, models)
     lines += [f".param tr=1e-10 cl=1e-15 t0={_f(T.CHAR_T0_NS * 1e-9)} vi0=0 vi1={{vdd}}"]
     others = [p for p in cell.inputs if p != arc.related]
     lines += [f".param s_{p}=0" for p in others]
@@ -117,7 +131,8 @@ def arc_deck(cell: CellSpec, arc: Arc, corner: Corner, grid: Grid, th: dict,
                   f"alterparam vi0={0 if rising else _f(corner.vdd)}",
                   f"alterparam vi1={_f(corner.vdd) if rising else 0}"]
         lines += [f"alterparam s_{p}={v}" for p, v in r.side]
-        tm = tmax_ns(r.tstop_ns)
+        # a re-run keeps the first window's step, so its edge is resolved as in the first run
+        tm = tmax_ns(run_length_ns(r.slew_ns, r.load_pf, th))
         lines += ["reset", f"tran {_f(tm * 1e-9)} {_f(r.tstop_ns * 1e-9)} 0 {_f(tm * 1e-9)}",
                   f"wrdata {r.file} {' '.join(vecs)}", "destroy all"]
     lines += ["quit", ".endc", ".end", ""]

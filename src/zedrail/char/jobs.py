@@ -2,8 +2,10 @@
 
 A job is one arc of one cell at one corner, or one cell's leakage states: one ngspice process (one
 thread) that loads the models once and runs every point in one session, in its own run folder. A
-corner's plan holds at most template.CHAR_MAX_PROCESSES jobs; a fixed number run at once (-j). No
-limit is by time; a job ends when ngspice ends.
+corner's plan holds at most template.CHAR_MAX_PROCESSES jobs; a fixed number run at once (-j). The
+runs of an arc whose output has not settled run again in a longer window, in a further ngspice
+process of the same folder, at most template.CHAR_RERUNS times. No limit is by time; a job ends
+when its last ngspice ends.
 """
 
 import os
@@ -80,7 +82,7 @@ def folder(out: Path, corner: Corner, job: Job) -> Path:
 
 def write_job(job: Job, corner: Corner, grid: Grid, th: dict, models: Path, where: Path):
     where.mkdir(parents=True, exist_ok=True)
-    for old in where.glob("*.txt"):
+    for old in {*where.glob("*.txt"), *where.glob("*_rerun*")}:
         old.unlink()
     if job.kind == "arc":
         text, meta = D.arc_deck(job.cell, job.arc, corner, grid, th, models)
@@ -90,29 +92,46 @@ def write_job(job: Job, corner: Corner, grid: Grid, th: dict, models: Path, wher
     return meta
 
 
-def run_ngspice(where: Path) -> int:
+def run_ngspice(where: Path, deck: str = "deck.sp", log: str = "ngspice.log") -> int:
     env = {**os.environ, "OMP_NUM_THREADS": "1"}
-    with open(where / "ngspice.log", "w") as log:
-        return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=where, env=env, stdout=log,
+    with open(where / log, "w") as out:
+        return subprocess.run(["ngspice", "-b", deck], cwd=where, env=env, stdout=out,
                               stderr=subprocess.STDOUT).returncode
 
 
-def measure_arc(job: Job, runs: list, where: Path, corner: Corner, th: dict,
-                grid: Grid) -> ArcResult:
-    arc, vdd = job.arc, corner.vdd
+def ran(code: int, where: Path, log: str):
+    if code != 0:
+        raise M.RunError(f"{where}: ngspice exited with {code}; see {log}")
+
+
+def measure_runs(job: Job, runs: list, where: Path, corner: Corner,
+                 th: dict) -> tuple[dict, list]:
+    """Figures of each run by index, and the runs that did not settle with their errors."""
+    arc = job.arc
     power = D.power_sources(job.cell)
     names = [f"v({arc.related})", f"v({arc.pin})"] + [f"i({s})" for s in power] \
         + [f"i(v_{arc.related})"]
+    measured, unsettled = {}, []
+    for r in runs:
+        w = M.read_wave(where / r.file, names, r.tstop_ns * 1e-9)
+        try:
+            measured[r.index] = (r, M.measure_arc_run(w, r, corner.vdd, th, arc.related, arc.pin,
+                                                      power))
+        except M.Unsettled as e:
+            unsettled.append((r, e))
+        except M.RunError as e:
+            raise M.RunError(f"{where}: {e}") from None
+    return measured, unsettled
+
+
+def arc_tables(job: Job, measured: list, where: Path, grid: Grid) -> ArcResult:
+    """The arc's tables (worst side state) and input capacitance from (run, figures) pairs."""
+    arc = job.arc
     shape = (len(grid.slews), len(grid.loads))
     per_side: dict[tuple, dict[str, np.ndarray]] = {}
     caps = {"rise": [], "fall": []}
     mid = T.VERILOG_DELAY_ENTRY
-    for r in runs:
-        w = M.read_wave(where / r.file, names, r.tstop_ns * 1e-9)
-        try:
-            m = M.measure_arc_run(w, r, vdd, th, arc.related, arc.pin, power)
-        except M.RunError as e:
-            raise M.RunError(f"{where}: {e}") from None
+    for r, m in measured:
         t = per_side.setdefault(r.side, {k: np.full(shape, np.nan) for k in TABLES})
         t[f"cell_{r.out_edge}"][r.i_slew, r.i_load] = m["delay_ns"]
         t[f"{r.out_edge}_transition"][r.i_slew, r.i_load] = m["slew_ns"]
@@ -129,6 +148,36 @@ def measure_arc(job: Job, runs: list, where: Path, corner: Corner, th: dict,
         if not caps[e]:
             raise M.RunError(f"{where}: no {e} edge of {arc.related} at the middle entry")
     return ArcResult(arc, tables, {e: max(v) for e, v in caps.items()})
+
+
+def settle_arc(job: Job, runs: list, where: Path, corner: Corner, grid: Grid, th: dict,
+               models: Path, simulate=run_ngspice) -> tuple[ArcResult, list[int]]:
+    """An arc's result from its first ngspice run and the re-runs of what did not settle, with
+    the count of runs in each re-run. A run still unsettled after CHAR_RERUNS is refused."""
+    measured, unsettled = measure_runs(job, runs, where, corner, th)
+    counts = []
+    for k in range(1, T.CHAR_RERUNS + 1):
+        if not unsettled:
+            break
+        again = [D.longer(r, th, k) for r, _ in unsettled]
+        deck, log = f"deck_rerun{k}.sp", f"ngspice_rerun{k}.log"
+        (where / deck).write_text(D.arc_deck(job.cell, job.arc, corner, grid, th, models, again)[0])
+        ran(simulate(where, deck, log), where, log)
+        counts.append(len(again))
+        more, unsettled = measure_runs(job, again, where, corner, th)
+        measured.update(more)
+    if unsettled:
+        raise M.RunError(f"{where}: {unsettled[0][1]}")
+    return arc_tables(job, list(measured.values()), where, grid), counts
+
+
+def run_job(job: Job, meta: list, where: Path, corner: Corner, grid: Grid | None, th: dict,
+            models: Path, simulate=run_ngspice):
+    """A written job run and measured in its folder: its result and the counts of its re-runs."""
+    ran(simulate(where, "deck.sp", "ngspice.log"), where, "ngspice.log")
+    if job.kind == "arc":
+        return settle_arc(job, meta, where, corner, grid, th, models, simulate)
+    return measure_leakage(job, meta, where, corner), []
 
 
 def measure_leakage(job: Job, states: list[dict], where: Path, corner: Corner):
@@ -149,16 +198,22 @@ def characterise(cells: list[CellSpec], corner: Corner, grids: dict[int, Grid], 
     print(f"corner {corner.name}: {len(jobs)} jobs for {len(cells)} cells, {j} at once")
     metas = [write_job(jb, corner, grids[jb.cell.drive], th, models, folder(out, corner, jb))
              for jb in jobs]
+
+    def work(jb: Job, meta: list):
+        return run_job(jb, meta, folder(out, corner, jb), corner, grids.get(jb.cell.drive), th,
+                       models)
+
     with ThreadPoolExecutor(max_workers=max(1, j)) as pool:
-        codes = list(pool.map(lambda jb: run_ngspice(folder(out, corner, jb)), jobs))
+        done = list(pool.map(work, jobs, metas))
+
     results = {c.name: CellResult(c, grids.get(c.drive)) for c in cells}
-    for jb, meta, rc in zip(jobs, metas, codes):
-        where = folder(out, corner, jb)
-        if rc != 0:
-            raise M.RunError(f"{where}: ngspice exited with {rc}; see ngspice.log")
+    for jb, (result, counts) in zip(jobs, done):
+        if counts:
+            windows = ", ".join(f"{n} at x{T.CHAR_RERUN_FACTOR ** k:g}"
+                                for k, n in enumerate(counts, start=1))
+            print(f"{folder(out, corner, jb)}: runs re-run in a longer window: {windows}")
         if jb.kind == "arc":
-            results[jb.cell.name].arcs.append(measure_arc(jb, meta, where, corner, th,
-                                                          grids[jb.cell.drive]))
+            results[jb.cell.name].arcs.append(result)
         else:
-            results[jb.cell.name].leakage_nw = measure_leakage(jb, meta, where, corner)
+            results[jb.cell.name].leakage_nw = result
     return results

@@ -8,7 +8,8 @@ Definitions (the Liberty figures of zedrail, architecture Section 6):
   C_load x VDD^2 when the output rises (the supply's charge of the load); pJ;
 - input capacitance: the charge the related input's source delivers over the run, over its swing;
 - leakage of a state: the power every source delivers at the operating point, nW.
-A file that is missing, cut short or unreadable, or a run that does not settle, raises RunError.
+A file that is missing, cut short or unreadable raises RunError; a run whose output has not settled
+raises Unsettled, a RunError that the job answers with a longer run.
 """
 
 from pathlib import Path
@@ -20,6 +21,10 @@ from zedrail import template as T
 
 class RunError(RuntimeError):
     """ngspice output that can't be measured; the message names the file and why."""
+
+
+class Unsettled(RunError):
+    """A run whose output ends too far from its rail: its window was too short."""
 
 
 def read_wave(path: Path, names: list[str], tstop_s: float | None = None) -> dict[str, np.ndarray]:
@@ -80,7 +85,7 @@ def measure_arc_run(w: dict, run, vdd: float, th: dict, rel: str, pin: str,
     if abs(vout[0] - start) > tol:
         raise RunError(f"{run.file}: output starts at {vout[0]:.3f} V, not at {start} V")
     if abs(vout[-1] - end) > tol:
-        raise RunError(f"{run.file}: output ends at {vout[-1]:.3f} V, not settled at {end} V")
+        raise Unsettled(f"{run.file}: output ends at {vout[-1]:.3f} V, not settled at {end} V")
     edge = "rise" if in_rise else "fall"
     t_in = crossing(t, vin, vdd * th[f"input_threshold_pct_{edge}"] / 100, in_rise)
     oe = run.out_edge
