@@ -21,7 +21,7 @@ RAIL_LI1_WIDTH = rule("li.1")                # li1 under the met1 rail, as narro
 RAIL_MCON_PITCH = SITE_WIDTH                 # one mcon a site, on the site's centre line, so rails of
 RAIL_MCON_X0 = SITE_WIDTH / 2                # abutted cells carry one unbroken mcon row (ct.2 holds)
 
-# ---- pin access (architecture, Section 2; design review DR-5) -------------------------------
+# ---- pin access (design review DR-5) -------------------------------------------------------
 # A pin covers at least one li1 track crossing with room for an mcon on it. The crossings form
 # the kit's li1 grid; it survives placement on the 0.46 site and flipping because SITE_WIDTH and
 # HEIGHT are whole multiples of its pitches (met1's 0.34 x grid does not survive it).
@@ -109,7 +109,7 @@ W_MIN = 0.42
 DEVICE_ROLES = {
     "static_n": NFET,         # nfet_01v8: the kit's hd cells use it (a few use special_nfet_01v8)
     "static_p": PFET_HVT,     # pfet_01v8_hvt: as the kit's hd cells, reason above
-    "keeper": PFET_HVT,       # the request fixes the keeper as pfet_01v8_hvt with a long L
+    "keeper": PFET_HVT,       # hvt and a long L: a weak keeper the pull-down overcomes easily
 }
 # The domino roles (precharge pfet, foot and pull-down nfets, output inverter) are fixed with
 # dr_and2_1's circuit study; any pfet among them is hvt while the band covers the p band.
@@ -154,13 +154,13 @@ def tap_pitch_ok(distance: float = TAP_DISTANCE, endcap: bool = TAP_ENDCAP) -> b
 
 TAP_MARGIN = round(LATCHUP_MAX - worst_tap_distance(), 3)   # 1.2 um left under LU.2/LU.3
 
-# ---- characterisation (architecture, Section 6) ---------------------------------------------
+# ---- characterisation ----------------------------------------------------------------------
 # Thresholds (delay at 50%, slew 20-80%, derate 1.0) and each drive's grid of input slew and output
 # load are read from the kit's Liberty of the same corner, from the kit inverter of that drive, so
 # that our tables and the kit's sit on the same points; none is typed here.
 LIB_NAME = "zedrail_12t"                     # lib/zedrail_12t__<corner>.lib
 CHAR_GRID_CELL = "sky130_fd_sc_hd__inv_{drive}"
-CHAR_MAX_PROCESSES = 100                     # architecture, Section 6: ngspice processes a corner
+CHAR_MAX_PROCESSES = 100                     # ngspice processes a corner (design review DR-9)
 # The input edge starts this long after the operating point at t = 0, so the run opens flat.
 CHAR_T0_NS = 0.05
 # A run lasts the input ramp, then CHAR_SETTLE_NS plus CHAR_SETTLE_NS_PER_PF for each pF of load.
@@ -233,14 +233,14 @@ HOLD_SCAN_FROM = 1e-2
 HOLD_SCAN_TO = 1e9
 HOLD_BRACKET = 1.01
 
-# ---- ORFS platform and routed test block (architecture, Section 8) ----------------------------
+# ---- ORFS platform and routed test block -------------------------------------------------------
 PLATFORM_NAME = "zedrail12t"                 # platform/zedrail12t, PLATFORM for ORFS
 TAP_CELL = "tap_1"                           # the flow's tap and endcap (tapcell.tcl)
 FILL_CELLS = ("fill_1",)                     # the flow's FILL_CELLS
 # The test block: BLOCK_INPUTS trunks of BLOCK_TRUNK_STAGES cells, each trunk's end fanning out to
 # BLOCK_FANOUT branches of BLOCK_BRANCH_STAGES cells, each branch ending at an output port, so
 # no instance is dead logic (the flow's floorplan removes dead logic). 2 x (20 + 4 x 40) = 360
-# inverters, about the 376 of the first routing probe (architecture, Section 8).
+# inverters, about the 376 that the first routing probe placed at 83% without a violation.
 BLOCK_NAME = "zedrail_block"
 BLOCK_INPUTS = 2
 BLOCK_TRUNK_STAGES = 20

@@ -113,6 +113,8 @@ def arc_deck(cell: CellSpec, arc: Arc, corner: Corner, grid: Grid, th: dict, mod
     if runs and runs[0].rerun:
         title += f", re-run {runs[0].rerun} of the runs that did not settle"
     lines = _header(title, cell, corner, models)
+
+    # the cell, its supplies, the ramp on the related input, the side inputs and the load
     lines += [f".param tr=1e-10 cl=1e-15 t0={_f(T.CHAR_T0_NS * 1e-9)} vi0=0 vi1={{vdd}}"]
     others = [p for p in cell.inputs if p != arc.related]
     lines += [f".param s_{p}=0" for p in others]
@@ -122,6 +124,8 @@ def arc_deck(cell: CellSpec, arc: Arc, corner: Corner, grid: Grid, th: dict, mod
               f"{{t0+tr/{span:.6f}}} {{vi1}})"]
     lines += [f"v_{p} {p} 0 {{s_{p}*vdd}}" for p in others]
     lines += [f"c_load {arc.pin} 0 {{cl}}"]
+
+    # one transient a run, each written to its own file
     vecs = [f"v({arc.related})", f"v({arc.pin})"] + [f"i({s})" for s in power_sources(cell)] \
         + [f"i(v_{arc.related})"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]

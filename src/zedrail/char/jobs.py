@@ -1,4 +1,4 @@
-"""The job plan of a corner and its pool of ngspice processes (architecture, Section 6; DR-9).
+"""The job plan of a corner and its pool of ngspice processes (design review DR-9).
 
 A job is one arc of one cell at one corner, or one cell's leakage states: one ngspice process (one
 thread) that loads the models once and runs every point in one session, in its own run folder. A
@@ -27,7 +27,7 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_
 
 
 class PlanError(ValueError):
-    """A plan the characteriser refuses: more processes a corner than the architecture allows."""
+    """A plan the characteriser refuses: more processes a corner than CHAR_MAX_PROCESSES."""
 
 
 @dataclass(frozen=True)
@@ -65,7 +65,8 @@ def plan(cells: list[CellSpec], limit: int = T.CHAR_MAX_PROCESSES) -> list[Job]:
             jobs.append(Job(c, "leakage"))
     if len(jobs) > limit:
         raise PlanError(f"{len(jobs)} jobs a corner for {len(cells)} cells; at most {limit} "
-                        "(architecture, Section 6): characterise fewer cells a run")
+                        "(loading the models costs some 6 s a process): characterise fewer cells "
+                        "a run")
     return jobs
 
 

@@ -1,6 +1,6 @@
 """Figures from the waveforms a job wrote (ngspice wrdata, one file a run), in post-processing.
 
-Definitions (the Liberty figures of zedrail, architecture Section 6):
+Definitions of the Liberty figures of zedrail:
 - delay: output crossing at output_threshold_pct minus input crossing at input_threshold_pct;
 - slew: output time between the lower and upper slew thresholds, over slew_derate_from_library;
 - internal energy of an output edge: the energy the supplies at VDD deliver over the run, less the
@@ -80,12 +80,16 @@ def measure_arc_run(w: dict, run, vdd: float, th: dict, rel: str, pin: str,
     """delay_ns, slew_ns, energy_pj, cap_pf of one run of an arc."""
     t, vin, vout = w["time"], w[f"v({rel})"], w[f"v({pin})"]
     in_rise, out_rise = run.in_edge == "rise", run.out_edge == "rise"
+
+    # the output starts on one rail and settles on the other
     start, end = (0.0, vdd) if out_rise else (vdd, 0.0)
     tol = T.CHAR_SETTLED * vdd
     if abs(vout[0] - start) > tol:
         raise RunError(f"{run.file}: output starts at {vout[0]:.3f} V, not at {start} V")
     if abs(vout[-1] - end) > tol:
         raise Unsettled(f"{run.file}: output ends at {vout[-1]:.3f} V, not settled at {end} V")
+
+    # delay and slew at the library's thresholds
     edge = "rise" if in_rise else "fall"
     t_in = crossing(t, vin, vdd * th[f"input_threshold_pct_{edge}"] / 100, in_rise)
     oe = run.out_edge
@@ -95,6 +99,8 @@ def measure_arc_run(w: dict, run, vdd: float, th: dict, rel: str, pin: str,
         hi = crossing(t, vout, vdd * th[f"slew_upper_threshold_pct_{oe}"] / 100, out_rise)
     except RunError as e:
         raise RunError(f"{run.file}: output {e}") from None
+
+    # internal energy and input capacitance
     p = -vdd * sum(w[f"i({s})"] for s in power)          # W, delivered by the supplies
     e_static = p[0] * t_in + p[-1] * (t[-1] - t_in)
     e = integral(t, p) - e_static - (run.load_pf * 1e-12 * vdd ** 2 if out_rise else 0.0)
