@@ -207,8 +207,12 @@ Third review (R-1 to R-12)
      - state
    * - R-1
      - the kit comparison mixes extraction modes
-     - both columns from netlists extracted the same way, a mixed pair refused
-     - open: the repairs step (5a)
+     - ``make compare`` extracts our logic cells with capacitances only, as ``signoff extract``
+       extracts a kit cell (signoff/compare.toml), characterises both alike at tt and ss and says
+       so in each table's caption; ``tests/test_compare.py``: a netlist pair extracted "rc" and "c"
+       is refused, a "c" pair passes. doc/kit_comparison.md: inv_1 144.3 against 143.8 ps rising
+       and 84.5 against 84.2 ps falling at tt, entry [3][3]
+     - holds
    * - R-2
      - ``make`` does not build what signoff compares
      - the default target builds the platform's and the block's generated files too; ``.ci/run``
@@ -216,8 +220,12 @@ Third review (R-1 to R-12)
      - holds (the CI runs in "CI time")
    * - R-3
      - the run window is fitted to the inverter
-     - window tests; the kit's xor2_1 characterised at ss
-     - open: the repairs step (5a)
+     - ``tests/test_char.py`` with a stub ngspice: a run that settles in the first window runs
+       once, one that settles only in the second runs again alone, one that never settles is
+       refused with the old message, and the re-run count is held at and just past CHAR_RERUNS;
+       the kit's xor2_1 at ss_100C_1v60 characterised through, 45 of its 392 runs re-run once
+       (70 s with 4 processes)
+     - holds
    * - R-4
      - a cell's views are spread over five places
      - cells/CELL holds the cell's CDL, Verilog and LEF (lef/ keeps the SITE, lib/ one file a corner);
@@ -227,8 +235,11 @@ Third review (R-1 to R-12)
      - holds
    * - R-5
      - comments point at the plan
-     - reading
-     - open: the repairs step (5a)
+     - reading: no comment, docstring or message of src/, the Makefile or the README cites the
+       plan or the request; the long functions (draw_inv, arc_deck, measure_arc_run, the Liberty
+       writer) are in labelled steps; the Makefile's target list and the README's command list,
+       which repeated the README and zedrail's help, are gone
+     - holds
    * - R-6
      - a LEF supply pin may lose SHAPE ABUTMENT unnoticed
      - ``tests/test_cells.py``: VPWR and VGND of every cell's committed LEF carry SHAPE ABUTMENT, as

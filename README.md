@@ -84,7 +84,10 @@ characterised beside ours, the test block's files, or a domino bench on a given 
 A job is one arc of one cell at one corner, or one cell's leakage states: one ngspice process (one
 thread) that loads the models once and runs every point in one session, in its own folder under
 `build/char/CORNER/CELL/`. A corner's plan holds at most 100 jobs and the characteriser prints its
-count; `-j` sets how many run at once; nothing is limited by time. The tables are cell_rise,
+count; `-j` sets how many run at once; nothing is limited by time. A run whose output has not
+settled at the end of its window runs again with its settling time doubled, in a further ngspice
+process of the same job folder, at most twice (`CHAR_RERUNS`, `CHAR_RERUN_FACTOR`), and is then
+refused; the kit's xor2_1 at ss needs one such re-run for its largest loads. The tables are cell_rise,
 cell_fall, rise_transition and fall_transition on the kit's 7 x 7 grid of the same drive and
 corner, internal energy per arc, leakage per input state and input capacitance; a delay is that of
 the slowest side state. The definitions of energy, leakage, capacitance, max_capacitance and
