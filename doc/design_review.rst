@@ -288,6 +288,15 @@ CI time (DR-8, P-13)
      - cores
      - ``.ci/run`` wall time
      - budget
+   * - ``.ci/run`` on a clean clone of commit f089f75 with the shared copy beside it, empty HOME
+       (``make``, then ``make test``, which no longer characterises again)
+     - 8
+     - 303 s (make 93 s, make test 202 s)
+     - 20 min
+   * - the same under ``taskset -c 0,1``
+     - 2
+     - 383 s (make 102 s, make test 271 s)
+     - 60 min
    * - ``.ci/run`` on a clean clone of commit b131d37 with the shared copy beside it, empty HOME
        (with dr_and2_1's benches: the study tests in pytest and signoff/schematics.toml)
      - 8
@@ -338,7 +347,9 @@ none, and lock was not applicable. From 497c8e1 on, make test characterises both
 characteriser's ngspice tests; each issue re-times the runs. From b131d37 on, make test also runs the
 domino benches: pytest, study tests included, took 95 s on 8 cores and 167 s on 2, and
 signoff/schematics.toml's spec and faults checks 30 s and 45 s on 8 cores, 27 s and 29 s on 2
-(SIGNOFF PASS, the keeper-cut fault caught).
+(SIGNOFF PASS, the keeper-cut fault caught). From f089f75 on, ``.ci/run`` runs ``make`` before
+``make test``; on that clone a second ``make`` took 7 s and ran no ngspice and no flow, and
+``signoff run signoff/zedrail.toml`` then ended in SIGNOFF OPEN with no ERROR.
 
 Cases from the second reading
 -----------------------------
