@@ -102,8 +102,9 @@ Second review (P-1 to P-13)
        most 1e-15 S), copied into the project; the margin bench on dr_and2_1's schematic through
        signoff/schematics.toml; ``tests/test_study_sim.py``: the keeper cut from dT (a netlist
        edit) survives no added leak at tt and ss (hold_leak_x 0; its node falls below 90% of VDD
-       after 4.3 ms at tt and 0.18 ms at ss), while the cell holds 7.7e6 (tt) and 2.2e5 (ss) times its
-       node's leakage
+       after 4.3 ms at tt and 0.18 ms at ss, which a second run of that case, written in the
+       test, reads within 5%), while the cell holds 7.7e6 (tt) and 2.2e5 (ss) times its node's
+       leakage
      - holds on the schematic; the keeper_cut layout fault comes with the layout (step 6)
    * - P-2
      - implants stop at the rail edge

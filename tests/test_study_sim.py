@@ -193,3 +193,38 @@ def test_violations_of_a_tied_rail_against_a_count_by_hand(results, bench):
     assert variants()["one_rail"]["past"] == ["tie aT VPWR"]
     expected = sum(1 for pair in bench.sequence() if pair == (0, 1))
     assert results[("one_rail", "past", TT)]["violations"] == expected
+
+
+def test_hold_time_of_a_cut_keeper_against_a_second_run(results, bench):
+    """The cut keeper's hold time in its worst case against a run of that case alone, written
+    here: the inputs held at their state from the start, CLK rising once after a precharge, and
+    the node's crossing of 90% of VDD read off its own waveform: within 5%."""
+    times = results[("keeper_cut", "past", TT)]["hold_time_cases"]
+    (state, value), held = min(times.items(), key=lambda kv: kv[1])
+    assert value == 1 and held < 0.01, "the cut keeper of dT should lose dT within the window"
+    cut = apply_edits(bench.sub, ["cut_keeper dT"])
+    half, edge = 2e-9, 50e-12
+    rails = {"CLK": f"pwl(0 0 {half} 0 {half + edge} {{vdd}})"}
+    for pair, v in zip(CELL.pairs, state):
+        rails.update({f"{pair}T": "{vdd}" if v == 1 else "0", f"{pair}F": "{vdd}" if v == 0 else "0"})
+    bench.load("cut", rails, sub=cut)
+    w = bench.session.tran(2 * held, 1e-6, "cut.txt", ["v(xdut.dT)"])
+    t, v = w["time"], w["v(xdut.dT)"]
+    level = 0.9 * bench.vdd
+    k = next(i for i in range(1, len(t)) if v[i] < level)
+    crossing = t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1])
+    assert held == pytest.approx(crossing - half, rel=0.05)
+
+
+def test_glitch_against_a_second_run(results, bench):
+    """The rails coupled by 8.2 fF (the cs_glitch past case): the bench's worst glitch on yF
+    against one evaluation of the pair (1, 1) with DC inputs, read off its own waveform."""
+    glitch = results[("cs_glitch", "past", TT)]["cs_glitch_pct"]
+    coupled = apply_edits(bench.sub, variants()["cs_glitch"]["past"])
+    half, edge = 2e-9, 50e-12
+    clk = f"pwl(0 0 {half} 0 {half + edge} {{vdd}})"
+    bench.load("glitch", {"CLK": clk, "aT": "{vdd}", "aF": "0", "bT": "{vdd}", "bF": "0"},
+               sub=coupled)
+    w = bench.session.tran(2 * half, 1e-12, "glitch.txt", ["v(yF)"])
+    second = 100 * max(w["v(yF)"][w["time"] >= half]) / bench.vdd
+    assert glitch == pytest.approx(second, rel=0.05)

@@ -302,7 +302,8 @@ class Bench:
             times[(state, value)] = M.held_for(w["time"], w[node], self.vdd, t0, long_window)
         worst = M.worst(ratios, False)[0]
         return {"hold_leak_x": ratios[worst], "hold_ms": M.worst(times, False)[1] * 1e3,
-                "own_leak_pa": own[worst] * 1e12, "hold_cases": ratios, "own_leak": own}
+                "own_leak_pa": own[worst] * 1e12, "hold_cases": ratios, "own_leak": own,
+                "hold_time_cases": times}
 
     # ---- one rail, and the supply charge of every pair after every pair ----
     def sequence(self) -> list[tuple]:
