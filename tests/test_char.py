@@ -343,9 +343,9 @@ class StubNgspice:
 def stubbed(tmp_path, settles, **stub):
     cell = spec("inv_9", {"Y": "!A"}, ("A", "VGND", "VNB", "VPB", "VPWR", "Y"))
     job = J.Job(cell, "arc", cell.arcs()[0])
-    runs = J.write_job(job, TT, GRID, TH, Path("models.lib"), tmp_path)
+    runs = J.write_job(job, TT, GRID, TH, C.model_library(), tmp_path)
     ngspice = StubNgspice(runs, settles, **stub)
-    return ngspice, lambda: J.run_job(job, runs, tmp_path, TT, GRID, TH, Path("models.lib"),
+    return ngspice, lambda: J.run_job(job, runs, tmp_path, TT, GRID, TH, C.model_library(),
                                       ngspice)
 
 
@@ -449,3 +449,17 @@ def test_verilog_block_errors(src, arcs):
     with pytest.raises(ValueError):
         V.with_delays(src, arcs, "lib_tt")
 
+
+
+def test_a_deck_loads_the_corner_section_of_the_kit_library_and_no_other():
+    lines = C.library_section(C.model_library(), "ss")
+    assert any(ln.endswith('parameters_fet_ss.spice"') for ln in lines)
+    assert not any("_tt." in ln or "/tt/" in ln for ln in lines)
+    assert all(ln.startswith((".include", ".param")) for ln in lines)
+
+
+def test_a_missing_section_is_refused(tmp_path):
+    lib = tmp_path / "nokit.lib.spice"
+    lib.write_text(".lib tt\n.include a.spice\n")
+    with pytest.raises(C.CornerError, match="no complete section .lib tt"):
+        C.library_section(lib, "tt")

@@ -67,3 +67,22 @@ def model_library(path: Path = LIMITS) -> Path:
     if not root or not p.is_file():
         raise CornerError(f"kit {kit!r}: no model library {p} on this machine (PDK_ROOT={root!r})")
     return p
+
+
+def library_section(library: Path, section: str) -> list[str]:
+    """The lines of one .lib section of the kit's model library, with its includes made absolute.
+
+    ngspice takes some 6 s to load the models through `.lib FILE SECTION` and a quarter of a
+    second through the same section's includes, which every ngspice process pays once."""
+    lines, inside = [], False
+    for raw in library.read_text().splitlines():
+        words = raw.split()
+        if words[:1] == [".lib"] and words[1:2] == [section]:
+            inside = True
+        elif words[:1] == [".endl"] and inside:
+            return lines
+        elif inside and words[:1] == [".include"]:
+            lines.append(f'.include "{(library.parent / words[1].strip(chr(34))).resolve()}"')
+        elif inside and words[:1] == [".param"]:
+            lines.append(raw.strip())
+    raise CornerError(f"{library}: no complete section .lib {section}")

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from zedrail import template as T
+from zedrail.char.measure import RunError, crossing
 from zedrail.study import measure as M
 from zedrail.study import stimulus as S
 from zedrail.study.netlist import StudyError, Subckt, apply_edits, read_subckt
@@ -378,8 +379,11 @@ class Bench:
             q = M.supply_charge(w["time"], w["i(v_VPWR)"], S.clk_rise(k), S.clk_rise(k + 1))
             charges[(pairs[k - 1], pairs[k])] = q
             value = cell.value(pairs[k])
-            t_clk = M.crossing_up(w["time"], w["v(CLK)"], self.vdd / 2, S.clk_rise(k) - 1e-12)
-            t_out = M.crossing_up(w["time"], w[f"v({cell.rail(value)})"], self.vdd / 2, t_clk)
+            try:
+                t_clk = crossing(w["time"], w["v(CLK)"], self.vdd / 2, True, S.clk_rise(k) - 1e-12)
+                t_out = crossing(w["time"], w[f"v({cell.rail(value)})"], self.vdd / 2, True, t_clk)
+            except RunError as e:
+                raise StudyError(f"{self.folder}/charge.txt, cycle {k}: {e}") from None
             delays[value][k] = t_out - t_clk
         figures = M.spread(charges)
         figures["delay_T_ps"] = M.worst(delays[1], True)[1] * 1e12

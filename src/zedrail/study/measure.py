@@ -44,15 +44,6 @@ def first_below(t: np.ndarray, v: np.ndarray, level: float, t0: float) -> float 
     return float(tt[k - 1] + (level - vv[k - 1]) * (tt[k] - tt[k - 1]) / (vv[k] - vv[k - 1]))
 
 
-def crossing_up(t: np.ndarray, v: np.ndarray, level: float, t0: float) -> float:
-    """First time after t0 at which v rises through level (interpolated)."""
-    idx = np.nonzero((t[1:] > t0) & (v[1:] >= level) & (v[:-1] < level))[0]
-    if idx.size == 0:
-        raise StudyError(f"no rise through {level:.4g} V after {t0:.4e} s")
-    k = idx[0]
-    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
-
-
 def trip_level_pct(t: np.ndarray, v_in: np.ndarray, v_node: np.ndarray, vdd: float,
                    t0: float, t1: float) -> float:
     """Input level, % of VDD, at which the node first crosses KEEPER_TRIP_LEVEL x VDD going down

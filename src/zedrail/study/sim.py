@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from zedrail.char.corners import corner as find_corner
-from zedrail.char.corners import model_library
+from zedrail.char.corners import library_section, model_library
 from zedrail.char.measure import RunError, read_wave
 from zedrail.study.netlist import StudyError
 
@@ -39,26 +39,6 @@ def setup_from_env() -> Setup:
     except (KeyError, ValueError) as e:
         raise StudyError(f"not run by signoff: {e}") from None
     return Setup(f".include {header}", vdd, os.environ.get("SIGNOFF_CORNER", "signoff"))
-
-
-def library_section(library: Path, section: str) -> list[str]:
-    """The lines of one .lib section of the kit's model library, with its includes made absolute.
-
-    ngspice takes some 6 s to load the models through `.lib FILE SECTION` and a quarter of a
-    second through the same section's includes, which matters when a session loads a circuit a
-    bench."""
-    lines, inside = [], False
-    for raw in library.read_text().splitlines():
-        words = raw.split()
-        if words[:1] == [".lib"] and words[1:2] == [section]:
-            inside = True
-        elif words[:1] == [".endl"] and inside:
-            return lines
-        elif inside and words[:1] == [".include"]:
-            lines.append(f'.include "{(library.parent / words[1].strip(chr(34))).resolve()}"')
-        elif inside and words[:1] == [".param"]:
-            lines.append(raw.strip())
-    raise StudyError(f"{library}: no complete section .lib {section}")
 
 
 def setup_for(corner_name: str) -> Setup:
