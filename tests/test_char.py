@@ -450,7 +450,6 @@ def test_verilog_block_errors(src, arcs):
         V.with_delays(src, arcs, "lib_tt")
 
 
-
 def test_a_deck_loads_the_corner_section_of_the_kit_library_and_no_other():
     lines = C.library_section(C.model_library(), "ss")
     assert any(ln.endswith('parameters_fet_ss.spice"') for ln in lines)
