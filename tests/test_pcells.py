@@ -48,9 +48,7 @@ MOS = [{"kind": "n", "w": 0.42, "l": 0.15, "sd": "cc"},
        {"kind": "p", "w": 1.0, "l": 0.25, "sd": "cuc"}]
 
 
-@pytest.mark.parametrize("p", MOS)
-def test_mos_rules(p):
-    r = draw("Mos", p)
+def device_rules(r, kind, w, ls):
     gate = r["poly"] & r["diff"]
     assert r["diff"].width_check(d("difftap.1")).is_empty()
     assert r["poly"].width_check(d("poly.1a")).is_empty()
@@ -61,17 +59,23 @@ def test_mos_rules(p):
     assert both_sides_one_direction(r["diff"], r["licon1"], "licon.5c")
     assert r["licon1"].separation_check(gate, d("licon.11")).is_empty()
     assert both_sides_one_direction(r["li1"], r["licon1"], "li.5")
+    assert r["li1"].space_check(d("li.3")).is_empty()
     # endcap past the diffusion, diffusion past the outer gates
     pb, db_ = r["poly"].bbox(), r["diff"].bbox()
     assert db_.bottom - pb.bottom >= d("poly.8") and pb.top - db_.top >= d("poly.8")
     gb = gate.bbox()
     assert gb.left - db_.left >= d("poly.7") and db_.right - gb.right >= d("poly.7")
-    implant = r["nsdm"] if p["kind"] == "n" else r["psdm"]
+    implant = r["nsdm"] if kind == "n" else r["psdm"]
     assert encloses(implant, r["diff"], "nsd.5a")
-    if p["kind"] == "p":
+    if kind == "p":
         assert encloses(r["nwell"], r["diff"], "difftap.8")
-    assert abs(gb.height() - nm(p["w"])) == 0
-    assert all(g.bbox().width() == nm(p["l"]) for g in gate.each())
+    assert abs(gb.height() - nm(w)) == 0
+    assert sorted(g.bbox().width() for g in gate.each()) == sorted(nm(l) for l in ls)
+
+
+@pytest.mark.parametrize("p", MOS)
+def test_mos_rules(p):
+    device_rules(draw("Mos", p), p["kind"], p["w"], [p["l"]] * (len(p["sd"]) - 1))
 
 
 @pytest.mark.parametrize("kind", ["n", "p"])
@@ -187,3 +191,69 @@ def test_well_block(w, h):
 def test_well_below_min_width_is_an_error():
     with pytest.raises(ValueError):
         draw("WellBlock", {"w": 0.8, "h": 1.0})
+
+
+# ---- series stacks and keepers ----
+STACKS = [{"kind": "n", "w": 0.84, "ls": "0.15,0.15", "sd": "cuc"},
+          {"kind": "n", "w": 0.84, "ls": "0.15,0.15,0.15", "sd": "cccc", "inner": 0.33},
+          {"kind": "p", "vt": "hvt", "w": 0.42, "ls": "1.5,0.15", "sd": "ccc"}]
+
+
+@pytest.mark.parametrize("p", STACKS)
+def test_stack_rules(p):
+    ls = [float(v) for v in p["ls"].split(",")]
+    device_rules(draw("Stack", p), p["kind"], p["w"], ls)
+
+
+def test_stack_shared_regions_are_bare_and_tight():
+    r = draw("Stack", {"kind": "n", "w": 0.84, "ls": "0.15,0.15,0.15", "sd": "cuuc"})
+    gates = sorted((g.bbox() for g in (r["poly"] & r["diff"]).each()), key=lambda b: b.left)
+    for a, b in zip(gates, gates[1:]):
+        between = db.Region(db.Box(a.right, a.bottom, b.left, a.top))
+        assert (r["licon1"] & between).is_empty() and (r["li1"] & between).is_empty()
+        assert b.left - a.right == d("poly.2")
+    # two contacted ends, one column of licons each
+    assert len({b.center().x for b in boxes(r["licon1"])}) == 2
+
+
+def test_stack_inner_region_sets_the_gate_pitch():
+    r = draw("Stack", {"kind": "n", "w": 0.84, "ls": "0.15,0.15,0.15", "sd": "cccc", "inner": 0.33})
+    lefts = sorted(g.bbox().left for g in (r["poly"] & r["diff"]).each())
+    assert [b - a for a, b in zip(lefts, lefts[1:])] == [nm(0.48), nm(0.48)]
+
+
+def test_stack_inner_region_one_grid_step_short_is_refused():
+    least = 2 * rule("licon.11") + rule("licon.1")
+    with pytest.raises(ValueError, match="inner contacted region"):
+        draw("Stack", {"kind": "n", "w": 0.84, "ls": "0.15,0.15", "sd": "ccc",
+                       "inner": round(least - 0.005, 3)})
+    r = draw("Stack", {"kind": "n", "w": 0.84, "ls": "0.15,0.15", "sd": "ccc", "inner": least})
+    assert r["licon1"].separation_check(r["poly"] & r["diff"], d("licon.11")).is_empty()
+
+
+@pytest.mark.parametrize("params,why", [
+    ({"w": 0.415}, "least width"),
+    ({"ls": "0.15"}, "gate lengths"),
+    ({"ls": "0.145,0.15"}, "poly.1a"),
+    ({"ls": "0.15,0.152"}, "manufacturing grid"),
+    ({"ls": "0.15;0.15"}, "numbers separated by commas"),
+])
+def test_stack_refuses(params, why):
+    p = {"kind": "n", "w": 0.84, "ls": "0.15,0.15", "sd": "cuc", **params}
+    with pytest.raises(ValueError, match=why):
+        draw("Stack", p)
+
+
+def test_keeper_is_one_long_hvt_gate():
+    r = draw("Keeper", {})
+    gate = r["poly"] & r["diff"]
+    assert len(list(gate.each())) == 1
+    assert gate.bbox().width() == nm(T.KEEPER_L) and gate.bbox().height() == nm(T.KEEPER_W)
+    assert kind_and_vt(T.DEVICE_ROLES["keeper"]) == ("p", "hvt")
+    assert encloses(r["hvtp"], gate, "hvtp.3")
+    device_rules(r, "p", T.KEEPER_W, [T.KEEPER_L])
+
+
+def test_keeper_one_grid_step_narrow_is_refused():
+    with pytest.raises(ValueError, match="least width"):
+        draw("Keeper", {"w": round(T.KEEPER_W - 0.005, 3)})

@@ -113,6 +113,10 @@ DEVICE_ROLES = {
 }
 # The domino roles (precharge pfet, foot and pull-down nfets, output inverter) are fixed with
 # dr_and2_1's circuit study; any pfet among them is hvt while the band covers the p band.
+# Keeper size from that study (its Sizing section): at L 1.5 the keeper trips below 50% of VDD at
+# ss with room and still holds its node at 2.2e5 times the node's own leakage.
+KEEPER_W = W_MIN
+KEEPER_L = 1.5
 
 # hvtp band: from the nwell's lower edge to half of hvtp.1 past the top edge, the full width of
 # every cell (tap and fill included), so abutted and flipped rows form one band. It encloses every
@@ -232,6 +236,11 @@ HOLD_TMAX_US = 10.0
 HOLD_SCAN_FROM = 1e-2
 HOLD_SCAN_TO = 1e9
 HOLD_BRACKET = 1.01
+# Layout match of the wiring: 1 fF at dT or dF alone moves 1.76 fC of supply charge between input
+# pairs, 1.86 fC at nT or y, out of about 43 fC a cycle (dr_and2_1 circuit study, Layout match,
+# make study at af8527c, tt with domino inputs). The pairs dT, dF and nT, y must match within
+# STUDY_MATCH_FF so that the charge spread stays near 1% of the largest charge.
+STUDY_MATCH_FF = 0.25
 
 # ---- ORFS platform and routed test block -------------------------------------------------------
 PLATFORM_NAME = "zedrail12t"                 # platform/zedrail12t, PLATFORM for ORFS

@@ -1,4 +1,5 @@
-"""zedrail's own PCell library on klayout.db (no kit PCells): devices, contact rows, taps, wells.
+"""zedrail's own PCell library on klayout.db (no kit PCells): devices, series stacks, keepers,
+contact rows, taps, wells.
 
 `library()` registers it once per process under the name 'zedrail'; `place()` instantiates a PCell
 in a cell. Cell generators flatten their cells before writing GDS.
@@ -8,7 +9,7 @@ import klayout.db as db
 
 from zedrail.pcells.checked import errors
 from zedrail.pcells.contacts import ContactRow
-from zedrail.pcells.mos import Mos
+from zedrail.pcells.mos import Keeper, Mos, Stack
 from zedrail.pcells.wells import TapBlock, WellBlock
 
 LIB_NAME = "zedrail"
@@ -21,6 +22,8 @@ class ZedrailLibrary(db.Library):
         self.description = "zedrail 12-track PCells"
         self.layout().dbu = 0.001
         self.layout().register_pcell("Mos", Mos())
+        self.layout().register_pcell("Stack", Stack())
+        self.layout().register_pcell("Keeper", Keeper())
         self.layout().register_pcell("ContactRow", ContactRow())
         self.layout().register_pcell("TapBlock", TapBlock())
         self.layout().register_pcell("WellBlock", WellBlock())
@@ -34,8 +37,10 @@ def library() -> db.Library:
     return _lib
 
 
-def place(cell: db.Cell, pcell: str, params: dict, x: float = 0.0, y: float = 0.0) -> db.Instance:
-    """Instantiate one of our PCells in `cell` with its origin at (x, y) um."""
+def place(cell: db.Cell, pcell: str, params: dict, x: float = 0.0, y: float = 0.0,
+          turns: int = 0) -> db.Instance:
+    """Instantiate one of our PCells in `cell` with its origin at (x, y) um, turned by `turns`
+    quarter turns anticlockwise about that origin."""
     library()
     layout = cell.layout()
     errors.clear()
@@ -46,4 +51,5 @@ def place(cell: db.Cell, pcell: str, params: dict, x: float = 0.0, y: float = 0.
     if errors or sub.bbox().empty():
         why = errors[-1] if errors else "it drew nothing"
         raise ValueError(f"PCell {pcell} {params}: {why}")
-    return cell.insert(db.CellInstArray(sub.cell_index(), db.Trans(db.Vector(round(x * 1000), round(y * 1000)))))
+    at = db.Vector(round(x * 1000), round(y * 1000))
+    return cell.insert(db.CellInstArray(sub.cell_index(), db.Trans(turns % 4, False, at)))

@@ -1,11 +1,14 @@
-"""Fingered nfet_01v8 / pfet_01v8 / pfet_01v8_hvt: diffusion, gates, source/drain contact columns
-and their li1.
+"""Fingered nfet_01v8 / pfet_01v8 / pfet_01v8_hvt and series stacks: diffusion, gates, source/drain
+contact columns and their li1.
 
 Origin at the diffusion's lower left; gates run in y across a diffusion of height W. Each gap
 between gates (and each outer end) is a source/drain region, contacted ('c') or not ('u', a
 series node). Region widths come from the kit's rules:
   outer contacted  licon.5a + licon.1 + licon.11      inner contacted  2 licon.11 + licon.1
   outer bare       poly.7                              inner bare       poly.2
+An inner contacted region may be drawn wider (`inner`), so that gate contacts of neighbouring
+gates keep poly.2 between their pads; a stack's gates may differ in length (a keeper's long gate
+beside a precharge gate).
 """
 
 from dataclasses import dataclass
@@ -15,7 +18,7 @@ import klayout.db as db
 from zedrail import template as T
 from zedrail.pcells.checked import record
 from zedrail.pcells.draw import box, cut_positions
-from zedrail.tech import NFET, PFET, PFET_HVT, rule
+from zedrail.tech import GRID, NFET, PFET, PFET_HVT, rule
 
 VT_OF_MODEL = {NFET: "std", PFET: "std", PFET_HVT: "hvt"}
 
@@ -30,7 +33,7 @@ def kind_and_vt(model: str) -> tuple:
 @dataclass(frozen=True)
 class MosGeometry:
     w: float
-    l: float
+    ls: tuple                          # length of each gate, left to right
     sd: str
     width: float                       # diffusion extent in x
     gates: tuple                       # x of each gate's left edge
@@ -55,13 +58,33 @@ class MosGeometry:
         return round(self.contact_y[0] - half, 3), round(self.contact_y[-1] + half, 3)
 
 
-def mos_geometry(w: float, l: float, sd: str) -> MosGeometry:
+def inner_contacted_min() -> float:
+    """Least width of a contacted region between two gates (licon.11 both sides of licon.1)."""
+    return round(2 * rule("licon.11") + rule("licon.1"), 3)
+
+
+def stack_geometry(w: float, ls, sd: str, inner: float = 0.0) -> MosGeometry:
+    """Geometry of gates of lengths `ls` sharing one diffusion of height w, regions as `sd`.
+
+    inner 0 draws contacted inner regions at their least width; a larger value (on the
+    manufacturing grid) widens every contacted inner region to it.
+    """
+    ls = tuple(float(l) for l in ls)
     if len(sd) < 2 or set(sd) - {"c", "u"}:
         raise ValueError(f"sd must be 'c'/'u' per region, at least two: {sd!r}")
+    if len(ls) != len(sd) - 1:
+        raise ValueError(f"{len(sd)} regions need {len(sd) - 1} gate lengths, not {len(ls)}")
     if w < T.W_MIN - 1e-9:
         raise ValueError(f"W {w} below {T.W_MIN}, the least width the models have a bin for")
-    if l < rule("poly.1a") - 1e-9:
-        raise ValueError(f"L {l} below poly.1a")
+    short = [l for l in ls if l < rule("poly.1a") - 1e-9]
+    if short:
+        raise ValueError(f"L {short[0]} below poly.1a")
+    if inner and inner < inner_contacted_min() - 1e-9:
+        raise ValueError(f"inner contacted region {inner} narrower than 2 licon.11 + licon.1 "
+                         f"({inner_contacted_min()})")
+    off_grid = [v for v in (w, inner, *ls) if abs(v / GRID - round(v / GRID)) > 1e-6]
+    if off_grid:
+        raise ValueError(f"{off_grid[0]} is off the {GRID} um manufacturing grid")
     lic = rule("licon.1")
     x = 0.0
     gates, regions = [], []
@@ -69,7 +92,7 @@ def mos_geometry(w: float, l: float, sd: str) -> MosGeometry:
     for i, kind in enumerate(sd):
         outer = i in (0, last)
         if kind == "c":
-            width = (rule("licon.5a") + lic + rule("licon.11")) if outer else (2 * rule("licon.11") + lic)
+            width = (rule("licon.5a") + lic + rule("licon.11")) if outer else max(inner, inner_contacted_min())
             width = max(width, rule("poly.7")) if outer else width
         else:
             width = rule("poly.7") if outer else rule("poly.2")
@@ -77,9 +100,14 @@ def mos_geometry(w: float, l: float, sd: str) -> MosGeometry:
         x += width
         if i < last:
             gates.append(round(x, 3))
-            x += l
+            x += ls[i]
     contact_y = tuple(cut_positions(w, lic, rule("licon.2"), rule("licon.5c"))) if "c" in sd else ()
-    return MosGeometry(w, l, sd, round(x, 3), tuple(gates), tuple(regions), contact_y)
+    return MosGeometry(w, ls, sd, round(x, 3), tuple(gates), tuple(regions), contact_y)
+
+
+def mos_geometry(w: float, l: float, sd: str) -> MosGeometry:
+    """Geometry of len(sd) - 1 gates of one length L."""
+    return stack_geometry(w, (l,) * (len(sd) - 1), sd)
 
 
 def draw_mos(cell: db.Cell, kind: str, w: float, l: float, sd: str, x: float = 0, y: float = 0,
@@ -89,14 +117,20 @@ def draw_mos(cell: db.Cell, kind: str, w: float, l: float, sd: str, x: float = 0
     kind is 'n' (nfet_01v8: nsdm) or 'p' (pfet_01v8: psdm and nwell; with vt 'hvt',
     pfet_01v8_hvt: hvtp too). implant False leaves implants, well and hvtp to the cell's frame.
     """
+    return draw_stack(cell, kind, w, (l,) * (len(sd) - 1), sd, x, y, implant, vt)
+
+
+def draw_stack(cell: db.Cell, kind: str, w: float, ls, sd: str, x: float = 0, y: float = 0,
+               implant: bool = True, vt: str = "std", inner: float = 0.0) -> MosGeometry:
+    """draw_mos with a length for each gate and, optionally, wider contacted inner regions."""
     if kind not in ("n", "p"):
         raise ValueError(f"kind must be 'n' or 'p', not {kind!r}")
     if vt not in ("std", "hvt") or (vt == "hvt" and kind != "p"):
         raise ValueError(f"vt must be 'std', or 'hvt' for a pfet, not {vt!r} for kind {kind!r}")
-    g = mos_geometry(w, l, sd)
+    g = stack_geometry(w, ls, sd, inner)
     box(cell, "diff", x, y, x + g.width, y + w)
     endcap = rule("poly.8")
-    for gx in g.gates:
+    for gx, l in zip(g.gates, g.ls):
         box(cell, "poly", x + gx, y - endcap, x + gx + l, y + w + endcap)
     half = rule("licon.1") / 2
     li0, li1 = g.li_span()
@@ -119,6 +153,14 @@ def draw_mos(cell: db.Cell, kind: str, w: float, l: float, sd: str, x: float = 0
     return g
 
 
+def lengths(text: str) -> tuple:
+    """Gate lengths from a PCell string parameter, "0.15,1.5"."""
+    try:
+        return tuple(float(v) for v in text.split(","))
+    except ValueError:
+        raise ValueError(f"gate lengths must be numbers separated by commas, not {text!r}") from None
+
+
 class Mos(db.PCellDeclarationHelper):
     """PCell: a fingered nfet_01v8, pfet_01v8 or pfet_01v8_hvt."""
 
@@ -137,3 +179,47 @@ class Mos(db.PCellDeclarationHelper):
     @record
     def produce_impl(self):
         draw_mos(self.cell, self.kind, self.w, self.l, self.sd, implant=self.implant, vt=self.vt)
+
+
+class Stack(db.PCellDeclarationHelper):
+    """PCell: gates of their own lengths in series on one diffusion. Bare ('u') regions are series
+    nodes with no contact; contacted inner regions (precharged nodes, shared drains) may be widened
+    so that the gates' poly contacts keep poly.2 between them."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("kind", self.TypeString, "n or p", default="n")
+        self.param("w", self.TypeDouble, "width (um)", default=0.84)
+        self.param("ls", self.TypeString, "gate lengths (um), comma separated", default="0.15,0.15")
+        self.param("sd", self.TypeString, "source/drain regions: c contacted, u bare", default="cuc")
+        self.param("inner", self.TypeDouble, "contacted inner region width (um), 0 for the rules'",
+                   default=0.0)
+        self.param("implant", self.TypeBoolean, "draw implant (and nwell, hvtp)", default=True)
+        self.param("vt", self.TypeString, "std, or hvt for a pfet", default="std")
+
+    def display_text_impl(self):
+        return f"{self.kind} stack W={self.w} L={self.ls} {self.sd}"
+
+    @record
+    def produce_impl(self):
+        draw_stack(self.cell, self.kind, self.w, lengths(self.ls), self.sd, implant=self.implant,
+                   vt=self.vt, inner=self.inner)
+
+
+class Keeper(db.PCellDeclarationHelper):
+    """PCell: a dynamic node's keeper, one long gate of the template's keeper role (pfet_01v8_hvt)
+    with both ends contacted."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("w", self.TypeDouble, "width (um)", default=T.KEEPER_W)
+        self.param("l", self.TypeDouble, "length (um)", default=T.KEEPER_L)
+        self.param("implant", self.TypeBoolean, "draw implant, nwell and hvtp", default=True)
+
+    def display_text_impl(self):
+        return f"keeper W={self.w} L={self.l}"
+
+    @record
+    def produce_impl(self):
+        kind, vt = kind_and_vt(T.DEVICE_ROLES["keeper"])
+        draw_stack(self.cell, kind, self.w, (self.l,), "cc", implant=self.implant, vt=vt)
