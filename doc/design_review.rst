@@ -248,7 +248,8 @@ Third review (R-1 to R-12)
      - holds
    * - R-7, R-9
      - a cell drawn before its timing views stops the build
-     - one list of cells awaiting timing views; a test ties it to the pending rows
+     - ``tests/test_awaiting.py`` fails on a cell of AWAITING_TIMING_VIEWS without its narrow
+       pending rows and on such a row naming a cell that is not on the list
      - open: dr_and2_1's layout (step 6)
    * - R-8
      - schematic benches cannot run in the kind-cells configuration

@@ -40,7 +40,7 @@ def test_netlist_instantiates_every_logic_cell_and_the_flow_places_the_rest():
     text = B.netlist()
     used = {cell for cell, _ in instances(text)}
     assert used == set(B.LOGIC_CELLS)
-    assert used | set(B.flow_placed()) == set(GENERATORS)
+    assert used | set(B.flow_placed()) == set(B.ROW_CELLS)
     per_trunk = T.BLOCK_TRUNK_STAGES + T.BLOCK_FANOUT * T.BLOCK_BRANCH_STAGES
     assert len(instances(text)) == T.BLOCK_INPUTS * per_trunk
 
@@ -77,7 +77,7 @@ def test_a_cell_missing_from_the_library_is_refused_by_name():
 
 def test_a_library_cell_that_nothing_places_is_refused_by_name():
     with pytest.raises(B.BlockError, match="would not place: buf_4"):
-        B.check_cells(library=(*GENERATORS, "buf_4"))
+        B.check_cells(library=(*B.ROW_CELLS, "buf_4"))
 
 
 def test_a_cell_of_two_inputs_is_refused_by_the_chain(tmp_path):
@@ -141,7 +141,7 @@ def test_merged_lef_refuses_a_missing_or_garbled_lef(tmp_path):
 
 def test_routed_block_masters_are_exactly_the_row_cells():
     masters = B.def_masters(ROUTED_DEF)
-    B.check_masters(masters, GENERATORS)
+    B.check_masters(masters, B.ROW_CELLS)
     generated = instances(B.netlist())
     for cell in B.LOGIC_CELLS:
         assert masters[cell] == sum(1 for c, _ in generated if c == cell)
@@ -154,7 +154,7 @@ def test_routed_block_masters_are_exactly_the_row_cells():
 ])
 def test_one_master_more_or_fewer_fails(found, message):
     with pytest.raises(B.BlockError, match=message):
-        B.check_masters(found, GENERATORS)
+        B.check_masters(found, B.ROW_CELLS)
 
 
 def test_missing_def_fails_with_a_clear_message(tmp_path):

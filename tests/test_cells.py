@@ -77,8 +77,10 @@ def test_fill_1_drawn_without_vnb_is_found():
 @pytest.mark.parametrize("site", [0, 1, 7, 30])
 @pytest.mark.parametrize("row", [0, 1, 4])
 def test_signal_pins_reach_a_crossing(cell, orient, site, row):
-    pins, width = pin_rects(cell)
+    labelled, width = pin_rects(cell)
     signals = [p for p in read_cdl(cell_view(ROOT, cell, "cdl"), cell).ports if p not in SUPPLIES]
+    # labels of inner nodes (a domino cell's dT, dF) are no pins; the LEF puts them in OBS
+    pins = {name: rects for name, rects in labelled.items() if name in signals}
     assert sorted(pins) == sorted(signals)
     for name, rects in pins.items():
         assert access_points(rects, width, site, row, orient), f"{name} at {site},{row},{orient}"

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from zedrail.cells import FUNCTIONS, GENERATORS
 from zedrail.char.compare import extraction, same_extraction
+from zedrail.cli import main
 
 COMPARE = Path(__file__).parent / "cases/compare"
 
@@ -34,7 +34,8 @@ def test_a_netlist_without_parasitics_or_missing_is_refused(name, message):
         extraction(COMPARE / name, "inv_1")
 
 
-def test_the_comparison_extracts_every_logic_cell():
+def test_the_comparison_extracts_every_logic_cell(capsys):
     with open(Path(__file__).parents[1] / "signoff/compare.toml", "rb") as f:
         listed = tomllib.load(f)["library"]["cells"]
-    assert listed == [c for c in GENERATORS if FUNCTIONS[c]]
+    assert main(["cells", "--logic"]) == 0
+    assert listed == capsys.readouterr().out.split()

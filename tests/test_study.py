@@ -1,8 +1,6 @@
 """The domino benches' post-processing on synthetic waveforms, their netlist edits and stimuli,
-the candidate schematics' junctions, and signoff/schematics.toml's rows against the lock. No
-ngspice here; tests/test_study_sim.py runs it."""
+and the candidate schematics' junctions. No ngspice here; tests/test_study_sim.py runs it."""
 
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -13,13 +11,14 @@ from zedrail.study import measure as M
 from zedrail.study import stimulus as S
 from zedrail.study.bench import Bench, de_bruijn, dual_rail
 from zedrail.study.junctions import junction, matches
-from zedrail.study.netlist import StudyError, apply_edits, read_subckt, spice_number
-from zedrail.study.sim import read_run
+from zedrail.study.netlist import StudyError, apply_edits, net_of, read_subckt, spice_number
+from zedrail.study.sim import Setup, read_run
 from zedrail.views.cdl import read_cdl
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/study"
 CHOSEN = ROOT / "cells/dr_and2_1/dr_and2_1.cdl"
+RC = CASES / "dr_and2_1_rc.spice"
 CANDIDATES = [CHOSEN, *sorted((ROOT / "benches/dr_and2_1").glob("*.cdl"))]
 VDD = 1.8
 
@@ -280,7 +279,104 @@ def test_spice_numbers():
     assert spice_number("3e-12") == pytest.approx(3e-12)
 
 
+def test_spice_numbers_refuse_two_points():
+    with pytest.raises(StudyError, match="not a number"):
+        spice_number("1.2.3")
+
+
+# ---- netlist edits on an rc extraction ----
+@pytest.fixture(scope="module")
+def rc():
+    return read_subckt(RC, "dr_and2_1")
+
+
+def test_rc_pieces_belong_to_the_schematic_nets(rc, chosen):
+    assert net_of("dT__label11xt0") == "dT" and net_of("dT") == "dT"
+    assert rc.nets() == chosen.nets()
+
+
+def test_rc_keepers_are_the_two_keepers_alone(rc):
+    assert [d.name for d in rc.keepers("dT")] == ["XKT"]
+    assert [d.name for d in rc.keepers("dF")] == ["XKF"]
+    assert sorted(d.name for n in rc.nets() for d in rc.keepers(n)) == ["XKF", "XKT"]
+    assert rc.precharged("nT") and not rc.precharged("yT")
+
+
+@pytest.mark.parametrize("node, keeper, terminal, neighbour", [
+    ("dT", "XKT", 0, "XPT"),                # the drain, on a piece shared with XPT
+    ("dF", "XKF", 2, "XPF"),                # drain and source swapped
+])
+def test_rc_cut_keeper_moves_the_keepers_terminal_alone(rc, node, keeper, terminal, neighbour):
+    cut = apply_edits(rc, [f"cut_keeper {node}"])
+    devices = {d.name: d for d in cut.devices}
+    moved = devices[keeper].nets[terminal]
+    assert net_of(moved) != node and moved not in rc.nodes()
+    assert sum(moved in d.nets for d in cut.devices) == 1
+    before = {d.name: d.nets for d in rc.devices}
+    assert devices[neighbour].nets == before[neighbour]
+    assert [d.name for d in cut.devices if d.nets != before[d.name]] == [keeper]
+    assert cut.keepers(node) == []
+
+
+def test_rc_keeper_scale_touches_the_keepers_alone(rc):
+    wide = apply_edits(rc, ["keeper l 2"])
+    for old, new in zip(rc.devices, wide.devices):
+        factor = 2 if old.name in ("XKT", "XKF") else 1
+        l_old = float(dict(p.split("=") for p in old.params)["l"])
+        l_new = float(dict(p.split("=") for p in new.params)["l"])
+        assert l_new == pytest.approx(factor * l_old), old.name
+
+
+def test_rc_tie_reaches_every_piece(rc):
+    tied = apply_edits(rc, ["tie aT VPWR"])
+    assert sorted(d.name for d in rc.devices if net_of(d.nets[1]) == "aT") == ["XNF4", "XNT1"]
+    assert all(net_of(d.nets[1]) != "aT" for d in tied.devices)
+    assert {d.nets[1] for d in tied.devices if d.name in ("XNT1", "XNF4")} == {"VPWR"}
+
+
+def test_rc_added_elements_go_on_the_nodes_and_keep_the_wires(rc):
+    e = apply_edits(rc, ["cap nT 1.5f", "couple f dT 2f", "leak dF 1n"])
+    assert e.added == ["c_edit0 nT 0 1.500000e-15", "c_edit1 f dT 2.000000e-15",
+                       "i_edit2 dF 0 1.000000e-09"]
+    text = e.text().splitlines()
+    assert rc.other and all(line in text for line in rc.other)
+    assert sum(line[0] in "Rr" for line in rc.other) == 30
+    assert sum(line[0] in "Cc" for line in rc.other) == 19
+
+
+def test_rc_net_with_pieces_but_no_node_of_its_own_is_refused(rc):
+    bare = apply_edits(rc, [])
+    bare.other = [line for line in bare.other if "dT" not in line.split()[1:3]]
+    assert "dT" in bare.nets() and "dT" not in bare.nodes()
+    with pytest.raises(StudyError, match="pieces of dT but no node"):
+        apply_edits(bare, ["cap dT 1f"])
+    tied = apply_edits(bare, ["tie dT VGND"])
+    assert [d.name for d in tied.devices if d.nets[1] == "VGND"] == ["XOPT", "XONT"]
+
+
+@pytest.mark.parametrize("edit, message", [
+    ("cap nowhere 1f", "no net nowhere"),
+    ("couple dT__label11xt0 dF 1f", "no net dT__label11xt0"),
+    ("cut_keeper nT", "no keeper on nT"),
+    ("tie nT VPWR", "no gate on nT"),
+    ("tie aT nowhere", "no net nowhere"),
+])
+def test_rc_bad_edits_are_refused(rc, edit, message):
+    with pytest.raises(StudyError, match=message):
+        apply_edits(rc, [edit])
+
+
+def test_a_bench_refuses_a_netlist_without_the_probed_node(tmp_path):
+    """dT's wires joined at a piece instead of at dT itself: v(xdut.dT) would probe nothing."""
+    text = RC.read_text().replace("Rw18 dT ", "Rw18 dT__root ").replace("Rw21 dT ", "Rw21 dT__root ")
+    (tmp_path / "rc.spice").write_text(text)
+    with pytest.raises(StudyError, match="no node dT, which the benches probe"):
+        Bench(dual_rail("dr_and2_1"), tmp_path / "rc.spice", Setup("", VDD, "none"), tmp_path)
+
+
 @pytest.mark.parametrize("name, message", [
+    ("rc_c_garbled_value.spice", "cannot read 'Cw0"),
+    ("rc_c_one_end.spice", "cannot read 'Cw0"),
     ("no_such.cdl", "no such netlist"),
     ("no_ends.cdl", "no complete"),
     ("stray_line.cdl", "cannot read"),
@@ -325,51 +421,6 @@ def test_every_keeper_is_a_long_hvt_pfet(path):
 def test_every_width_has_a_model_bin(path):
     for name, _, _, p in read_cdl(path, "dr_and2_1").devices:
         assert p["w"] >= T.W_MIN, name
-
-
-# ---- signoff/schematics.toml against the lock ----
-def restated(config: Path) -> tuple[list, list]:
-    with open(config, "rb") as f:
-        cfg = tomllib.load(f)
-    return cfg.get("spec", []), cfg.get("corner", [])
-
-
-def differences(config: Path, locked: Path) -> list[str]:
-    """Every restated row or corner that differs from the locked one of its name, or is not in
-    the lock."""
-    rows, corners = restated(config)
-    with open(locked, "rb") as f:
-        lock = tomllib.load(f)
-    by_name = {r["name"]: r for r in lock["spec"]}
-    out = [f"row {r['name']}" for r in rows if by_name.get(r["name"]) != r]
-    lock_corners = {c["name"]: c for c in lock["corner"]}
-    out += [f"corner {c['name']}" for c in corners if lock_corners.get(c["name"]) != c]
-    if {c["name"] for c in corners} != set(lock_corners):
-        out.append("corner list")
-    return out
-
-
-def test_schematics_rows_equal_the_locked_rows():
-    config = ROOT / "signoff/schematics.toml"
-    assert restated(config)[0], "no restated row"
-    assert differences(config, ROOT / "signoff/zedrail.limits.toml") == []
-
-
-@pytest.mark.parametrize("case, found", [
-    ("limit_differs.toml", ["row dr_and2_1_keeper_trip"]),
-    ("unknown_row.toml", ["row dr_and2_1_keeper_trip_loose"]),
-    ("corner_differs.toml", ["corner ss_100C_1v60"]),
-])
-def test_a_restated_row_that_differs_fails(case, found):
-    assert differences(CASES / case, ROOT / "signoff/zedrail.limits.toml") == found
-
-
-def test_every_restated_row_names_a_bench_of_the_file():
-    with open(ROOT / "signoff/schematics.toml", "rb") as f:
-        cfg = tomllib.load(f)
-    benches = {b["name"] for b in cfg["bench"]}
-    assert {r["figure"].split(".")[0] for r in cfg["spec"]} <= benches
-
 
 
 def test_an_outer_junction_is_what_magic_extracts():

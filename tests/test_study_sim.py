@@ -1,7 +1,7 @@
-"""The domino benches in ngspice on dr_and2_1's schematic: the just-past case of each margin and
-one-rail row fails its limit while its twin meets it, the cut keeper fails the hold row at both CI
-corners, and one point of each kind of figure agrees with a hand calculation or a second
-simulation.
+"""The domino benches in ngspice on dr_and2_1's extracted netlist (the one signoff simulates, built
+by `make extract`): the just-past case of each margin and one-rail row fails its limit while its
+twin meets it, the keeper cut in the netlist fails the hold row at both CI corners, and one point of
+each kind of figure agrees with a hand calculation or a second simulation.
 
 The benches of every case run at once in a module fixture, one ngspice session each, as many at
 a time as this process may use cores."""
@@ -14,6 +14,7 @@ from pathlib import Path
 
 import pytest
 
+from zedrail import template as T
 from zedrail.char.corners import corners
 from zedrail.char.measure import read_wave
 from zedrail.study.bench import Bench, dual_rail
@@ -22,7 +23,7 @@ from zedrail.study.run import margins, onehot
 from zedrail.study.sim import Session, setup_for
 
 ROOT = Path(__file__).resolve().parents[1]
-CDL = ROOT / "cells/dr_and2_1/dr_and2_1.cdl"
+NETLIST = ROOT / "build/extracted/dr_and2_1.spice"
 VARIANTS = ROOT / "tests/cases/variants/dr_and2_1.toml"
 RUNS = ROOT / "build/test_study"
 TT, SS = (c.name for c in corners())
@@ -45,8 +46,8 @@ def run_case(bench: str, corner: str, edits: list, folder: str) -> dict:
     setup, where = setup_for(corner), RUNS / folder
     kind, _, part = bench.partition(":")
     if kind == "onehot":
-        return onehot(CELL.name, CDL, setup, where, edits)
-    return margins(CELL.name, CDL, setup, where, edits, (part,))
+        return onehot(CELL.name, NETLIST, setup, where, edits)
+    return margins(CELL.name, NETLIST, setup, where, edits, (part,))
 
 
 @pytest.fixture(scope="module")
@@ -105,7 +106,7 @@ def test_a_run_that_writes_nothing_is_not_read_from_an_earlier_file(tmp_path):
 # ---- hand calculations and second simulations ----
 @pytest.fixture
 def bench(tmp_path):
-    b = Bench(CELL, CDL, setup_for(TT), tmp_path)
+    b = Bench(CELL, NETLIST, setup_for(TT), tmp_path)
     yield b
     b.close()
 
@@ -147,7 +148,7 @@ def test_hold_against_the_keeper_current_at_the_hold_level(results, bench):
         held = apply_edits(bench.sub, [])
         held.added.append(f"v_force dT 0 {{vdd*{level}}}")
         rails = {"CLK": "{vdd}", **{r: "0" for r in ("aT", "aF", "bT", "bF")}}
-        bench.load(f"force_{level}", rails, sub=held)
+        bench.load(f"force_{level}", rails, sub=held, extra=[".nodeset v(xdut.dF)={vdd}"])
         w = bench.session.op(f"force_{level}.txt", ["i(v.xdut.v_force)"])
         currents[level] = float(w["i(v.xdut.v_force)"][0])
     own = -currents[1.0]
@@ -160,7 +161,7 @@ def test_charge_against_the_capacitance_that_switches(bench):
     x, one of nT and y, one of dT and dF) from VDD, so every pair's charge grows by 4 fF x VDD."""
     base = bench.charge()["charges"]
     nodes = ("dT", "dF", "nT", "x", "y", "f")
-    b = Bench(CELL, CDL, setup_for(TT), bench.folder / "loaded", [f"cap {n} 1f" for n in nodes])
+    b = Bench(CELL, NETLIST, setup_for(TT), bench.folder / "loaded", [f"cap {n} 1f" for n in nodes])
     try:
         loaded = b.charge()["charges"]
     finally:
@@ -197,7 +198,8 @@ def test_violations_of_a_tied_rail_against_a_count_by_hand(results, bench):
 
 def test_hold_time_of_a_cut_keeper_against_a_second_run(results, bench):
     """The cut keeper's hold time in its worst case against a run of that case alone, written
-    here: the inputs held at their state from the start, CLK rising once after a precharge, and
+    here: CLK rising once after a precharge, the inputs of the state rising STUDY_INPUT_DELAY_NS
+    later (on the extracted netlist their edges couple into dT, so they are part of the case), and
     the node's crossing of 90% of VDD read off its own waveform: within 5%."""
     times = results[("keeper_cut", "past", TT)]["hold_time_cases"]
     (state, value), held = min(times.items(), key=lambda kv: kv[1])
@@ -205,8 +207,10 @@ def test_hold_time_of_a_cut_keeper_against_a_second_run(results, bench):
     cut = apply_edits(bench.sub, ["cut_keeper dT"])
     half, edge = 2e-9, 50e-12
     rails = {"CLK": f"pwl(0 0 {half} 0 {half + edge} {{vdd}})"}
+    t_in = half + T.STUDY_INPUT_DELAY_NS * 1e-9
+    up = f"pwl(0 0 {t_in} 0 {t_in + edge} {{vdd}})"
     for pair, v in zip(CELL.pairs, state):
-        rails.update({f"{pair}T": "{vdd}" if v == 1 else "0", f"{pair}F": "{vdd}" if v == 0 else "0"})
+        rails.update({f"{pair}T": up if v == 1 else "0", f"{pair}F": up if v == 0 else "0"})
     bench.load("cut", rails, sub=cut)
     w = bench.session.tran(2 * held, 1e-6, "cut.txt", ["v(xdut.dT)"])
     t, v = w["time"], w["v(xdut.dT)"]
@@ -217,7 +221,7 @@ def test_hold_time_of_a_cut_keeper_against_a_second_run(results, bench):
 
 
 def test_glitch_against_a_second_run(results, bench):
-    """The rails coupled by 8.2 fF (the cs_glitch past case): the bench's worst glitch on yF
+    """The rails coupled as in the cs_glitch past case: the bench's worst glitch on yF
     against one evaluation of the pair (1, 1) with DC inputs, read off its own waveform."""
     glitch = results[("cs_glitch", "past", TT)]["cs_glitch_pct"]
     coupled = apply_edits(bench.sub, variants()["cs_glitch"]["past"])

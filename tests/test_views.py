@@ -9,6 +9,7 @@ from zedrail.cells import write_gds
 from zedrail.views.antenna import diff_areas, gate_areas
 from zedrail.views.cdl import CdlError, read_cdl
 from zedrail.views.lef import LefError, cell_lef
+from zedrail.views.picture import write_picture
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -148,3 +149,21 @@ def test_diff_area_of_an_unknown_net_fails(inv_gds):
     layout.read(str(inv_gds))
     with pytest.raises(ValueError, match="no net Z"):
         diff_areas(layout.cell("inv_1"), ["Z"])
+
+
+# ---- the layout picture ----
+def test_picture_keeps_the_cell_aspect(tmp_path):
+    gds = write_gds("inv_1", tmp_path)
+    png = write_picture(gds, tmp_path / "inv_1.png", width_px=460)
+    data = png.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    width, height = int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")
+    box = db.Layout()
+    box.read(str(gds))
+    bbox = box.top_cell().dbbox()
+    assert (width, height) == (460, round(460 * bbox.height() / bbox.width()))
+
+
+def test_picture_of_a_missing_gds_is_refused(tmp_path):
+    with pytest.raises(FileNotFoundError, match="no such GDS"):
+        write_picture(tmp_path / "nokit.gds", tmp_path / "x.png")

@@ -3,7 +3,8 @@
     zedrail gds [CELL ...]      flat GDS to build/gds/<cell>.gds
     zedrail lef [CELL ...]      LEF from build/gds and cells/<cell>/<cell>.cdl into the view tree
                                 --out (cells/<cell>/<cell>.lef and lef/zr12t.lef below it)
-    zedrail cells               the cell names, one a line
+    zedrail cells               the cell names, one a line (--timed: those with timing views;
+                                --logic: those with outputs and timing views)
     zedrail liberty [--corner C] [-j N] [CELL ...]
                                 Liberty of each corner from ngspice runs on build/extracted/CELL.spice
                                 to --out (build/lib); kit cells (sky130_fd_sc_hd__*) too, by name
@@ -21,6 +22,10 @@
     zedrail onehot CELL         its one-rail violations at one corner
     zedrail study CELL NETLIST ...
                                 the circuit study of candidate netlists at every corner (Markdown)
+    zedrail picture CELL        a PNG of the drawn cell from --gds (build/gds) to --out
+    zedrail parasitics CELL --netlist PATH
+                                wire capacitance and junctions of each net of an extracted netlist,
+                                and the match of the net pairs the study names (Markdown)
 """
 
 import argparse
@@ -28,7 +33,7 @@ import os
 import sys
 from pathlib import Path
 
-from zedrail.cells import FUNCTIONS, GENERATORS, write_gds
+from zedrail.cells import AWAITING_TIMING_VIEWS, FUNCTIONS, GENERATORS, write_gds
 from zedrail.views import cell_view, site_lef_file
 from zedrail.views.lef import site_lef, write_lef
 
@@ -44,7 +49,9 @@ def main(argv=None) -> int:
     l.add_argument("--gds", default="build/gds")
     l.add_argument("--out", default=".", help="root of the view tree (default: the project's)")
     cs = sub.add_parser("cells", help="list the cells")
-    cs.add_argument("--logic", action="store_true", help="only the cells with outputs")
+    cs.add_argument("--timed", action="store_true",
+                    help="only the cells with timing views (Liberty, Verilog delays)")
+    cs.add_argument("--logic", action="store_true", help="only the timed cells with outputs")
     lb = sub.add_parser("liberty", help="characterise cells into one Liberty file a corner")
     lb.add_argument("cells", nargs="*")
     lb.add_argument("--corner", action="append", help="a corner of the configuration (default all)")
@@ -93,8 +100,15 @@ def main(argv=None) -> int:
     st.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)),
                     help="ngspice sessions at once (default: the cores this process may use)")
     st.add_argument("--run", required=True, help="what made the run, e.g. a commit")
+    pc = sub.add_parser("picture", help="a PNG of a drawn cell in the kit's layer colours")
+    pc.add_argument("cell")
+    pc.add_argument("--gds", default="build/gds")
+    pc.add_argument("--out", required=True)
+    pa = sub.add_parser("parasitics", help="wire capacitance of each net and the matched pairs")
+    pa.add_argument("cell")
+    pa.add_argument("--netlist", required=True, help="the extracted netlist")
     args = ap.parse_args(argv)
-    if args.step in ("margins", "onehot", "study"):
+    if args.step in ("margins", "onehot", "study", "parasitics"):
         return study_steps(args)
     if args.step in ("platform", "block", "antennas", "block-report"):
         return block_steps(args)
@@ -107,8 +121,17 @@ def main(argv=None) -> int:
             print(f"zedrail compare: {e}", file=sys.stderr)
             return 1
         return 0
+    if args.step == "picture":
+        from zedrail.views.picture import write_picture
+        try:
+            print(write_picture(Path(args.gds) / f"{args.cell}.gds", Path(args.out)))
+        except FileNotFoundError as e:
+            print(f"zedrail picture: {e}", file=sys.stderr)
+            return 1
+        return 0
     if args.step == "cells":
-        print("\n".join(c for c in GENERATORS if not args.logic or FUNCTIONS[c]))
+        cells = timed_cells() if args.timed or args.logic else list(GENERATORS)
+        print("\n".join(c for c in cells if not args.logic or FUNCTIONS[c]))
         return 0
     if args.step == "liberty":
         return liberty(args)
@@ -133,6 +156,15 @@ def main(argv=None) -> int:
     return 0
 
 
+def timed_cells(named=()) -> list:
+    """The cells named, or else every drawn cell but those awaiting their timing views; naming one
+    of those is refused."""
+    for c in named:
+        if c in AWAITING_TIMING_VIEWS:
+            raise ValueError(f"{c} awaits its timing views (zedrail.cells.AWAITING_TIMING_VIEWS)")
+    return list(named) or [c for c in GENERATORS if c not in AWAITING_TIMING_VIEWS]
+
+
 def liberty(args) -> int:
     from zedrail import template as T
     from zedrail.char import corners as C
@@ -141,10 +173,11 @@ def liberty(args) -> int:
         print("zedrail: -j must be at least 1", file=sys.stderr)
         return 2
     try:
+        cells = timed_cells(args.cells)
         chosen = [C.corner(n) for n in args.corner] if args.corner else C.corners()
         for corner in chosen:
-            print(characterise_corner(args.cells or list(GENERATORS), corner, Path(args.out),
-                                      args.j, base=args.name or T.LIB_NAME,
+            print(characterise_corner(cells, corner, Path(args.out), args.j,
+                                      base=args.name or T.LIB_NAME,
                                       netlist_dir=Path(args.netlists), work=Path(args.work)))
     except (ValueError, RuntimeError, FileNotFoundError) as e:
         print(f"zedrail liberty: {e}", file=sys.stderr)
@@ -155,7 +188,7 @@ def liberty(args) -> int:
 def verilog(args) -> int:
     from zedrail.char.verilog import write_verilog
     try:
-        for c in args.cells or list(GENERATORS):
+        for c in timed_cells(args.cells):
             print(write_verilog(c, Path(args.lib_dir), Path(args.out)))
     except (ValueError, FileNotFoundError) as e:
         print(f"zedrail verilog: {e}", file=sys.stderr)
@@ -196,6 +229,10 @@ def study_steps(args) -> int:
             from zedrail.study.report import study
             candidates = [item.partition("=")[::2] for item in args.netlists]
             print(study(args.cell, [(n, Path(p)) for n, p in candidates], args.j, args.run), end="")
+            return 0
+        if args.step == "parasitics":
+            from zedrail.study.parasitics import report
+            print(report(args.cell, Path(args.netlist)), end="")
             return 0
         netlist, setup, folder = run.bench_inputs(args.cell, args.netlist, args.corner, args.dir,
                                                   args.step)

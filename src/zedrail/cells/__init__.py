@@ -5,6 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from zedrail.cells.dr_and2 import draw_dr_and2
 from zedrail.cells.fill import draw_fill
 from zedrail.cells.frame import check_frame, outline
 from zedrail.cells.inv import FUNCTIONS as INV_FUNCTIONS
@@ -16,7 +17,11 @@ GENERATORS = {
     "inv_1": draw_inv,
     "tap_1": draw_tap,
     "fill_1": draw_fill,
+    "dr_and2_1": draw_dr_and2,
 }
+
+# drawn, but no Liberty or Verilog delays yet, so liberty, verilog and the test block skip them
+AWAITING_TIMING_VIEWS = ("dr_and2_1",)
 
 # Liberty function of each output; physical cells (tap, fill) have none and no arcs.
 FUNCTIONS = {**INV_FUNCTIONS, "tap_1": {}, "fill_1": {}}

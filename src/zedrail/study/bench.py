@@ -24,6 +24,7 @@ class DualRail:
     pairs: tuple                # input pairs, each with rails <pair>T and <pair>F
     out: str                    # output pair
     function: object            # valid input values -> valid output value
+    matched: tuple = ()         # net pairs whose wire capacitance must match
 
     def value(self, values: tuple) -> int:
         return int(self.function(*values))
@@ -39,7 +40,8 @@ class DualRail:
         return f"{self.out}{'T' if value else 'F'}"
 
 
-CELLS = {"dr_and2_1": DualRail("dr_and2_1", ("a", "b"), "y", lambda a, b: a & b)}
+CELLS = {"dr_and2_1": DualRail("dr_and2_1", ("a", "b"), "y", lambda a, b: a & b,
+                               (("dT", "dF"), ("nT", "y")))}
 
 
 def dual_rail(name: str) -> DualRail:
@@ -78,6 +80,11 @@ class Bench:
         if set(self.sub.ports) != known:
             raise StudyError(f"{cell.name} has ports {' '.join(self.sub.ports)}; the benches "
                              f"drive {' '.join(sorted(known))}")
+        probed = [cell.node(v) for v in (1, 0)]
+        missing = [n for n in probed if self.sub.node(n) is None]
+        if missing:
+            raise StudyError(f"{netlist}: {cell.name} has no node {', '.join(missing)}, which the "
+                             f"benches probe as v(xdut.NODE) (is it labelled in the layout?)")
         self.session = Session(self.folder)
         self.vdd = setup.vdd
 
@@ -190,8 +197,13 @@ class Bench:
             sub = apply_edits(self.sub, [])
             sub.added.append(f"v_own {node} 0 {{vdd}}")
             params = {f"s_{r.lower()}": 0.0 for r in rails}
+            # Both dynamic nodes start at VDD, as a precharge leaves them. Without it the operating
+            # point may put the other, unforced node at its inverter's threshold (dT at 0.80 V with
+            # yT at 1.39 V, seen on the extracted netlist), where that inverter draws crowbar current
+            # whose IR drop on the extracted VPWR wiring flows through the forced node as a leak.
+            held = [f".nodeset v(xdut.{self.cell.node(v)})={{vdd}}" for v in (1, 0)]
             self.load(f"own_{node}", {"CLK": "{vdd}", **{r: f"{{vdd*s_{r.lower()}}}" for r in rails}},
-                      sub=sub, params=params)
+                      sub=sub, params=params, extra=held)
             for k, (state, v) in enumerate(self.hold_cases()):
                 if v != value:
                     continue

@@ -6,9 +6,10 @@ partial-DDL designs), and builds a shuttle macro to bring them up in silicon.
 
 So far the library holds the template, our own PCells, `inv_1`, `tap_1` and `fill_1`, their LEF,
 Liberty at tt and ss from our own characteriser, an ORFS platform (`platform/zedrail12t`) and a
-routed test block of every row cell. `dr_and2_1` has its circuit: the schematic the circuit study
-chose (`doc/dr_and2_1_study.md`), which the domino benches judge until it is drawn. Everything
-not built yet is a row of `signoff/pending`, which `make test` prints.
+routed test block of every row cell. `dr_and2_1` is drawn (`doc/dr_and2_1_layout.md`) on the
+circuit its study chose (`doc/dr_and2_1_study.md`), and its dynamic margins are signed off on its
+extracted netlist; its timing views come next. Everything not built yet is a row of
+`signoff/pending`, which `make test` prints.
 
 ## On a fresh machine
 
@@ -20,7 +21,7 @@ not built yet is a row of `signoff/pending`, which `make test` prints.
     make block    # places and routes the test block with ORFS into build/block (see below)
     make views    # copies what was built into cells/, lef/, lib/, platform/ and block/ (the
                   # committed views)
-    make test     # the test block, pytest, then both sign-off runs; prints signoff/pending
+    make test     # the test block, pytest, then the sign-off run; prints signoff/pending
     make study    # dr_and2_1's circuit study: its tables in doc/dr_and2_1_study.md
 
 `.ci/run` does the same with an empty HOME, after checking that the tools it calls are present.
@@ -28,10 +29,11 @@ not built yet is a row of `signoff/pending`, which `make test` prints.
 ## Tools the project needs
 
 - `signoff`, the project's sign-off command (`signoff help`). `make test` runs
-  `signoff run signoff/zedrail.toml` (the drawn cells) and `signoff run signoff/schematics.toml`
-  (domino cells not drawn yet, on their schematics). The last line of each is its verdict, and
-  only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is on
-  `signoff/pending`. `make test` accepts PASS and OPEN and fails on FAIL or ERROR of either.
+  `signoff run signoff/zedrail.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is
+  signed off. `SIGNOFF OPEN` means every failing item is on `signoff/pending`. `make test`
+  accepts PASS and OPEN and fails on FAIL or ERROR. A domino cell whose circuit is chosen but not
+  yet drawn is judged on its schematic in a second configuration of kind models, with the
+  locked rows restated; no cell is in that state now.
 - Python 3.10 or newer with the `klayout`, `numpy` and `liberty-parser` modules (installed by
   `make setup`), and pytest. Liberty is read and written only through liberty-parser.
 - ngspice (one thread a process), which the characteriser runs.
@@ -59,7 +61,7 @@ not built yet is a row of `signoff/pending`, which `make test` prints.
 | `lib/` | Liberty of each corner, written by `make views` from `make lib` (committed; compared likewise) |
 | `src/zedrail/platform.py`, `platform/zedrail12t/` | the ORFS platform: `config.mk`, `tapcell.tcl` and `lef/zedrail_12t.lef` generated (committed, compared likewise); `setRC.tcl` and the two step hooks hand-written |
 | `src/zedrail/block.py`, `block/` | the test block: its netlist, SDC and ORFS `config.mk` generated (committed, compared likewise); the dont_touch hook and the check_antennas script hand-written |
-| `signoff/` | `zedrail.toml`, the locked `zedrail.limits.toml`, `schematics.toml` (cells judged on their schematics, the locked rows restated), and `pending` |
+| `signoff/` | `zedrail.toml`, the locked `zedrail.limits.toml`, `compare.toml` (the kit comparison's extraction) and `pending` |
 | `doc/test_block.md` | the routed test block's figures, written by `make block-doc` |
 | `doc/kit_comparison.md` | our cells beside the kit's, written by `make compare` |
 | `doc/dr_and2_1_study.md` | dr_and2_1's circuit study: candidates, figures at tt and ss, the choice, sizes, the layout match it needs; tables written by `make study` |
@@ -138,5 +140,8 @@ violations by iteration, antennas, time). The route reads the committed platform
 the block's GDS is re-streamed from the cells' GDS whenever one of them changes, so a cell fault
 reaches signoff's routed LVS. signoff's `[routed]` checks that the block uses every row cell as now
 drawn and that its GDS passes DRC and LVS with each transistor's body; `tests/test_block.py`
-checks that its masters are exactly the row cells (design review DR-4). The tap-strap fault
+checks that its masters are exactly the row cells (design review DR-4). A cell drawn before its
+Liberty and Verilog delays is on `AWAITING_TIMING_VIEWS` in `zedrail.cells`, and the block, the
+characteriser and `zedrail verilog` leave it out until then (its routed `uses` item is pending,
+as are its logic, liberty and arcs items). The tap-strap fault
 (`tests/cases/faults/tap_strap_cut.patch`) must fail routed's LVS.
