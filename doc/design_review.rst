@@ -79,11 +79,14 @@ First round (DR-1 to DR-11)
    * - DR-11
      - the hold figure is censored
      - spec rows dr_and2_1_hold / dr_xor2_1_hold (locked); the keeper_cut fault; a just-past case
-     - holds on dr_and2_1's schematic: ``zedrail margins`` reads hold_leak_x as the survived leak
-       over the node's own leakage (gmin 1e-15 S, steps of at most 10 us) and hold_ms over 20 ms,
-       which a good node prints as 20; ``tests/test_study_sim.py``: a fixed leak of 2.7 nA on dT
-       puts hold_leak_x just under 1000 and 2.6 nA just over, and the cut keeper gives 0 at both
-       CI corners. The keeper_cut layout fault comes with the layout (step 6)
+     - holds on dr_and2_1's extracted netlist: ``zedrail margins`` reads hold_leak_x as the
+       survived leak over the node's own leakage (gmin 1e-15 S, steps of at most 10 us, both
+       dynamic nodes started at VDD) and hold_ms over 20 ms, which a good node prints as 20;
+       signoff's spec check gives 7.57e6 (tt) and 1.99e5 (ss). ``tests/test_study_sim.py``, on
+       that netlist: a fixed leak of 2.6 nA on dT puts hold_leak_x just under 1000 (999) and
+       2.55 nA just over (1019), and the keeper cut in the netlist gives 0 at both CI corners.
+       The keeper_cut fault in the drawing fails the hold row at both corners (signoff's faults
+       check, ``make layout-doc`` and the clean-clone CI runs in "CI time")
 
 Second review (P-1 to P-13)
 ---------------------------
@@ -99,13 +102,16 @@ Second review (P-1 to P-13)
    * - P-1
      - the hold row cannot tell a cut keeper from a working one
      - the locked hold rows (hold_leak_x at least 1000, the node's own leakage defined with gmin at
-       most 1e-15 S), copied into the project; the margin bench on dr_and2_1's schematic through
-       signoff/schematics.toml; ``tests/test_study_sim.py``: the keeper cut from dT (a netlist
-       edit) survives no added leak at tt and ss (hold_leak_x 0; its node falls below 90% of VDD
-       after 4.3 ms at tt and 0.18 ms at ss, which a second run of that case, written in the
-       test, reads within 5%), while the cell holds 7.7e6 (tt) and 2.2e5 (ss) times its node's
-       leakage
-     - holds on the schematic; the keeper_cut layout fault comes with the layout (step 6)
+       most 1e-15 S), copied into the project; the margin bench on dr_and2_1's extracted netlist
+       in signoff/zedrail.toml; ``tests/test_study_sim.py`` on that netlist: the keeper cut from
+       dT (a netlist edit) survives no added leak at tt and ss (hold_leak_x 0), and a second run
+       of its worst case, written in the test with the inputs after CLK as the bench applies
+       them, reads its hold time within 5%, while the drawn cell holds 7.6e6 (tt) and 2.0e5 (ss)
+       times its node's leakage. The [[fault]] keeper_cut (``tests/cases/faults/keeper_cut.patch``)
+       wires the T keeper's gate to VPWR in the drawing, because the keeper shares its drain region
+       with dT's precharge pfet and no single cut opens it alone; signoff catches it with
+       hold_leak_x 0 at both corners
+     - holds (the clean-clone CI runs in "CI time")
    * - P-2
      - implants stop at the rail edge
      - drawn part: ``tests/test_frame.py``. Every cell's nsdm reaches 0.19 below VGND and its psdm
@@ -149,8 +155,14 @@ Second review (P-1 to P-13)
        internal node and a shared foot precharged, spreads its supply charge by under 0.2% (ideal
        inputs, real driving stages, static inputs) where the planned one spreads it by 10 to 16%;
        the layout must match dT to dF and nT to y within a quarter of a femtofarad (1.76 fC per fF).
-       The side-channel rows on the extracted netlist come with the side-channel study
-     - holds on the schematic; open on the extracted netlist (steps 6 and 9)
+       doc/dr_and2_1_layout.md (``make layout-doc`` at d7ca9a7): on the extracted netlist dT and
+       dF differ by 0.053 fF of wiring and nT and y by 0.030 fF, with equal junctions, but the
+       spread is 2.29% at tt and ss (3.93% with early inputs), because yF couples to CLK and f at
+       the foot's edge (0.25 and 0.16 fF against 0.08 and 0.003 fF for yT); netlist edits that
+       mirror those couplings bring it to 1.08%. The side-channel rows come with the side-channel
+       study
+     - holds on the schematic; on the extracted netlist the spread meets the stretch bound of 5%
+       but not the schematic's figure: open (step 9, and a redrawn foot column)
    * - P-7
      - characterisation on a "c" netlist drops real resistance
      - parasitics "rc" for every cell with devices; signoff's pex and arcs on that netlist
@@ -165,8 +177,9 @@ Second review (P-1 to P-13)
      - inner node labels stop the LEF writer
      - ``tests/test_views.py``: inv_1 with one more li1 shape labelled dT (a test input) gives no
        PIN dT and that shape in OBS; a label that names no port leaves the port without metal,
-       which fails with its name
-     - holds
+       which fails with its name. dr_and2_1 labels dT, dF, nT, x, y and f on li1; its LEF has
+       PINs for its CDL ports only, and signoff's lef check passes on it
+     - holds (the clean-clone CI runs in "CI time")
    * - P-10
      - a cell fault reaches the routed check only as a stale block
      - the block's GDS (``build/block/6_final.gds``) depends in the Makefile on every cell's GDS,
@@ -189,7 +202,10 @@ Second review (P-1 to P-13)
      - holds: ``tests/cases/variants/dr_and2_1.toml`` holds each margin and one-rail row's just-past
        case and its twin as netlist edits (a stronger keeper, the foot coupled to dT, the output
        rails coupled, a fixed leak on dT, aT tied high); ``tests/test_study_sim.py`` asserts that
-       each past case fails its row and its twin meets it at tt
+       each past case fails its row and its twin meets it at tt. They went stale as the review
+       said they would: found on the CDL, four of the five no longer straddled their limits on the
+       drawn cell's extracted netlist, and were found again there (keeper w 3.9/3.85, couple f dT
+       1.6f/1.55f, couple yT yF 8.6f/8.5f, leak dT 2.6n/2.55n)
    * - P-13
      - the CI budget was looser than the request
      - ``.ci/run`` on a clean clone within 60 minutes under ``taskset -c 0,1`` and 20 on all cores
@@ -249,8 +265,10 @@ Third review (R-1 to R-12)
    * - R-7, R-9
      - a cell drawn before its timing views stops the build
      - ``tests/test_awaiting.py`` fails on a cell of AWAITING_TIMING_VIEWS without its narrow
-       pending rows and on such a row naming a cell that is not on the list
-     - open: dr_and2_1's layout (step 6)
+       pending rows and on such a row naming a cell that is not on the list; with dr_and2_1 drawn
+       and listed, ``make`` and ``make test`` run and signoff ends OPEN on exactly those rows
+     - holds (the clean-clone CI runs in "CI time"); the list empties with dr_and2_1's timing
+       views (step 6a)
    * - R-8
      - schematic benches cannot run in the kind-cells configuration
      - signoff/schematics.toml (kind models, the CDL as schematic, ``no_liberty``) runs
@@ -258,7 +276,9 @@ Third review (R-1 to R-12)
        ``tests/test_study.py`` holds its restated rows and corners equal to the lock and fails on
        a row whose limit differs, a row the lock lacks and a corner that differs; ``make test``
        fails on FAIL or ERROR of either configuration
-     - holds: SIGNOFF PASS of signoff/schematics.toml in ``make test``
+     - held while dr_and2_1 was undrawn (SIGNOFF PASS of that configuration in ``make test``);
+       with the cell drawn its benches run in signoff/zedrail.toml and the file is retired until
+       the next cell is studied before its layout
    * - R-10
      - ``make`` then ``make test`` characterises twice
      - extraction and Liberty are file targets with their inputs (the cells' GDS and CDL, the
@@ -268,9 +288,9 @@ Third review (R-1 to R-12)
      - holds
    * - R-11
      - a bare pending row hides a regression of a caught fault
-     - signoff/pending names zedrail:faults:keeper_cut, :swap_rails_lvs and :swap_rails_logic, so
-       the caught tap_strap_cut is covered by no row; the spec rows are one row a cell
-       (zedrail:spec:dr_and2_1_* and so on)
+     - signoff/pending names only zedrail:faults:swap_rails_logic now that keeper_cut and
+       swap_rails_lvs are caught, so no caught fault is covered by a row; the spec rows are one
+       row a cell (zedrail:spec:dr_xor2_1_* and so on)
      - holds (``signoff lock`` and the faults check of ``make test``)
    * - R-12
      - a cell without devices may lose a well label unnoticed
