@@ -243,13 +243,15 @@ def test_cut_keeper_leaves_its_node(chosen):
         [d.nets for d in chosen.devices if d.name == "XKF"]
 
 
-def test_keeper_scale_touches_the_keepers_alone(chosen):
-    wide = apply_edits(chosen, ["keeper w 2"])
-    for old, new in zip(chosen.devices, wide.devices):
+@pytest.mark.parametrize("netlist, key", [("chosen", "w"), ("rc", "l")])
+def test_keeper_scale_touches_the_keepers_alone(request, netlist, key):
+    sub = request.getfixturevalue(netlist)
+    scaled = apply_edits(sub, [f"keeper {key} 2"])
+    for old, new in zip(sub.devices, scaled.devices):
         factor = 2 if old.name in ("XKT", "XKF") else 1
-        w_old = float(dict(p.split("=") for p in old.params)["w"])
-        w_new = float(dict(p.split("=") for p in new.params)["w"])
-        assert w_new == pytest.approx(factor * w_old), old.name
+        before = float(dict(p.split("=") for p in old.params)[key])
+        after = float(dict(p.split("=") for p in new.params)[key])
+        assert after == pytest.approx(factor * before), old.name
 
 
 def test_added_elements_and_a_tied_gate(chosen):
@@ -316,15 +318,6 @@ def test_rc_cut_keeper_moves_the_keepers_terminal_alone(rc, node, keeper, termin
     assert devices[neighbour].nets == before[neighbour]
     assert [d.name for d in cut.devices if d.nets != before[d.name]] == [keeper]
     assert cut.keepers(node) == []
-
-
-def test_rc_keeper_scale_touches_the_keepers_alone(rc):
-    wide = apply_edits(rc, ["keeper l 2"])
-    for old, new in zip(rc.devices, wide.devices):
-        factor = 2 if old.name in ("XKT", "XKF") else 1
-        l_old = float(dict(p.split("=") for p in old.params)["l"])
-        l_new = float(dict(p.split("=") for p in new.params)["l"])
-        assert l_new == pytest.approx(factor * l_old), old.name
 
 
 def test_rc_tie_reaches_every_piece(rc):
