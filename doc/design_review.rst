@@ -310,6 +310,15 @@ CI time (DR-8, P-13)
      - cores
      - ``.ci/run`` wall time
      - budget
+   * - ``.ci/run`` on a clean clone of commit 7f36ddf with the shared copy beside it, empty HOME
+       (dr_and2_1 drawn: its margins, faults and the benches' tests on its extracted netlist)
+     - 8
+     - 671 s (make 98 s, make test 564 s)
+     - 20 min
+   * - the same under ``taskset -c 0,1``, of commit 4269ce9 (one test folded into another)
+     - 2
+     - 983 s (make 103 s, make test 871 s)
+     - 60 min
    * - ``.ci/run`` on a clean clone of commit f089f75 with the shared copy beside it, empty HOME
        (``make``, then ``make test``, which no longer characterises again)
      - 8
@@ -371,7 +380,11 @@ domino benches: pytest, study tests included, took 95 s on 8 cores and 167 s on 
 signoff/schematics.toml's spec and faults checks 30 s and 45 s on 8 cores, 27 s and 29 s on 2
 (SIGNOFF PASS, the keeper-cut fault caught). From f089f75 on, ``.ci/run`` runs ``make`` before
 ``make test``; on that clone a second ``make`` took 7 s and ran no ngspice and no flow, and
-``signoff run signoff/zedrail.toml`` then ended in SIGNOFF OPEN with no ERROR.
+``signoff run signoff/zedrail.toml`` then ended in SIGNOFF OPEN with no ERROR. From 7f36ddf on,
+the domino benches simulate dr_and2_1's extracted netlist: pytest took 257 s on 8 cores and 479 s
+on 2 (most of it the benches' tests, each run on the "rc" netlist), and signoff's spec and faults
+checks 121 s and 168 s on 8 cores, 150 s and 231 s on 2; the faults check now plants the
+keeper cut and the rail swap in the drawing.
 
 Cases from the second reading
 -----------------------------
@@ -392,5 +405,8 @@ aF gets a dummy nfet whose gate is aF (source and drain tied off), so aT, aF, bT
 gates. The side-channel benches drive the inputs through real dual-rail cells and count those
 drivers' supply charge with the cell under test.
 
-State: not built yet. The rule stands in the pending row for dr_and2_1, and the side-channel
-bench's part in the pending row for the side-channel study.
+State: built. The circuit study put the dummy (XDA, gated by aF) from dT to VPWR rather than
+with its ends tied off, so that dT takes the diffusion dF's second pull-down device gives dF; the
+drawn cell holds it at the end of the pull-down row, and every input rail loads two gates there.
+The study's "real drivers" bench counts the driving stages' charge (doc/dr_and2_1_layout.md); the
+side-channel study's benches are on the pending row for that study.
