@@ -30,44 +30,217 @@ def template_copy(**changes):
 
 
 def instances(netlist: str) -> list[tuple[str, dict]]:
-    return [(m.group(1), dict(re.findall(r"\.(\w+)\((\w+)\)", m.group(2))))
-            for m in re.finditer(r"^\s+(\w+) u\d+ \((.*)\);$", netlist, re.M)]
+    return [(cell, pins) for cell, _, pins in named_instances(netlist)]
+
+
+def named_instances(netlist: str) -> list[tuple[str, str, dict]]:
+    return [(m.group(1), m.group(2), dict(re.findall(r"\.(\w+)\((\w+)\)", m.group(3))))
+            for m in re.finditer(r"^\s+(\w+) (u\d+) \((.*)\);$", netlist, re.M)]
+
+
+def port_names(netlist: str) -> tuple[list, list]:
+    ins = re.search(r"^\s+input (.*);$", netlist, re.M).group(1).split(", ")
+    outs = re.search(r"^\s+output (.*);$", netlist, re.M).group(1).split(", ")
+    return ins, outs
+
+
+def drivers_and_loads(netlist: str) -> tuple[dict, dict]:
+    """{net: [(instance, cell, pin)]} of the cells' outputs and of their inputs, with the pin
+    directions of each cell's CDL."""
+    drivers, loads = {}, {}
+    for cell, name, pins in named_instances(netlist):
+        outs = B.signal_pins(cell)[1]
+        for pin, net in pins.items():
+            (drivers if pin in outs else loads).setdefault(net, []).append((name, cell, pin))
+    return drivers, loads
+
+
+@pytest.fixture(params=["as committed", "none awaiting"])
+def library(request, monkeypatch):
+    """The row cells with the awaiting list as committed, and with it emptied, so that the block
+    is tested as it is routed today and as it will be once every drawn cell has timing views."""
+    if request.param == "none awaiting":
+        monkeypatch.setattr(B, "AWAITING_TIMING_VIEWS", ())
+    return B.row_cells()
+
+
+@pytest.fixture
+def none_awaiting(monkeypatch):
+    monkeypatch.setattr(B, "AWAITING_TIMING_VIEWS", ())
+    return B.row_cells()
 
 
 # ---- the netlist generator ----
 
-def test_netlist_instantiates_every_logic_cell_and_the_flow_places_the_rest():
+def test_netlist_places_every_row_cell_and_the_flow_places_the_tap_and_fill(library):
     text = B.netlist()
-    used = {cell for cell, _ in instances(text)}
-    assert used == set(B.LOGIC_CELLS)
-    assert used | set(B.flow_placed()) == set(B.ROW_CELLS)
+    cells = [cell for cell, _ in instances(text)]
+    assert set(cells) | set(B.flow_placed()) == set(library)
+    assert not set(cells) & set(B.flow_placed())
+    stages = [c for c in cells if c in B.DOMINO_CELLS]
+    assert len(stages) == (T.BLOCK_DOMINO_STAGES if set(B.DOMINO_CELLS) & set(library) else 0)
+
+    # every input pair but the chained one is a static pair of three inverters
+    static_pairs = sum(len(B.domino_pins(c)[1]) for c in stages) - max(len(stages) - 1, 0)
     per_trunk = T.BLOCK_TRUNK_STAGES + T.BLOCK_FANOUT * T.BLOCK_BRANCH_STAGES
-    assert len(instances(text)) == T.BLOCK_INPUTS * per_trunk
+    assert cells.count("inv_1") == T.BLOCK_INPUTS * per_trunk + 3 * static_pairs
 
 
-def test_netlist_has_no_dead_logic():
-    """Every net has one driver and at least one load, so the flow's dead-logic removal finds
-    nothing; each output port is driven and each input port loaded."""
-    drivers, loads = {}, {}
-    for _, pins in instances(B.netlist()):
-        for pin, net in pins.items():
-            (drivers if pin == "Y" else loads).setdefault(net, []).append(pin)
-    ins, outs = B.ports()
-    assert all(len(drivers.get(n, [])) == 1 for n in outs)
+def test_every_instance_reaches_an_output_port(library):
+    """No instance is dead logic: each one lies in the fan-in of an output port, every net has
+    exactly one driver and a load or a port, and each input port is loaded and never driven."""
+    text = B.netlist()
+    drivers, loads = drivers_and_loads(text)
+    ins, outs = port_names(text)
+    assert (ins, outs) == tuple(B.ports(domino=B.placed_domino()))
     assert all(n in loads and n not in drivers for n in ins)
     for net, d in drivers.items():
-        assert len(d) == 1
-        assert net in outs or net in loads
+        assert len(d) == 1, net
+        assert net in outs or net in loads, net
+    pins_of = {name: pins for _, name, pins in named_instances(text)}
+    reached, nets = set(), list(outs)
+    while nets:
+        net = nets.pop()
+        for name, cell, _ in drivers.get(net, []):
+            if name not in reached:
+                reached.add(name)
+                ins_of_cell = B.signal_pins(cell)[0]
+                nets += [n for p, n in pins_of[name].items() if p in ins_of_cell]
+    assert reached == set(pins_of)
 
 
-def test_ports_stay_within_the_stated_count():
-    ins, outs = B.ports()
+def test_every_pin_of_each_domino_stage_is_connected(none_awaiting):
+    text = B.netlist()
+    stages = [(cell, pins) for cell, pins in instances(text) if cell in B.DOMINO_CELLS]
+    assert len(stages) == T.BLOCK_DOMINO_STAGES
+    for cell, pins in stages:
+        ins, outs = B.signal_pins(cell)
+        assert set(pins) == set(ins + outs)
+        clock = B.domino_pins(cell)[0]
+        assert pins[clock] == B.CLOCK_PORT
+
+
+def rail_faults(netlist: str) -> list[str]:
+    """Domino input rails without a monotonic source. A pair must be either another stage's
+    outputs, true to true and false to false, or a static pair: inverter chains from one input
+    port, of even length to the true rail and odd length to the false rail."""
+    drivers, _ = drivers_and_loads(netlist)
+    ins, _ = port_names(netlist)
+    pins_of = {name: pins for _, name, pins in named_instances(netlist)}
+    faults = []
+
+    def static_source(net: str) -> tuple[str, int] | None:
+        depth = 0
+        while net in drivers:
+            name, cell, _ = drivers[net][0]
+            if cell != B.PAIR_CELL:
+                return None
+            net = pins_of[name][B.cell_pins(cell)[0]]
+            depth += 1
+        return (net, depth) if net in ins and net != B.CLOCK_PORT else None
+
+    for cell, name, pins in named_instances(netlist):
+        if cell not in B.DOMINO_CELLS:
+            continue
+        clock, in_pairs, _ = B.domino_pins(cell)
+        if pins[clock] != B.CLOCK_PORT:
+            faults.append(f"{name} {clock}: not the clock port")
+        for true, false in in_pairs:
+            t_driver = drivers[pins[true]][0]
+            f_driver = drivers[pins[false]][0]
+            if t_driver[1] in B.DOMINO_CELLS or f_driver[1] in B.DOMINO_CELLS:
+                y_true, y_false = B.domino_pins(t_driver[1])[2]
+                if t_driver[0] != f_driver[0] or (t_driver[2], f_driver[2]) != (y_true, y_false):
+                    faults.append(f"{name} {true}/{false}: not one stage's {y_true}/{y_false}")
+                continue
+            t_source, f_source = static_source(pins[true]), static_source(pins[false])
+            if (t_source is None or f_source is None or t_source[0] != f_source[0]
+                    or t_source[1] % 2 or not f_source[1] % 2):
+                faults.append(f"{name} {true}/{false}: not a static pair, {t_source} {f_source}")
+    return faults
+
+
+def test_every_domino_input_rail_has_a_monotonic_source(none_awaiting):
+    text = B.netlist()
+    assert rail_faults(text) == []
+    chained = [pins for cell, pins in instances(text)
+               if cell in B.DOMINO_CELLS and pins["aT"].startswith("d")
+               and pins["aT"].endswith("_yT")]
+    assert len(chained) == T.BLOCK_DOMINO_STAGES - 1
+
+
+def test_the_rail_check_finds_a_swapped_pair_and_an_inverted_domino_rail(none_awaiting):
+    """Two wrong wirings, each a deliberate test bug applied to a copy of the netlist: the
+    second stage takes the first stage's rails crossed, and a static rail's inverter is fed by a
+    domino rail, whose inverse falls during evaluation."""
+    text = B.netlist()
+    swapped = text.replace(".aT(d0_yT), .aF(d0_yF)", ".aT(d0_yF), .aF(d0_yT)")
+    assert swapped != text
+    assert rail_faults(swapped) == [f"{name} aT/aF: not one stage's yT/yF"
+                                    for cell, name, pins in named_instances(swapped)
+                                    if pins.get("aT") == "d0_yF"]
+    first_false = next(pins["A"] for cell, pins in instances(text) if pins.get("Y") == "d1_bF")
+    inverted = text.replace(f".A({first_false}), .Y(d1_bF)", ".A(d0_yT), .Y(d1_bF)")
+    assert inverted != text
+    faults = rail_faults(inverted)
+    assert len(faults) == 1 and "bT/bF: not a static pair" in faults[0]
+
+
+def test_an_awaiting_domino_cell_leaves_the_netlist_as_without_it(monkeypatch):
+    """While dr_and2_1 awaits its timing views the block has no domino chain, clock port or
+    chain outputs: the netlist is the one generated with no domino cell at all."""
+    monkeypatch.setattr(B, "AWAITING_TIMING_VIEWS", ("dr_and2_1",))
+    text = B.netlist()
+    assert text == B.netlist(domino=())
+    assert "dr_and2_1" not in text and B.CLOCK_PORT not in port_names(text)[0]
+
+
+def test_a_domino_cell_neither_drawn_nor_awaiting_is_refused_by_name():
+    with pytest.raises(B.BlockError, match="not in the library: dr_or2_1"):
+        B.netlist(domino=("dr_or2_1",))
+
+
+@pytest.mark.parametrize("stages, fails", [(2, False), (1, True)])
+def test_the_domino_chain_needs_two_stages(none_awaiting, stages, fails):
+    t = template_copy(BLOCK_DOMINO_STAGES=stages)
+    if fails:
+        with pytest.raises(B.BlockError, match="BLOCK_DOMINO_STAGES 1"):
+            B.netlist(t=t)
+    else:
+        text = B.netlist(t=t)
+        assert sum(c in B.DOMINO_CELLS for c, _ in instances(text)) == 2
+        assert rail_faults(text) == []
+
+
+@pytest.mark.parametrize("ports, outputs", [
+    ("CLK aF aT bT VGND VNB VPB VPWR yF yT", "CLK:I aF:I aT:I bT:I yF:O yT:O"),
+    ("CLK aF aT bF bT VGND VNB VPB VPWR Y", "CLK:I aF:I aT:I bF:I bT:I Y:O"),
+])
+def test_a_domino_cell_without_rail_pairs_is_refused(tmp_path, ports, outputs):
+    """A b input with one rail only, and a single output, are each refused."""
+    (tmp_path / "dr_bad_1").mkdir()
+    (tmp_path / "dr_bad_1" / "dr_bad_1.cdl").write_text(
+        f".SUBCKT dr_bad_1 {ports}\n*.PININFO {outputs} VGND:P VNB:P VPB:P VPWR:P\n"
+        "XFOOT f CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15\n.ENDS dr_bad_1\n")
+    with pytest.raises(B.BlockError, match="dr_bad_1: the domino chain takes cells of one clock"):
+        B.domino_pins("dr_bad_1", tmp_path)
+    assert B.domino_pins("dr_and2_1") == ("CLK", [("aT", "aF"), ("bT", "bF")], ("yT", "yF"))
+
+
+def test_the_static_pairs_refuse_a_cell_that_does_not_invert(none_awaiting, monkeypatch):
+    monkeypatch.setitem(B.FUNCTIONS, "inv_1", {"Y": "A"})
+    with pytest.raises(B.BlockError, match="inv_1: the rail pairs need an inverter"):
+        B.netlist()
+
+
+def test_ports_stay_within_the_stated_count(library):
+    ins, outs = B.ports(domino=B.placed_domino())
     assert len(ins) + len(outs) <= T.BLOCK_MAX_PORTS
     at_limit = template_copy(BLOCK_MAX_PORTS=len(ins) + len(outs))
-    B.ports(at_limit)
+    B.netlist(t=at_limit)
     just_past = template_copy(BLOCK_MAX_PORTS=len(ins) + len(outs) - 1)
     with pytest.raises(B.BlockError, match="BLOCK_MAX_PORTS"):
-        B.ports(just_past)
+        B.netlist(t=just_past)
 
 
 def test_a_cell_missing_from_the_library_is_refused_by_name():
@@ -240,6 +413,20 @@ def test_check_antennas_reads_our_gate_area_as_a_hand_calculation_says(tmp_path,
 
 
 # ---- the report's readers ----
+
+def test_route_violations_read_every_kind_of_iteration():
+    """Past the optimisation passes the router runs guides and stubborn tiles passes (seen on
+    the block with dr_and2_1 placed); an iteration of a kind the reader does not know leaves a
+    count unmatched and is refused."""
+    kinds = ["0th optimization", "5th stubborn tiles", "10th guides tiles"]
+    log = "".join(f"[INFO DRT-0195] Start {k} iteration.\n"
+                  f"[INFO DRT-0199]   Number of violations = {n}.\n"
+                  for k, n in zip(kinds, (25, 6, 0)))
+    assert B.route_violations(log) == [25, 6, 0]
+    unknown = log.replace("10th guides tiles", "10th other tiles")
+    with pytest.raises(B.BlockError, match="2 iterations started, 3 violation counts"):
+        B.route_violations(unknown)
+
 
 def test_route_violations_in_order_and_refused_when_counts_are_missing():
     log = ("[INFO DRT-0195] Start 0th optimization iteration.\n"

@@ -14,7 +14,7 @@ from zedrail.char import jobs as J
 from zedrail.char import libwrite as W
 from zedrail.char import measure as M
 from zedrail.char import verilog as V
-from zedrail.char.cellspec import CellError, CellSpec, subckt_ports, when
+from zedrail.char.cellspec import CellError, CellSpec, dynamic_of, subckt_ports, when
 from zedrail.char.kitlib import Grid
 from zedrail.char.limits import output_limits
 
@@ -462,3 +462,134 @@ def test_a_missing_section_is_refused(tmp_path):
     lib.write_text(".lib tt\n.include a.spice\n")
     with pytest.raises(C.CornerError, match="no complete section .lib tt"):
         C.library_section(lib, "tt")
+
+
+# ---- domino cells ----------------------------------------------------------------------------
+DOMINO_PORTS = ("CLK", "aF", "aT", "bF", "bT", "VGND", "VNB", "VPB", "VPWR", "yF", "yT")
+DOMINO = {"yT": "CLK & aT & bT", "yF": "CLK & ((aF & bF) | (aF & bT) | (aT & bF))"}
+LEGAL = "!(aT & aF) & !(bT & bF)"
+
+
+def domino(name="dr_and2_1", functions=DOMINO, ports=DOMINO_PORTS, legal=LEGAL):
+    return CellSpec(name, ports, functions, 1.0, Path("none.spice"), 1, "CLK", legal)
+
+
+def test_domino_arcs_take_legal_evaluating_states_only():
+    arcs = {(a.related, a.pin): a for a in domino().arcs()}
+    assert set(arcs) == {("CLK", "yT"), ("aT", "yT"), ("bT", "yT"), ("CLK", "yF"), ("aF", "yF"),
+                         ("aT", "yF"), ("bF", "yF"), ("bT", "yF")}
+    # CLK evaluates yF from each of its three valid pairs, both edges timed
+    clk = arcs[("CLK", "yF")]
+    assert clk.edges == ("rise", "fall") and len(clk.side_states) == 3
+    assert all(dict(s)["aT"] + dict(s)["aF"] == 1 and dict(s)["bT"] + dict(s)["bF"] == 1
+               for s in clk.side_states)
+    # an input's rise alone, with CLK high and its own pair's other rail low
+    rel = arcs[("bF", "yF")]
+    assert rel.edges == ("rise",) and rel.sense == "positive_unate"
+    assert {tuple(sorted(s)) for s in rel.side_states} == {
+        (("CLK", 1), ("aF", 1), ("aT", 0), ("bT", 0)), (("CLK", 1), ("aF", 0), ("aT", 1), ("bT", 0))}
+
+
+def test_an_illegal_state_is_no_side_state():
+    # without the legal set, aT rising with aF high would count as raising yF through aF & bT
+    loose = {(a.related, a.pin): a for a in domino(legal=None).arcs()}
+    strict = {(a.related, a.pin): a for a in domino().arcs()}
+    assert len(loose[("bT", "yF")].side_states) > len(strict[("bT", "yF")].side_states)
+    assert all(not (dict(s)["aT"] and dict(s)["aF"]) for s in strict[("bT", "yF")].side_states)
+
+
+def test_domino_leakage_states_are_the_precharged_one_and_each_evaluated_one():
+    states = domino().leakage_states()
+    assert states[0] == {p: 0 for p in ("CLK", "aF", "aT", "bF", "bT")}
+    assert len(states) == 5 and all(s["CLK"] == 1 for s in states[1:])
+    assert when(states[1]) == "CLK&!aF&aT&!bF&bT"
+
+
+def test_a_clock_that_is_no_input_or_a_legal_that_does_not_parse_fails():
+    with pytest.raises(CellError, match="precharge clock"):
+        CellSpec("dr_and2_1", DOMINO_PORTS, DOMINO, 1.0, Path("x"), 1, "CLKB", LEGAL)
+    with pytest.raises(CellError, match="legal"):
+        domino(legal="!(aT &")
+    with pytest.raises(CellError, match="legal names"):
+        domino(legal="!(aT & cT)")
+
+
+@pytest.mark.parametrize("precharge, found", [("!CLK", ("CLK", LEGAL)), (None, (None, None))])
+def test_the_clock_comes_from_the_configuration(tmp_path, precharge, found):
+    entry = f'[[cell]]\nname = "dr_and2_1"\nlegal = "{LEGAL}"\n'
+    if precharge:
+        entry += f'precharge = "{precharge}"\n'
+    (tmp_path / "c.toml").write_text(entry)
+    assert dynamic_of("dr_and2_1", tmp_path / "c.toml") == found
+
+
+def test_a_precharge_that_is_no_clock_low_fails(tmp_path):
+    (tmp_path / "c.toml").write_text('[[cell]]\nname = "dr_and2_1"\nprecharge = "CLK"\n')
+    with pytest.raises(CellError, match="not a clock low"):
+        dynamic_of("dr_and2_1", tmp_path / "c.toml")
+
+
+def test_plan_of_wide_domino_cells_holds_100_jobs_and_refuses_101():
+    # a 3-input domino AND: CLK -> y, three input arcs each rail, plus leakage: 9 jobs
+    ports = ("CLK", "aF", "aT", "bF", "bT", "cF", "cT", "VGND", "VNB", "VPB", "VPWR", "yF", "yT")
+    wide = {"yT": "CLK & aT & bT & cT", "yF": "CLK & (aF | bF | cF)"}
+    legal = "!(aT & aF) & !(bT & bF) & !(cT & cF)"
+
+    def cell(k):
+        return CellSpec(f"dr_and3_{k}", ports, wide, 1.0, Path("x"), 1, "CLK", legal)
+
+    def inv(k):
+        return spec(f"inv_{k}", {"Y": "!A"}, ("A", "VGND", "VPWR", "Y"))
+    assert len(J.plan([cell(0)])) == 9
+    assert len(J.plan([cell(k) for k in range(10)] + [inv(k) for k in range(5)])) == 100
+    with pytest.raises(J.PlanError, match="101 jobs"):
+        J.plan([cell(k) for k in range(11)] + [inv(0)])
+
+
+def test_domino_runs_record_after_the_precharge_and_evaluation():
+    grid = Grid((0.01, 0.1), (0.001, 0.1))
+    cell = domino()
+    arcs = {(a.related, a.pin): a for a in cell.arcs()}
+    fast = D.ramp_ns(0.01, TH)
+    rise = [r for r in D.arc_runs(cell, arcs[("CLK", "yT")], grid, TH) if r.in_edge == "rise"]
+    assert all(r.t_record_ns == 0 for r in rise)                # the precharged operating point
+    fall = [r for r in D.arc_runs(cell, arcs[("CLK", "yT")], grid, TH) if r.in_edge == "fall"]
+    assert {r.out_edge for r in fall} == {"fall"}
+    heavy = [r for r in fall if r.load_pf == 0.1][0]
+    assert heavy.t_record_ns == pytest.approx(fast + T.CHAR_SETTLE_NS + T.CHAR_SETTLE_NS_PER_PF * 0.1)
+    data = D.arc_runs(cell, arcs[("aT", "yT")], grid, TH)
+    assert {r.in_edge for r in data} == {"rise"} and len(data) == 4
+    assert all(r.t_record_ns == pytest.approx(fast + T.CHAR_SETTLE_NS) for r in data)
+    r = data[0]
+    assert r.tstop_ns == pytest.approx(r.t_record_ns + D.run_length_ns(r.slew_ns, r.load_pf, TH))
+    assert D.longer(r, TH, 1).tstop_ns > r.tstop_ns and D.longer(r, TH, 1).t_record_ns == r.t_record_ns
+
+
+def test_domino_deck_drives_the_clock_through_precharge_and_evaluation():
+    grid = Grid((0.01, 0.1), (0.001, 0.1))
+    cell = domino()
+    arc = [a for a in cell.arcs() if (a.related, a.pin) == ("aT", "yT")][0]
+    corner = C.Corner("tt_025C_1v80", "tt", 1.8, 25)
+    text, runs = D.arc_deck(cell, arc, corner, grid, TH, C.model_library(LIMITS))
+    assert "v_CLK CLK 0 pwl(0 {vc0} {t0} {vc0} {t0+te} {vc1} {tb} {vc1}" in text
+    assert "v_aT aT 0 pwl(0 {vi0} {tb} {vi0} {tb+tr/" in text
+    assert "alterparam s_CLK" not in text and "v_CLK CLK 0 {s_CLK" not in text
+    first = text[text.index("alterparam tr="):text.index("wrdata")]
+    assert "alterparam vc1=1.800000e+00" in first and "alterparam vc2=1.800000e+00" in first
+    assert f"{runs[0].t_record_ns * 1e-9:.6e} " in first.split("tran ")[1]
+
+
+def test_a_rise_only_arc_gives_rise_tables_and_no_fall_capacitance():
+    grid = Grid((0.01,), (0.001,))
+    cell = domino()
+    arc = [a for a in cell.arcs() if (a.related, a.pin) == ("aT", "yT")][0]
+    job = J.Job(cell, "arc", arc)
+    mid = T.VERILOG_DELAY_ENTRY
+    g = Grid(tuple(0.01 * (k + 1) for k in range(mid[0] + 1)),
+             tuple(0.001 * (k + 1) for k in range(mid[1] + 1)))
+    runs = D.arc_runs(cell, arc, g, TH)
+    measured = [(r, {"delay_ns": 0.1, "slew_ns": 0.05, "energy_pj": 0.01, "cap_pf": 0.003})
+                for r in runs]
+    res = J.arc_tables(job, measured, Path("w"), g)
+    assert set(res.tables) == {"cell_rise", "rise_transition", "rise_power"}
+    assert res.cap_pf == {"rise": 0.003}

@@ -255,6 +255,10 @@ BLOCK_INPUTS = 2
 BLOCK_TRUNK_STAGES = 20
 BLOCK_FANOUT = 4
 BLOCK_BRANCH_STAGES = 40
+# The domino chain: dr_and2_1 stages chained rail to rail, each input pair that does not come from
+# the stage before driven by a static pair of three inv_1. Six stages route every pin of the cell
+# six times, and with their 21 inverters take 165 of the block's 1245 logic sites.
+BLOCK_DOMINO_STAGES = 6
 # Ports stay few: a small die has a few hundred pin slots and the flow stops with PPL-0024 when
 # they run out (216 slots on this block's die in its first run).
 BLOCK_MAX_PORTS = 16

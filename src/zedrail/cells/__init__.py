@@ -5,6 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from zedrail.cells.dr_and2 import FUNCTIONS as DR_AND2_FUNCTIONS
 from zedrail.cells.dr_and2 import draw_dr_and2
 from zedrail.cells.fill import draw_fill
 from zedrail.cells.frame import check_frame, outline
@@ -24,7 +25,7 @@ GENERATORS = {
 AWAITING_TIMING_VIEWS = ("dr_and2_1",)
 
 # Liberty function of each output; physical cells (tap, fill) have none and no arcs.
-FUNCTIONS = {**INV_FUNCTIONS, "tap_1": {}, "fill_1": {}}
+FUNCTIONS = {**INV_FUNCTIONS, **DR_AND2_FUNCTIONS, "tap_1": {}, "fill_1": {}}
 
 
 def draw(name: str) -> db.Layout:

@@ -7,6 +7,8 @@ netlist is the one `signoff extract` writes, build/extracted/CELL.spice.
 """
 
 import itertools
+import re
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -23,6 +25,7 @@ SUPPLIES = {
     "VNB": ("pwell", False),
 }
 EXTRACTED = Path("build/extracted")
+CONFIG = Path("signoff/zedrail.toml")
 
 
 class CellError(ValueError):
@@ -35,6 +38,7 @@ class Arc:
     pin: str                           # output pin
     sense: str                         # positive_unate, negative_unate or non_unate
     side_states: tuple                 # each a tuple of (input, 0/1) for the other inputs
+    edges: tuple = ("rise", "fall")    # edges of the related input that are timed
 
 
 @dataclass
@@ -45,6 +49,8 @@ class CellSpec:
     area: float
     netlist: Path
     drive: int = 1
+    clock: str | None = None           # a domino cell's precharge clock: low precharges
+    legal: str | None = None           # the input states a domino cell may see
     inputs: tuple[str, ...] = field(init=False)
 
     def __post_init__(self):
@@ -64,6 +70,17 @@ class CellSpec:
             if p not in ins and p not in self.functions and p not in SUPPLIES:
                 raise CellError(f"{self.name}: port {p} is no input, output or supply")
         self.inputs = tuple(p for p in self.ports if p in ins)
+        if self.clock is not None and self.clock not in self.inputs:
+            raise CellError(f"{self.name}: precharge clock {self.clock} is not an input")
+        self._legal = None
+        if self.legal is not None:
+            try:
+                self._legal = parse_boolean_function(self.legal)
+            except Exception as err:
+                raise CellError(f"{self.name}: legal {self.legal!r} does not parse: {err}")
+            unknown = {str(s) for s in self._legal.free_symbols} - set(self.inputs)
+            if unknown:
+                raise CellError(f"{self.name}: legal names {', '.join(sorted(unknown))}, no inputs")
 
     @property
     def supplies(self) -> tuple[str, ...]:
@@ -73,8 +90,15 @@ class CellSpec:
         e = self._expr[out]
         return int(bool(e.subs({s: bool(state[str(s)]) for s in e.free_symbols})))
 
+    def is_legal(self, state: dict[str, int]) -> bool:
+        if self._legal is None:
+            return True
+        return bool(self._legal.subs({s: bool(state[str(s)]) for s in self._legal.free_symbols}))
+
     def arcs(self) -> list[Arc]:
         """Every input -> output pair the function makes sensitive, with its side states."""
+        if self.clock is not None:
+            return self.domino_arcs()
         out = []
         for pin in self.functions:
             for rel in self.inputs:
@@ -91,8 +115,43 @@ class CellSpec:
                     out.append(Arc(rel, pin, sense, tuple(sides)))
         return out
 
+    def domino_arcs(self) -> list[Arc]:
+        """A domino cell's arcs. CLK -> each output, both edges (evaluate, precharge), in every
+        legal state of the other inputs that evaluates it; each input -> each output whose
+        function holds it, its rise alone (no legal sequence shows its fall), with CLK high and
+        the other inputs in every legal state in which that rise makes the output rise."""
+        out = []
+        data = [p for p in self.inputs if p != self.clock]
+        for pin in self.functions:
+            sides = []
+            for vals in itertools.product((0, 1), repeat=len(data)):
+                st = dict(zip(data, vals))
+                if self.is_legal({**st, self.clock: 1}) and self.value(pin, {**st, self.clock: 1}):
+                    sides.append(tuple(zip(data, vals)))
+            if sides:
+                out.append(Arc(self.clock, pin, "positive_unate", tuple(sides)))
+            for rel in data:
+                others = [p for p in data if p != rel]
+                sides = []
+                for vals in itertools.product((0, 1), repeat=len(others)):
+                    st = {**dict(zip(others, vals)), self.clock: 1}
+                    if self.is_legal({**st, rel: 1}) and self.value(pin, {**st, rel: 1}) \
+                            and not self.value(pin, {**st, rel: 0}):
+                        sides.append(tuple((p, st[p]) for p in (self.clock, *others)))
+                if sides:
+                    out.append(Arc(rel, pin, "positive_unate", tuple(sides), ("rise",)))
+        return out
+
     def leakage_states(self) -> list[dict[str, int]]:
-        return [dict(zip(self.inputs, v)) for v in itertools.product((0, 1), repeat=len(self.inputs))]
+        """Every input state; for a domino cell, the precharged state (CLK low, every input low)
+        and each evaluated one (CLK high, a legal state that raises an output)."""
+        every = [dict(zip(self.inputs, v)) for v in itertools.product((0, 1), repeat=len(self.inputs))]
+        if self.clock is None:
+            return every
+        pre = [st for st in every if not any(st.values())]
+        done = [st for st in every if st[self.clock] and self.is_legal(st)
+                and any(self.value(pin, st) for pin in self.functions)]
+        return pre + done
 
 
 def when(state: dict[str, int]) -> str:
@@ -118,13 +177,48 @@ def drive_of(name: str) -> int:
     return int(tail)
 
 
+def dynamic_of(name: str, config: Path = CONFIG) -> tuple[str | None, str | None]:
+    """(clock, legal) of a cell whose [[cell]] entry in the sign-off configuration names a
+    precharge ("!CLK": CLK low precharges); (None, None) for a static cell."""
+    if not config.is_file():
+        raise CellError(f"no configuration {config}")
+    with open(config, "rb") as f:
+        entries = [c for c in tomllib.load(f).get("cell", []) if c.get("name") == name]
+    pre = entries[0].get("precharge") if entries else None
+    if pre is None:
+        return None, None
+    m = re.fullmatch(r"!\s*(\w+)", pre.strip())
+    if not m:
+        raise CellError(f"{name}: precharge {pre!r} is not a clock low (!CLK)")
+    return m.group(1), entries[0].get("legal")
+
+
 def own_cell(name: str, netlist_dir: Path = EXTRACTED) -> CellSpec:
     from zedrail.cells import FUNCTIONS, outline_area
     if name not in FUNCTIONS:
         raise CellError(f"no cell {name!r} in the library; cells: {', '.join(sorted(FUNCTIONS))}")
     path = netlist_dir / f"{name}.spice"
+    clock, legal = dynamic_of(name)
     return CellSpec(name, subckt_ports(path, name), FUNCTIONS[name], outline_area(name), path,
-                    drive_of(name))
+                    drive_of(name), clock, legal)
+
+
+def internal_nodes(netlist: Path, name: str) -> list[str]:
+    """The nodes of .subckt `name` that are no port, in the order they first appear."""
+    ports, nodes, inside = set(), {}, False
+    for _, ln in logical_lines(netlist.read_text(), CellError):
+        tok = ln.split()
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == name:
+            ports, inside = set(tok[2:]), True
+        elif inside and tok[0].lower() == ".ends":
+            break
+        elif inside and tok[0][0].lower() in "xmrc":
+            terms = [t for t in tok[1:] if "=" not in t]
+            count = 4 if tok[0][0].lower() in "xm" else 2
+            nodes.update((t, None) for t in terms[:count] if t not in ports)
+    if not inside:
+        raise CellError(f"{netlist} has no .subckt {name}")
+    return list(nodes)
 
 
 def kit_cell(name: str, corner_name: str, netlist_dir: Path = EXTRACTED) -> CellSpec:

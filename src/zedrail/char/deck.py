@@ -11,7 +11,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from zedrail import template as T
-from zedrail.char.cellspec import SUPPLIES, Arc, CellSpec
+from zedrail.char.cellspec import SUPPLIES, Arc, CellSpec, internal_nodes
 from zedrail.char.corners import Corner, library_section
 from zedrail.char.kitlib import Grid
 
@@ -28,6 +28,8 @@ class Run:
     load_pf: float
     tstop_ns: float
     rerun: int = 0               # 0 in the first window, k in the k-th longer one
+    t_record_ns: float = 0.0     # start of the recorded window: a domino run's precharge and
+                                 # evaluation come first, unrecorded
 
     @property
     def file(self) -> str:
@@ -57,7 +59,28 @@ def run_length_ns(slew_ns: float, load_pf: float, th: dict, rerun: int = 0) -> f
 
 def longer(run: Run, th: dict, rerun: int) -> Run:
     """The run again, its settling time CHAR_RERUN_FACTOR ** rerun times the first window's."""
-    return replace(run, rerun=rerun, tstop_ns=run_length_ns(run.slew_ns, run.load_pf, th, rerun))
+    return replace(run, rerun=rerun,
+                   tstop_ns=run.t_record_ns + run_length_ns(run.slew_ns, run.load_pf, th, rerun))
+
+
+def fast_ramp_ns(grid: Grid, th: dict) -> float:
+    """The clock edge that starts a domino cell's evaluation before an edge that is timed: the
+    ramp of the grid's least input slew."""
+    return ramp_ns(min(grid.slews), th)
+
+
+def record_from_ns(cell: CellSpec, arc: Arc, in_edge: str, load_pf: float, grid: Grid,
+                   th: dict) -> float:
+    """Where a run's recorded window starts: 0 for a static cell and for a domino cell's CLK
+    rise (its operating point is the precharged state). A domino CLK fall is timed once the
+    evaluated output has settled, and an input's rise once CLK has risen and the cell's
+    internal nodes have settled; both start CHAR_T0_NS before that edge."""
+    if cell.clock is None or (arc.related == cell.clock and in_edge == "rise"):
+        return 0.0
+    settle = T.CHAR_SETTLE_NS
+    if arc.related == cell.clock:
+        settle += T.CHAR_SETTLE_NS_PER_PF * load_pf
+    return round(fast_ramp_ns(grid, th) + settle, 6)
 
 
 def tmax_ns(tstop_ns: float) -> float:
@@ -66,17 +89,18 @@ def tmax_ns(tstop_ns: float) -> float:
 
 
 def arc_runs(cell: CellSpec, arc: Arc, grid: Grid, th: dict) -> list[Run]:
-    """Every run of an arc: side state x input edge x slew x load, in a fixed order."""
+    """Every run of an arc: side state x timed input edge x slew x load, in a fixed order."""
     runs = []
     for side in arc.side_states:
         state = dict(side)
-        for in_edge in ("rise", "fall"):
+        for in_edge in arc.edges:
             after = cell.value(arc.pin, {**state, arc.related: int(in_edge == "rise")})
             out_edge = "rise" if after else "fall"
             for i, s in enumerate(grid.slews):
                 for j, c in enumerate(grid.loads):
+                    t_rec = record_from_ns(cell, arc, in_edge, c, grid, th)
                     runs.append(Run(len(runs), side, in_edge, out_edge, i, j, s, c,
-                                    run_length_ns(s, c, th)))
+                                    t_rec + run_length_ns(s, c, th), t_record_ns=t_rec))
     return runs
 
 
@@ -114,14 +138,25 @@ def arc_deck(cell: CellSpec, arc: Arc, corner: Corner, grid: Grid, th: dict, mod
         title += f", re-run {runs[0].rerun} of the runs that did not settle"
     lines = _header(title, cell, corner, models)
 
-    # the cell, its supplies, the ramp on the related input, the side inputs and the load
+    # the cell, its supplies, the ramp on the related input, the side inputs and the load. A
+    # domino cell's clock has its own source: low (precharge), then a fast rise at t0 when it is
+    # not the timed edge, then the timed edge at tb; vc0, vc1, vc2 are its three levels.
     lines += [f".param tr=1e-10 cl=1e-15 t0={_f(T.CHAR_T0_NS * 1e-9)} vi0=0 vi1={{vdd}}"]
-    others = [p for p in cell.inputs if p != arc.related]
+    dynamic = cell.clock is not None
+    if dynamic:
+        te = fast_ramp_ns(grid, th) * 1e-9
+        lines += [f".param te={_f(te)} tb={_f(T.CHAR_T0_NS * 1e-9 + te)} vc0=0 vc1=0 vc2=0"]
+    others = [p for p in cell.inputs if p != arc.related and p != cell.clock]
     lines += [f".param s_{p}=0" for p in others]
     lines += [f"xdut {' '.join(cell.ports)} {cell.name}"]
     lines += _supply_sources(cell)
-    lines += [f"v_{arc.related} {arc.related} 0 pwl(0 {{vi0}} {{t0}} {{vi0}} "
-              f"{{t0+tr/{span:.6f}}} {{vi1}})"]
+    if dynamic:
+        lines += [f"v_{cell.clock} {cell.clock} 0 pwl(0 {{vc0}} {{t0}} {{vc0}} {{t0+te}} {{vc1}} "
+                  f"{{tb}} {{vc1}} {{tb+tr/{span:.6f}}} {{vc2}})"]
+    if not dynamic or arc.related != cell.clock:
+        start = "{tb}" if dynamic else "{t0}"
+        lines += [f"v_{arc.related} {arc.related} 0 pwl(0 {{vi0}} {start} {{vi0}} "
+                  f"{start[:-1]}+tr/{span:.6f}}} {{vi1}})"]
     lines += [f"v_{p} {p} 0 {{s_{p}*vdd}}" for p in others]
     lines += [f"c_load {arc.pin} 0 {{cl}}"]
 
@@ -134,20 +169,41 @@ def arc_deck(cell: CellSpec, arc: Arc, corner: Corner, grid: Grid, th: dict, mod
         lines += [f"alterparam tr={_f(r.slew_ns * 1e-9)}", f"alterparam cl={_f(r.load_pf * 1e-12)}",
                   f"alterparam vi0={0 if rising else _f(corner.vdd)}",
                   f"alterparam vi1={_f(corner.vdd) if rising else 0}"]
-        lines += [f"alterparam s_{p}={v}" for p, v in r.side]
+        lines += [f"alterparam s_{p}={v}" for p, v in r.side if p != cell.clock]
+        if dynamic:
+            lines += clock_levels(cell, arc, r, corner)
         # a re-run keeps the first window's step, so its edge is resolved as in the first run
         tm = tmax_ns(run_length_ns(r.slew_ns, r.load_pf, th))
-        lines += ["reset", f"tran {_f(tm * 1e-9)} {_f(r.tstop_ns * 1e-9)} 0 {_f(tm * 1e-9)}",
+        lines += ["reset", f"tran {_f(tm * 1e-9)} {_f(r.tstop_ns * 1e-9)} "
+                  f"{_f(r.t_record_ns * 1e-9)} {_f(tm * 1e-9)}",
                   f"wrdata {r.file} {' '.join(vecs)}", "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines), runs
 
 
+def clock_levels(cell: CellSpec, arc: Arc, run: Run, corner: Corner) -> list[str]:
+    """alterparam lines of a domino run's clock: its timed edge, or high before the input's."""
+    vdd = _f(corner.vdd)
+    tb = (run.t_record_ns + T.CHAR_T0_NS) * 1e-9
+    if arc.related == cell.clock and run.in_edge == "rise":
+        levels = ("0", "0", vdd)
+    elif arc.related == cell.clock:
+        levels = ("0", vdd, "0")
+    else:
+        levels = ("0", vdd, vdd)
+    return [f"alterparam tb={_f(tb)}"] + [f"alterparam vc{k}={v}" for k, v in enumerate(levels)]
+
+
 def leakage_deck(cell: CellSpec, corner: Corner, models: Path) -> tuple[str, list[dict]]:
-    """One operating point per input state; each writes every source's current."""
+    """One operating point per input state; each writes every source's current. A domino cell's
+    internal nodes start at VDD, as the precharge leaves them: with CLK high, the rail that does
+    not evaluate holds its state in its keeper, and an operating point started elsewhere may
+    settle on the other side of that latch."""
     states = cell.leakage_states()
     lines = _header(f"zedrail leakage {cell.name}", cell, corner, models)
     lines += [f".option gmin={T.CHAR_LEAKAGE_GMIN:g}"]
+    if cell.clock is not None:
+        lines += [f".nodeset v(xdut.{n})={{vdd}}" for n in internal_nodes(cell.netlist, cell.name)]
     lines += [f".param s_{p}=0" for p in cell.inputs]
     lines += [f"xdut {' '.join(cell.ports)} {cell.name}"]
     lines += _supply_sources(cell)

@@ -130,21 +130,28 @@ def arc_tables(job: Job, measured: list, where: Path, grid: Grid) -> ArcResult:
     arc = job.arc
     shape = (len(grid.slews), len(grid.loads))
     per_side: dict[tuple, dict[str, np.ndarray]] = {}
-    caps = {"rise": [], "fall": []}
+    caps = {e: [] for e in arc.edges}
     mid = T.VERILOG_DELAY_ENTRY
+    out_edges = set()
     for r, m in measured:
         t = per_side.setdefault(r.side, {k: np.full(shape, np.nan) for k in TABLES})
         t[f"cell_{r.out_edge}"][r.i_slew, r.i_load] = m["delay_ns"]
         t[f"{r.out_edge}_transition"][r.i_slew, r.i_load] = m["slew_ns"]
         t[f"{r.out_edge}_power"][r.i_slew, r.i_load] = m["energy_pj"]
+        out_edges.add(r.out_edge)
         if (r.i_slew, r.i_load) == mid:
             caps[r.in_edge].append(m["cap_pf"])
+    # an arc timed on one input edge (a domino input's rise) has the tables of one output edge
     tables = {}
     for k in TABLES:
+        if not any(e in k for e in out_edges):
+            continue
         picked = [s[k] for s in per_side.values() if not np.all(np.isnan(s[k]))]
         if not picked or any(np.isnan(p).any() for p in picked):
             raise M.RunError(f"{where}: table {k} of {arc.related}->{arc.pin} is incomplete")
         tables[k] = worst(picked)
+    if not tables:
+        raise M.RunError(f"{where}: no run of {arc.related}->{arc.pin} was measured")
     for e in caps:
         if not caps[e]:
             raise M.RunError(f"{where}: no {e} edge of {arc.related} at the middle entry")

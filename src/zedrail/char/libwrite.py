@@ -102,12 +102,15 @@ def cell_group(res: CellResult, limit: float, templates: tuple[str, str]) -> Gro
         caps = [a.cap_pf for a in res.arcs if a.arc.related == p]
         if not caps:
             raise ValueError(f"{cell.name}: input {p} has no arc, so no capacitance")
-        rise, fall = max(c["rise"] for c in caps), max(c["fall"] for c in caps)
+        rise = max(c["rise"] for c in caps)
+        falls = [c["fall"] for c in caps if "fall" in c]
         pin = Group("pin", [EscapedString(p)])
-        pin.attributes += [Attribute("capacitance", num((rise + fall) / 2)),
-                           Attribute("direction", "input"),
-                           Attribute("fall_capacitance", num(fall)),
-                           Attribute("max_transition", num(limit)),
+        # a domino input never falls in a timed arc: its capacitance is its rise's
+        pin.attributes += [Attribute("capacitance", num((rise + max(falls)) / 2 if falls else rise)),
+                           Attribute("direction", "input")]
+        if falls:
+            pin.attributes.append(Attribute("fall_capacitance", num(max(falls))))
+        pin.attributes += [Attribute("max_transition", num(limit)),
                            Attribute("rise_capacitance", num(rise))] + related_supplies(cell)
         g.groups.append(pin)
 
@@ -115,7 +118,8 @@ def cell_group(res: CellResult, limit: float, templates: tuple[str, str]) -> Gro
     for p, f in cell.functions.items():
         arcs = [a for a in res.arcs if a.arc.pin == p]
         slews, loads = res.grid.slews, res.grid.loads
-        trans = [a.tables[k] for a in arcs for k in ("rise_transition", "fall_transition")]
+        trans = [a.tables[k] for a in arcs for k in ("rise_transition", "fall_transition")
+                 if k in a.tables]
         max_cap, max_tr = output_limits(trans, slews, loads, limit)
         pin = Group("pin", [EscapedString(p)])
         pin.attributes += [Attribute("direction", "output"),
@@ -128,12 +132,13 @@ def cell_group(res: CellResult, limit: float, templates: tuple[str, str]) -> Gro
                               Attribute("timing_sense", a.arc.sense),
                               Attribute("timing_type", "combinational")]
             tg.groups += [table(k, templates[0], slews, loads, a.tables[k])
-                          for k in ("cell_fall", "cell_rise", "fall_transition", "rise_transition")]
+                          for k in ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
+                          if k in a.tables]
             pin.groups.append(tg)
             ip = Group("internal_power", [])
             ip.attributes.append(Attribute("related_pin", EscapedString(a.arc.related)))
             ip.groups += [table(k, templates[1], slews, loads, a.tables[k])
-                          for k in ("fall_power", "rise_power")]
+                          for k in ("fall_power", "rise_power") if k in a.tables]
             pin.groups.append(ip)
         g.groups.append(pin)
     return g

@@ -102,7 +102,7 @@ def measure_arc_run(w: dict, run, vdd: float, th: dict, rel: str, pin: str,
 
     # internal energy and input capacitance
     p = -vdd * sum(w[f"i({s})"] for s in power)          # W, delivered by the supplies
-    e_static = p[0] * t_in + p[-1] * (t[-1] - t_in)
+    e_static = p[0] * (t_in - t[0]) + p[-1] * (t[-1] - t_in)
     e = integral(t, p) - e_static - (run.load_pf * 1e-12 * vdd ** 2 if out_rise else 0.0)
     q_in = -integral(t, w[f"i(v_{rel})"])
     swing = vdd if in_rise else -vdd
