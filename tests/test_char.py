@@ -14,7 +14,7 @@ from zedrail.char import jobs as J
 from zedrail.char import libwrite as W
 from zedrail.char import measure as M
 from zedrail.char import verilog as V
-from zedrail.char.cellspec import CellError, CellSpec, dynamic_of, subckt_ports, when
+from zedrail.char.cellspec import CellError, CellSpec, dynamic_of, internal_nodes, subckt_ports, when
 from zedrail.char.kitlib import Grid
 from zedrail.char.limits import output_limits
 
@@ -593,3 +593,68 @@ def test_a_rise_only_arc_gives_rise_tables_and_no_fall_capacitance():
     res = J.arc_tables(job, measured, Path("w"), g)
     assert set(res.tables) == {"cell_rise", "rise_transition", "rise_power"}
     assert res.cap_pf == {"rise": 0.003}
+
+
+def domino_netlist(tmp_path) -> Path:
+    path = tmp_path / "dr_and2_1.spice"
+    path.write_text(".subckt dr_and2_1 " + " ".join(DOMINO_PORTS) + "\n"
+                    "X0 dT__1 aT nT VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15\n"
+                    "X1 dT CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n"
+                    "Rw0 dT dT__1 100\nCw0 dT VNB 1e-16\n.ends dr_and2_1\n")
+    return path
+
+
+def test_internal_nodes_are_every_node_but_the_ports(tmp_path):
+    assert internal_nodes(domino_netlist(tmp_path), "dr_and2_1") == ["dT__1", "nT", "dT"]
+    with pytest.raises(CellError, match="no .subckt"):
+        internal_nodes(domino_netlist(tmp_path), "dr_xor2_1")
+
+
+def test_domino_leakage_settles_each_state_in_its_own_instance(tmp_path):
+    cell = CellSpec("dr_and2_1", DOMINO_PORTS, DOMINO, 1.0, domino_netlist(tmp_path), 1, "CLK",
+                    LEGAL)
+    corner = C.Corner("tt_025C_1v80", "tt", 1.8, 25)
+    models = C.model_library(LIMITS)
+    with pytest.raises(ValueError, match="domino cell"):
+        D.leakage_deck(cell, corner, models)
+    grid = Grid((0.01, 0.1), (0.001,))
+    text, states = D.settle_deck(cell, corner, models, grid, TH)
+    assert len(states) == 5 and text.count(".subckt state") == 5
+    # the precharged state holds CLK low; an evaluated one raises it once, with the fastest slew
+    assert "x0 state0" in text and "v_CLK CLK 0 0\n" in text.split(".subckt state1")[0]
+    state1 = text.split(".subckt state1")[1].split(".ends")[0]
+    assert f"pwl(0 0 {T.CHAR_T0_NS * 1e-9:.6e} 0 {(T.CHAR_T0_NS + 0.01 / 0.6) * 1e-9:.6e}" in state1
+    assert "v(x4.xdut.nT)" in text
+    settled = {"v(x0.xdut.dT)": 1.8, "v(x1.xdut.dT)": 0.0}
+    op = D.domino_leakage_deck(cell, corner, models, states, settled)
+    assert ".nodeset v(x1.xdut.dT)=0.000000e+00" in op and op.count("wrdata leak_") == 5
+    assert "i(v.x3.v_VPWR)" in op
+
+
+def test_domino_leakage_reads_each_state_from_its_own_sources(tmp_path):
+    cell = CellSpec("dr_and2_1", DOMINO_PORTS, DOMINO, 1.0, domino_netlist(tmp_path), 1, "CLK",
+                    LEGAL)
+    states = cell.leakage_states()[:2]
+    corner = C.Corner("tt_025C_1v80", "tt", 1.8, 25)
+    for k, st in enumerate(states):
+        names = [f"i(v.x{k}.v_{p})" for p in cell.supplies + cell.inputs]
+        values = [0.0] * len(names)
+        values[names.index(f"i(v.x{k}.v_VPWR)")] = -(k + 1) * 1e-11      # 18 pW, then 36 pW
+        (tmp_path / f"leak_{k:04d}.txt").write_text(
+            " ".join(["v(x)"] + names) + "\n" + " ".join(f"{v:.6e}" for v in [0.0] + values) + "\n")
+    got = J.measure_leakage(J.Job(cell, "leakage"), states, tmp_path, corner)
+    assert [round(v * 1e3, 3) for _, v in got] == [18.0, 36.0]
+    (tmp_path / "leak_0001.txt").unlink()
+    with pytest.raises(M.RunError, match="missing"):
+        J.measure_leakage(J.Job(cell, "leakage"), states, tmp_path, corner)
+
+
+def test_settled_nodes_take_the_last_row_and_refuse_a_missing_file(tmp_path):
+    cell = CellSpec("dr_and2_1", DOMINO_PORTS, DOMINO, 1.0, domino_netlist(tmp_path), 1, "CLK",
+                    LEGAL)
+    names = [f"v(x0.xdut.{n})" for n in ("dT__1", "nT", "dT")]
+    (tmp_path / D.SETTLE_FILE).write_text("time " + " ".join(names) + "\n0 0 0 0\n1e-9 1.8 0.9 1.7\n")
+    assert J.settled_nodes(cell, 1, tmp_path) == dict(zip(names, (1.8, 0.9, 1.7)))
+    (tmp_path / D.SETTLE_FILE).unlink()
+    with pytest.raises(M.RunError, match="missing"):
+        J.settled_nodes(cell, 1, tmp_path)

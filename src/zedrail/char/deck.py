@@ -195,15 +195,13 @@ def clock_levels(cell: CellSpec, arc: Arc, run: Run, corner: Corner) -> list[str
 
 
 def leakage_deck(cell: CellSpec, corner: Corner, models: Path) -> tuple[str, list[dict]]:
-    """One operating point per input state; each writes every source's current. A domino cell's
-    internal nodes start at VDD, as the precharge leaves them: with CLK high, the rail that does
-    not evaluate holds its state in its keeper, and an operating point started elsewhere may
-    settle on the other side of that latch."""
+    """One operating point per input state; each writes every source's current. A domino cell
+    has settle_deck and domino_leakage_deck instead."""
+    if cell.clock is not None:
+        raise ValueError(f"{cell.name} is a domino cell: its leakage needs settle_deck first")
     states = cell.leakage_states()
     lines = _header(f"zedrail leakage {cell.name}", cell, corner, models)
     lines += [f".option gmin={T.CHAR_LEAKAGE_GMIN:g}"]
-    if cell.clock is not None:
-        lines += [f".nodeset v(xdut.{n})={{vdd}}" for n in internal_nodes(cell.netlist, cell.name)]
     lines += [f".param s_{p}=0" for p in cell.inputs]
     lines += [f"xdut {' '.join(cell.ports)} {cell.name}"]
     lines += _supply_sources(cell)
@@ -215,3 +213,60 @@ def leakage_deck(cell: CellSpec, corner: Corner, models: Path) -> tuple[str, lis
         lines += ["reset", "op", f"wrdata leak_{k:04d}.txt {' '.join(vecs)}", "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines), states
+
+
+# A domino cell's leakage, as signoff takes it: with CLK high the rail that does not evaluate holds
+# its dynamic node in a latch (keeper and output inverter), and an operating point started from a
+# guess may settle on that latch's midpoint, where the output inverter draws crowbar current. So
+# each state is first reached by a transient (precharge, then CLK high with the inputs held), and
+# the operating point starts from where that transient ends. Every state is its own instance of
+# the cell with its own sources, so one transient and one operating point serve them all.
+SETTLE_FILE = "settle.txt"
+
+
+def _state_instance(cell: CellSpec, k: int, st: dict, clock_edge_ns: float | None) -> list[str]:
+    lines = [f".subckt state{k}", f"xdut {' '.join(cell.ports)} {cell.name}"]
+    lines += _supply_sources(cell)
+    for p in cell.inputs:
+        level = "{vdd}" if st[p] else "0"
+        if p == cell.clock and st[p] and clock_edge_ns is not None:
+            t0, te = T.CHAR_T0_NS * 1e-9, clock_edge_ns * 1e-9
+            level = f"pwl(0 0 {_f(t0)} 0 {_f(t0 + te)} {{vdd}})"
+        lines.append(f"v_{p} {p} 0 {level}")
+    return lines + [".ends", f"x{k} state{k}"]
+
+
+def settle_deck(cell: CellSpec, corner: Corner, models: Path, grid: Grid,
+                th: dict) -> tuple[str, list[dict]]:
+    """The transient that brings every leakage state of a domino cell to where it rests; it
+    writes each internal node of each state at its end."""
+    states = cell.leakage_states()
+    te = fast_ramp_ns(grid, th)
+    lines = _header(f"zedrail leakage {cell.name}: each state settled", cell, corner, models)
+    lines += [f".option gmin={T.CHAR_LEAKAGE_GMIN:g}"]
+    for k, st in enumerate(states):
+        lines += _state_instance(cell, k, st, te)
+    nodes = internal_nodes(cell.netlist, cell.name)
+    vecs = [f"v(x{k}.xdut.{n})" for k in range(len(states)) for n in nodes]
+    tstop = (T.CHAR_T0_NS + te + T.CHAR_SETTLE_NS) * 1e-9
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {_f(tmax_ns(tstop * 1e9) * 1e-9)} {_f(tstop)}",
+              f"wrdata {SETTLE_FILE} {' '.join(vecs)}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines), states
+
+
+def domino_leakage_deck(cell: CellSpec, corner: Corner, models: Path, states: list[dict],
+                        settled: dict[str, float]) -> str:
+    """One operating point of every state at once, each node started where settle_deck left it;
+    it writes every source's current of each state to leak_<k>.txt."""
+    lines = _header(f"zedrail leakage {cell.name}", cell, corner, models)
+    lines += [f".option gmin={T.CHAR_LEAKAGE_GMIN:g}"]
+    for k, st in enumerate(states):
+        lines += _state_instance(cell, k, st, None)
+    lines += [f".nodeset {name}={_f(v)}" for name, v in settled.items()]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op"]
+    for k in range(len(states)):
+        vecs = [f"i(v.x{k}.v_{p})" for p in cell.supplies + cell.inputs]
+        lines.append(f"wrdata leak_{k:04d}.txt {' '.join(vecs)}")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)

@@ -19,7 +19,7 @@ import numpy as np
 from zedrail import template as T
 from zedrail.char import deck as D
 from zedrail.char import measure as M
-from zedrail.char.cellspec import SUPPLIES, Arc, CellSpec
+from zedrail.char.cellspec import SUPPLIES, Arc, CellSpec, internal_nodes
 from zedrail.char.corners import Corner
 from zedrail.char.kitlib import Grid
 
@@ -87,6 +87,8 @@ def write_job(job: Job, corner: Corner, grid: Grid, th: dict, models: Path, wher
         old.unlink()
     if job.kind == "arc":
         text, meta = D.arc_deck(job.cell, job.arc, corner, grid, th, models)
+    elif job.cell.clock is not None:
+        text, meta = D.settle_deck(job.cell, corner, models, grid, th)
     else:
         text, meta = D.leakage_deck(job.cell, corner, models)
     (where / "deck.sp").write_text(text)
@@ -185,15 +187,30 @@ def run_job(job: Job, meta: list, where: Path, corner: Corner, grid: Grid | None
     ran(simulate(where, "deck.sp", "ngspice.log"), where, "ngspice.log")
     if job.kind == "arc":
         return settle_arc(job, meta, where, corner, grid, th, models, simulate)
+    if job.cell.clock is not None:
+        # the operating point of each state, started where the transient left its nodes
+        settled = settled_nodes(job.cell, len(meta), where)
+        deck, log = "leakage_op.sp", "ngspice_op.log"
+        (where / deck).write_text(D.domino_leakage_deck(job.cell, corner, models, meta, settled))
+        ran(simulate(where, deck, log), where, log)
     return measure_leakage(job, meta, where, corner), []
+
+
+def settled_nodes(cell: CellSpec, count: int, where: Path) -> dict[str, float]:
+    """v(x<k>.xdut.<node>) -> its value at the end of the settling transient."""
+    names = [f"v(x{k}.xdut.{n})" for k in range(count) for n in internal_nodes(cell.netlist,
+                                                                            cell.name)]
+    w = M.read_wave(where / D.SETTLE_FILE, names)
+    return {n: float(w[n][-1]) for n in names}
 
 
 def measure_leakage(job: Job, states: list[dict], where: Path, corner: Corner):
     cell = job.cell
     out = []
     for k, st in enumerate(states):
-        volts = {f"v_{p}": (corner.vdd if SUPPLIES[p][1] else 0.0) for p in cell.supplies}
-        volts.update({f"v_{p}": st[p] * corner.vdd for p in cell.inputs})
+        prefix = f"v.x{k}." if cell.clock is not None else ""
+        volts = {f"{prefix}v_{p}": (corner.vdd if SUPPLIES[p][1] else 0.0) for p in cell.supplies}
+        volts.update({f"{prefix}v_{p}": st[p] * corner.vdd for p in cell.inputs})
         w = M.read_wave(where / f"leak_{k:04d}.txt", [f"i({s})" for s in volts])
         out.append((st, M.leakage_nw(w, volts)))
     return out
