@@ -606,7 +606,7 @@ def domino_netlist(tmp_path) -> Path:
 
 def test_internal_nodes_are_every_node_but_the_ports(tmp_path):
     assert internal_nodes(domino_netlist(tmp_path), "dr_and2_1") == ["dT__1", "nT", "dT"]
-    with pytest.raises(CellError, match="no .subckt"):
+    with pytest.raises(CellError, match="no complete .subckt dr_xor2_1"):
         internal_nodes(domino_netlist(tmp_path), "dr_xor2_1")
 
 

@@ -205,20 +205,14 @@ def own_cell(name: str, netlist_dir: Path = EXTRACTED) -> CellSpec:
 
 def internal_nodes(netlist: Path, name: str) -> list[str]:
     """The nodes of .subckt `name` that are no port, in the order they first appear."""
-    ports, nodes, inside = set(), {}, False
-    for _, ln in logical_lines(netlist.read_text(), CellError):
-        tok = ln.split()
-        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == name:
-            ports, inside = set(tok[2:]), True
-        elif inside and tok[0].lower() == ".ends":
-            break
-        elif inside and tok[0][0].lower() in "xmrc":
-            terms = [t for t in tok[1:] if "=" not in t]
-            count = 4 if tok[0][0].lower() in "xm" else 2
-            nodes.update((t, None) for t in terms[:count] if t not in ports)
-    if not inside:
-        raise CellError(f"{netlist} has no .subckt {name}")
-    return list(nodes)
+    from zedrail.study.netlist import StudyError, read_subckt
+    try:
+        sub = read_subckt(netlist, name)
+    except StudyError as e:
+        raise CellError(str(e)) from None
+    written = [n for d in sub.devices for n in d.nets] + \
+        [w for line in sub.other for w in line.split()[1:3]]
+    return [n for n in dict.fromkeys(written) if n not in sub.ports]
 
 
 def kit_cell(name: str, corner_name: str, netlist_dir: Path = EXTRACTED) -> CellSpec:
