@@ -343,7 +343,8 @@ class StubNgspice:
 def stubbed(tmp_path, settles, **stub):
     cell = spec("inv_9", {"Y": "!A"}, ("A", "VGND", "VNB", "VPB", "VPWR", "Y"))
     job = J.Job(cell, "arc", cell.arcs()[0])
-    runs = J.write_job(job, TT, GRID, TH, C.model_library(), tmp_path)
+    J.write_job(job, TT, GRID, TH, C.model_library(), tmp_path)
+    runs = D.arc_runs(cell, job.arc, GRID, TH)
     ngspice = StubNgspice(runs, settles, **stub)
     return ngspice, lambda: J.run_job(job, runs, tmp_path, TT, GRID, TH, C.model_library(),
                                       ngspice)
@@ -546,23 +547,46 @@ def test_plan_of_wide_domino_cells_holds_100_jobs_and_refuses_101():
         J.plan([cell(k) for k in range(11)] + [inv(0)])
 
 
-def test_domino_runs_record_after_the_precharge_and_evaluation():
+def test_domino_clock_runs_are_pairs_and_input_runs_record_after_the_evaluation():
     grid = Grid((0.01, 0.1), (0.001, 0.1))
     cell = domino()
     arcs = {(a.related, a.pin): a for a in cell.arcs()}
     fast = D.ramp_ns(0.01, TH)
-    rise = [r for r in D.arc_runs(cell, arcs[("CLK", "yT")], grid, TH) if r.in_edge == "rise"]
-    assert all(r.t_record_ns == 0 for r in rise)                # the precharged operating point
-    fall = [r for r in D.arc_runs(cell, arcs[("CLK", "yT")], grid, TH) if r.in_edge == "fall"]
-    assert {r.out_edge for r in fall} == {"fall"}
-    heavy = [r for r in fall if r.load_pf == 0.1][0]
-    assert heavy.t_record_ns == pytest.approx(fast + T.CHAR_SETTLE_NS + T.CHAR_SETTLE_NS_PER_PF * 0.1)
+    clk = D.arc_runs(cell, arcs[("CLK", "yT")], grid, TH)
+    # one run a grid entry: the rise from the precharged operating point, then the fall
+    assert len(clk) == 4 and all(r.pair and r.t_record_ns == 0 and r.in_edge == "rise" for r in clk)
+    heavy = [r for r in clk if r.load_pf == 0.1 and r.slew_ns == 0.1][0]
+    assert heavy.split_ns == pytest.approx(D.run_length_ns(0.1, 0.1, TH))
+    assert heavy.tstop_ns == pytest.approx(2 * heavy.split_ns)
+    rise, fall = D.halves(heavy)
+    assert (rise.in_edge, rise.out_edge, rise.t_record_ns, rise.tstop_ns) == \
+        ("rise", "rise", 0, heavy.split_ns)
+    assert (fall.in_edge, fall.out_edge, fall.t_record_ns, fall.tstop_ns) == \
+        ("fall", "fall", heavy.split_ns, heavy.tstop_ns)
+    assert rise.file == fall.file == heavy.file and not rise.pair
+    # a longer window lengthens both halves
+    again = D.longer(heavy, TH, 1)
+    assert again.split_ns == pytest.approx(D.run_length_ns(0.1, 0.1, TH, 1))
+    assert again.tstop_ns == pytest.approx(2 * again.split_ns) and again.file.endswith("_rerun1.txt")
     data = D.arc_runs(cell, arcs[("aT", "yT")], grid, TH)
-    assert {r.in_edge for r in data} == {"rise"} and len(data) == 4
+    assert {r.in_edge for r in data} == {"rise"} and len(data) == 4 and not any(r.pair for r in data)
     assert all(r.t_record_ns == pytest.approx(fast + T.CHAR_SETTLE_NS) for r in data)
     r = data[0]
+    assert D.halves(r) == [r]
     assert r.tstop_ns == pytest.approx(r.t_record_ns + D.run_length_ns(r.slew_ns, r.load_pf, TH))
     assert D.longer(r, TH, 1).tstop_ns > r.tstop_ns and D.longer(r, TH, 1).t_record_ns == r.t_record_ns
+
+
+def test_runs_of_chosen_side_states_and_entries():
+    grid = Grid((0.01, 0.1), (0.001, 0.1))
+    cell = domino()
+    arc = [a for a in cell.arcs() if (a.related, a.pin) == ("CLK", "yF")][0]
+    picked = D.arc_runs(cell, arc, grid, TH, entries=[(1, 0)], stem="pick")
+    assert [r.side for r in picked] == list(arc.side_states)
+    assert {(r.i_slew, r.i_load) for r in picked} == {(1, 0)}
+    assert [r.file for r in picked] == ["pick_0000.txt", "pick_0001.txt", "pick_0002.txt"]
+    one = D.arc_runs(cell, arc, grid, TH, sides=arc.side_states[1:2])
+    assert len(one) == 4 and {r.side for r in one} == {arc.side_states[1]}
 
 
 def test_domino_deck_drives_the_clock_through_precharge_and_evaluation():
@@ -576,7 +600,105 @@ def test_domino_deck_drives_the_clock_through_precharge_and_evaluation():
     assert "alterparam s_CLK" not in text and "v_CLK CLK 0 {s_CLK" not in text
     first = text[text.index("alterparam tr="):text.index("wrdata")]
     assert "alterparam vc1=1.800000e+00" in first and "alterparam vc2=1.800000e+00" in first
+    assert f"alterparam te={D.ramp_ns(0.01, TH) * 1e-9:.6e}" in first      # the fast rise
     assert f"{runs[0].t_record_ns * 1e-9:.6e} " in first.split("tran ")[1]
+
+
+def test_domino_clock_deck_rises_then_falls_at_the_run_slew():
+    grid = Grid((0.01, 0.1), (0.001, 0.1))
+    cell = domino()
+    arc = [a for a in cell.arcs() if (a.related, a.pin) == ("CLK", "yT")][0]
+    corner = C.Corner("tt_025C_1v80", "tt", 1.8, 25)
+    text, runs = D.arc_deck(cell, arc, corner, grid, TH, C.model_library(LIMITS))
+    last = runs[-1]                                          # slew 0.1, load 0.1
+    block = text[text.rindex("alterparam tr="):]
+    assert f"alterparam te={D.ramp_ns(0.1, TH) * 1e-9:.6e}" in block
+    assert f"alterparam tb={(last.split_ns + T.CHAR_T0_NS) * 1e-9:.6e}" in block
+    assert "alterparam vc0=0" in block and "alterparam vc1=1.800000e+00" in block \
+        and "alterparam vc2=0" in block
+    tran = block[block.index("tran "):].split()
+    assert float(tran[2]) == pytest.approx(last.tstop_ns * 1e-9) and float(tran[3]) == 0
+
+
+def pair_wave(split_ns=5.0):
+    """A CLK pair by hand: CLK rises 1.0 to 2.0 ns and falls split + (1.0 to 2.0) ns; y follows
+    each edge 0.5 ns later over 1 ns; VPWR gives 1 mA during each output edge."""
+    t = np.linspace(0, 2 * split_ns * 1e-9, 10001)
+    s = split_ns * 1e-9
+    up = lambda t0: ramp(t, t0, t0 + 1e-9, 0, 1.8)                           # noqa: E731
+    vclk = up(1e-9) - up(s + 1e-9)
+    vy = up(1.5e-9) - up(s + 1.5e-9)
+    on = ((t > 1.5e-9) & (t < 2.5e-9)) | ((t > s + 1.5e-9) & (t < s + 2.5e-9))
+    return {"time": t, "v(CLK)": vclk, "v(yT)": vy, "i(v_VPWR)": -np.where(on, 1e-3, 0.0),
+            "i(v_CLK)": 0 * t}
+
+
+def test_a_pair_is_measured_as_its_rise_and_its_fall():
+    run = D.Run(0, (), "rise", "rise", 0, 0, 0.6, 0.1, 10.0, pair=True, split_ns=5.0)
+    w = pair_wave()
+    got = {h.in_edge: M.measure_arc_run(M.window(w, h), h, 1.8, TH, "CLK", "yT", ["v_VPWR"])
+           for h in D.halves(run)}
+    for edge in ("rise", "fall"):
+        assert got[edge]["delay_ns"] == pytest.approx(0.5, abs=2e-3)
+        assert got[edge]["slew_ns"] == pytest.approx(0.6, abs=2e-3)
+    # 1.8 pJ each edge; the rise charged the 0.1 pF load (0.324 pJ), the fall did not
+    assert got["rise"]["energy_pj"] == pytest.approx(1.8 - 0.324, rel=3e-3)
+    assert got["fall"]["energy_pj"] == pytest.approx(1.8, rel=3e-3)
+
+
+def test_a_window_of_fewer_than_three_points_fails():
+    w = pair_wave()
+    run = D.Run(0, (), "rise", "rise", 0, 0, 0.6, 0.1, 10.0 + 1e-3, t_record_ns=10.0)
+    with pytest.raises(M.RunError, match="fewer than 3 points"):
+        M.window(w, run)
+
+
+def clk_yf():
+    return [a for a in domino().arcs() if (a.related, a.pin) == ("CLK", "yF")][0]
+
+
+def figures(arc, delays):
+    """(run, figures) pairs of one pick run a side state: delays[k] = (rise, fall) of side k."""
+    out = []
+    for k, (rise, fall) in enumerate(delays):
+        base = D.Run(k, arc.side_states[k], "rise", "rise", 3, 3, 0.1, 0.01, 4.0, pair=True,
+                     split_ns=2.0)
+        for h, d in zip(D.halves(base), (rise, fall)):
+            out.append((h, {"delay_ns": d}))
+    return out
+
+
+@pytest.mark.parametrize("slow", [0, 2])
+def test_the_slowest_side_state_is_picked_in_both_orders(slow):
+    arc = clk_yf()
+    delays = [(0.10, 0.05)] * 3
+    delays[slow] = (0.12, 0.06)
+    assert J.slowest_sides(arc, figures(arc, delays)) == (arc.side_states[slow],)
+
+
+def test_each_edge_picks_its_own_slowest_side_state():
+    arc = clk_yf()
+    picked = J.slowest_sides(arc, figures(arc, [(0.10, 0.07), (0.12, 0.05), (0.11, 0.06)]))
+    assert picked == (arc.side_states[0], arc.side_states[1])      # in the arc's order
+
+
+def test_a_side_state_without_a_delay_fails_the_pick():
+    arc = clk_yf()
+    with pytest.raises(M.RunError, match="no rise delay of side state"):
+        J.slowest_sides(arc, figures(arc, [(0.1, 0.1), (0.1, 0.1)]))
+    with pytest.raises(M.RunError, match="no delay to pick"):
+        J.slowest_sides(arc, [])
+
+
+def test_only_a_domino_arc_with_several_side_states_runs_a_pick(tmp_path):
+    def never(*a):
+        raise AssertionError("ngspice was called")
+    clk_yt = [a for a in domino().arcs() if (a.related, a.pin) == ("CLK", "yT")][0]
+    xor = spec("xor2_1", {"Y": "A^B"})
+    for cell, arc in ((domino(), clk_yt), (xor, xor.arcs()[0])):
+        got = J.pick_sides(J.Job(cell, "arc", arc), tmp_path, TT, GRID, TH, Path("none.lib"),
+                           never)
+        assert got == arc.side_states
 
 
 def test_a_rise_only_arc_gives_rise_tables_and_no_fall_capacitance():

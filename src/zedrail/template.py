@@ -193,6 +193,10 @@ CHAR_LEAKAGE_GMIN = 1e-15
 # The Verilog specify delays are the tt Liberty's cell_rise and cell_fall at this grid entry
 # (input slew index, load index): the middle of the 7 x 7 grid.
 VERILOG_DELAY_ENTRY = (3, 3)
+# A domino arc with several side states sweeps its grid in the slowest of them only, for each
+# output edge (as the kit's tables without a `when` hold the slowest side state): the one whose
+# delay is the largest at this entry, the middle of the grid.
+CHAR_PICK_ENTRY = VERILOG_DELAY_ENTRY
 
 # ---- domino benches: dynamic margins, one rail, supply charge ---------------------------------
 # Every bench drives ideal straight edges of STUDY_EDGE_PS (0 to 100%) and loads each output rail

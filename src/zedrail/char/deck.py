@@ -16,6 +16,11 @@ from zedrail.char.corners import Corner, library_section
 from zedrail.char.kitlib import Grid
 
 
+# ngspice compiled with OpenMP evaluates devices in num_threads threads, 2 unless set (its
+# spinit), whatever OMP_NUM_THREADS says; the second thread spins, so a job would take two cores.
+ONE_THREAD = ["set num_threads=1"]
+
+
 @dataclass(frozen=True)
 class Run:
     index: int
@@ -28,13 +33,28 @@ class Run:
     load_pf: float
     tstop_ns: float
     rerun: int = 0               # 0 in the first window, k in the k-th longer one
-    t_record_ns: float = 0.0     # start of the recorded window: a domino run's precharge and
-                                 # evaluation come first, unrecorded
+    t_record_ns: float = 0.0     # start of the recorded window: a domino input's run has the
+                                 # precharge and CLK's rise first, unrecorded
+    pair: bool = False           # a domino CLK run: the rise (evaluate) is timed, then at
+    split_ns: float = 0.0        # split_ns the fall (precharge) in the same transient
+    stem: str = "run"            # "pick" for the runs that pick an arc's slowest side state
 
     @property
     def file(self) -> str:
         tail = f"_rerun{self.rerun}" if self.rerun else ""
-        return f"run_{self.index:04d}{tail}.txt"
+        return f"{self.stem}_{self.index:04d}{tail}.txt"
+
+
+def halves(run: Run) -> list[Run]:
+    """The single-edge runs that a run is measured as: itself, or a pair's rise up to split_ns
+    and its fall after, both read from the pair's file."""
+    if not run.pair:
+        return [run]
+    flip = {"rise": "fall", "fall": "rise"}
+    first = replace(run, pair=False, tstop_ns=run.split_ns)
+    second = replace(run, pair=False, in_edge=flip[run.in_edge], out_edge=flip[run.out_edge],
+                     t_record_ns=run.split_ns)
+    return [first, second]
 
 
 def slew_span(th: dict) -> float:
@@ -58,9 +78,12 @@ def run_length_ns(slew_ns: float, load_pf: float, th: dict, rerun: int = 0) -> f
 
 
 def longer(run: Run, th: dict, rerun: int) -> Run:
-    """The run again, its settling time CHAR_RERUN_FACTOR ** rerun times the first window's."""
-    return replace(run, rerun=rerun,
-                   tstop_ns=run.t_record_ns + run_length_ns(run.slew_ns, run.load_pf, th, rerun))
+    """The run again, its settling time CHAR_RERUN_FACTOR ** rerun times the first window's (each
+    half's, for a pair)."""
+    length = run_length_ns(run.slew_ns, run.load_pf, th, rerun)
+    if run.pair:
+        return replace(run, rerun=rerun, split_ns=length, tstop_ns=2 * length)
+    return replace(run, rerun=rerun, tstop_ns=run.t_record_ns + length)
 
 
 def fast_ramp_ns(grid: Grid, th: dict) -> float:
@@ -69,18 +92,13 @@ def fast_ramp_ns(grid: Grid, th: dict) -> float:
     return ramp_ns(min(grid.slews), th)
 
 
-def record_from_ns(cell: CellSpec, arc: Arc, in_edge: str, load_pf: float, grid: Grid,
-                   th: dict) -> float:
+def record_from_ns(cell: CellSpec, arc: Arc, grid: Grid, th: dict) -> float:
     """Where a run's recorded window starts: 0 for a static cell and for a domino cell's CLK
-    rise (its operating point is the precharged state). A domino CLK fall is timed once the
-    evaluated output has settled, and an input's rise once CLK has risen and the cell's
-    internal nodes have settled; both start CHAR_T0_NS before that edge."""
-    if cell.clock is None or (arc.related == cell.clock and in_edge == "rise"):
+    (its operating point is the precharged state). A domino input's rise is timed once CLK has
+    risen and the cell's internal nodes have settled, from CHAR_T0_NS before that edge."""
+    if cell.clock is None or arc.related == cell.clock:
         return 0.0
-    settle = T.CHAR_SETTLE_NS
-    if arc.related == cell.clock:
-        settle += T.CHAR_SETTLE_NS_PER_PF * load_pf
-    return round(fast_ramp_ns(grid, th) + settle, 6)
+    return round(fast_ramp_ns(grid, th) + T.CHAR_SETTLE_NS, 6)
 
 
 def tmax_ns(tstop_ns: float) -> float:
@@ -88,19 +106,27 @@ def tmax_ns(tstop_ns: float) -> float:
     return ps / 1000
 
 
-def arc_runs(cell: CellSpec, arc: Arc, grid: Grid, th: dict) -> list[Run]:
-    """Every run of an arc: side state x timed input edge x slew x load, in a fixed order."""
+def arc_runs(cell: CellSpec, arc: Arc, grid: Grid, th: dict, sides: tuple | None = None,
+             entries: list[tuple[int, int]] | None = None, stem: str = "run") -> list[Run]:
+    """Every run of an arc: side state x timed input edge x slew x load, in a fixed order; or
+    those of the given side states and (slew, load) entries. A domino cell's CLK times both
+    edges in one run, a pair: evaluate, then precharge once the output has settled."""
     runs = []
-    for side in arc.side_states:
+    pairs = cell.clock is not None and arc.related == cell.clock
+    for side in (arc.side_states if sides is None else sides):
         state = dict(side)
-        for in_edge in arc.edges:
+        for in_edge in (arc.edges[:1] if pairs else arc.edges):
             after = cell.value(arc.pin, {**state, arc.related: int(in_edge == "rise")})
             out_edge = "rise" if after else "fall"
             for i, s in enumerate(grid.slews):
                 for j, c in enumerate(grid.loads):
-                    t_rec = record_from_ns(cell, arc, in_edge, c, grid, th)
+                    if entries is not None and (i, j) not in entries:
+                        continue
+                    length = run_length_ns(s, c, th)
+                    t_rec = record_from_ns(cell, arc, grid, th)
                     runs.append(Run(len(runs), side, in_edge, out_edge, i, j, s, c,
-                                    t_rec + run_length_ns(s, c, th), t_record_ns=t_rec))
+                                    t_rec + length * (2 if pairs else 1), t_record_ns=t_rec,
+                                    pair=pairs, split_ns=length if pairs else 0.0, stem=stem))
     return runs
 
 
@@ -111,7 +137,7 @@ def _f(x: float) -> str:
 def _header(title: str, cell: CellSpec, corner: Corner, models: Path) -> list[str]:
     return [
         f"* {title}",
-        f"* generated by zedrail.char.deck for corner {corner.name}; one thread (OMP_NUM_THREADS=1)",
+        f"* generated by zedrail.char.deck for corner {corner.name}; one thread (num_threads=1)",
         *library_section(models, corner.process),
         f'.include "{cell.netlist.resolve()}"',
         f".temp {corner.temp}",
@@ -139,8 +165,9 @@ def arc_deck(cell: CellSpec, arc: Arc, corner: Corner, grid: Grid, th: dict, mod
     lines = _header(title, cell, corner, models)
 
     # the cell, its supplies, the ramp on the related input, the side inputs and the load. A
-    # domino cell's clock has its own source: low (precharge), then a fast rise at t0 when it is
-    # not the timed edge, then the timed edge at tb; vc0, vc1, vc2 are its three levels.
+    # domino cell's clock has its own source: low (precharge), a rise at t0 lasting te, and a
+    # second edge at tb; vc0, vc1, vc2 are its three levels. A CLK run times both edges; an
+    # input's run has a fast CLK rise first and times the input's rise at tb.
     lines += [f".param tr=1e-10 cl=1e-15 t0={_f(T.CHAR_T0_NS * 1e-9)} vi0=0 vi1={{vdd}}"]
     dynamic = cell.clock is not None
     if dynamic:
@@ -163,7 +190,7 @@ def arc_deck(cell: CellSpec, arc: Arc, corner: Corner, grid: Grid, th: dict, mod
     # one transient a run, each written to its own file
     vecs = [f"v({arc.related})", f"v({arc.pin})"] + [f"i({s})" for s in power_sources(cell)] \
         + [f"i(v_{arc.related})"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += [".control", *ONE_THREAD, "set wr_singlescale", "set wr_vecnames"]
     for r in runs:
         rising = r.in_edge == "rise"
         lines += [f"alterparam tr={_f(r.slew_ns * 1e-9)}", f"alterparam cl={_f(r.load_pf * 1e-12)}",
@@ -171,7 +198,7 @@ def arc_deck(cell: CellSpec, arc: Arc, corner: Corner, grid: Grid, th: dict, mod
                   f"alterparam vi1={_f(corner.vdd) if rising else 0}"]
         lines += [f"alterparam s_{p}={v}" for p, v in r.side if p != cell.clock]
         if dynamic:
-            lines += clock_levels(cell, arc, r, corner)
+            lines += clock_levels(cell, arc, r, corner, grid, th)
         # a re-run keeps the first window's step, so its edge is resolved as in the first run
         tm = tmax_ns(run_length_ns(r.slew_ns, r.load_pf, th))
         lines += ["reset", f"tran {_f(tm * 1e-9)} {_f(r.tstop_ns * 1e-9)} "
@@ -181,17 +208,17 @@ def arc_deck(cell: CellSpec, arc: Arc, corner: Corner, grid: Grid, th: dict, mod
     return "\n".join(lines), runs
 
 
-def clock_levels(cell: CellSpec, arc: Arc, run: Run, corner: Corner) -> list[str]:
-    """alterparam lines of a domino run's clock: its timed edge, or high before the input's."""
+def clock_levels(cell: CellSpec, arc: Arc, run: Run, corner: Corner, grid: Grid,
+                 th: dict) -> list[str]:
+    """alterparam lines of a domino run's clock: a pair's rise at the run's slew and its fall at
+    split_ns, or a fast rise that leaves CLK high before an input's edge at tb."""
     vdd = _f(corner.vdd)
-    tb = (run.t_record_ns + T.CHAR_T0_NS) * 1e-9
-    if arc.related == cell.clock and run.in_edge == "rise":
-        levels = ("0", "0", vdd)
-    elif arc.related == cell.clock:
-        levels = ("0", vdd, "0")
+    if run.pair:
+        te, tb, levels = ramp_ns(run.slew_ns, th), run.split_ns + T.CHAR_T0_NS, ("0", vdd, "0")
     else:
-        levels = ("0", vdd, vdd)
-    return [f"alterparam tb={_f(tb)}"] + [f"alterparam vc{k}={v}" for k, v in enumerate(levels)]
+        te, tb, levels = fast_ramp_ns(grid, th), run.t_record_ns + T.CHAR_T0_NS, ("0", vdd, vdd)
+    return [f"alterparam te={_f(te * 1e-9)}", f"alterparam tb={_f(tb * 1e-9)}"] + \
+        [f"alterparam vc{k}={v}" for k, v in enumerate(levels)]
 
 
 def leakage_deck(cell: CellSpec, corner: Corner, models: Path) -> tuple[str, list[dict]]:
@@ -207,7 +234,7 @@ def leakage_deck(cell: CellSpec, corner: Corner, models: Path) -> tuple[str, lis
     lines += _supply_sources(cell)
     lines += [f"v_{p} {p} 0 {{s_{p}*vdd}}" for p in cell.inputs]
     vecs = [f"i(v_{p})" for p in cell.supplies + cell.inputs]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += [".control", *ONE_THREAD, "set wr_singlescale", "set wr_vecnames"]
     for k, st in enumerate(states):
         lines += [f"alterparam s_{p}={v}" for p, v in st.items()]
         lines += ["reset", "op", f"wrdata leak_{k:04d}.txt {' '.join(vecs)}", "destroy all"]
@@ -249,7 +276,7 @@ def settle_deck(cell: CellSpec, corner: Corner, models: Path, grid: Grid,
     nodes = internal_nodes(cell.netlist, cell.name)
     vecs = [f"v(x{k}.xdut.{n})" for k in range(len(states)) for n in nodes]
     tstop = (T.CHAR_T0_NS + te + T.CHAR_SETTLE_NS) * 1e-9
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [".control", *ONE_THREAD, "set wr_singlescale", "set wr_vecnames",
               f"tran {_f(tmax_ns(tstop * 1e9) * 1e-9)} {_f(tstop)}",
               f"wrdata {SETTLE_FILE} {' '.join(vecs)}", "quit", ".endc", ".end", ""]
     return "\n".join(lines), states
@@ -264,7 +291,7 @@ def domino_leakage_deck(cell: CellSpec, corner: Corner, models: Path, states: li
     for k, st in enumerate(states):
         lines += _state_instance(cell, k, st, None)
     lines += [f".nodeset {name}={_f(v)}" for name, v in settled.items()]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op"]
+    lines += [".control", *ONE_THREAD, "set wr_singlescale", "set wr_vecnames", "op"]
     for k in range(len(states)):
         vecs = [f"i(v.x{k}.v_{p})" for p in cell.supplies + cell.inputs]
         lines.append(f"wrdata leak_{k:04d}.txt {' '.join(vecs)}")

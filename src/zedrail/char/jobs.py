@@ -19,7 +19,7 @@ import numpy as np
 from zedrail import template as T
 from zedrail.char import deck as D
 from zedrail.char import measure as M
-from zedrail.char.cellspec import SUPPLIES, Arc, CellSpec, internal_nodes
+from zedrail.char.cellspec import SUPPLIES, Arc, CellSpec, internal_nodes, when
 from zedrail.char.corners import Corner
 from zedrail.char.kitlib import Grid
 
@@ -82,12 +82,14 @@ def folder(out: Path, corner: Corner, job: Job) -> Path:
 
 
 def write_job(job: Job, corner: Corner, grid: Grid, th: dict, models: Path, where: Path):
+    """A job's run folder, emptied of an earlier run's files, with its deck: a leakage job's
+    now, an arc's once its side states are picked (run_job)."""
     where.mkdir(parents=True, exist_ok=True)
-    for old in {*where.glob("*.txt"), *where.glob("*_rerun*")}:
+    for old in {*where.glob("*.txt"), *where.glob("*.sp"), *where.glob("*.log")}:
         old.unlink()
     if job.kind == "arc":
-        text, meta = D.arc_deck(job.cell, job.arc, corner, grid, th, models)
-    elif job.cell.clock is not None:
+        return None
+    if job.cell.clock is not None:
         text, meta = D.settle_deck(job.cell, corner, models, grid, th)
     else:
         text, meta = D.leakage_deck(job.cell, corner, models)
@@ -109,7 +111,8 @@ def ran(code: int, where: Path, log: str):
 
 def measure_runs(job: Job, runs: list, where: Path, corner: Corner,
                  th: dict) -> tuple[dict, list]:
-    """Figures of each run by index, and the runs that did not settle with their errors."""
+    """Figures of each timed edge by (run index, input edge), and the runs that did not settle
+    with their errors (a pair once, whichever half did not)."""
     arc = job.arc
     power = D.power_sources(job.cell)
     names = [f"v({arc.related})", f"v({arc.pin})"] + [f"i({s})" for s in power] \
@@ -118,12 +121,15 @@ def measure_runs(job: Job, runs: list, where: Path, corner: Corner,
     for r in runs:
         w = M.read_wave(where / r.file, names, r.tstop_ns * 1e-9)
         try:
-            measured[r.index] = (r, M.measure_arc_run(w, r, corner.vdd, th, arc.related, arc.pin,
-                                                      power))
+            got = {(h.index, h.in_edge): (h, M.measure_arc_run(M.window(w, h), h, corner.vdd, th,
+                                                               arc.related, arc.pin, power))
+                   for h in D.halves(r)}
         except M.Unsettled as e:
             unsettled.append((r, e))
+            continue
         except M.RunError as e:
             raise M.RunError(f"{where}: {e}") from None
+        measured.update(got)
     return measured, unsettled
 
 
@@ -160,17 +166,19 @@ def arc_tables(job: Job, measured: list, where: Path, grid: Grid) -> ArcResult:
     return ArcResult(arc, tables, {e: max(v) for e, v in caps.items()})
 
 
-def settle_arc(job: Job, runs: list, where: Path, corner: Corner, grid: Grid, th: dict,
-               models: Path, simulate=run_ngspice) -> tuple[ArcResult, list[int]]:
-    """An arc's result from its first ngspice run and the re-runs of what did not settle, with
-    the count of runs in each re-run. A run still unsettled after CHAR_RERUNS is refused."""
+def settle_runs(job: Job, runs: list, where: Path, corner: Corner, grid: Grid, th: dict,
+                models: Path, simulate=run_ngspice, stem: str = "deck") -> tuple[dict, list[int]]:
+    """The figures of runs whose first ngspice run (stem.sp) is done, the runs that did not
+    settle run again in longer windows (stem_rerunK.sp), with the count of runs in each re-run.
+    A run still unsettled after CHAR_RERUNS is refused."""
     measured, unsettled = measure_runs(job, runs, where, corner, th)
     counts = []
     for k in range(1, T.CHAR_RERUNS + 1):
         if not unsettled:
             break
         again = [D.longer(r, th, k) for r, _ in unsettled]
-        deck, log = f"deck_rerun{k}.sp", f"ngspice_rerun{k}.log"
+        deck = f"{stem}_rerun{k}.sp"
+        log = f"ngspice_rerun{k}.log" if stem == "deck" else f"ngspice_{stem}_rerun{k}.log"
         (where / deck).write_text(D.arc_deck(job.cell, job.arc, corner, grid, th, models, again)[0])
         ran(simulate(where, deck, log), where, log)
         counts.append(len(again))
@@ -178,15 +186,65 @@ def settle_arc(job: Job, runs: list, where: Path, corner: Corner, grid: Grid, th
         measured.update(more)
     if unsettled:
         raise M.RunError(f"{where}: {unsettled[0][1]}")
+    return measured, counts
+
+
+def slowest_sides(arc: Arc, measured: list) -> tuple:
+    """The side states an arc's grid is swept in: for each output edge, the one whose delay is
+    the largest among (run, figures) pairs (the first in the arc's order on a tie)."""
+    picks = []
+    for edge in ("rise", "fall"):
+        got = {r.side: m["delay_ns"] for r, m in measured if r.out_edge == edge}
+        if not got:
+            continue
+        missing = [s for s in arc.side_states if s not in got]
+        if missing:
+            raise M.RunError(f"{arc.related}->{arc.pin}: no {edge} delay of side state "
+                             f"{dict(missing[0])}")
+        picks.append(max(arc.side_states, key=lambda s: got[s]))
+    if not picks:
+        raise M.RunError(f"{arc.related}->{arc.pin}: no delay to pick a side state by")
+    return tuple(s for s in arc.side_states if s in picks)
+
+
+def pick_sides(job: Job, where: Path, corner: Corner, grid: Grid, th: dict, models: Path,
+               simulate=run_ngspice) -> tuple:
+    """A domino arc's slowest side states, each output edge's, from one run of every side state
+    at CHAR_PICK_ENTRY (pick.sp). An arc with one side state needs no run, and a static cell's
+    arc keeps every side state (its tables take the worst of them entry by entry)."""
+    arc = job.arc
+    if job.cell.clock is None or len(arc.side_states) == 1:
+        return arc.side_states
+    runs = D.arc_runs(job.cell, arc, grid, th, entries=[T.CHAR_PICK_ENTRY], stem="pick")
+    (where / "pick.sp").write_text(D.arc_deck(job.cell, arc, corner, grid, th, models, runs)[0])
+    ran(simulate(where, "pick.sp", "ngspice_pick.log"), where, "ngspice_pick.log")
+    measured, _ = settle_runs(job, runs, where, corner, grid, th, models, simulate, "pick")
+    picked = slowest_sides(arc, list(measured.values()))
+    shown = "; ".join(when(dict(s)) for s in picked)
+    print(f"{where}: swept in the slowest side state of each edge: {shown}")
+    return picked
+
+
+def settle_arc(job: Job, runs: list, where: Path, corner: Corner, grid: Grid, th: dict,
+               models: Path, simulate=run_ngspice) -> tuple[ArcResult, list[int]]:
+    """An arc's result from its first ngspice run and the re-runs of what did not settle, with
+    the count of runs in each re-run."""
+    measured, counts = settle_runs(job, runs, where, corner, grid, th, models, simulate)
     return arc_tables(job, list(measured.values()), where, grid), counts
 
 
 def run_job(job: Job, meta: list, where: Path, corner: Corner, grid: Grid | None, th: dict,
             models: Path, simulate=run_ngspice):
-    """A written job run and measured in its folder: its result and the counts of its re-runs."""
-    ran(simulate(where, "deck.sp", "ngspice.log"), where, "ngspice.log")
+    """A job run and measured in its folder: its result and the counts of its re-runs. An arc
+    first picks its slowest side states, then sweeps the grid in them (deck.sp)."""
     if job.kind == "arc":
-        return settle_arc(job, meta, where, corner, grid, th, models, simulate)
+        sides = pick_sides(job, where, corner, grid, th, models, simulate)
+        text, runs = D.arc_deck(job.cell, job.arc, corner, grid, th, models,
+                                D.arc_runs(job.cell, job.arc, grid, th, sides=sides))
+        (where / "deck.sp").write_text(text)
+        ran(simulate(where, "deck.sp", "ngspice.log"), where, "ngspice.log")
+        return settle_arc(job, runs, where, corner, grid, th, models, simulate)
+    ran(simulate(where, "deck.sp", "ngspice.log"), where, "ngspice.log")
     if job.cell.clock is not None:
         # the operating point of each state, started where the transient left its nodes
         settled = settled_nodes(job.cell, len(meta), where)

@@ -61,6 +61,17 @@ def read_wave(path: Path, names: list[str], tstop_s: float | None = None) -> dic
     return cols
 
 
+def window(w: dict, run) -> dict[str, np.ndarray]:
+    """The rows of a wave from run.t_record_ns to run.tstop_ns: one half of a domino CLK pair's
+    file, or the whole file of any other run."""
+    t = w["time"]
+    keep = (t >= run.t_record_ns * 1e-9 * (1 - 1e-9)) & (t <= run.tstop_ns * 1e-9 * (1 + 1e-9))
+    if np.count_nonzero(keep) < 3:
+        raise RunError(f"{run.file}: fewer than 3 points from {run.t_record_ns:g} to "
+                       f"{run.tstop_ns:g} ns")
+    return {k: v[keep] for k, v in w.items()}
+
+
 def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, after: float = 0.0) -> float:
     """First time after `after` at which v crosses `level` going up (rising) or down."""
     s = (v >= level) if rising else (v <= level)
