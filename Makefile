@@ -57,12 +57,15 @@ verilog: $(LIBS)
 	$(ZEDRAIL) verilog --lib-dir build/lib --out build/verilog
 
 # doc/kit_comparison.md: each logic cell beside the kit's cell of the same function and drive, both
-# extracted with capacitances only (as signoff extracts a kit cell) and characterised here
+# extracted with capacitances only (as signoff extracts a kit cell) and characterised here. The
+# kit cells are listed once more in the recipe so that a logic cell with no kit cell stops the run
+# before the characterisation, since a failing $(shell) only leaves KIT_CELLS short.
 LOGIC_CELLS := $(shell $(ZEDRAIL) cells --logic)
-KIT_CELLS := $(LOGIC_CELLS:%=sky130_fd_sc_hd__%)
+KIT_CELLS := $(shell $(ZEDRAIL) cells --kit)
 compare: $(CELL_GDS)
-	signoff extract signoff/compare.toml $(LOGIC_CELLS) $(KIT_CELLS) --to build/compare/extracted \
-	  --out build/compare/extract_log
+	$(ZEDRAIL) cells --kit > /dev/null
+	signoff extract -j $(JOBS) signoff/compare.toml $(LOGIC_CELLS) $(KIT_CELLS) \
+	  --to build/compare/extracted --out build/compare/extract_log
 	$(ZEDRAIL) liberty -j $(JOBS) --netlists build/compare/extracted --work build/compare/char \
 	  --name compare --out build/compare $(LOGIC_CELLS) $(KIT_CELLS)
 	$(ZEDRAIL) compare $(LOGIC_CELLS) --netlists build/compare/extracted --libs build/compare \

@@ -34,21 +34,27 @@ First round (DR-1 to DR-11)
    * - DR-4
      - routed check cannot see every cell
      - ``tests/test_block.py``: the masters of the routed block's final DEF are exactly the library's
-       row cells (inv_1 360, as generated; tap_1 and fill_1 placed by the flow); a list with one
-       master fewer or one from elsewhere fails, naming it; a missing, garbled or miscounted DEF
-       fails with its reason. Every instance is dont_touch from the power-grid step on and the
-       repair steps are off (platform/zedrail12t/config.mk). signoff's routed check: every row cell
-       used as now drawn
-     - holds (pytest and signoff in ``make test``; clean-clone CI run of dca231a)
+       row cells (inv_1 381 and dr_and2_1 6, as generated; tap_1 and fill_1 placed by the flow); a
+       list with one master fewer or one from elsewhere fails, naming it; a missing, garbled or
+       miscounted DEF fails with its reason. Every instance is dont_touch from the power-grid step
+       on and the repair steps are off (platform/zedrail12t/config.mk). signoff's routed check:
+       every row cell used as now drawn
+     - holds (pytest and signoff in ``make test``; clean-clone CI run of dca231a). dr_and2_1
+       joined the block with its timing views: six stages on the clk port, rail to rail
+       (doc/test_block.md)
    * - DR-5
      - pin access grid does not survive placement
-     - ``tests/test_cells.py``: every signal pin of every cell the package draws (inv_1's A and Y
-       today) holds an mcon square on an li1 track crossing at sites 0, 1, 7, 30, rows 0, 1, 4, in
+     - ``tests/test_cells.py``: every signal pin of every cell the package draws (inv_1's and
+       dr_and2_1's) holds an mcon square on an li1 track crossing at sites 0, 1, 7, 30, rows 0, 1, 4, in
        N, FS, FN and S; ``tests/test_template.py``: a pin exactly round one crossing is reached in
        all four, the same pin one 5 nm grid step off is reached in none, and a pin on met1's 0.17 x
        grid is not reached
      - holds (pytest in ``make test``); tap_1 and fill_1 have no signal pins; a new cell is tested
-       without editing the test
+       without editing the test, and dr_and2_1's seven pins pass it. In the routed block its pins
+       cost the detailed router 31 iterations (2 before it joined): bF and bT sit inside the U of
+       aT's joining met1, aT inside aF's, and the router shorts aT to aF, bT to bF and yT to yF
+       until the last iterations (doc/test_block.md, make block at b682545-dirty). The drawing's
+       pin access is open: the joining met1 must leave room for a met1 escape from each pin
    * - DR-6
      - Icarus samples a precharged zero
      - the Icarus/ngspice comparison run; a test that a planted flipped LFSR bit is reported with
@@ -70,7 +76,14 @@ First round (DR-1 to DR-11)
        within 100
      - holds: one ngspice process an arc (models loaded once, every point in one session), one
        folder a job, ``-j`` by count; ``tests/test_char.py``: a plan of 100 jobs passes and one of
-       101 is refused. inv_1: 2 jobs a corner, 6 s a corner on 8 cores (CI run of 497c8e1)
+       101 is refused. inv_1: 2 jobs a corner, 6 s a corner on 8 cores (CI run of 497c8e1).
+       dr_and2_1: 9 jobs a corner, 392 runs. A CLK run times the evaluate and the precharge edge
+       in one transient, and an arc with several side states first runs each once at the middle
+       entry (a second, short ngspice process) and sweeps the grid in the slowest. Every deck sets
+       ``num_threads=1``: ngspice built with OpenMP runs two threads otherwise, whatever
+       OMP_NUM_THREADS says, and eight jobs at once ran five to six times slower each than one.
+       Both corners took 402 s on 6 processes, 191 s each, and 28.8 CPU-minutes
+       (``make lib JOBS=6`` on the tree of b682545 with dr_and2_1 off the awaiting list)
    * - DR-10
      - the macro transient does not fit as planned
      - shuttle.toml's bench minutes from a measured run; the acceptance run's time in the issue's
@@ -267,8 +280,8 @@ Third review (R-1 to R-12)
      - ``tests/test_awaiting.py`` fails on a cell of AWAITING_TIMING_VIEWS without its narrow
        pending rows and on such a row naming a cell that is not on the list; with dr_and2_1 drawn
        and listed, ``make`` and ``make test`` run and signoff ends OPEN on exactly those rows
-     - holds (the clean-clone CI runs in "CI time"); the list empties with dr_and2_1's timing
-       views (step 6a)
+     - holds (the clean-clone CI runs in "CI time"); the list is empty since dr_and2_1 has its
+       timing views, and the tests still hold it to the pending rows for the next cell
    * - R-8
      - schematic benches cannot run in the kind-cells configuration
      - signoff/schematics.toml (kind models, the CDL as schematic, ``no_liberty``) runs

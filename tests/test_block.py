@@ -320,12 +320,12 @@ def test_routed_block_masters_are_exactly_the_row_cells():
         assert masters[cell] == sum(1 for c, _ in generated if c == cell)
 
 
-@pytest.mark.parametrize("found, message", [
-    ({"inv_1": 1, "tap_1": 1}, "missing fill_1; not row cells none"),
-    ({"inv_1": 1, "tap_1": 1, "fill_1": 1, "sky130_fd_sc_hd__buf_4": 1},
-     "missing none; not row cells sky130_fd_sc_hd__buf_4"),
+@pytest.mark.parametrize("drop, add, message", [
+    ("fill_1", None, "missing fill_1; not row cells none"),
+    (None, "sky130_fd_sc_hd__buf_4", "missing none; not row cells sky130_fd_sc_hd__buf_4"),
 ])
-def test_one_master_more_or_fewer_fails(found, message):
+def test_one_master_more_or_fewer_fails(drop, add, message):
+    found = {c: 1 for c in B.ROW_CELLS if c != drop} | ({add: 1} if add else {})
     with pytest.raises(B.BlockError, match=message):
         B.check_masters(found, B.ROW_CELLS)
 

@@ -4,8 +4,9 @@ What signoff's arcs check does not re-simulate to our definition is compared her
 internal energy (against the supply charge of a plain ngspice deck, split into the load's C x V^2
 and the device charge), leakage (against a DC operating point per state), the Verilog delays
 (against the Liberty entry they are), max_capacitance and max_transition (against their
-definition), and the grid and thresholds (against the kit's Liberty). Needs the extracted netlist
-(`make extract`); without it the tests fail.
+definition), and the grid and thresholds (against the kit's Liberty). dr_and2_1's CLK arc is
+checked whole in one deck (delays and the energy of an evaluate and precharge cycle), with two of
+its leakage states. Needs the extracted netlists (`make extract`); without them the tests fail.
 """
 
 import os
@@ -17,10 +18,13 @@ import numpy as np
 import pytest
 
 from zedrail import template as T
+from zedrail.cells import GENERATORS
 from zedrail.char import corners as C
 from zedrail.char import kitlib as K
 from zedrail.char import libwrite as W
 from zedrail.char import verilog as V
+from zedrail.char.cellspec import dynamic_of
+from zedrail.char.cellspec import subckt_ports
 from zedrail.char.kitlib import plain
 from zedrail.char.limits import output_limits
 
@@ -53,6 +57,9 @@ def tt_lib():
 
 
 def ngspice(deck: str, where: Path) -> str:
+    # ngspice built with OpenMP runs 2 threads unless told otherwise in its .spiceinit; the
+    # environment variable alone does not do it
+    (where / ".spiceinit").write_text("set num_threads=1\n")
     (where / "t.sp").write_text(deck)
     env = {**os.environ, "OMP_NUM_THREADS": "1"}
     r = subprocess.run(["ngspice", "-b", "t.sp"], cwd=where, env=env, capture_output=True,
@@ -152,10 +159,11 @@ def test_verilog_delays_are_the_tt_table_entry(tt_lib):
 
 
 def test_verilog_is_what_the_generator_writes(tt_lib, tmp_path):
-    for c in ("inv_1", "tap_1", "fill_1"):
+    for c in GENERATORS:
         src = ROOT / "cells" / c / f"{c}.v"
         arcs = V.delays(committed(), c)
-        assert V.with_delays(src.read_text(), arcs, committed().stem) == src.read_text()
+        clock, _ = dynamic_of(c)
+        assert V.with_delays(src.read_text(), arcs, committed().stem, clock) == src.read_text()
 
 
 @pytest.mark.parametrize("corner", C.corners(ROOT / "signoff/zedrail.limits.toml"),
@@ -226,3 +234,148 @@ def test_opensta_reports_power_from_the_committed_liberty(tmp_path):
                                            text[text.index("cell (\"inv_1\")"):])]
     assert len(states) == 2
     assert leak_w == pytest.approx(1e-9 * sum(states) / 2, rel=0.01)
+
+
+# DOMINO CELL
+
+DOMINO = ROOT / "build/extracted/dr_and2_1.spice"
+
+
+@pytest.fixture(scope="module")
+def domino():
+    assert DOMINO.is_file(), f"no {DOMINO}: run `make extract` first"
+    return DOMINO
+
+
+@pytest.fixture(scope="module")
+def dr_and2(tt_lib):
+    return cell(tt_lib, "dr_and2_1")
+
+
+def related(groups, pin_name):
+    return [g for g in groups if plain(g["related_pin"]) == pin_name][0]
+
+
+def domino_head(title: str, netlist: Path, levels: dict[str, int]) -> str:
+    """Deck head of dr_and2_1 at tt: its supplies, and each input in `levels` held at 0 or VDD."""
+    vdd = TT.vdd
+    ports = subckt_ports(netlist, "dr_and2_1")
+    lines = [f"* {title}", f'.lib "{C.model_library(ROOT / "signoff/zedrail.limits.toml")}" tt',
+             f'.include "{netlist}"', f".temp {TT.temp}", f"xdut {' '.join(ports)} dr_and2_1",
+             f"v_vpwr vpwr 0 {vdd}", f"v_vpb vpb 0 {vdd}", "v_vgnd vgnd 0 0", "v_vnb vnb 0 0"]
+    lines += [f"v_{p} {p} 0 {vdd * v}" for p, v in levels.items()]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def clock_cycle(domino, tt_lib, dr_and2, tmp_path_factory):
+    """One evaluate/precharge cycle of CLK->yT at VERILOG_DELAY_ENTRY in a plain deck: delays by
+    .meas trig/targ, supply charge by .meas integ over each half and the whole cycle."""
+    i, j = T.VERILOG_DELAY_ENTRY
+    rise = related(pin(dr_and2, "yT").get_groups("timing"), "CLK").get_group("cell_rise")
+    slew = float(rise.get_array("index_1").ravel()[i])
+    load = float(rise.get_array("index_2").ravel()[j])
+    vdd = TT.vdd
+
+    # the ramp's 20-80% time is the slew; each half lasts the characteriser's window
+    span = (float(tt_lib["slew_upper_threshold_pct_rise"]) -
+            float(tt_lib["slew_lower_threshold_pct_rise"])) / 100
+    ramp = slew / span / float(tt_lib["slew_derate_from_library"])
+    t0 = T.CHAR_T0_NS
+    half = t0 + ramp + T.CHAR_SETTLE_NS + T.CHAR_SETTLE_NS_PER_PF * load
+    stop = 2 * half
+    v_in = vdd * float(tt_lib["input_threshold_pct_rise"]) / 100
+    v_out = vdd * float(tt_lib["output_threshold_pct_rise"]) / 100
+
+    # CLK rises at t0 and falls at half + t0, side inputs valid (aT, bT) throughout
+    deck = domino_head("dr_and2_1 CLK->yT evaluate and precharge", domino,
+                       {"aF": 0, "aT": 1, "bF": 0, "bT": 1})
+    deck += (f"v_clk clk 0 pwl(0 0 {t0}n 0 {t0 + ramp}n {vdd} {half + t0}n {vdd} "
+             f"{half + t0 + ramp}n 0)\nc_yt yt 0 {load}p\nc_yf yf 0 {load}p\n.tran 1p {stop}n\n"
+             f".meas tran d_rise trig v(clk) val={v_in} rise=1 targ v(yt) val={v_out} rise=1\n"
+             f".meas tran d_fall trig v(clk) val={v_in} fall=1 targ v(yt) val={v_out} fall=1\n"
+             f".meas tran yt_high find v(yt) at={half}n\n"
+             f".meas tran yt_end find v(yt) at={stop}n\n")
+    windows = {"rise": (0, half), "fall": (half, stop), "cycle": (0, stop)}
+    for name, (a, b) in windows.items():
+        for s in ("vpwr", "vpb"):
+            deck += f".meas tran q_{s}_{name} integ i(v_{s}) from={a}n to={b}n\n"
+    deck += ".end\n"
+
+    names = ["d_rise", "d_fall", "yt_high", "yt_end"] + \
+        [f"q_{s}_{n}" for n in windows for s in ("vpwr", "vpb")]
+    got = values(ngspice(deck, tmp_path_factory.mktemp("clock_cycle")), names)
+    settled = T.CHAR_SETTLED * vdd
+    assert abs(got["yt_high"] - vdd) < settled and abs(got["yt_end"]) < settled
+    charge = {n: -(got[f"q_vpwr_{n}"] + got[f"q_vpb_{n}"]) for n in windows}
+    return {"load": load, "half": half, "delay": got, "charge": charge}
+
+
+def test_clock_delays_against_a_second_simulation(dr_and2, clock_cycle):
+    i, j = T.VERILOG_DELAY_ENTRY
+    tg = related(pin(dr_and2, "yT").get_groups("timing"), "CLK")
+    rise = float(tg.get_group("cell_rise").get_array("values")[i, j])
+    fall = float(tg.get_group("cell_fall").get_array("values")[i, j])
+    d_rise = clock_cycle["delay"]["d_rise"] * 1e9
+    d_fall = clock_cycle["delay"]["d_fall"] * 1e9
+    assert rise == pytest.approx(d_rise, rel=0.02)
+    assert fall == pytest.approx(d_fall, rel=0.02)
+    assert rise != pytest.approx(d_fall, rel=0.02)               # a swapped edge would fail
+    assert fall != pytest.approx(d_rise, rel=0.02)
+
+
+def test_clock_cycle_energy_against_supply_charge(dr_and2, clock_cycle):
+    i, j = T.VERILOG_DELAY_ENTRY
+    ip = related(pin(dr_and2, "yT").get_groups("internal_power"), "CLK")
+    lib_rise = float(ip.get_group("rise_power").get_array("values")[i, j])
+    lib_fall = float(ip.get_group("fall_power").get_array("values")[i, j])
+    vdd = TT.vdd
+    load_pj = clock_cycle["load"] * vdd ** 2                     # C_L x VDD^2, pF x V^2 = pJ
+    half_s = clock_cycle["half"] * 1e-9
+
+    # The static power is taken as the cell's largest leakage state over every window; it is
+    # about a millionth of a window's energy, so which state rests in which half does not matter.
+    static_w = max(float(g["value"]) for g in dr_and2.get_groups("leakage_power")) * 1e-9
+
+    def energy_pj(window: str, length_s: float) -> float:
+        return (clock_cycle["charge"][window] * vdd - static_w * length_s) * 1e12
+
+    cycle = energy_pj("cycle", 2 * half_s)
+    assert lib_rise + lib_fall + load_pj == pytest.approx(cycle, rel=0.03)
+
+    # each half on its own: the load's C_L x VDD^2 is drawn while yT rises
+    assert lib_rise == pytest.approx(energy_pj("rise", half_s) - load_pj, rel=0.03)
+    assert lib_fall == pytest.approx(energy_pj("fall", half_s), rel=0.03)
+    assert lib_rise != pytest.approx(lib_fall, rel=0.5)          # a swapped edge would fail
+
+
+# With CLK high the rail that does not evaluate holds its dynamic node in a latch of keeper and
+# output inverter, and an operating point started from a guess can settle on the latch's midpoint
+# (every internal node guessed at VDD puts state aT = bF = 1 there, at some 11 uW). So that rail's
+# dynamic node and output are set where the evaluation leaves them, the node high and the output low.
+LEAKAGE_STATES = [("!CLK&!aF&!aT&!bF&!bT", {}),
+                  ("CLK&!aF&aT&!bF&bT", {"xdut.df": 1, "yf": 0}),
+                  ("CLK&!aF&aT&bF&!bT", {"xdut.dt": 1, "yt": 0})]
+
+
+@pytest.mark.parametrize("when, nodeset", LEAKAGE_STATES,
+                         ids=["precharged", "evaluated_T", "evaluated_F"])
+def test_domino_leakage_against_an_operating_point(domino, dr_and2, tmp_path, when, nodeset):
+    vdd = TT.vdd
+    levels = {t.lstrip("!"): int(not t.startswith("!")) for t in when.split("&")}
+    deck = domino_head(f"dr_and2_1 leakage, {when}", domino, levels)
+    deck += f".option gmin={T.CHAR_LEAKAGE_GMIN:g}\n"
+    deck += "".join(f".nodeset v({n})={vdd * v}\n" for n, v in nodeset.items())
+    volts = {"v_vpwr": vdd, "v_vpb": vdd} | {f"v_{p.lower()}": vdd * v for p, v in levels.items()}
+    probes = [f"i({s})" for s in volts] + [f"v({n})" for n in nodeset]
+    deck += f".control\nop\nprint {' '.join(probes)}\nquit\n.endc\n.end\n"
+    got = values(ngspice(deck, tmp_path), probes)
+
+    # every source's power: supplies at VDD, each input at its level; nW
+    p_nw = -sum(v * got[f"i({s})"] for s, v in volts.items()) * 1e9
+    for n, v in nodeset.items():                                 # the latch held
+        assert got[f"v({n})"] == pytest.approx(vdd * v, abs=T.CHAR_SETTLED * vdd)
+    lk = {plain(g["when"]): float(g["value"]) for g in dr_and2.get_groups("leakage_power")}
+    assert lk[when] == pytest.approx(p_nw, rel=0.01)
+    other = [w for w, _ in LEAKAGE_STATES if w != when][0]
+    assert lk[other] != pytest.approx(p_nw, rel=0.2)             # states not swapped

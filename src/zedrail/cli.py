@@ -4,12 +4,14 @@
     zedrail lef [CELL ...]      LEF from build/gds and cells/<cell>/<cell>.cdl into the view tree
                                 --out (cells/<cell>/<cell>.lef and lef/zr12t.lef below it)
     zedrail cells               the cell names, one a line (--timed: those with timing views;
-                                --logic: those with outputs and timing views)
+                                --logic: those with outputs and timing views; --kit: the kit
+                                cells those are compared with)
     zedrail liberty [--corner C] [-j N] [CELL ...]
                                 Liberty of each corner from ngspice runs on build/extracted/CELL.spice
                                 to --out (build/lib); kit cells (sky130_fd_sc_hd__*) too, by name
-    zedrail compare CELL ...    our cells beside the kit's at the middle grid entry of every corner,
-                                both characterised from netlists extracted the same way (Markdown)
+    zedrail compare CELL ...    our cells beside their kit cells at the middle grid entry of every
+                                corner, both characterised from netlists extracted the same way
+                                (Markdown)
     zedrail verilog [CELL ...]  each cell's Verilog with specify delays from the tt Liberty in
                                 --lib-dir (lib), to --out (build/verilog)
     zedrail platform            the ORFS platform's generated files, to --out
@@ -33,7 +35,7 @@ import os
 import sys
 from pathlib import Path
 
-from zedrail.cells import AWAITING_TIMING_VIEWS, FUNCTIONS, GENERATORS, write_gds
+from zedrail.cells import AWAITING_TIMING_VIEWS, FUNCTIONS, GENERATORS, kit_twin, write_gds
 from zedrail.views import cell_view, site_lef_file
 from zedrail.views.lef import site_lef, write_lef
 
@@ -52,6 +54,8 @@ def main(argv=None) -> int:
     cs.add_argument("--timed", action="store_true",
                     help="only the cells with timing views (Liberty, Verilog delays)")
     cs.add_argument("--logic", action="store_true", help="only the timed cells with outputs")
+    cs.add_argument("--kit", action="store_true",
+                    help="the kit cell each logic cell is compared with (zedrail.cells.KIT_TWINS)")
     lb = sub.add_parser("liberty", help="characterise cells into one Liberty file a corner")
     lb.add_argument("cells", nargs="*")
     lb.add_argument("--corner", action="append", help="a corner of the configuration (default all)")
@@ -67,7 +71,7 @@ def main(argv=None) -> int:
     vg.add_argument("--lib-dir", default="lib", help="folder of the tt Liberty (default lib)")
     vg.add_argument("--out", default="build/verilog")
     cp = sub.add_parser("compare", help="our cells beside the kit's at the middle grid entry (Markdown)")
-    cp.add_argument("cells", nargs="+", help="our cells, each beside sky130_fd_sc_hd__CELL")
+    cp.add_argument("cells", nargs="+", help="our cells, each beside its kit cell (cells --kit)")
     cp.add_argument("--netlists", required=True, help="folder of both sides' extracted netlists")
     cp.add_argument("--libs", required=True, help="folder of the Liberty of both sides, a corner a file")
     cp.add_argument("--name", required=True, help="that Liberty's base name")
@@ -130,8 +134,16 @@ def main(argv=None) -> int:
             return 1
         return 0
     if args.step == "cells":
-        cells = timed_cells() if args.timed or args.logic else list(GENERATORS)
-        print("\n".join(c for c in cells if not args.logic or FUNCTIONS[c]))
+        logic = args.logic or args.kit
+        cells = timed_cells() if args.timed or logic else list(GENERATORS)
+        cells = [c for c in cells if not logic or FUNCTIONS[c]]
+        if args.kit:
+            try:
+                cells = list(dict.fromkeys(kit_twin(c) for c in cells))
+            except ValueError as e:
+                print(f"zedrail cells: {e}", file=sys.stderr)
+                return 1
+        print("\n".join(cells))
         return 0
     if args.step == "liberty":
         return liberty(args)

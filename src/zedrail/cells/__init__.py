@@ -22,10 +22,19 @@ GENERATORS = {
 }
 
 # drawn, but no Liberty or Verilog delays yet, so liberty, verilog and the test block skip them
-AWAITING_TIMING_VIEWS = ("dr_and2_1",)
+AWAITING_TIMING_VIEWS = ()
 
 # Liberty function of each output; physical cells (tap, fill) have none and no arcs.
 FUNCTIONS = {**INV_FUNCTIONS, **DR_AND2_FUNCTIONS, "tap_1": {}, "fill_1": {}}
+
+# kit cell of the same function and drive that each logic cell is compared with (make compare)
+KIT_TWINS = {"inv_1": "sky130_fd_sc_hd__inv_1", "dr_and2_1": "sky130_fd_sc_hd__and2_1"}
+
+
+def kit_twin(name: str) -> str:
+    if name not in KIT_TWINS:
+        raise ValueError(f"{name} has no kit cell to be compared with (zedrail.cells.KIT_TWINS)")
+    return KIT_TWINS[name]
 
 
 def draw(name: str) -> db.Layout:

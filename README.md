@@ -7,9 +7,10 @@ partial-DDL designs), and builds a shuttle macro to bring them up in silicon.
 So far the library holds the template, our own PCells, `inv_1`, `tap_1` and `fill_1`, their LEF,
 Liberty at tt and ss from our own characteriser, an ORFS platform (`platform/zedrail12t`) and a
 routed test block of every row cell. `dr_and2_1` is drawn (`doc/dr_and2_1_layout.md`) on the
-circuit its study chose (`doc/dr_and2_1_study.md`), and its dynamic margins are signed off on its
-extracted netlist; its timing views come next. Everything not built yet is a row of
-`signoff/pending`, which `make test` prints.
+circuit its study chose (`doc/dr_and2_1_study.md`); its dynamic margins are signed off on its
+extracted netlist, it has Liberty and a Verilog model with precharge and evaluate paths, it routes
+in the test block, and `doc/kit_comparison.md` sets it beside the kit's and2_1. Everything not
+built yet is a row of `signoff/pending`, which `make test` prints.
 
 ## On a fresh machine
 
