@@ -14,7 +14,6 @@ from zedrail.char.cellspec import dynamic_of
 from zedrail.views.cdl import read_cdl
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases" / "verilog"
 CONFIG = ROOT / "signoff/zedrail.toml"
 LIB = "synthetic__tt_025C_1v80"
 
@@ -174,18 +173,31 @@ def test_the_domino_cells_include_dr_and2_1():
     assert "dr_and2_1" in domino_cells() and outputs("dr_and2_1") == ["yF", "yT"]
 
 
-@pytest.mark.parametrize("case,missing", [
-    ("dr_and2_1_no_precharge.v", ["yF", "yT"]),
-    ("dr_and2_1_yF_precharge_only.v", ["yT"]),
-    ("dr_and2_1_precharge_from_aT.v", ["yF", "yT"]),
-])
-def test_a_model_without_a_precharge_path_is_caught(case, missing):
-    assert V.missing_precharge((CASES / case).read_text(), ["yF", "yT"], "CLK") == missing
+def committed_model() -> str:
+    return (ROOT / "cells/dr_and2_1/dr_and2_1.v").read_text()
+
+
+def without(model: str, marker: str) -> str:
+    return "".join(ln for ln in model.splitlines(keepends=True) if marker not in ln)
+
+
+# the committed model with one kind of precharge path taken out or moved to aT
+@pytest.mark.parametrize("edit,missing", [
+    (lambda m: without(m, "(negedge CLK =>"), ["yF", "yT"]),
+    (lambda m: without(m, "(negedge CLK => (yT"), ["yT"]),
+    (lambda m: m.replace("(negedge CLK => (yT +: CLK))", "(negedge aT => (yT +: aT))")
+     .replace("(negedge CLK => (yF +: CLK))", "(negedge aT => (yF +: aT))"), ["yF", "yT"]),
+], ids=["no_precharge", "yF_precharge_only", "precharge_from_aT"])
+def test_a_model_without_a_precharge_path_is_caught(edit, missing):
+    model = committed_model()
+    assert V.missing_precharge(model, ["yF", "yT"], "CLK") == []
+    assert V.missing_precharge(edit(model), ["yF", "yT"], "CLK") == missing
 
 
 def test_an_unreadable_specify_statement_is_refused():
+    cut = re.sub(r"(\(negedge CLK => \(yT \+: CLK\)\)).*", r"\1", committed_model())
     with pytest.raises(ValueError, match="cannot read the specify statement"):
-        V.specify_paths((CASES / "dr_and2_1_garbled_specify.v").read_text())
+        V.specify_paths(cut)
     with pytest.raises(ValueError, match="specify without endspecify"):
         V.specify_paths("module m;\n  specify\n    (A => Y) = 0.1;\n")
 
