@@ -82,8 +82,9 @@ First round (DR-1 to DR-11)
        entry (a second, short ngspice process) and sweeps the grid in the slowest. Every deck sets
        ``num_threads=1``: ngspice built with OpenMP runs two threads otherwise, whatever
        OMP_NUM_THREADS says, and eight jobs at once ran five to six times slower each than one.
-       Both corners took 402 s on 6 processes, 191 s each, and 28.8 CPU-minutes
-       (``make lib JOBS=6`` on the tree of b682545 with dr_and2_1 off the awaiting list)
+       A corner of the library took 123 s (tt) and 130 s (ss) on 8 cores and 411 s and 462 s
+       under ``taskset -c 0,1`` (the clean-clone CI runs of dcb95cb and d998a4f in "CI time";
+       inv_1's 2 jobs a corner are among them)
    * - DR-10
      - the macro transient does not fit as planned
      - shuttle.toml's bench minutes from a measured run; the acceptance run's time in the issue's
@@ -323,6 +324,16 @@ CI time (DR-8, P-13)
      - cores
      - ``.ci/run`` wall time
      - budget
+   * - ``.ci/run`` on a clean clone of commit dcb95cb with the shared copy beside it, empty HOME
+       (dr_and2_1's timing views: its characterisation at both corners in make, and the routed
+       block with six dr_and2_1)
+     - 8
+     - 1089 s (make 520 s, make test 558 s)
+     - 20 min
+   * - the same under ``taskset -c 0,1``, of commit d998a4f (one test file's cases rewritten)
+     - 2
+     - 2381 s (make 1391 s, make test 981 s)
+     - 60 min
    * - ``.ci/run`` on a clean clone of commit 7f36ddf with the shared copy beside it, empty HOME
        (dr_and2_1 drawn: its margins, faults and the benches' tests on its extracted netlist)
      - 8
@@ -397,7 +408,12 @@ signoff/schematics.toml's spec and faults checks 30 s and 45 s on 8 cores, 27 s 
 the domino benches simulate dr_and2_1's extracted netlist: pytest took 257 s on 8 cores and 479 s
 on 2 (most of it the benches' tests, each run on the "rc" netlist), and signoff's spec and faults
 checks 121 s and 168 s on 8 cores, 150 s and 231 s on 2; the faults check now plants the
-keeper cut and the rail swap in the drawing.
+keeper cut and the rail swap in the drawing. From dcb95cb on, make characterises dr_and2_1 at both
+corners (253 s of the 520 s of make on 8 cores, 873 s of 1391 s on 2) and routes it in the block
+(the flow 222 s on 8 cores, 472 s on 2, most of it the detailed router's 31 iterations). The
+8-core run is within 10% of its 20 minutes, so the next domino cell needs its time found first:
+the router's passes at dr_and2_1's pins (DR-5) and the unrecorded settling before each input
+edge are the two largest parts that do no measuring.
 
 Cases from the second reading
 -----------------------------
