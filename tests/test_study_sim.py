@@ -64,8 +64,10 @@ def results():
         for cd in (0.0, DROOP_CD):
             edits = [f"couple f dT {cc}"] + ([f"cap dT {cd}"] if cd else [])
             jobs[("ratio", cc, cd)] = ("margins:sharing", TT, edits, f"ratio_{cc:g}_{cd:g}")
+    # hold benches first: their 10 ms windows make them the longest (up to about 130 s each)
+    order = sorted(jobs, key=lambda k: not jobs[k][0].startswith("margins:hold"))
     with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
-        futures = {k: pool.submit(run_case, *args) for k, args in jobs.items()}
+        futures = {k: pool.submit(run_case, *jobs[k]) for k in order}
         return {k: f.result() for k, f in futures.items()}
 
 

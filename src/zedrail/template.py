@@ -173,6 +173,10 @@ CHAR_T0_NS = 0.05
 # the run allows 60. A run whose output ends more than CHAR_SETTLED x VDD from its rail is refused,
 # never measured.
 CHAR_SETTLE_NS = 2.0
+# A domino input's run also waits CHAR_SETTLE_NS after CLK rises before its recorded window opens:
+# the keeper restores the dynamic node after the side input's charge sharing only slowly. At tt,
+# waiting 0.5 ns left dr_and2_1's input-arc energy at the slowest slew about 4% high, and 4 ns
+# moved it by no more than 0.1% below the largest load (runs of the characteriser outside CI).
 CHAR_SETTLE_NS_PER_PF = 60.0
 CHAR_SETTLED = 0.01
 # A run that has not settled runs again, in a further ngspice process of its job, its settling time
