@@ -411,9 +411,11 @@ checks 121 s and 168 s on 8 cores, 150 s and 231 s on 2; the faults check now pl
 keeper cut and the rail swap in the drawing. From dcb95cb on, make characterises dr_and2_1 at both
 corners (253 s of the 520 s of make on 8 cores, 873 s of 1391 s on 2) and routes it in the block
 (the flow 222 s on 8 cores, 472 s on 2, most of it the detailed router's 31 iterations). The
-8-core run is within 10% of its 20 minutes, so the next domino cell needs its time found first:
-the router's passes at dr_and2_1's pins (DR-5) and the unrecorded settling before each input
-edge are the two largest parts that do no measuring.
+8-core run is within 10% of its 20 minutes, so the next domino cell needs its time found first.
+The router's passes at dr_and2_1's pins (DR-5) are the largest part that does no measuring. The
+settling before each input edge is not: 0.5 ns instead of 2 left the input arcs' energy 4% high
+(the template says where). One pool for both corners' jobs, tried, was no faster on 8 cores
+(285 s against 253 s of two pools), so the corners still run one after the other.
 
 Cases from the second reading
 -----------------------------
