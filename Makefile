@@ -7,6 +7,12 @@ ZEDRAIL := $(PYTHON) -m zedrail.cli
 SIGNOFF_CONFIG := signoff/zedrail.toml
 # ngspice processes at once for the characteriser (one thread each)
 JOBS ?= $(shell nproc)
+# Two recipes at once, so that the characterisation and the block's flow, which share no file, run
+# side by side; the flow alone left most cores idle in its detailed router's later passes.
+# pytest and the sign-off run stay one after the other, because signoff's faults copy the tree
+# that pytest writes into.
+MAKEFLAGS += --jobs=2
+.NOTPARALLEL: test
 
 CELLS := $(shell $(ZEDRAIL) cells)
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
