@@ -420,3 +420,41 @@ def test_an_outer_junction_is_what_magic_extracts():
     """inv_1's nfet (W 0.65) drain, an outer contacted region: Magic's extraction of the drawn cell
     writes ad=0.17225 pd=1.83, that is 0.65 x 0.265 and 2 x (0.265 + 0.65), gate edge included."""
     assert junction(0.65, "oc") == pytest.approx((0.17225, 1.83))
+
+
+# ---- the margins command's parts ----
+
+class PartBench:
+    """Stands in for Bench: each part gives one figure named after itself and its folder."""
+    opened = []
+
+    def __init__(self, cell, netlist, setup, folder, edits):
+        self.folder = folder
+        PartBench.opened.append(folder.name)
+
+    def keeper_trip(self):
+        return {"keeper_trip_pct": 40.0, "keeper_folder": self.folder.name}
+
+    def charge_sharing(self):
+        return {"cs_droop_pct": 1.0, "sharing_folder": self.folder.name}
+
+    def hold(self):
+        raise StudyError("hold: the node fell")
+
+    def close(self):
+        pass
+
+
+def test_margin_parts_run_in_folders_of_their_own_and_their_figures_join(monkeypatch, tmp_path):
+    from zedrail.study import run
+    monkeypatch.setattr(run, "Bench", PartBench)
+    PartBench.opened = []
+    got = run.margins("dr_and2_1", Path("n.spice"), None, tmp_path, (), ("sharing", "keeper"))
+    assert list(got) == ["keeper_trip_pct", "keeper_folder", "cs_droop_pct", "sharing_folder"]
+    assert (got["keeper_folder"], got["sharing_folder"]) == ("keeper", "sharing")
+    assert sorted(PartBench.opened) == ["keeper", "sharing"]
+    # one part's failure is the command's
+    with pytest.raises(StudyError, match="the node fell"):
+        run.margins("dr_and2_1", Path("n.spice"), None, tmp_path)
+    with pytest.raises(StudyError, match="no margin part leak"):
+        run.margins("dr_and2_1", Path("n.spice"), None, tmp_path, (), ("leak",))

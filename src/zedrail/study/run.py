@@ -7,6 +7,7 @@ on a line of its own starting with '#'.
 """
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from zedrail.study.bench import Bench, dual_rail
@@ -14,6 +15,7 @@ from zedrail.study.netlist import StudyError
 from zedrail.study.sim import Setup, setup_for, setup_from_env
 
 MARGIN_PARTS = ("keeper", "sharing", "hold")
+MARGIN_RUNNERS = {"keeper": "keeper_trip", "sharing": "charge_sharing", "hold": "hold"}
 
 
 def bench_inputs(cell: str, netlist: str | None, corner: str | None, folder: str | None,
@@ -34,17 +36,21 @@ def margins(cell: str, netlist: Path, setup: Setup, folder: Path, edits=(),
     if unknown:
         raise StudyError(f"no margin part {', '.join(sorted(unknown))}; parts: "
                          f"{', '.join(MARGIN_PARTS)}")
-    bench = Bench(dual_rail(cell), netlist, setup, folder, edits)
+    # each part in a session and folder of its own, at once where the cores allow: the hold
+    # part's 10 ms windows take about as long as the other two together
+    def run_part(name: str) -> dict:
+        bench = Bench(dual_rail(cell), netlist, setup, folder / name, edits)
+        try:
+            return getattr(bench, MARGIN_RUNNERS[name])()
+        finally:
+            bench.close()
+
+    chosen = [p for p in MARGIN_PARTS if p in parts]
+    with ThreadPoolExecutor(max(1, min(len(chosen), len(os.sched_getaffinity(0))))) as pool:
+        done = list(pool.map(run_part, chosen))
     figures = {}
-    try:
-        if "keeper" in parts:
-            figures.update(bench.keeper_trip())
-        if "sharing" in parts:
-            figures.update(bench.charge_sharing())
-        if "hold" in parts:
-            figures.update(bench.hold())
-    finally:
-        bench.close()
+    for part in done:
+        figures.update(part)
     return figures
 
 
