@@ -324,6 +324,23 @@ CI time (DR-8, P-13)
      - cores
      - ``.ci/run`` wall time
      - budget
+   * - ``.ci/run`` on a clean clone of commit 4ff139d with the shared copy beside it, empty HOME
+       (make runs two recipes at once; the margins command runs its three parts at once)
+     - 8
+     - 1000 s (make 481 s, make test 508 s)
+     - 20 min
+   * - the same, of commit ea23d3b (two recipes at once in make only)
+     - 8
+     - 1168 s (make 517 s, make test 641 s)
+     - 20 min
+   * - the same, of commit 1248a70 (one recipe at a time): past its budget
+     - 8
+     - 1215 s (make 600 s, make test 603 s)
+     - 20 min
+   * - the same, of commit e2e690d
+     - 8
+     - 1185 s (make 544 s, make test 632 s)
+     - 20 min
    * - ``.ci/run`` on a clean clone of commit dcb95cb with the shared copy beside it, empty HOME
        (dr_and2_1's timing views: its characterisation at both corners in make, and the routed
        block with six dr_and2_1)
@@ -411,11 +428,15 @@ checks 121 s and 168 s on 8 cores, 150 s and 231 s on 2; the faults check now pl
 keeper cut and the rail swap in the drawing. From dcb95cb on, make characterises dr_and2_1 at both
 corners (253 s of the 520 s of make on 8 cores, 873 s of 1391 s on 2) and routes it in the block
 (the flow 222 s on 8 cores, 472 s on 2, most of it the detailed router's 31 iterations). The
-8-core run is within 10% of its 20 minutes, so the next domino cell needs its time found first.
-The router's passes at dr_and2_1's pins (DR-5) are the largest part that does no measuring. The
-settling before each input edge is not: 0.5 ns instead of 2 left the input arcs' energy 4% high
-(the template says where). One pool for both corners' jobs, tried, was no faster on 8 cores
-(285 s against 253 s of two pools), so the corners still run one after the other.
+8-core runs took 1089 s to 1215 s, the last past its 20 minutes: the same commit's parts varied
+by up to a minute between runs (characterisation 253 s to 330 s). Two changes brought it to
+1000 s at 4ff139d: make runs two recipes at once, so that the characterisation and the block's
+flow overlap, and the margins command, which signoff's spec check and the keeper-cut fault run at
+both corners, runs its three parts at once (spec 128 s to 79 s, faults 168 s to 135 s). Tried and
+not kept: a shorter settling before each input edge (0.5 ns instead of 2 left the input arcs'
+energy 4% high; the template says where), and one pool for both corners' jobs (285 s against
+253 s for two pools). The next domino cell needs its time found first; the router's passes at
+dr_and2_1's pins (DR-5) are the largest part left that does no measuring.
 
 Cases from the second reading
 -----------------------------
