@@ -589,12 +589,15 @@ def test_runs_of_chosen_side_states_and_entries():
     assert len(one) == 4 and {r.side for r in one} == {arc.side_states[1]}
 
 
-def test_domino_deck_drives_the_clock_through_precharge_and_evaluation():
-    grid = Grid((0.01, 0.1), (0.001, 0.1))
+def domino_deck(related: str, pin: str) -> tuple[str, list]:
     cell = domino()
-    arc = [a for a in cell.arcs() if (a.related, a.pin) == ("aT", "yT")][0]
-    corner = C.Corner("tt_025C_1v80", "tt", 1.8, 25)
-    text, runs = D.arc_deck(cell, arc, corner, grid, TH, C.model_library(LIMITS))
+    arc = [a for a in cell.arcs() if (a.related, a.pin) == (related, pin)][0]
+    return D.arc_deck(cell, arc, C.Corner("tt_025C_1v80", "tt", 1.8, 25),
+                      Grid((0.01, 0.1), (0.001, 0.1)), TH, C.model_library(LIMITS))
+
+
+def test_domino_deck_drives_the_clock_through_precharge_and_evaluation():
+    text, runs = domino_deck("aT", "yT")
     assert "v_CLK CLK 0 pwl(0 {vc0} {t0} {vc0} {t0+te} {vc1} {tb} {vc1}" in text
     assert "v_aT aT 0 pwl(0 {vi0} {tb} {vi0} {tb+tr/" in text
     assert "alterparam s_CLK" not in text and "v_CLK CLK 0 {s_CLK" not in text
@@ -605,11 +608,7 @@ def test_domino_deck_drives_the_clock_through_precharge_and_evaluation():
 
 
 def test_domino_clock_deck_rises_then_falls_at_the_run_slew():
-    grid = Grid((0.01, 0.1), (0.001, 0.1))
-    cell = domino()
-    arc = [a for a in cell.arcs() if (a.related, a.pin) == ("CLK", "yT")][0]
-    corner = C.Corner("tt_025C_1v80", "tt", 1.8, 25)
-    text, runs = D.arc_deck(cell, arc, corner, grid, TH, C.model_library(LIMITS))
+    text, runs = domino_deck("CLK", "yT")
     last = runs[-1]                                          # slew 0.1, load 0.1
     block = text[text.rindex("alterparam tr="):]
     assert f"alterparam te={D.ramp_ns(0.1, TH) * 1e-9:.6e}" in block
