@@ -329,6 +329,10 @@ CI time (DR-8, P-13)
      - 8
      - 1000 s (make 481 s, make test 508 s)
      - 20 min
+   * - the same under ``taskset -c 0,1``, of commit 1764a79 (the review table only since 4ff139d)
+     - 2
+     - 2381 s (make 1499 s, make test 870 s)
+     - 60 min
    * - the same, of commit ea23d3b (two recipes at once in make only)
      - 8
      - 1168 s (make 517 s, make test 641 s)
@@ -432,10 +436,11 @@ corners (253 s of the 520 s of make on 8 cores, 873 s of 1391 s on 2) and routes
 by up to a minute between runs (characterisation 253 s to 330 s). Two changes brought it to
 1000 s at 4ff139d: make runs two recipes at once, so that the characterisation and the block's
 flow overlap, and the margins command, which signoff's spec check and the keeper-cut fault run at
-both corners, runs its three parts at once (spec 128 s to 79 s, faults 168 s to 135 s). Tried and
-not kept: a shorter settling before each input edge (0.5 ns instead of 2 left the input arcs'
-energy 4% high; the template says where), and one pool for both corners' jobs (285 s against
-253 s for two pools). The next domino cell needs its time found first; the router's passes at
+both corners, runs its three parts at once (spec 128 s to 79 s, faults 168 s to 135 s). On 2
+cores the overlap gains nothing (make 1499 s against 1391 s before it), and the run stays within
+its 60 minutes. Tried and not kept: a shorter settling before each input edge (0.5 ns instead of
+2 left the input arcs' energy 4% high; the template says where), and one pool for both corners'
+jobs (285 s against 253 s for two pools). The next domino cell needs its time found first; the router's passes at
 dr_and2_1's pins (DR-5) are the largest part left that does no measuring.
 
 Cases from the second reading
