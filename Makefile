@@ -22,8 +22,8 @@ LAYOUT_SOURCES := $(wildcard src/zedrail/cells/*.py src/zedrail/pcells/*.py) src
 	src/zedrail/template.py
 CHAR_SOURCES := $(wildcard src/zedrail/char/*.py) src/zedrail/template.py
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-LIBS := $(shell $(PYTHON) -c "from zedrail.char.corners import corners; \
-	from zedrail.char.libwrite import lib_name; \
+# read without the Liberty parser, which a fresh machine has only after setup
+LIBS := $(shell $(PYTHON) -c "from zedrail.char.corners import corners, lib_name; \
 	print(' '.join(f'build/lib/{lib_name(c)}.lib' for c in corners()))")
 
 .PHONY: all setup gds lef extract lib verilog platform blocksrc block block-doc views compare test pytest \

@@ -9,6 +9,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from zedrail import template as T
+
 LIMITS = Path("signoff/zedrail.limits.toml")
 # kits this characteriser can simulate: name -> folder under $PDK_ROOT, and its ngspice library
 KIT_MODELS = {"sky130": ("sky130A", "libs.tech/combined/sky130.lib.spice")}
@@ -86,3 +88,8 @@ def library_section(library: Path, section: str) -> list[str]:
         elif inside and words[:1] == [".param"]:
             lines.append(raw.strip())
     raise CornerError(f"{library}: no complete section .lib {section}")
+
+
+def lib_name(corner: Corner, base: str = T.LIB_NAME) -> str:
+    """The Liberty file's name of a corner, without .lib."""
+    return f"{base}__{corner.name}"

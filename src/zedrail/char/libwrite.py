@@ -11,9 +11,8 @@ import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from zedrail import template as T
 from zedrail.char.cellspec import SUPPLIES, CellSpec, when
-from zedrail.char.corners import Corner
+from zedrail.char.corners import Corner, lib_name
 from zedrail.char.jobs import CellResult
 from zedrail.char.limits import output_limits
 
@@ -24,10 +23,6 @@ UNITS = [("time_unit", "1ns"), ("voltage_unit", "1V"), ("current_unit", "1mA"),
 # stops (STA-0226, unsupported table axes) on a power table indexed by input_net_transition.
 TEMPLATE_VARS = {"lu_table_template": ("input_net_transition", "total_output_net_capacitance"),
                  "power_lut_template": ("input_transition_time", "total_output_net_capacitance")}
-
-
-def lib_name(corner: Corner, base: str = T.LIB_NAME) -> str:
-    return f"{base}__{corner.name}"
 
 
 def num(x: float) -> float:

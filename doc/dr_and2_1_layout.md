@@ -142,5 +142,6 @@ ss_100C_1v60. Two faults of the specification are planted in the drawing and cau
   the patch turns it off instead.
 - swap_rails_lvs (tests/cases/faults/swap_aT_aF.patch) trades the aT and aF pins; lvs fails.
 
-Its logic, Liberty and arcs, the routed test block's use of it and the swap's logic fault wait for
-its timing views, each on a row of signoff/pending.
+Its logic, Liberty and arcs items pass at both corners, the routed test block places and routes six
+of it, and the aT/aF swap also fails logic (swap_rails_logic), since the cell has its Liberty and
+Verilog model.

@@ -29,7 +29,8 @@ chosen topology at the sizes the study started from and with standard-Vt output 
 
 Every figure is computed in post-processing from the waveforms of one ngspice session a bench and
 corner (`zedrail margins`, `zedrail onehot`, `zedrail study`, in `src/zedrail/study`); the netlist
-is an argument, the CDL now and the extracted netlist once the cell is drawn. Inputs follow the
+is an argument. The study ran on the hand-written CDL, before the cell was drawn; signoff now runs
+the same benches on the netlist it extracts from the drawn cell. Inputs follow the
 domino timing: a valid rail rises 0.3 ns after CLK rises and falls back to the spacer 0.3 ns after
 CLK falls; a cycle is 2 ns of precharge and 2 ns of evaluation; edges take 50 ps; each output rail
 carries 5 fF. These numbers live in `src/zedrail/template.py`.
@@ -141,5 +142,6 @@ The balance then rests on the layout. One femtofarad of wiring added to dT or dF
 (table above). To keep the spread under 1% of the largest charge, dT must match dF, and nT must
 match y, to within a quarter of a femtofarad; the layout mirrors the two rails for that.
 
-The figures above come from `make study` on the hand-written CDL; the layout will add wiring and
-the extracted netlist then takes the schematic's place in every bench.
+The figures above come from `make study` on the hand-written CDL. The drawn cell's wiring, and
+the benches on its extracted netlist beside the schematic's, are in the layout notes of
+dr_and2_1 (its section on wiring balance and margins on the extracted netlist).
