@@ -74,7 +74,7 @@ def slowest(delays: dict[str, float], states: list[str]) -> str:
 
 # Any state slower than the pick is a miss, however little. This test's decks run again with every
 # time step halved (outside CI) moved a delay by at most 0.57 ps, but the difference of two states
-# at one entry by at most 0.03 ps, well below the smallest margin of a pick (0.15 ps), so the
+# at one entry by at most 0.03 ps, well below the smallest margin of a pick (0.14 ps), so the
 # states are told apart without a resolution.
 def pick_misses(arc: str, states: list[str], picked: dict[str, str],
                 delays: dict[tuple[str, tuple[int, int]], dict[str, float]]) -> list[Miss]:
