@@ -4,7 +4,8 @@ Each returns a flat layout as zedrail.cells.draw gives it (no frame check), chan
 the tests name: implants that stop at the rail edges (the template before design review P-2), a
 tap cell without the row's implant strips, implants one grid step short of their strip, an hvtp
 band that stops short of its strip or is missing, an inner node labelled dT on li1 (design
-review P-9), and a cell whose label of one port is deleted (design review R-12).
+review P-9), a cell whose label of one port is deleted (design review R-12), and dr_and2_1 with one
+label's text changed, as two mutants of its generator drew it.
 `old_edges_generator` is a cell generator that draws inv_1 with the old edges.
 """
 
@@ -89,3 +90,24 @@ def without_label(name: str, text: str) -> db.Layout:
         for s in doomed:
             cell.shapes(li).erase(s)
     return layout
+
+
+def relabelled(name: str, label_layer: str, text: str, new: str) -> db.Layout:
+    """`name` with its one text `text` on `label_layer` reading `new`."""
+    layout = draw(name)
+    shapes = layout.top_cell().shapes(layer(layout, label_layer))
+    hits = [s for s in shapes.each() if s.is_text() and s.text_string == text]
+    if len(hits) != 1:
+        raise ValueError(f"{name} has {len(hits)} texts {text} on {label_layer}, not one")
+    hits[0].text_string = new
+    return layout
+
+
+def dr_and2_1_df_labelled_x() -> db.Layout:
+    """The dynamic node dF labelled x, so that two nets read x and dF none."""
+    return relabelled("dr_and2_1", "li1.label", "dF", "x")
+
+
+def dr_and2_1_at_met1_labelled_nt() -> db.Layout:
+    """aT's met1 labelled nT, a net of its own elsewhere."""
+    return relabelled("dr_and2_1", "met1.label", "aT", "nT")

@@ -1,0 +1,186 @@
+"""Every label of every drawn cell names the schematic net that a match of its layout net gives,
+the match made without the labels; mutants, garbled inputs and an undecided match fail."""
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from zedrail import template as T
+from zedrail.cells import GENERATORS, draw
+from zedrail.pcells.draw import label, layer
+from zedrail.views import cell_view
+from zedrail.views.cdl import CdlError
+from zedrail.views.labels import (Extraction, LabelError, check_labels, match_nets, read_schematic,
+                                  texts)
+
+import layouts  # test inputs: tests/cases/layouts.py (conftest puts them on the path)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+INV_CDL = cell_view(ROOT, "inv_1", "cdl")
+
+
+@pytest.fixture(params=sorted(GENERATORS))
+def cell(request):
+    return request.param
+
+
+def judged(layout, cdl=None):
+    top = layout.top_cell()
+    return check_labels(top, cdl or cell_view(ROOT, top.name, "cdl"))
+
+
+# ---- every cell ----
+def test_every_label_names_its_own_net(cell):
+    layout = draw(cell)
+    report = judged(layout)
+    assert report.errors == []
+    assert len(report.labels) == len(list(texts(layout.top_cell()))) > 0
+    assert all(text == net for text, _, _, net in report.labels)
+
+
+def test_the_match_reads_no_label():
+    def matched(layout):
+        top = layout.top_cell()
+        schematic, spelling = read_schematic(cell_view(ROOT, top.name, "cdl"), top.name)
+        extraction = Extraction(top)
+        names, problems = match_nets(extraction.netlist, extraction.circuit, schematic, spelling,
+                                     extraction.supplies())
+        assert problems == []
+        return names
+
+    bare = draw("dr_and2_1")
+    for index in bare.layer_indexes():
+        bare.top_cell().shapes(index).clear(db.Shapes.STexts)
+    names = matched(bare)
+    assert names == matched(layouts.dr_and2_1_df_labelled_x()) == matched(draw("dr_and2_1"))
+    assert len(names) == len(read_schematic(cell_view(ROOT, "dr_and2_1", "cdl"), "dr_and2_1")[1])
+
+
+# ---- the two mutants of dr_and2_1's generator ----
+@pytest.mark.parametrize("variant,expected", [
+    ("dr_and2_1_df_labelled_x", ["label x at 2.5,2.808 sits on schematic net dF",
+                                 "label x sits on 2 layout nets"]),
+    ("dr_and2_1_at_met1_labelled_nt", ["label nT at 4.37,0.85 sits on schematic net aT",
+                                       "label nT sits on 2 layout nets"]),
+])
+def test_a_label_on_another_net_fails(variant, expected):
+    layout = getattr(layouts, variant)()
+    report = judged(layout)
+    assert not report.ok
+    assert sorted(e.split(": ", 1)[1] for e in report.errors) == sorted(expected)
+
+
+# ---- cells without devices: supplies by position only ----
+def test_tap_1_rails_labelled_the_other_way_round_fail():
+    layout = layouts.relabelled("tap_1", "met1.label", "VGND", "VPWR")
+    errors = judged(layout).errors
+    assert "tap_1: label VPWR at 0.23,0 sits on schematic net VGND" in errors
+    assert "tap_1: label VPWR sits on 2 layout nets" in errors
+
+
+def test_tap_1_nwell_is_vpwr():
+    # the tap ties its nwell to VPWR and has no VPB port, so a VPB label on its nwell is wrong
+    layout = draw("tap_1")
+    label(layout.top_cell(), "nwell.label", "VPB", T.RAIL_MCON_X0, T.HEIGHT)
+    assert judged(layout).errors == ["tap_1: label VPB at 0.23,4.08 sits on schematic net VPWR"]
+
+
+def test_fill_1_wells_labelled_the_other_way_round_fail():
+    layout = layouts.relabelled("fill_1", "nwell.label", "VPB", "VNB")
+    errors = judged(layout).errors
+    assert "fill_1: label VNB at 0.23,4.08 sits on schematic net VPB" in errors
+    assert "fill_1: label VNB sits on 2 layout nets" in errors
+
+
+# ---- labels the check cannot place ----
+def test_a_label_on_no_shape_fails():
+    layout = draw("inv_1")
+    label(layout.top_cell(), "li1.label", "A", 0.8, 3.0)
+    errors = judged(layout).errors
+    assert errors == ["inv_1: label A at 0.8,3 lies on no li1 shape"]
+
+
+def test_a_text_on_a_drawing_layer_fails():
+    layout = draw("inv_1")
+    label(layout.top_cell(), "li1", "A", T.PIN_X0, T.PC_Y)
+    assert judged(layout).errors == ["inv_1: label A at 0.23,1.87 stands on 67/20, no label layer"]
+
+
+def test_an_inner_label_of_no_schematic_net_fails():
+    errors = judged(layouts.inv_1_with_inner_label()).errors
+    assert "inv_1: label dT at 0.2,2.75 sits on a net that matches no schematic net" in errors
+
+
+# ---- a failed or undecided match ----
+def test_a_missing_device_fails_the_match():
+    layout = draw("inv_1")
+    layouts._clip(layout.top_cell(), "diff", T.NWELL_Y0, T.HEIGHT)     # the nfet goes
+    report = judged(layout)
+    assert not report.ok
+    assert any("schematic device MN0" in e for e in report.errors)
+    assert "inv_1: label A at 0.23,1.87 sits on a net that matches no schematic net" in \
+        report.errors
+
+
+def test_a_rail_not_drawn_fails():
+    layout = draw("inv_1")
+    layouts._clip(layout.top_cell(), "met1", T.RAIL_MET1_WIDTH, T.HEIGHT + 1)
+    errors = judged(layout).errors
+    assert "inv_1: the schematic has VGND, the layout no VGND where it is drawn" in errors
+
+
+def as_layout(netlist: db.Netlist, cell: str):
+    """A schematic read as if extracted: no pins, nets named n0, n1 and so on; its supplies."""
+    circuit = netlist.circuit_by_name(cell)
+    pins = {name: circuit.net_by_name(name) for name in ("VGND", "VPWR", "VPB", "VNB")}
+    for pin in list(circuit.each_pin()):
+        circuit.remove_pin(pin.id())
+    for i, net in enumerate(circuit.each_net()):
+        net.name = f"n{i}"
+    return circuit, pins
+
+
+@pytest.mark.parametrize("cell,ambiguous", [("swapped_inputs", ["A", "B"]),
+                                            ("series_inputs", [])])
+def test_inputs_that_swap_leave_the_match_undecided(cell, ambiguous):
+    cdl = CASES / f"labels/{cell}.cdl"
+    schematic, spelling = read_schematic(cdl, cell)
+    extracted, _ = read_schematic(cdl, cell)
+    circuit, pins = as_layout(extracted, cell)
+    names, problems = match_nets(extracted, circuit, schematic, spelling, pins)
+    assert sorted(p.split("schematic net ")[1].split(":")[0] for p in problems) == ambiguous
+    assert all(p.endswith("MatchWithWarning") for p in problems)
+    assert sorted(names.values()) == sorted({"A", "B", "Y", "m", "VGND", "VNB", "VPB", "VPWR"}
+                                            & set(spelling.values()) - set(ambiguous))
+
+
+def test_sizes_are_no_part_of_the_match():
+    assert judged(draw("inv_1"), CASES / "labels/inv_1_wide.cdl").errors == []
+
+
+# ---- missing or garbled input ----
+def test_a_missing_cdl_fails():
+    with pytest.raises(CdlError, match="no such CDL file"):
+        judged(draw("inv_1"), CASES / "cdl/absent.cdl")
+
+
+@pytest.mark.parametrize("case,message", [("cdl/no_ends.cdl", "has no .ENDS"),
+                                          ("cdl/other_cell.cdl", "no .SUBCKT inv_1"),
+                                          ("cdl/bad_device.cdl", "not a four-terminal kit device")])
+def test_a_garbled_cdl_fails(case, message):
+    with pytest.raises(CdlError, match=message):
+        judged(draw("inv_1"), CASES / case)
+
+
+def test_net_names_that_differ_only_in_case_fail():
+    with pytest.raises(LabelError, match="nets Y and y differ only in case"):
+        judged(draw("inv_1"), CASES / "labels/inv_1_case.cdl")
+
+
+def test_a_cell_without_outline_fails():
+    layout = draw("inv_1")
+    layout.top_cell().shapes(layer(layout, "prBoundary")).clear()
+    with pytest.raises(LabelError, match="no prBoundary outline"):
+        judged(layout, INV_CDL)
