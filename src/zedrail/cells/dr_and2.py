@@ -14,8 +14,9 @@ import klayout.db as db
 
 from zedrail import template as T
 from zedrail.cells.frame import new_cell, pin
+from zedrail.cells.wiring import (HALF_CUT, HALF_LI, column, gate_pad, hwire, mcon,
+                                  nearest_crossing, pad_extent, vwire)
 from zedrail.pcells import place
-from zedrail.pcells.contacts import row_extent
 from zedrail.pcells.draw import box, label
 from zedrail.pcells.mos import kind_and_vt, mos_geometry, stack_geometry
 from zedrail.tech import rule, snap_up
@@ -26,55 +27,6 @@ SIZES = {"dr_and2_1": {"pull": 0.84, "foot": 1.26, "out_n": 0.42, "out_p": 1.5, 
 FUNCTIONS = {"dr_and2_1": {"yT": "CLK & aT & bT", "yF": "CLK & ((aF & bF) | (aF & bT) | (aT & bF))"}}
 PULL_GATES = ("aF", "aT", "bF", "bF", "bT", "bT", "aT", "aF")
 PULL_REGIONS = ("x", "dF", "y", "f", "x", "f", "nT", "dT", "VPWR")
-
-HALF_LI = rule("li.1") / 2
-HALF_CUT = rule("ct.1") / 2
-
-
-def column(cell, x, y0, y1):
-    """A li1 strip li.1 wide centred on x."""
-    box(cell, "li1", x - HALF_LI, y0, x + HALF_LI, y1)
-
-
-def mcon(cell, x, y, along="x"):
-    """An mcon with its met1 pad: m1.5 past the cut along `along`, m1.4 across it."""
-    box(cell, "mcon", x - HALF_CUT, y - HALF_CUT, x + HALF_CUT, y + HALF_CUT)
-    run, side = HALF_CUT + rule("m1.5"), HALF_CUT + rule("m1.4")
-    dx, dy = (run, side) if along == "x" else (side, run)
-    box(cell, "met1", x - dx, y - dy, x + dx, y + dy)
-
-
-def hwire(cell, x0, x1, y):
-    """A met1 wire between two points on a row; its square ends cover the corners it turns."""
-    h = rule("m1.1") / 2
-    box(cell, "met1", min(x0, x1) - h, y - h, max(x0, x1) + h, y + h)
-
-
-def vwire(cell, x, y0, y1):
-    h = rule("m1.1") / 2
-    box(cell, "met1", x - h, min(y0, y1) - h, x + h, max(y0, y1) + h)
-
-
-def gate_pad(cell, x, y, upright=True):
-    """A poly contact centred at (x, y): upright, its poly and li1 run in y (0.27 of poly across);
-    otherwise as the ContactRow draws it, running in x."""
-    place(cell, "ContactRow", {"kind": "poly", "n": 1}, x, y, turns=1 if upright else 0)
-
-
-def pad_extent(upright=True):
-    """(half width in x, half height in y) of a gate pad's poly and of its li1."""
-    p, li = row_extent("poly", 1, "below"), row_extent("poly", 1, "above")
-    if upright:
-        return (p[3], p[2]), (li[3], li[2])
-    return (p[2], p[3]), (li[2], li[3])
-
-
-def nearest_crossing(x, side):
-    """The li1 track x on `side` ('left' or 'right') of x, nearest to it."""
-    k = (x - T.PIN_X0) / T.PIN_DX
-    k = math.floor(k + 1e-9) if side == "left" else math.ceil(k - 1e-9)
-    return round(T.PIN_X0 + k * T.PIN_DX, 3)
-
 
 def draw_dr_and2(layout: db.Layout, name: str) -> db.Cell:
     size = SIZES[name]
