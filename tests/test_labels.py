@@ -102,6 +102,17 @@ def test_a_label_on_no_shape_fails():
     assert errors == ["inv_1: label A at 0.8,3 lies on no li1 shape"]
 
 
+@pytest.mark.parametrize("outside_nm,errors", [(0, 0), (1, 1)])
+def test_a_label_on_its_shape_edge_counts_and_one_nm_past_it_does_not(outside_nm, errors):
+    layout = draw("inv_1")
+    top = layout.top_cell()
+    pin = db.Point(round(T.PIN_X0 / layout.dbu), round(T.PC_Y / layout.dbu))
+    pad = next(p for p in db.Region(top.shapes(layer(layout, "li1"))).merged().each()
+               if p.inside(pin))
+    label(top, "li1.label", "A", (pad.bbox().left - outside_nm) * layout.dbu, T.PC_Y)
+    assert len(judged(layout).errors) == errors
+
+
 def test_a_text_on_a_drawing_layer_fails():
     layout = draw("inv_1")
     label(layout.top_cell(), "li1", "A", T.PIN_X0, T.PC_Y)

@@ -152,14 +152,13 @@ class Extraction:
         region = self.conductors[conductor]
         net = self.l2n.probe_net(region, point)
         # probe_net also answers from a layer connected to the one asked (a rail's mcon under a
-        # met1 label): keep the net only where its own shape on `conductor` covers the point
+        # met1 label): keep the net only where its own shape on `conductor` covers the point, its
+        # edge included
         if net is None:
             return None
-        dbu = self.top.layout().dbu
-        x, y = round(point.x / dbu), round(point.y / dbu)
-        spot = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
-        return net if not self.l2n.shapes_of_net(net, region, True).interacting(spot).is_empty() \
-            else None
+        spot = point.to_itype(self.top.layout().dbu)
+        own = self.l2n.shapes_of_net(net, region, True)
+        return net if any(poly.inside(spot) for poly in own.each()) else None
 
     def supplies(self) -> dict:
         """{supply: layout net or None} of the rails, the nwell and the substrate, by position."""
