@@ -126,8 +126,7 @@ def test_an_inner_label_of_no_schematic_net_fails():
 
 # ---- a failed or undecided match ----
 def test_a_missing_device_fails_the_match():
-    layout = draw("inv_1")
-    layouts._clip(layout.top_cell(), "diff", T.NWELL_Y0, T.HEIGHT)     # the nfet goes
+    layout = layouts.clipped("inv_1", "diff", T.NWELL_Y0, T.HEIGHT)     # the nfet goes
     report = judged(layout)
     assert not report.ok
     assert any("schematic device MN0" in e for e in report.errors)
@@ -136,8 +135,7 @@ def test_a_missing_device_fails_the_match():
 
 
 def test_a_rail_not_drawn_fails():
-    layout = draw("inv_1")
-    layouts._clip(layout.top_cell(), "met1", T.RAIL_MET1_WIDTH, T.HEIGHT + 1)
+    layout = layouts.clipped("inv_1", "met1", T.RAIL_MET1_WIDTH, T.HEIGHT + 1)
     errors = judged(layout).errors
     assert "inv_1: the schematic has VGND, the layout no VGND where it is drawn" in errors
 

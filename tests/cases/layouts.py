@@ -1,12 +1,7 @@
 """Test inputs: variants of our drawn cells, written for the tests (not product layouts).
 
-Each returns a flat layout as zedrail.cells.draw gives it (no frame check), changed in one way
-the tests name: implants that stop at the rail edges (the template before design review P-2), a
-tap cell without the row's implant strips, implants one grid step short of their strip, an hvtp
-band that stops short of its strip or is missing, an inner node labelled dT on li1 (design
-review P-9), a cell whose label of one port is deleted (design review R-12), and dr_and2_1 with one
-label's text changed, as two mutants of its generator drew it.
-`old_edges_generator` is a cell generator that draws inv_1 with the old edges.
+Each returns a flat layout as zedrail.cells.draw gives it (no frame check), changed in the one way
+its name says. `old_edges_generator` is a cell generator that draws inv_1 with the old edges.
 """
 
 import klayout.db as db
@@ -89,6 +84,13 @@ def without_label(name: str, text: str) -> db.Layout:
         doomed = [s for s in cell.shapes(li).each() if s.is_text() and s.text_string == text]
         for s in doomed:
             cell.shapes(li).erase(s)
+    return layout
+
+
+def clipped(name: str, drawn: str, y0: float, y1: float) -> db.Layout:
+    """`name` with its `drawn` layer kept only from y0 to y1 um."""
+    layout = draw(name)
+    _clip(layout.top_cell(), drawn, y0, y1)
     return layout
 
 
