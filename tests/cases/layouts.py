@@ -1,11 +1,7 @@
 """Test inputs: variants of our drawn cells, written for the tests (not product layouts).
 
-Each returns a flat layout as zedrail.cells.draw gives it (no frame check), changed in one way
-the tests name: implants that stop at the rail edges (the template before design review P-2), a
-tap cell without the row's implant strips, implants one grid step short of their strip, an hvtp
-band that stops short of its strip or is missing, an inner node labelled dT on li1 (design
-review P-9), and a cell whose label of one port is deleted (design review R-12).
-`old_edges_generator` is a cell generator that draws inv_1 with the old edges.
+Each returns a flat layout as zedrail.cells.draw gives it (no frame check), changed in the one way
+its name says. `old_edges_generator` is a cell generator that draws inv_1 with the old edges.
 """
 
 import klayout.db as db
@@ -89,3 +85,31 @@ def without_label(name: str, text: str) -> db.Layout:
         for s in doomed:
             cell.shapes(li).erase(s)
     return layout
+
+
+def clipped(name: str, drawn: str, y0: float, y1: float) -> db.Layout:
+    """`name` with its `drawn` layer kept only from y0 to y1 um."""
+    layout = draw(name)
+    _clip(layout.top_cell(), drawn, y0, y1)
+    return layout
+
+
+def relabelled(name: str, label_layer: str, text: str, new: str) -> db.Layout:
+    """`name` with its one text `text` on `label_layer` reading `new`."""
+    layout = draw(name)
+    shapes = layout.top_cell().shapes(layer(layout, label_layer))
+    hits = [s for s in shapes.each() if s.is_text() and s.text_string == text]
+    if len(hits) != 1:
+        raise ValueError(f"{name} has {len(hits)} texts {text} on {label_layer}, not one")
+    hits[0].text_string = new
+    return layout
+
+
+def dr_and2_1_df_labelled_x() -> db.Layout:
+    """The dynamic node dF labelled x, so that two nets read x and dF none."""
+    return relabelled("dr_and2_1", "li1.label", "dF", "x")
+
+
+def dr_and2_1_at_met1_labelled_nt() -> db.Layout:
+    """aT's met1 labelled nT, a net of its own elsewhere."""
+    return relabelled("dr_and2_1", "met1.label", "aT", "nT")
