@@ -7,14 +7,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from zedrail import corners as C
 from zedrail import template as T
-from zedrail.char import corners as C
 from zedrail.char import deck as D
 from zedrail.char import jobs as J
 from zedrail.char import libwrite as W
 from zedrail.char import measure as M
 from zedrail.char import verilog as V
-from zedrail.char.cellspec import CellError, CellSpec, dynamic_of, internal_nodes, subckt_ports, when
+from zedrail.char.cellspec import CellError, CellSpec, internal_nodes, own_cell, subckt_ports, when
 from zedrail.char.kitlib import Grid
 from zedrail.char.limits import output_limits
 
@@ -515,19 +515,15 @@ def test_a_clock_that_is_no_input_or_a_legal_that_does_not_parse_fails():
         domino(legal="!(aT & cT)")
 
 
-@pytest.mark.parametrize("precharge, found", [("!CLK", ("CLK", LEGAL)), (None, (None, None))])
-def test_the_clock_comes_from_the_configuration(tmp_path, precharge, found):
-    entry = f'[[cell]]\nname = "dr_and2_1"\nlegal = "{LEGAL}"\n'
-    if precharge:
-        entry += f'precharge = "{precharge}"\n'
-    (tmp_path / "c.toml").write_text(entry)
-    assert dynamic_of("dr_and2_1", tmp_path / "c.toml") == found
-
-
-def test_a_precharge_that_is_no_clock_low_fails(tmp_path):
-    (tmp_path / "c.toml").write_text('[[cell]]\nname = "dr_and2_1"\nprecharge = "CLK"\n')
-    with pytest.raises(CellError, match="not a clock low"):
-        dynamic_of("dr_and2_1", tmp_path / "c.toml")
+def test_the_function_clock_and_legal_set_come_from_the_description(tmp_path):
+    (tmp_path / "inv_1.spice").write_text(".subckt inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    inv = own_cell("inv_1", tmp_path)
+    assert (inv.functions, inv.clock, inv.legal) == ({"Y": "!A"}, None, None)
+    domino_netlist(tmp_path)
+    and2 = own_cell("dr_and2_1", tmp_path)
+    assert (and2.functions, and2.clock, and2.legal) == (DOMINO, "CLK", LEGAL)
+    with pytest.raises(CellError, match="no cell 'nand2_1' in the library"):
+        own_cell("nand2_1", tmp_path)
 
 
 def test_plan_of_wide_domino_cells_holds_100_jobs_and_refuses_101():
@@ -727,7 +723,7 @@ def domino_netlist(tmp_path) -> Path:
 
 def test_internal_nodes_are_every_node_but_the_ports(tmp_path):
     assert internal_nodes(domino_netlist(tmp_path), "dr_and2_1") == ["dT__1", "nT", "dT"]
-    with pytest.raises(CellError, match="no complete .subckt dr_xor2_1"):
+    with pytest.raises(CellError, match="no .subckt dr_xor2_1"):
         internal_nodes(domino_netlist(tmp_path), "dr_xor2_1")
 
 

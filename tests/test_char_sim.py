@@ -17,13 +17,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from zedrail import corners as C
+from zedrail import library
 from zedrail import template as T
 from zedrail.cells import GENERATORS
-from zedrail.char import corners as C
 from zedrail.char import kitlib as K
 from zedrail.char import libwrite as W
 from zedrail.char import verilog as V
-from zedrail.char.cellspec import dynamic_of
 from zedrail.char.cellspec import subckt_ports
 from zedrail.char.kitlib import plain
 from zedrail.char.limits import output_limits
@@ -162,7 +162,7 @@ def test_verilog_is_what_the_generator_writes(tt_lib, tmp_path):
     for c in GENERATORS:
         src = ROOT / "cells" / c / f"{c}.v"
         arcs = V.delays(committed(), c)
-        clock, _ = dynamic_of(c)
+        clock = library.cell(c).clock
         assert V.with_delays(src.read_text(), arcs, committed().stem, clock) == src.read_text()
 
 

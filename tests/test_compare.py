@@ -1,16 +1,18 @@
 """The kit comparison sets like beside like: netlists extracted differently are refused."""
 
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from zedrail.cells import KIT_TWINS, kit_twin
+from zedrail import library
 from zedrail.char import kitlib
 from zedrail.char.cellspec import drive_of
 from zedrail.char.compare import domino_table, extraction, read_lib, same_extraction
-from zedrail.char.corners import Corner
 from zedrail.cli import main
+from zedrail.corners import Corner
+from zedrail.library import kit_twin
 
 COMPARE = Path(__file__).parent / "cases/compare"
 
@@ -58,7 +60,8 @@ def test_each_logic_cell_has_a_kit_twin_of_its_drive(capsys):
 
 
 def test_a_logic_cell_without_a_kit_twin_is_refused(monkeypatch, capsys):
-    monkeypatch.delitem(KIT_TWINS, "dr_and2_1")
+    monkeypatch.setitem(library.CELLS, "dr_and2_1",
+                        replace(library.cell("dr_and2_1"), kit_twin=None))
     assert main(["cells", "--kit"]) == 1
     assert "dr_and2_1 has no kit cell" in capsys.readouterr().err
 

@@ -371,7 +371,7 @@ def test_a_bench_refuses_a_netlist_without_the_probed_node(tmp_path):
     ("rc_c_garbled_value.spice", "cannot read 'Cw0"),
     ("rc_c_one_end.spice", "cannot read 'Cw0"),
     ("no_such.cdl", "no such netlist"),
-    ("no_ends.cdl", "no complete"),
+    ("no_ends.cdl", "has no .ends"),
     ("stray_line.cdl", "cannot read"),
 ])
 def test_bad_netlists_are_refused(name, message):

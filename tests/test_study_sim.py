@@ -15,8 +15,8 @@ from pathlib import Path
 import pytest
 
 from zedrail import template as T
-from zedrail.char.corners import corners
 from zedrail.char.measure import read_wave
+from zedrail.corners import corners
 from zedrail.study.bench import Bench, dual_rail
 from zedrail.study.netlist import StudyError, apply_edits
 from zedrail.study.run import margins, onehot

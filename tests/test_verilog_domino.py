@@ -1,20 +1,18 @@
 import re
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
 
 import domino_lib as D
+from zedrail import library
 from zedrail import template as T
 from zedrail.cells import AWAITING_TIMING_VIEWS
 from zedrail.char import verilog as V
-from zedrail.char.cellspec import dynamic_of
 from zedrail.views.cdl import read_cdl
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "signoff/zedrail.toml"
 LIB = "synthetic__tt_025C_1v80"
 
 
@@ -148,8 +146,7 @@ def test_the_written_domino_model_reads_back_with_every_path(tmp_path, monkeypat
 # ---- precharge paths ----
 
 def domino_cells() -> list[str]:
-    with open(CONFIG, "rb") as f:
-        return [c["name"] for c in tomllib.load(f).get("cell", []) if "precharge" in c]
+    return library.names("domino")
 
 
 def outputs(cell: str) -> list[str]:
@@ -164,7 +161,7 @@ def outputs(cell: str) -> list[str]:
         reason="awaits its timing views: the specify block is written from its Liberty"))
     for c in domino_cells()])
 def test_every_domino_output_has_a_precharge_path(cell):
-    clock, _ = dynamic_of(cell, CONFIG)
+    clock = library.cell(cell).clock
     model = (ROOT / "cells" / cell / f"{cell}.v").read_text()
     assert V.missing_precharge(model, outputs(cell), clock) == []
 

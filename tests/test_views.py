@@ -26,17 +26,17 @@ def test_cdl_reads_inv_1():
 
 
 def test_cdl_missing_file():
-    with pytest.raises(CdlError, match="no such CDL file"):
+    with pytest.raises(CdlError, match="no such netlist"):
         read_cdl(CASES / "cdl/absent.cdl", "inv_1")
 
 
 @pytest.mark.parametrize("case,message", [
-    ("no_ends.cdl", "has no .ENDS"),
+    ("no_ends.cdl", "has no .ends"),
     ("bad_pininfo.cdl", "bad .PININFO entry 'A:X'"),
     ("no_direction.cdl", "no .PININFO direction for Y"),
     ("bad_device.cdl", "not a four-terminal kit device"),
     ("stray_line.cdl", "cannot read 'R1 A Y 100'"),
-    ("other_cell.cdl", "no .SUBCKT inv_1"),
+    ("other_cell.cdl", "no .subckt inv_1"),
 ])
 def test_cdl_garbled(case, message):
     with pytest.raises(CdlError, match=message):
@@ -68,7 +68,7 @@ def test_lef_garbled_gds():
 
 
 def test_lef_missing_cdl(inv_gds):
-    with pytest.raises(CdlError, match="no such CDL file"):
+    with pytest.raises(CdlError, match="no such netlist"):
         cell_lef(inv_gds, CASES / "cdl/absent.cdl", "inv_1")
 
 

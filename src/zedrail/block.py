@@ -3,11 +3,11 @@ its generated netlist and SDC, and the reading of the routed result (masters pla
 counts).
 
 The netlist instantiates every row cell of the library that the flow does not place itself: the
-logic cells of LOGIC_CELLS in chains and fan-outs (BLOCK_INPUTS trunks, each ending in a fan-out
+static cells (LOGIC_CELLS) in chains and fan-outs (BLOCK_INPUTS trunks, each ending in a fan-out
 of BLOCK_FANOUT branches that end at output ports); the flow adds the tap (tapcell) and the fill
-cells (filler_placement). Each later row cell joins LOGIC_CELLS, and the stages take the cells in
-turn, so every one of them is placed and routed. The domino cells of DOMINO_CELLS form a chain of
-their own, clocked from a port of its own. A drawn cell that awaits its timing views has no
+cells (filler_placement). A cell joins LOGIC_CELLS or DOMINO_CELLS by the kind its description
+gives, and the stages take the cells in turn, so every one of them is placed and routed. The
+domino cells form a chain of their own, clocked from a port of its own. A drawn cell that awaits its timing views has no
 Liberty for the flow yet, so the block leaves it out until it has them.
 """
 
@@ -15,14 +15,15 @@ import re
 from itertools import cycle
 from pathlib import Path
 
+from zedrail import library
 from zedrail import template as T
 from zedrail.cells import AWAITING_TIMING_VIEWS, FUNCTIONS, GENERATORS
 from zedrail.views.cdl import read_cdl
 
 # Row cells that the netlist instantiates; the chain takes them in turn. One input, one output.
-LOGIC_CELLS = ("inv_1",)
+LOGIC_CELLS = tuple(library.names("static"))
 # Dual-rail domino cells, chained rail to rail; the domino chain takes them in turn.
-DOMINO_CELLS = ("dr_and2_1",)
+DOMINO_CELLS = tuple(library.names("domino"))
 # drives the static rail pairs of the domino chain
 PAIR_CELL = "inv_1"
 CLOCK_PORT = "clk"

@@ -5,7 +5,7 @@
                                 --out (cells/<cell>/<cell>.lef and lef/zr12t.lef below it)
     zedrail cells               the cell names, one a line (--timed: those with timing views;
                                 --logic: those with outputs and timing views; --kit: the kit
-                                cells those are compared with)
+                                cells those are compared with; --domino: the domino cells)
     zedrail liberty [--corner C] [-j N] [CELL ...]
                                 Liberty of each corner from ngspice runs on build/extracted/CELL.spice
                                 to --out (build/lib); kit cells (sky130_fd_sc_hd__*) too, by name
@@ -22,8 +22,9 @@
     zedrail block-report DIR    the routed block's figures (Markdown) from the flow's files in DIR
     zedrail margins CELL        a domino cell's keeper, charge-sharing and hold figures at one corner
     zedrail onehot CELL         its one-rail violations at one corner
-    zedrail study CELL NETLIST ...
-                                the circuit study of candidate netlists at every corner (Markdown)
+    zedrail study CELL [NAME=NETLIST ...]
+                                the circuit study of candidate netlists at every corner (Markdown);
+                                by default the candidates of the cell's description
     zedrail picture CELL        a PNG of the drawn cell from --gds (build/gds) to --out
     zedrail parasitics CELL --netlist PATH
                                 wire capacitance and junctions of each net of an extracted netlist,
@@ -35,7 +36,8 @@ import os
 import sys
 from pathlib import Path
 
-from zedrail.cells import AWAITING_TIMING_VIEWS, FUNCTIONS, GENERATORS, kit_twin, write_gds
+from zedrail import library
+from zedrail.cells import AWAITING_TIMING_VIEWS, FUNCTIONS, GENERATORS, write_gds
 from zedrail.views import cell_view, site_lef_file
 from zedrail.views.lef import site_lef, write_lef
 
@@ -55,7 +57,9 @@ def main(argv=None) -> int:
                     help="only the cells with timing views (Liberty, Verilog delays)")
     cs.add_argument("--logic", action="store_true", help="only the timed cells with outputs")
     cs.add_argument("--kit", action="store_true",
-                    help="the kit cell each logic cell is compared with (zedrail.cells.KIT_TWINS)")
+                    help="the kit cell each logic cell is compared with (its kit_twin in "
+                         "zedrail.library)")
+    cs.add_argument("--domino", action="store_true", help="only the domino cells")
     lb = sub.add_parser("liberty", help="characterise cells into one Liberty file a corner")
     lb.add_argument("cells", nargs="*")
     lb.add_argument("--corner", action="append", help="a corner of the configuration (default all)")
@@ -100,7 +104,8 @@ def main(argv=None) -> int:
             b.add_argument("--parts", default="keeper,sharing,hold")
     st = sub.add_parser("study", help="the circuit study of candidate netlists (Markdown)")
     st.add_argument("cell")
-    st.add_argument("netlists", nargs="+", help="NAME=PATH of each candidate; the first is chosen")
+    st.add_argument("netlists", nargs="*", help="NAME=PATH of each candidate; the first is chosen "
+                    "(default: the candidates of the cell's description)")
     st.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)),
                     help="ngspice sessions at once (default: the cores this process may use)")
     st.add_argument("--run", required=True, help="what made the run, e.g. a commit")
@@ -137,9 +142,11 @@ def main(argv=None) -> int:
         logic = args.logic or args.kit
         cells = timed_cells() if args.timed or logic else list(GENERATORS)
         cells = [c for c in cells if not logic or FUNCTIONS[c]]
+        if args.domino:
+            cells = [c for c in cells if c in library.names("domino")]
         if args.kit:
             try:
-                cells = list(dict.fromkeys(kit_twin(c) for c in cells))
+                cells = list(dict.fromkeys(library.kit_twin(c) for c in cells))
             except ValueError as e:
                 print(f"zedrail cells: {e}", file=sys.stderr)
                 return 1
@@ -178,8 +185,8 @@ def timed_cells(named=()) -> list:
 
 
 def liberty(args) -> int:
+    from zedrail import corners as C
     from zedrail import template as T
-    from zedrail.char import corners as C
     from zedrail.char.library import characterise_corner
     if args.j < 1:
         print("zedrail: -j must be at least 1", file=sys.stderr)
@@ -234,12 +241,14 @@ def block_steps(args) -> int:
 
 
 def study_steps(args) -> int:
-    from zedrail.study import run
-    from zedrail.study.netlist import StudyError
+    from zedrail.study import StudyError, run
     try:
         if args.step == "study":
             from zedrail.study.report import study
-            candidates = [item.partition("=")[::2] for item in args.netlists]
+            candidates = [item.partition("=")[::2] for item in args.netlists] or \
+                library.cell(args.cell).study
+            if not candidates:
+                raise StudyError(f"{args.cell}: no candidate netlists, named or in its description")
             print(study(args.cell, [(n, Path(p)) for n, p in candidates], args.j, args.run), end="")
             return 0
         if args.step == "parasitics":

@@ -1,40 +1,23 @@
-"""Cell generators by name, their Liberty functions and outline areas, and the flat GDS writer
-(`zedrail gds`)."""
+"""Cell generators by name, and the flat GDS writer (`zedrail gds`)."""
 
+from importlib import import_module
 from pathlib import Path
 
 import klayout.db as db
 
-from zedrail.cells.dr_and2 import FUNCTIONS as DR_AND2_FUNCTIONS
-from zedrail.cells.dr_and2 import draw_dr_and2
-from zedrail.cells.fill import draw_fill
+from zedrail import library
 from zedrail.cells.frame import check_frame, outline
-from zedrail.cells.inv import FUNCTIONS as INV_FUNCTIONS
-from zedrail.cells.inv import draw_inv
-from zedrail.cells.tap import draw_tap
 from zedrail.tech import DBU
 
-GENERATORS = {
-    "inv_1": draw_inv,
-    "tap_1": draw_tap,
-    "fill_1": draw_fill,
-    "dr_and2_1": draw_dr_and2,
-}
+# every described cell, drawn by draw_<family> of zedrail.cells.<family>
+GENERATORS = {name: getattr(import_module(f"zedrail.cells.{c.family}"), f"draw_{c.family}")
+              for name, c in library.CELLS.items()}
 
 # drawn, but no Liberty or Verilog delays yet, so liberty, verilog and the test block skip them
 AWAITING_TIMING_VIEWS = ()
 
 # Liberty function of each output; physical cells (tap, fill) have none and no arcs.
-FUNCTIONS = {**INV_FUNCTIONS, **DR_AND2_FUNCTIONS, "tap_1": {}, "fill_1": {}}
-
-# kit cell of the same function and drive that each logic cell is compared with (make compare)
-KIT_TWINS = {"inv_1": "sky130_fd_sc_hd__inv_1", "dr_and2_1": "sky130_fd_sc_hd__and2_1"}
-
-
-def kit_twin(name: str) -> str:
-    if name not in KIT_TWINS:
-        raise ValueError(f"{name} has no kit cell to be compared with (zedrail.cells.KIT_TWINS)")
-    return KIT_TWINS[name]
+FUNCTIONS = {name: dict(c.functions) for name, c in library.CELLS.items()}
 
 
 def draw(name: str) -> db.Layout:

@@ -22,8 +22,6 @@ from zedrail.tech import rule, snap_up
 
 # Widths from the circuit study (its Sizing section); the keeper's from the template
 SIZES = {"dr_and2_1": {"pull": 0.84, "foot": 1.26, "out_n": 0.42, "out_p": 1.5, "pre": 0.42}}
-# Liberty function of each output rail: CLK low holds both low (precharge)
-FUNCTIONS = {"dr_and2_1": {"yT": "CLK & aT & bT", "yF": "CLK & ((aF & bF) | (aF & bT) | (aT & bF))"}}
 PULL_GATES = ("aF", "aT", "bF", "bF", "bT", "bT", "aT", "aF")
 PULL_REGIONS = ("x", "dF", "y", "f", "x", "f", "nT", "dT", "VPWR")
 

@@ -18,8 +18,6 @@ from zedrail.tech import rule
 # Sizes as the kit's inv_1 (nfet 0.65, pfet 1.0), so drive and input load compare one to one;
 # device models by the template's roles static_n and static_p.
 SIZES = {"inv_1": {"sites": 3, "wn": 0.65, "wp": 1.0}}
-# Liberty function of each output (the Verilog model says the same with a `not` primitive)
-FUNCTIONS = {"inv_1": {"Y": "!A"}}
 
 
 def draw_inv(layout: db.Layout, name: str) -> db.Cell:

@@ -1,21 +1,21 @@
 """A cell as the characteriser sees it: ports in netlist order, function of each output, supplies,
 drive and area; from these its arcs, each arc's side states and the leakage states.
 
-Our cells take their function from zedrail.cells.FUNCTIONS and their area from the drawn outline;
-a kit cell (sky130_fd_sc_hd__*) takes both from the kit's Liberty of the corner. Either way the
-netlist is the one `signoff extract` writes, build/extracted/CELL.spice.
+Our cells take their function and precharge clock from their description (zedrail.library) and
+their area from the drawn outline; a kit cell (sky130_fd_sc_hd__*) takes its function and area from
+the kit's Liberty of the corner. Either way the netlist is the one `signoff extract` writes,
+build/extracted/CELL.spice.
 """
 
 import itertools
-import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from liberty.boolean_functions import parse_boolean_function
 
+from zedrail import library
 from zedrail.char import kitlib
-from zedrail.views.cdl import logical_lines
+from zedrail.netlist import read_ports, read_subckt
 
 # supply ports by the kit's names: Liberty pg_type, and whether it sits at VDD
 SUPPLIES = {
@@ -25,7 +25,6 @@ SUPPLIES = {
     "VNB": ("pwell", False),
 }
 EXTRACTED = Path("build/extracted")
-CONFIG = Path("signoff/zedrail.toml")
 
 
 class CellError(ValueError):
@@ -160,14 +159,10 @@ def when(state: dict[str, int]) -> str:
 
 
 def subckt_ports(netlist: Path, name: str) -> tuple[str, ...]:
-    """The port order of .subckt `name` in a SPICE netlist (continuation lines joined)."""
+    """The port order of .subckt `name` in a SPICE netlist."""
     if not netlist.is_file():
         raise CellError(f"no netlist {netlist}: run `signoff extract signoff/zedrail.toml {name}`")
-    for _, ln in logical_lines(netlist.read_text(), CellError):
-        tok = ln.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == name:
-            return tuple(t for t in tok[2:] if "=" not in t)
-    raise CellError(f"{netlist} has no .subckt {name}")
+    return tuple(read_ports(netlist, name, CellError))
 
 
 def drive_of(name: str) -> int:
@@ -177,39 +172,20 @@ def drive_of(name: str) -> int:
     return int(tail)
 
 
-def dynamic_of(name: str, config: Path = CONFIG) -> tuple[str | None, str | None]:
-    """(clock, legal) of a cell whose [[cell]] entry in the sign-off configuration names a
-    precharge ("!CLK": CLK low precharges); (None, None) for a static cell."""
-    if not config.is_file():
-        raise CellError(f"no configuration {config}")
-    with open(config, "rb") as f:
-        entries = [c for c in tomllib.load(f).get("cell", []) if c.get("name") == name]
-    pre = entries[0].get("precharge") if entries else None
-    if pre is None:
-        return None, None
-    m = re.fullmatch(r"!\s*(\w+)", pre.strip())
-    if not m:
-        raise CellError(f"{name}: precharge {pre!r} is not a clock low (!CLK)")
-    return m.group(1), entries[0].get("legal")
-
-
 def own_cell(name: str, netlist_dir: Path = EXTRACTED) -> CellSpec:
-    from zedrail.cells import FUNCTIONS, outline_area
-    if name not in FUNCTIONS:
-        raise CellError(f"no cell {name!r} in the library; cells: {', '.join(sorted(FUNCTIONS))}")
+    from zedrail.cells import outline_area
+    try:
+        cell = library.cell(name)
+    except library.LibraryError as e:
+        raise CellError(str(e)) from None
     path = netlist_dir / f"{name}.spice"
-    clock, legal = dynamic_of(name)
-    return CellSpec(name, subckt_ports(path, name), FUNCTIONS[name], outline_area(name), path,
-                    drive_of(name), clock, legal)
+    return CellSpec(name, subckt_ports(path, name), dict(cell.functions), outline_area(name), path,
+                    drive_of(name), cell.clock, cell.legal)
 
 
 def internal_nodes(netlist: Path, name: str) -> list[str]:
     """The nodes of .subckt `name` that are no port, in the order they first appear."""
-    from zedrail.study.netlist import StudyError, read_subckt
-    try:
-        sub = read_subckt(netlist, name)
-    except StudyError as e:
-        raise CellError(str(e)) from None
+    sub = read_subckt(netlist, name, CellError)
     written = [n for d in sub.devices for n in d.nets] + \
         [w for line in sub.other for w in line.split()[1:3]]
     return [n for n in dict.fromkeys(written) if n not in sub.ports]

@@ -12,8 +12,8 @@ from pathlib import Path
 
 from zedrail import template as T
 from zedrail.char.cellspec import SUPPLIES, Arc, CellSpec, internal_nodes
-from zedrail.char.corners import Corner, library_section
 from zedrail.char.kitlib import Grid
+from zedrail.corners import Corner, library_section
 
 
 # ngspice compiled with OpenMP evaluates devices in num_threads threads, 2 unless set (its

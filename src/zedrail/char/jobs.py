@@ -20,8 +20,8 @@ from zedrail import template as T
 from zedrail.char import deck as D
 from zedrail.char import measure as M
 from zedrail.char.cellspec import SUPPLIES, Arc, CellSpec, internal_nodes, when
-from zedrail.char.corners import Corner
 from zedrail.char.kitlib import Grid
+from zedrail.corners import Corner
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 

@@ -7,8 +7,8 @@ import os
 import time
 from pathlib import Path
 
+from zedrail import corners as C
 from zedrail import template as T
-from zedrail.char import corners as C
 from zedrail.char import jobs as J
 from zedrail.char import kitlib as K
 from zedrail.char import libwrite as W

@@ -13,9 +13,9 @@ from liberty.types import Attribute, EscapedString, Group
 
 from zedrail import template as T
 from zedrail.char.cellspec import SUPPLIES, CellSpec, when
-from zedrail.char.corners import Corner
 from zedrail.char.jobs import CellResult
 from zedrail.char.limits import output_limits
+from zedrail.corners import Corner
 
 DIGITS = 10
 UNITS = [("time_unit", "1ns"), ("voltage_unit", "1V"), ("current_unit", "1mA"),

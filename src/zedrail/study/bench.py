@@ -8,46 +8,62 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from zedrail import library
 from zedrail import template as T
-from zedrail.char.measure import RunError, crossing
+from zedrail.netlist import Subckt
+from zedrail.study import StudyError
 from zedrail.study import measure as M
 from zedrail.study import stimulus as S
-from zedrail.study.netlist import StudyError, Subckt, apply_edits, read_subckt
+from zedrail.study.netlist import apply_edits, read_subckt
 from zedrail.study.sim import Session, Setup
+from zedrail.waves import RunError, crossing
 
 SUPPLY_LEVELS = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
 
 
 @dataclass(frozen=True)
 class DualRail:
-    name: str
-    pairs: tuple                # input pairs, each with rails <pair>T and <pair>F
-    out: str                    # output pair
-    function: object            # valid input values -> valid output value
-    matched: tuple = ()         # net pairs whose wire capacitance must match
+    """A domino cell as the benches drive it, from its description."""
+    cell: library.Cell
+
+    @property
+    def name(self) -> str:
+        return self.cell.name
+
+    @property
+    def pairs(self) -> tuple:
+        """Input pairs, each with rails <pair>T and <pair>F."""
+        return self.cell.pairs
+
+    @property
+    def out(self) -> str:
+        return self.cell.out
+
+    @property
+    def matched(self) -> tuple:
+        """Net pairs whose wire capacitance must match."""
+        return self.cell.matched
 
     def value(self, values: tuple) -> int:
-        return int(self.function(*values))
+        """The output pair's value for valid input pair values."""
+        return self.cell.pair_value(values)
 
     def valid(self) -> list[tuple]:
-        return list(itertools.product((0, 1), repeat=len(self.pairs)))
+        return self.cell.valid_values()
 
     def node(self, value: int) -> str:
         """Dynamic node of the output rail that rises for `value`."""
-        return f"d{'T' if value else 'F'}"
+        return self.cell.dynamic[0 if value else 1]
 
     def rail(self, value: int) -> str:
-        return f"{self.out}{'T' if value else 'F'}"
-
-
-CELLS = {"dr_and2_1": DualRail("dr_and2_1", ("a", "b"), "y", lambda a, b: a & b,
-                               (("dT", "dF"), ("nT", "y")))}
+        return self.cell.outputs()[0 if value else 1]
 
 
 def dual_rail(name: str) -> DualRail:
-    if name not in CELLS:
-        raise StudyError(f"no dual-rail cell {name!r}; the benches know {', '.join(CELLS)}")
-    return CELLS[name]
+    domino = library.names("domino")
+    if name not in domino:
+        raise StudyError(f"no dual-rail cell {name!r}; the benches know {', '.join(domino)}")
+    return DualRail(library.cell(name))
 
 
 def de_bruijn(symbols: list) -> list:

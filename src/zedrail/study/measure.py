@@ -7,7 +7,7 @@ bound (the window, or the end of a ramp), never a void run.
 import numpy as np
 
 from zedrail import template as T
-from zedrail.study.netlist import StudyError
+from zedrail.study import StudyError
 
 
 def worst(cases: dict, larger_is_worse: bool) -> tuple:

@@ -6,8 +6,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from zedrail import template as T
+from zedrail.netlist import Subckt, net_of
+from zedrail.study import StudyError
 from zedrail.study.bench import dual_rail
-from zedrail.study.netlist import StudyError, Subckt, net_of, read_subckt, spice_number
+from zedrail.study.netlist import read_subckt, spice_number
 
 
 @dataclass

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from zedrail import template as T
-from zedrail.char.corners import corners
+from zedrail.corners import corners
 from zedrail.study.bench import Bench, dual_rail
 from zedrail.study.junctions import region_widths
 from zedrail.study.netlist import read_subckt

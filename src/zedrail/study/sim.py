@@ -13,10 +13,10 @@ from pathlib import Path
 
 import numpy as np
 
-from zedrail.char.corners import corner as find_corner
-from zedrail.char.corners import library_section, model_library
-from zedrail.char.measure import RunError, read_wave
-from zedrail.study.netlist import StudyError
+from zedrail.corners import corner as find_corner
+from zedrail.corners import library_section, model_library
+from zedrail.study import StudyError
+from zedrail.waves import RunError, read_wave
 
 FAILED = re.compile(r"(?i)\berror\b|aborted|timestep too small|singular matrix|no such vector|"
                     r"unknown|not found|could not find")

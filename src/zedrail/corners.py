@@ -1,7 +1,8 @@
 """Corners of the locked sign-off configuration, and the kit's model library for each.
 
 The specification's part of the configuration (signoff/zedrail.limits.toml) names the kit and the
-corners (process section, VDD, temperature); the characteriser takes them from there and types none.
+corners (process section, VDD, temperature); the characteriser and the benches take them from there
+and type none.
 """
 
 import os
