@@ -23,7 +23,7 @@ built yet is a row of `signoff/pending`, which `make test` prints.
     make views    # copies what was built into cells/, lef/, lib/, platform/ and block/ (the
                   # committed views)
     make test     # the test block, pytest, then the sign-off run; prints signoff/pending
-    make study    # dr_and2_1's circuit study: its tables in doc/dr_and2_1_study.md
+    make study    # each domino cell's circuit study: its tables in doc/CELL_study.md
 
 `.ci/run` does the same with an empty HOME, after checking that the tools it calls are present.
 
@@ -45,15 +45,31 @@ built yet is a row of `signoff/pending`, which `make test` prints.
   and KLayout, for the test block; GNU `time` (Debian's package `time`, which `.ci/run` installs
   when it is missing) records the flow's wall time.
 
+## Adding a cell
+
+A cell is three things: its folder `cells/<cell>/` (the hand-written CDL and Verilog model, and the
+LEF that `make views` writes), its generator (`draw_<family>` in `src/zedrail/cells/<family>.py`)
+and its description in `src/zedrail/library.py`. The description gives the cell's kind (static,
+domino, register, tap or fill), its ports in netlist order, the Liberty function of each output,
+and for a domino cell its clock, rail pairs, dynamic nodes, the net pairs whose wiring must match
+and the candidates of its circuit study, and the kit cell it is compared with. The generators, the
+characteriser, the benches, the test block, the kit comparison and the Makefile's per-cell targets
+read it. From the rail pairs follow the two input sets, and neither is typed: signoff's legal set
+(no pair with both rails high, so the spacer is legal) and the benches' valid set (exactly one rail
+of each pair high). The cell's `[[cell]]` entry in `signoff/zedrail.toml` must agree with the
+description, which `tests/test_library.py` checks for every described cell.
+
 ## Layout of the repository
 
 | path | what |
 |---|---|
 | `src/zedrail/template.py` | the 12-track template: every number, with its rule or reason |
+| `src/zedrail/library.py` | the description of every cell |
+| `src/zedrail/netlist.py`, `waves.py`, `corners.py` | what the characteriser and the benches share: the .subckt reader, the reader of ngspice's waveforms, and the corners of the locked configuration with the kit's models |
 | `src/zedrail/tech.py` | the kit's layer numbers and the design rules the PCells use, by rule name |
 | `src/zedrail/pcells/` | our PCells on klayout.db: `mos.py`, `contacts.py`, `wells.py` |
 | `src/zedrail/cells/` | cell generators (`frame.py`: the outline, rails, wells, implant and hvtp bands all share, and the check that refuses a frame breaking the template) |
-| `src/zedrail/views/` | the CDL reader, the LEF writer and its antenna areas |
+| `src/zedrail/views/` | the CDL's pin directions and devices, the LEF writer and its antenna areas |
 | `src/zedrail/char/` | the characteriser: jobs, ngspice decks, measurements, Liberty writer, Verilog delays |
 | `src/zedrail/study/` | the domino benches (keeper, charge sharing, hold, one rail, supply charge), the netlist edits they apply, and the circuit study |
 | `benches/dr_and2_1/` | the topologies the circuit study set beside the chosen `cells/dr_and2_1/dr_and2_1.cdl` |
