@@ -14,7 +14,9 @@ from liberty.boolean_functions import parse_boolean_function
 
 from zedrail import library
 from zedrail import template as T
+from zedrail.cli import main
 from zedrail.library import CELLS, Cell
+from zedrail.study import report
 from zedrail.views.cdl import read_cdl
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -94,6 +96,17 @@ def test_a_description_naming_no_port_or_kind_is_refused():
         replace(cell, kind="latch")
     with pytest.raises(library.LibraryError, match="no cell 'nand2_1'"):
         library.cell("nand2_1")
+
+
+def test_the_per_cell_targets_query_the_domino_cells_and_their_candidates(monkeypatch, capsys):
+    assert main(["cells", "--domino"]) == 0
+    assert capsys.readouterr().out.split() == library.names("domino") == ["dr_and2_1"]
+    seen = []
+    monkeypatch.setattr(report, "study", lambda cell, found, jobs, run: seen.append(found) or "")
+    assert main(["study", "dr_and2_1", "--run", "a test"]) == 0
+    assert seen == [[(n, Path(p)) for n, p in library.cell("dr_and2_1").study]]
+    assert main(["study", "inv_1", "--run", "a test"]) == 1
+    assert "inv_1: no candidate netlists" in capsys.readouterr().err
 
 
 def test_the_description_needs_no_layout_tool():
@@ -223,6 +236,8 @@ def test_the_characteriser_and_the_benches_do_not_import_each_other(package, for
     assert {m: c for m, c in found.items() if c} == {}
 
 
+# planted crossings: deliberate test inputs, each a source that imports across, and last one that
+# imports only the shared modules and a package whose name merely begins like study's
 @pytest.mark.parametrize("source, found", [
     ("def f():\n    from zedrail.study.netlist import read_subckt\n",
      ["zedrail.study.netlist", "zedrail.study.netlist.read_subckt"]),

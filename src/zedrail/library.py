@@ -1,6 +1,5 @@
-"""The description of every cell of the library, which the generators, the characteriser, the
-benches, the test block and the kit comparison read. It imports no layout tool, so the Makefile
-can query it before anything is drawn.
+"""The description of every cell of the library, in one place for every tool that reads it. It
+imports no layout tool.
 """
 
 import itertools
