@@ -11,17 +11,15 @@ from pathlib import Path
 
 import pytest
 
+from zedrail import corners as C
 from zedrail import template as T
-from zedrail.cells import FUNCTIONS, outline_area
-from zedrail.char import corners as C
 from zedrail.char import deck as D
 from zedrail.char import jobs as J
 from zedrail.char import kitlib as K
-from zedrail.char.cellspec import CellSpec, drive_of, dynamic_of, subckt_ports, when
+from zedrail.char.cellspec import CellSpec, own_cell, when
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/zedrail.limits.toml"
-CONFIG = ROOT / "signoff/zedrail.toml"
 NETLIST = ROOT / "build/extracted/dr_and2_1.spice"
 MISSES = Path(__file__).parent / "cases/pick_misses.toml"
 CORNER = "tt_025C_1v80"
@@ -187,9 +185,7 @@ def test_the_miss_list_is_read_by_its_four_keys_and_a_garbled_one_fails(tmp_path
 
 def dr_and2() -> CellSpec:
     assert NETLIST.is_file(), f"no {NETLIST}: run `make extract` first"
-    clock, legal = dynamic_of("dr_and2_1", CONFIG)
-    return CellSpec("dr_and2_1", subckt_ports(NETLIST, "dr_and2_1"), FUNCTIONS["dr_and2_1"],
-                    outline_area("dr_and2_1"), NETLIST, drive_of("dr_and2_1"), clock, legal)
+    return own_cell("dr_and2_1", NETLIST.parent)
 
 
 def corner_entries(grid) -> list[tuple[int, int]]:

@@ -171,12 +171,12 @@ def test_sizes_are_no_part_of_the_match():
 
 # ---- missing or garbled input ----
 def test_a_missing_cdl_fails():
-    with pytest.raises(CdlError, match="no such CDL file"):
+    with pytest.raises(CdlError, match="no such netlist"):
         judged(draw("inv_1"), CASES / "cdl/absent.cdl")
 
 
-@pytest.mark.parametrize("case,message", [("cdl/no_ends.cdl", "has no .ENDS"),
-                                          ("cdl/other_cell.cdl", "no .SUBCKT inv_1"),
+@pytest.mark.parametrize("case,message", [("cdl/no_ends.cdl", "has no .ends"),
+                                          ("cdl/other_cell.cdl", "no .subckt inv_1"),
                                           ("cdl/bad_device.cdl", "not a four-terminal kit device")])
 def test_a_garbled_cdl_fails(case, message):
     with pytest.raises(CdlError, match=message):

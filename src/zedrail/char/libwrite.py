@@ -12,9 +12,9 @@ from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
 from zedrail.char.cellspec import SUPPLIES, CellSpec, when
-from zedrail.char.corners import Corner, lib_name
 from zedrail.char.jobs import CellResult
 from zedrail.char.limits import output_limits
+from zedrail.corners import Corner, lib_name
 
 DIGITS = 10
 UNITS = [("time_unit", "1ns"), ("voltage_unit", "1V"), ("current_unit", "1mA"),

@@ -10,9 +10,10 @@ from pathlib import Path
 import klayout.db as db
 
 from zedrail import template as T
+from zedrail.netlist import MOS_MODELS as KIT_DEVICES
 from zedrail.pcells.draw import layer
 from zedrail.tech import LAYERS, NFET, PFET, PFET_HVT, nm
-from zedrail.views.cdl import KIT_DEVICES, read_cdl
+from zedrail.views.cdl import read_cdl
 
 # the conductor that a text on each label layer names
 LABEL_LAYERS = {"li1.label": "li1", "met1.label": "met1", "nwell.label": "nwell",
