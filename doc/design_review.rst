@@ -22,7 +22,7 @@ First round (DR-1 to DR-11)
    * - DR-1
      - CTS leaves domino CLK pins unbalanced
      - a shuttle row comparing each register's CLK arrival with its driver's in the extracted macro
-     - open: the shuttle macro (step 11)
+     - open: the shuttle macro (step 12)
    * - DR-2
      - register-driven races unguarded, and only at lenient corners
      - spec row dr_dfxtp_1_race (locked, with ``at``); just-past clock-skew cases for each driver
@@ -30,7 +30,7 @@ First round (DR-1 to DR-11)
    * - DR-3
      - ring-oscillator divider gives runt pulses
      - a shuttle row on the pin's frequency and duty cycle; a test with the latch removed must fail it
-     - open: the shuttle macro (step 11)
+     - open: the shuttle macro (step 12)
    * - DR-4
      - routed check cannot see every cell
      - ``tests/test_block.py``: the masters of the routed block's final DEF are exactly the library's
@@ -59,11 +59,11 @@ First round (DR-1 to DR-11)
      - Icarus samples a precharged zero
      - the Icarus/ngspice comparison run; a test that a planted flipped LFSR bit is reported with
        its cycle
-     - open: the shuttle acceptance (step 11)
+     - open: the shuttle acceptance (step 12)
    * - DR-7
      - kit side-channel figures undefined; missing figures fail
      - tests of the post-processing on a never-moving output and on unequal values in both orders
-     - open: the side-channel study (step 9)
+     - open: the side-channel study (step 11)
    * - DR-8
      - the 8-core budget does not bound a 2-core CI
      - ``.ci/run`` on a clean clone, timed on all cores and under ``taskset -c 0,1``; each issue's
@@ -89,7 +89,7 @@ First round (DR-1 to DR-11)
      - the macro transient does not fit as planned
      - shuttle.toml's bench minutes from a measured run; the acceptance run's time in the issue's
        note
-     - open: the shuttle macro (step 11)
+     - open: the shuttle macro (step 12)
    * - DR-11
      - the hold figure is censored
      - spec rows dr_and2_1_hold / dr_xor2_1_hold (locked); the keeper_cut fault; a just-past case
@@ -176,7 +176,7 @@ Second review (P-1 to P-13)
        mirror those couplings bring it to 1.08%. The side-channel rows come with the side-channel
        study
      - holds on the schematic; on the extracted netlist the spread meets the stretch bound of 5%
-       but not the schematic's figure: open (step 9, and a redrawn foot column)
+       but not the schematic's figure: open (the redraw, step 6c, and the side-channel study, step 11)
    * - P-7
      - characterisation on a "c" netlist drops real resistance
      - parasitics "rc" for every cell with devices; signoff's pex and arcs on that netlist
@@ -208,7 +208,7 @@ Second review (P-1 to P-13)
        the length at which li1's side-area ratio reaches 75 (the kit's tech LEF, no diffusion):
        the first fails, the second passes, and OpenROAD's ratio agrees with 2 L t / G within 2%,
        so it reads inv_1's ANTENNAGATEAREA. The shuttle macro's check comes with the macro
-     - holds for the test block (clean-clone CI run of dca231a); open for the macro (step 11)
+     - holds for the test block (clean-clone CI run of dca231a); open for the macro (step 12)
    * - P-12
      - fixed netlist variants go stale, and the hold bound has no just-past case
      - named variants applied at run time to whichever netlist is simulated; hold_leak_x just under

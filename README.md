@@ -25,6 +25,10 @@ built yet is a row of `signoff/pending`, which `make test` prints.
     make test     # the test block, pytest, then the sign-off run; prints signoff/pending
     make study    # each domino cell's circuit study: its tables in doc/CELL_study.md
 
+The targets that write documents (`make study`, `make layout-doc`, `make compare`, `make
+block-doc`) name the commit they ran at and refuse a tree that differs from it, listing the
+changed files, so that every figure in doc/ can be made again from a commit.
+
 `.ci/run` does the same with an empty HOME, after checking that the tools it calls are present.
 
 ## Tools the project needs
@@ -68,8 +72,8 @@ description, which `tests/test_library.py` checks for every described cell.
 | `src/zedrail/netlist.py`, `waves.py`, `corners.py` | what the characteriser and the benches share: the .subckt reader, the reader of ngspice's waveforms, and the corners of the locked configuration with the kit's models |
 | `src/zedrail/tech.py` | the kit's layer numbers and the design rules the PCells use, by rule name |
 | `src/zedrail/pcells/` | our PCells on klayout.db: `mos.py`, `contacts.py`, `wells.py` |
-| `src/zedrail/cells/` | cell generators (`frame.py`: the outline, rails, wells, implant and hvtp bands all share, and the check that refuses a frame breaking the template) |
-| `src/zedrail/views/` | the CDL's pin directions and devices, the LEF writer and its antenna areas |
+| `src/zedrail/cells/` | cell generators (`frame.py`: the outline, rails, wells, implant and hvtp bands all share, and the check that refuses a frame breaking the template; `wiring.py`: the li1 columns, mcons, met1 wires and gate pads that the domino cells draw with) |
+| `src/zedrail/views/` | the CDL's pin directions and devices, the LEF writer and its antenna areas, and the label check (`labels.py`: each label on the schematic net that its layout net matches) |
 | `src/zedrail/char/` | the characteriser: jobs, ngspice decks, measurements, Liberty writer, Verilog delays |
 | `src/zedrail/study/` | the domino benches (keeper, charge sharing, hold, one rail, supply charge), the netlist edits they apply, and the circuit study |
 | `benches/dr_and2_1/` | the topologies the circuit study set beside the chosen `cells/dr_and2_1/dr_and2_1.cdl` |
@@ -81,6 +85,7 @@ description, which `tests/test_library.py` checks for every described cell.
 | `signoff/` | `zedrail.toml`, the locked `zedrail.limits.toml`, `compare.toml` (the kit comparison's extraction) and `pending` |
 | `doc/test_block.md` | the routed test block's figures, written by `make block-doc` |
 | `doc/kit_comparison.md` | our cells beside the kit's, written by `make compare` |
+| `doc/dr_and2_1_layout.md` | dr_and2_1's drawing: placement, pins, width, and the extracted wiring and margins beside the schematic's; tables written by `make layout-doc` |
 | `doc/dr_and2_1_study.md` | dr_and2_1's circuit study: candidates, figures at tt and ss, the choice, sizes, the layout match it needs; tables written by `make study` |
 | `doc/design_review.rst` | the design review's findings, the test or run that shows each fix, and the CI times |
 | `tests/` | pytest; `tests/cases` holds test inputs written here (CDL files, layout variants, the domino rows' just-past cases in `variants/`) |
