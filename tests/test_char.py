@@ -11,6 +11,7 @@ from zedrail import template as T
 from zedrail.char import corners as C
 from zedrail.char import deck as D
 from zedrail.char import jobs as J
+from zedrail.char import kitlib as K
 from zedrail.char import libwrite as W
 from zedrail.char import measure as M
 from zedrail.char import verilog as V
@@ -52,6 +53,39 @@ def test_kit_not_on_this_machine_fails(tmp_path):
     cfg.write_text(LIMITS.read_text().replace('kit = "sky130"', 'kit = "nokit"'))
     with pytest.raises(C.CornerError, match="kit 'nokit'"):
         C.model_library(cfg)
+
+
+def kit_inverter(tables: str):
+    from liberty.parser import LibertyParser
+    text = ('library (k) { cell ("sky130_fd_sc_hd__inv_1") { pin ("Y") { timing () { '
+            + tables + " } } } }")
+    return LibertyParser().parse_liberty(text).get_groups("cell")[0]
+
+
+def table(name: str, values: str) -> str:
+    return f'{name} ("t") {{ index_1 ("0.01, 0.1"); index_2 ("0.001, 0.1"); values ({values}); }}'
+
+
+def test_grid_edges_are_the_faster_kit_transition_at_the_least_slew(monkeypatch):
+    cell = kit_inverter(table("cell_rise", '"1, 2", "3, 4"')
+                        + table("rise_transition", '"0.02, 0.9", "0.005, 0.5"')
+                        + table("fall_transition", '"0.01, 1.1", "0.004, 0.4"'))
+    monkeypatch.setattr(K, "kit_cell", lambda corner, name: cell)
+    assert K.grid("tt", 1) == Grid((0.01, 0.1), (0.001, 0.1), (0.01, 0.9))
+
+
+@pytest.mark.parametrize("tables,message", [
+    (table("cell_rise", '"1, 2", "3, 4"') + table("rise_transition", '"0.02, 0.9", "0.1, 1"'),
+     "no fall_transition table"),
+    (table("cell_rise", '"1, 2", "3, 4"') + table("rise_transition", '"0.02, 0.9", "0.1, 1"')
+     + 'fall_transition ("t") { index_1 ("0.01"); index_2 ("0.001, 0.1"); values ("0.01, 1.1"); }',
+     "fall_transition is 1 x 2, its cell_rise 2 x 2"),
+])
+def test_a_kit_inverter_without_whole_transition_tables_fails(monkeypatch, tables, message):
+    cell = kit_inverter(tables)
+    monkeypatch.setattr(K, "kit_cell", lambda corner, name: cell)
+    with pytest.raises(K.KitLibError, match=message):
+        K.grid("tt", 1)
 
 
 def test_missing_configuration_fails(tmp_path):
@@ -198,6 +232,38 @@ def test_a_longer_window_stretches_the_settling_time_only():
     assert D.longer(r, TH, 2).file == "run_0001_rerun2.txt"
 
 
+@pytest.mark.parametrize("edge_ns,step_ps", [
+    (T.CHAR_STEP_PS_MIN / T.CHAR_STEP_EDGE_SHARE * 1.01e-3, T.CHAR_STEP_PS_MIN * 1.01),
+    (T.CHAR_STEP_PS_MIN / T.CHAR_STEP_EDGE_SHARE * 0.99e-3, T.CHAR_STEP_PS_MIN),
+    (0.8, T.CHAR_STEP_EDGE_SHARE * 800),
+])
+def test_the_step_is_a_share_of_the_load_edge_never_below_its_floor(edge_ns, step_ps):
+    grid = Grid((0.01,), (0.001, 0.1), (0.005, edge_ns))
+    assert D.step_ns(grid, 1) * 1000 == pytest.approx(step_ps)
+    assert D.step_ns(grid, 0) * 1000 == pytest.approx(T.CHAR_STEP_PS_MIN)
+
+
+def test_a_grid_without_an_edge_a_load_has_no_step():
+    for edges in ((), (0.01,)):
+        with pytest.raises(ValueError, match="no output edge a load"):
+            D.step_ns(Grid((0.01,), (0.001, 0.1), edges), 0)
+
+
+def test_each_run_steps_by_its_own_load_from_time_zero_with_klu():
+    cell = spec("inv_9", {"Y": "!A"}, ("A", "VGND", "VNB", "VPB", "VPWR", "Y"))
+    grid = Grid((0.01,), (0.001, 0.1), (0.008, 0.8))
+    text, runs = D.arc_deck(cell, cell.arcs()[0], C.Corner("tt_025C_1v80", "tt", 1.8, 25), grid,
+                            TH, C.model_library(LIMITS))
+    trans = [ln.split() for ln in text.splitlines() if ln.startswith("tran ")]
+    assert len(trans) == len(runs) == 4
+    for r, tran in zip(runs, trans):
+        step = D.step_ns(grid, r.i_load) * 1e-9
+        assert float(tran[1]) == float(tran[4]) == pytest.approx(step, rel=1e-6)
+        assert float(tran[2]) == pytest.approx(r.tstop_ns * 1e-9) and float(tran[3]) == 0
+    assert {float(t[1]) for t in trans} == {T.CHAR_STEP_PS_MIN * 1e-12, 0.064e-9}
+    assert text.index(f".option klu chgtol={T.CHAR_CHGTOL:g}\n") < text.index(".control")
+
+
 def test_ramp_is_slew_over_the_threshold_span():
     assert D.ramp_ns(0.6, TH) == pytest.approx(1.0)
     bad = {**TH, "slew_upper_threshold_pct_fall": 90.0}
@@ -257,6 +323,42 @@ def test_measure_against_hand_worked_waveform(out_rise):
     assert m["cap_pf"] == pytest.approx(2e-15 / 1.8 * 1e12 * (1 if not out_rise else -1), rel=2e-3)
 
 
+def ringing(t, level, amplitude):
+    """A level with the trapezoidal rule's step-to-step alternation on it."""
+    return level + amplitude * (-1.0) ** np.arange(t.size)
+
+
+def test_static_power_is_the_mean_over_steps_not_the_last_row():
+    t = np.linspace(0, 1e-9, 101)
+    p = ringing(t, 2e-9, 1e-7)                  # 2 nW under +-100 nW
+    assert M.mean_power(t, p, 0.9e-9, 1e-9, "f") == pytest.approx(2e-9, rel=1e-6)
+    assert abs(p[-1] - 2e-9) > 1e-8
+    with pytest.raises(M.RunError, match="f: fewer than 2 points"):
+        M.mean_power(t, p, 0.905e-9, 0.915e-9, "f")
+
+
+@pytest.mark.parametrize("out_rise", [True, False])
+def test_ringing_rows_at_the_ends_leave_the_energy_unmoved(out_rise):
+    """+-1 uA alternating on VPWR in the window's opening and last tenth would move the energy by
+    9 fJ (0.5%) were the static power read from the first and last rows."""
+    w = hand_wave(out_rise)
+    t = w["time"]
+    ends = (t < T.CHAR_T0_NS * 1e-9) | (t > 4.5e-9)
+    w["i(v_vpwr)"] = w["i(v_vpwr)"] + np.where(ends, ringing(t, 0.0, 1e-6), 0.0)
+    m = M.measure_arc_run(w, hand_run(out_rise), 1.8, TH, "a", "y", ["v_vpwr"])
+    assert m["energy_pj"] == pytest.approx(1.8 - (0.324 if out_rise else 0.0), rel=2e-3)
+
+
+def test_a_window_holds_the_row_before_its_start():
+    w = pair_wave()
+    run = D.Run(0, (), "fall", "fall", 0, 0, 0.6, 0.1, 10.0, t_record_ns=5.0)
+    got = M.window(w, run)
+    assert got["time"][0] < 5e-9 <= got["time"][1]
+    assert got["time"][0] == w["time"][w["time"] < 5e-9][-1]
+    first = D.Run(0, (), "rise", "rise", 0, 0, 0.6, 0.1, 5.0)
+    assert M.window(w, first)["time"][0] == 0
+
+
 @pytest.mark.parametrize("end_level,refused", [(1.8 - 0.0181, True), (1.8 - 0.0179, False)])
 def test_settling_limit_just_past_and_within(end_level, refused):
     """The output must end within CHAR_SETTLED x VDD (18 mV at 1.8 V) of its rail."""
@@ -287,7 +389,8 @@ def test_measure_arc_fails_on_a_missing_run(tmp_path):
 # ---- re-runs of unsettled runs, with ngspice stubbed -----------------------------------------
 
 TT = C.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
-GRID = Grid((0.01, 0.02, 0.05, 0.1), (0.001, 0.002, 0.005, 0.01))    # holds the middle entry
+GRID = Grid((0.01, 0.02, 0.05, 0.1), (0.001, 0.002, 0.005, 0.01),     # holds the middle entry
+            (0.008, 0.012, 0.021, 0.048))
 NEVER, OFF_START = "never", "off start"
 
 
@@ -593,7 +696,8 @@ def domino_deck(related: str, pin: str) -> tuple[str, list]:
     cell = domino()
     arc = [a for a in cell.arcs() if (a.related, a.pin) == (related, pin)][0]
     return D.arc_deck(cell, arc, C.Corner("tt_025C_1v80", "tt", 1.8, 25),
-                      Grid((0.01, 0.1), (0.001, 0.1)), TH, C.model_library(LIMITS))
+                      Grid((0.01, 0.1), (0.001, 0.1), (0.008, 0.8)), TH,
+                      C.model_library(LIMITS))
 
 
 def test_domino_deck_drives_the_clock_through_precharge_and_evaluation():
@@ -604,7 +708,8 @@ def test_domino_deck_drives_the_clock_through_precharge_and_evaluation():
     first = text[text.index("alterparam tr="):text.index("wrdata")]
     assert "alterparam vc1=1.800000e+00" in first and "alterparam vc2=1.800000e+00" in first
     assert f"alterparam te={D.ramp_ns(0.01, TH) * 1e-9:.6e}" in first      # the fast rise
-    assert f"{runs[0].t_record_ns * 1e-9:.6e} " in first.split("tran ")[1]
+    # written from t = 0, the recorded window cut out of it after
+    assert float(first.split("tran ")[1].split()[2]) == 0 and runs[0].t_record_ns > 0
 
 
 def test_domino_clock_deck_rises_then_falls_at_the_run_slew():
@@ -738,7 +843,7 @@ def test_domino_leakage_settles_each_state_in_its_own_instance(tmp_path):
     models = C.model_library(LIMITS)
     with pytest.raises(ValueError, match="domino cell"):
         D.leakage_deck(cell, corner, models)
-    grid = Grid((0.01, 0.1), (0.001,))
+    grid = Grid((0.01, 0.1), (0.001,), (0.008,))
     text, states = D.settle_deck(cell, corner, models, grid, TH)
     assert len(states) == 5 and text.count(".subckt state") == 5
     # the precharged state holds CLK low; an evaluated one raises it once, with the fastest slew

@@ -185,11 +185,26 @@ CHAR_SETTLED = 0.01
 # (a2111oi_1: about 70 ns a pF 20-80% in its Liberty, times 2.8).
 CHAR_RERUNS = 2
 CHAR_RERUN_FACTOR = 2.0     # a run just short of settling costs twice its window again, not four
-# Largest time step of a run: its length over CHAR_STEPS, never above CHAR_TMAX_PS_MAX nor below
-# CHAR_TMAX_PS_MIN; the fastest edges (10 ps) then hold about ten steps from 20% to 80%.
-CHAR_STEPS = 2000
-CHAR_TMAX_PS_MIN = 1.0
-CHAR_TMAX_PS_MAX = 10.0
+# Largest time step of a run: CHAR_STEP_EDGE_SHARE of the output edge that the kit inverter of
+# the cell's drive makes into the run's load from the least input slew (the faster of its rise and
+# fall transitions), and never below CHAR_STEP_PS_MIN. ngspice takes about the largest step
+# through a run, and a 20-80% slew read between its steps errs by some step^2 / (4 x edge), so the
+# share keeps slow edges within 0.5% and the floor fast ones within 0.5 ps. Against a tenth of
+# the step, at tt over the whole grid (the characteriser's decks, one ngspice a folder), inv_1
+# A->Y and dr_and2_1 CLK->yT and aT->yT kept every delay and slew within 0.5% or 0.5 ps and every
+# energy within 1% or 0.1 fJ, using at most 85% of either (inv_1's delay at (2, 5), CLK->yT's
+# energy at (4, 6)). Twice the step moved 14 of inv_1's figures and 3 of CLK->yT's past them.
+CHAR_STEP_EDGE_SHARE = 0.08
+CHAR_STEP_PS_MIN = 2.5
+# Charge tolerance of ngspice's step control, C. Its default, 1e-14, exceeds the charge of a
+# cell's internal node (a few fF at VDD), so the step ignored how fast those nodes moved. Against
+# a tenth of the step, dr_and2_1's CLK->yT moved by 3.1 ps (0.56%) in its precharge delay at
+# (1, 5) and 0.21 fJ (1.5%) in its evaluate energy at (1, 6); at 1e-16, by 0.46 ps and 0.016 fJ,
+# for some 4% more steps.
+CHAR_CHGTOL = 1e-16
+# The static power of the state after an edge is the mean supply power over this share of the
+# run's recorded window, at its end; that of the state before, over the flat CHAR_T0_NS opening.
+CHAR_STATIC_SHARE = 0.1
 # Leakage operating points run with gmin at most this, S: ngspice's default 1e-12 S across every
 # junction adds about VDD x 1e-12 A a node, more than the devices' own leakage (inv_1 at tt with A
 # low: 3.4 pW at the default, 0.21 pW at 1e-15, in signoff's arcs check of this characteriser).

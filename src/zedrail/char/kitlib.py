@@ -33,6 +33,8 @@ class KitLibError(ValueError):
 class Grid:
     slews: tuple[float, ...]      # ns, input_net_transition
     loads: tuple[float, ...]      # pF, total_output_net_capacitance
+    edges: tuple[float, ...] = ()     # ns a load: the kit inverter's faster output transition at
+                                      # the least input slew
 
 
 def kit_lib_path(corner_name: str) -> Path:
@@ -83,14 +85,25 @@ def grid_cell(drive: int) -> str:
 
 
 def grid(corner_name: str, drive: int) -> Grid:
-    """The slew x load grid of the kit inverter of this drive at this corner."""
+    """The slew x load grid of the kit inverter of this drive at this corner, with the output
+    edge it makes into each load from the least slew (the characteriser's time step follows it)."""
     name = grid_cell(drive)
     cell = kit_cell(corner_name, name)
     for pin in cell.get_groups("pin"):
         for tg in pin.get_groups("timing"):
-            for g in tg.groups:
-                if g.group_name == "cell_rise":
-                    s = tuple(float(x) for x in g.get_array("index_1").ravel())
-                    l = tuple(float(x) for x in g.get_array("index_2").ravel())
-                    return Grid(s, l)
+            tables = {g.group_name: g for g in tg.groups}
+            if "cell_rise" not in tables:
+                continue
+            s = tuple(float(x) for x in tables["cell_rise"].get_array("index_1").ravel())
+            l = tuple(float(x) for x in tables["cell_rise"].get_array("index_2").ravel())
+            edges = []
+            for k in ("rise_transition", "fall_transition"):
+                if k not in tables:
+                    raise KitLibError(f"{name} at {corner_name} has no {k} table")
+                v = tables[k].get_array("values")
+                if v.shape != (len(s), len(l)):
+                    raise KitLibError(f"{name} at {corner_name}: {k} is {v.shape[0]} x "
+                                      f"{v.shape[1]}, its cell_rise {len(s)} x {len(l)}")
+                edges.append(v[0])
+            return Grid(s, l, tuple(float(min(r, f)) for r, f in zip(*edges)))
     raise KitLibError(f"{name} at {corner_name} has no cell_rise table")

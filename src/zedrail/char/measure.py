@@ -62,10 +62,13 @@ def read_wave(path: Path, names: list[str], tstop_s: float | None = None) -> dic
 
 
 def window(w: dict, run) -> dict[str, np.ndarray]:
-    """The rows of a wave from run.t_record_ns to run.tstop_ns: one half of a domino CLK pair's
-    file, or the whole file of any other run."""
+    """The rows of a wave from run.t_record_ns to run.tstop_ns, and the last row before
+    t_record_ns: one half of a domino CLK pair's file, or a domino input's run after CLK rose."""
     t = w["time"]
     keep = (t >= run.t_record_ns * 1e-9 * (1 - 1e-9)) & (t <= run.tstop_ns * 1e-9 * (1 + 1e-9))
+    first = np.argmax(keep)
+    if keep.any() and first > 0:
+        keep[first - 1] = True
     if np.count_nonzero(keep) < 3:
         raise RunError(f"{run.file}: fewer than 3 points from {run.t_record_ns:g} to "
                        f"{run.tstop_ns:g} ns")
@@ -84,6 +87,20 @@ def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, after: fl
 
 def integral(t: np.ndarray, y: np.ndarray) -> float:
     return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2)
+
+
+def mean_power(t: np.ndarray, p: np.ndarray, start: float, stop: float, file: str) -> float:
+    """Mean of p over the rows from start to stop, as charge over time. ngspice's trapezoidal
+    rule leaves a current that alternates from step to step around its true value once a
+    node's time constant is far below the step, so no single row's current is the static power
+    (dr_and2_1's settled supply power reads +92 nW and -92 nW on neighbouring rows, 0.06 nW on
+    average, at a 7.7 ps step); its integral over steps is."""
+    keep = (t >= start * (1 - 1e-6)) & (t <= stop * (1 + 1e-6))     # the deck's 7 digits
+    if np.count_nonzero(keep) < 2:
+        raise RunError(f"{file}: fewer than 2 points from {start:.4e} to {stop:.4e} s to take the "
+                       "static power over")
+    ts = t[keep]
+    return integral(ts, p[keep]) / (ts[-1] - ts[0])
 
 
 def measure_arc_run(w: dict, run, vdd: float, th: dict, rel: str, pin: str,
@@ -112,8 +129,12 @@ def measure_arc_run(w: dict, run, vdd: float, th: dict, rel: str, pin: str,
         raise RunError(f"{run.file}: output {e}") from None
 
     # internal energy and input capacitance
+    # the state before rests over the run's flat opening, the state after over its last part
     p = -vdd * sum(w[f"i({s})"] for s in power)          # W, delivered by the supplies
-    e_static = p[0] * (t_in - t[0]) + p[-1] * (t[-1] - t_in)
+    opening = (run.t_record_ns + T.CHAR_T0_NS) * 1e-9
+    before = mean_power(t, p, t[0], opening, run.file)
+    after = mean_power(t, p, t[-1] - T.CHAR_STATIC_SHARE * (t[-1] - t[0]), t[-1], run.file)
+    e_static = before * (t_in - t[0]) + after * (t[-1] - t_in)
     e = integral(t, p) - e_static - (run.load_pf * 1e-12 * vdd ** 2 if out_rise else 0.0)
     q_in = -integral(t, w[f"i(v_{rel})"])
     swing = vdd if in_rise else -vdd
