@@ -94,7 +94,7 @@ def mean_power(t: np.ndarray, p: np.ndarray, start: float, stop: float, file: st
     rule leaves a current that alternates from step to step around its true value once a
     node's time constant is far below the step, so no single row's current is the static power
     (dr_and2_1's settled supply power reads +92 nW and -92 nW on neighbouring rows, 0.06 nW on
-    average, at a 7.7 ps step); its integral over steps is."""
+    average, at a 6.5 ps step); its integral over steps is."""
     keep = (t >= start * (1 - 1e-6)) & (t <= stop * (1 + 1e-6))     # the deck's 7 digits
     if np.count_nonzero(keep) < 2:
         raise RunError(f"{file}: fewer than 2 points from {start:.4e} to {stop:.4e} s to take the "
