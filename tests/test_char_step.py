@@ -8,13 +8,12 @@ from pathlib import Path
 
 import pytest
 
+from zedrail import corners as C
 from zedrail import template as T
-from zedrail.cells import FUNCTIONS
-from zedrail.char import corners as C
 from zedrail.char import deck as D
 from zedrail.char import jobs as J
 from zedrail.char import kitlib as K
-from zedrail.char.cellspec import CellSpec, dynamic_of, subckt_ports
+from zedrail.char.cellspec import CellSpec, own_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 TT = C.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
@@ -58,9 +57,7 @@ def test_absolute_tolerance_just_within_and_just_past(sign):
 def cell_spec(name: str) -> CellSpec:
     netlist = ROOT / "build/extracted" / f"{name}.spice"
     assert netlist.is_file(), f"no {netlist}: run `make extract` first"
-    clock, legal = dynamic_of(name, ROOT / "signoff/zedrail.toml")
-    return CellSpec(name, subckt_ports(netlist, name), FUNCTIONS[name], 1.0, netlist, 1, clock,
-                    legal)
+    return own_cell(name, netlist.parent)
 
 
 @pytest.fixture(scope="module")
