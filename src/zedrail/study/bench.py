@@ -115,35 +115,55 @@ class Bench:
     def close(self):
         self.session.close()
 
+    @staticmethod
+    def _chosen(every: list, only, what: str) -> list:
+        """The entries of `every` that are in `only`, in their order; all of them for None. An
+        empty choice, or an entry of `only` that is none of `every`, is refused."""
+        if only is None:
+            return list(every)
+        only = set(only)
+        unknown = only - set(every)
+        if unknown or not only:
+            named = ", ".join(map(str, sorted(unknown, key=str)))
+            raise StudyError(f"no {what} {named or 'chosen'}")
+        return [e for e in every if e in only]
+
     # ---- keeper contention ----
-    def keeper_trip(self) -> dict:
+    def keeper_cases(self) -> list[tuple]:
+        """(valid values, last-arriving rail) of every ramp."""
+        cell = self.cell
+        return [(values, f"{p}{'T' if values[i] else 'F'}") for values in cell.valid()
+                for i, p in enumerate(cell.pairs)]
+
+    def keeper_trip(self, cases=None) -> dict:
+        """The ramp of each case in `cases` (keys of keeper_cases; every one for None), each in
+        a cycle of its own."""
         cell, half = self.cell, T.STUDY_HALF_NS * S.NS
         delay, ramp = T.STUDY_INPUT_DELAY_NS * S.NS, T.KEEPER_RAMP_NS * S.NS
         clk = S.Wave()
         ins = {f"{p}{r}": S.Wave() for p in cell.pairs for r in "TF"}
-        cases, t = [], 0.0
-        for values in cell.valid():
-            for last in range(len(cell.pairs)):
-                rise = t + half
-                clk.go(rise, 1.0)
-                for i, (p, v) in enumerate(zip(cell.pairs, values)):
-                    rail = f"{p}{'T' if v else 'F'}"
-                    if i == last:
-                        ins[rail].go(rise + delay, 1.0, duration=ramp)
-                        cases.append((values, rail, rise + delay, rise + delay + ramp))
-                    else:
-                        ins[rail].go(rise + delay, 1.0)
-                fall = rise + delay + ramp + half
-                for w in ins.values():
-                    w.go(fall - delay, 0.0)
-                clk.go(fall, 0.0)
-                t = fall
+        windows, t = [], 0.0
+        for values, last in self._chosen(self.keeper_cases(), cases, "keeper case"):
+            rise = t + half
+            clk.go(rise, 1.0)
+            for p, v in zip(cell.pairs, values):
+                rail = f"{p}{'T' if v else 'F'}"
+                if rail == last:
+                    ins[rail].go(rise + delay, 1.0, duration=ramp)
+                    windows.append((values, rail, rise + delay, rise + delay + ramp))
+                else:
+                    ins[rail].go(rise + delay, 1.0)
+            fall = rise + delay + ramp + half
+            for w in ins.values():
+                w.go(fall - delay, 0.0)
+            clk.go(fall, 0.0)
+            t = fall
         self.load("keeper", {"CLK": clk.pwl(), **{r: w.pwl() for r, w in ins.items()}})
         nodes = sorted({cell.node(v) for v in (0, 1)})
         vecs = [f"v({r})" for r in ins] + [f"v(xdut.{n})" for n in nodes]
         w = self.session.tran(t + half, ramp / 2000, "keeper.txt", vecs)
         levels = {}
-        for values, rail, t0, t1 in cases:
+        for values, rail, t0, t1 in windows:
             node = f"v(xdut.{cell.node(cell.value(values))})"
             levels[(values, rail)] = M.trip_level_pct(w["time"], w[f"v({rail})"], w[node],
                                                       self.vdd, t0, t1)
@@ -151,14 +171,20 @@ class Bench:
                 "keeper_trip_min_pct": M.worst(levels, False)[1], "keeper_cases": levels}
 
     # ---- charge sharing ----
-    def charge_sharing(self) -> dict:
+    def sharing_sequences(self) -> list[tuple]:
+        """(first pair, second pair, the second's arrival order) of every sequence."""
+        valid = self.cell.valid()
+        return [(p1, p2, o2) for p1 in valid for p2 in valid for o2 in S.ORDERS]
+
+    def charge_sharing(self, sequences=None) -> dict:
+        """The sequences in `sequences` (keys of sharing_sequences; every one for None), one
+        after another."""
         cell = self.cell
+        chosen = self._chosen(self.sharing_sequences(), sequences, "sharing sequence")
         # The first pair's order leaves the same nodes discharged: both its inputs are up before
         # they return to the spacer.
-        seqs = [(p1, p2, "together", o2) for p1 in cell.valid() for p2 in cell.valid()
-                for o2 in S.ORDERS]
-        pairs = [v for s in seqs for v in s[:2]]
-        orders = [o for s in seqs for o in s[2:]]
+        pairs = [v for p1, p2, _ in chosen for v in (p1, p2)]
+        orders = [o for _, _, o2 in chosen for o in ("together", o2)]
         clk, ins = S.domino_cycles(pairs, cell.pairs, orders, before_fall=True)
         self.load("sharing", {"CLK": clk.pwl(), **{r: w.pwl() for r, w in ins.items()}})
         vecs = [f"v(xdut.{cell.node(v)})" for v in (1, 0)] + [f"v({cell.rail(v)})" for v in (1, 0)]
@@ -168,9 +194,11 @@ class Bench:
         for k in range(1, len(pairs), 2):
             low = 1 - cell.value(pairs[k])
             t0, t1 = S.clk_rise(k), S.clk_fall(k) - T.STUDY_INPUT_DELAY_NS * S.NS
-            droop[k] = M.droop_pct(w["time"], w[f"v(xdut.{cell.node(low)})"], self.vdd, t0, t1)
-            glitch[k] = M.rise_pct(w["time"], w[f"v({cell.rail(low)})"], self.vdd, t0, t1)
-        return {"cs_droop_pct": M.worst(droop, True)[1], "cs_glitch_pct": M.worst(glitch, True)[1]}
+            key = chosen[k // 2]
+            droop[key] = M.droop_pct(w["time"], w[f"v(xdut.{cell.node(low)})"], self.vdd, t0, t1)
+            glitch[key] = M.rise_pct(w["time"], w[f"v({cell.rail(low)})"], self.vdd, t0, t1)
+        return {"cs_droop_pct": M.worst(droop, True)[1], "cs_glitch_pct": M.worst(glitch, True)[1],
+                "droop_cases": droop, "glitch_cases": glitch}
 
     # ---- hold with CLK stopped high ----
     def hold_cases(self) -> list[tuple]:
@@ -287,32 +315,79 @@ class Bench:
                 hi = mid
         return lo
 
-    def hold(self) -> dict:
-        """hold_leak_x: the least over the cases of the added leak, as a multiple of the node's own
-        leakage, that the node survives for HOLD_WINDOW_MS. A run whose leak sweeps from
-        HOLD_SCAN_FROM to HOLD_SCAN_TO x the own leakage estimates it, and runs with a constant
-        leak bracket it (_bracket). hold_ms: the least time any case's node stays up with no added
-        leak, over HOLD_TIME_WINDOW_MS."""
+    def _survives(self, k: int, state: tuple, value: int, multiple: float, own: float, t0: float,
+                  tag: str) -> bool:
+        """Whether a case's node stays above HOLD_LEVEL x VDD for HOLD_WINDOW_MS with an added
+        leak of `multiple` x its own leakage `own`."""
+        window = T.HOLD_WINDOW_MS * 1e-3
+        w = self._hold_run(k, state, value, tag, window, t0, constant=multiple * own)
+        node = f"v(xdut.{self.cell.node(value)})"
+        return M.held_for(w["time"], w[node], self.vdd, t0, window) >= window
+
+    def _held_free(self, k: int, state: tuple, value: int, t0: float) -> float:
+        """Time a case's node stays above HOLD_LEVEL x VDD with no added leak, at most
+        HOLD_TIME_WINDOW_MS."""
+        long_window = T.HOLD_TIME_WINDOW_MS * 1e-3
+        w = self._hold_run(k, state, value, "free", long_window, t0)
+        return M.held_for(w["time"], w[f"v(xdut.{self.cell.node(value)})"], self.vdd, t0,
+                          long_window)
+
+    def _hold_chosen(self, cases) -> list[tuple]:
+        """(index, state, value) of the hold cases in `cases`, every one for None."""
+        every = self.hold_cases()
+        chosen = set(self._chosen(every, cases, "hold case"))
+        return [(k, state, value) for k, (state, value) in enumerate(every)
+                if (state, value) in chosen]
+
+    def survives(self, multiple: float, cases=None, stop: bool = False) -> dict:
+        """Whether each hold case (of `cases`, every one for None) survives an added leak of
+        `multiple` x its own leakage; with `stop`, the cases up to the first that does not.
+        hold_leak_x is at least `multiple` exactly when every case survives, while the search of
+        hold() reads it up to HOLD_BRACKET low. So one run a case judges a bound without the
+        search."""
+        chosen = self._hold_chosen(cases)
         own = self.own_leakage()
         t0 = self._hold_circuit()
-        window, long_window = T.HOLD_WINDOW_MS * 1e-3, T.HOLD_TIME_WINDOW_MS * 1e-3
+        out = {}
+        for k, state, value in chosen:
+            out[(state, value)] = self._survives(k, state, value, multiple, own[(state, value)], t0,
+                                                 f"x{multiple:g}")
+            if stop and not out[(state, value)]:
+                break
+        return out
+
+    def hold_times(self, cases=None) -> dict:
+        """The hold time of each hold case (of `cases`, every one for None) with no added leak,
+        s, at most HOLD_TIME_WINDOW_MS."""
+        chosen = self._hold_chosen(cases)
+        t0 = self._hold_circuit()
+        return {(state, value): self._held_free(k, state, value, t0) for k, state, value in chosen}
+
+    def hold(self, cases=None) -> dict:
+        """hold_leak_x: the least over the cases (of `cases`, every one for None) of the added
+        leak, as a multiple of the node's own leakage, that the node survives for HOLD_WINDOW_MS.
+        A run whose leak sweeps from HOLD_SCAN_FROM to HOLD_SCAN_TO x the own leakage estimates
+        it, and runs with a constant leak bracket it (_bracket). hold_ms: the least time any
+        case's node stays up with no added leak, over HOLD_TIME_WINDOW_MS."""
+        chosen = self._hold_chosen(cases)
+        own = self.own_leakage()
+        t0 = self._hold_circuit()
+        window = T.HOLD_WINDOW_MS * 1e-3
         decades = math.log10(T.HOLD_SCAN_TO / T.HOLD_SCAN_FROM)
         ratios, times = {}, {}
-        for k, (state, value) in enumerate(self.hold_cases()):
+        for k, state, value in chosen:
             i_own = own[(state, value)]
             node = f"v(xdut.{self.cell.node(value)})"
 
             def survives(x, tag):
-                w = self._hold_run(k, state, value, tag, window, t0, constant=x * i_own)
-                return M.held_for(w["time"], w[node], self.vdd, t0, window) >= window
+                return self._survives(k, state, value, x, i_own, t0, tag)
 
             w = self._hold_run(k, state, value, "sweep", window, t0,
                                sweep=(T.HOLD_SCAN_FROM * i_own, decades))
             held = M.held_for(w["time"], w[node], self.vdd, t0, window)
             x = T.HOLD_SCAN_FROM * 10 ** (decades * held / window)
             ratios[(state, value)] = self._bracket(x, survives)
-            w = self._hold_run(k, state, value, "free", long_window, t0)
-            times[(state, value)] = M.held_for(w["time"], w[node], self.vdd, t0, long_window)
+            times[(state, value)] = self._held_free(k, state, value, t0)
         worst = M.worst(ratios, False)[0]
         return {"hold_leak_x": ratios[worst], "hold_ms": M.worst(times, False)[1] * 1e3,
                 "own_leak_pa": own[worst] * 1e12, "hold_cases": ratios, "own_leak": own,
@@ -339,7 +414,7 @@ class Bench:
             faults += [f"cycle {k} {values}: {f}" for f in found]
         return {"violations": len({f.split(":")[0] for f in faults}), "faults": faults}
 
-    def charge(self, drivers: bool = False, early: bool = False) -> dict:
+    def charge(self, drivers: bool = False, early: bool = False, pairs: list | None = None) -> dict:
         """The VPWR charge of each cycle, from one CLK rise to the next, keyed by (previous pair,
         pair), over a sequence holding every valid pair after every valid pair; its spread and
         NSD; and the CLK to output delay (50% to 50%) of each rail, the slowest over the pairs.
@@ -347,9 +422,13 @@ class Bench:
         drivers: each input pair comes from a copy of the cell as a buffer (its other pair held
         at the valid value that passes the first), on the same VPWR, so the charge the input
         stages draw is counted. early: the pairs change halfway through the precharge, so they
-        are valid before CLK rises, instead of the domino timing."""
+        are valid before CLK rises, instead of the domino timing. pairs: the cycles to run instead
+        of that sequence, the first a warm-up."""
         cell = self.cell
-        pairs = self.sequence()
+        pairs = self.sequence() if pairs is None else list(pairs)
+        if len(pairs) < 3 or any(p not in cell.valid() for p in pairs):
+            raise StudyError(f"a charge sequence is a warm-up and two or more valid pairs, "
+                             f"not {pairs}")
         if early:
             clk, ins = S.Wave(), {f"{p}{r}": S.Wave() for p in cell.pairs for r in "TF"}
             for k, values in enumerate(pairs):
@@ -388,7 +467,10 @@ class Bench:
         w = self.session.tran(tstop, T.STUDY_TMAX_PS * 1e-12, "charge.txt", vecs)
         charges, delays = {}, {1: {}, 0: {}}
         for k in range(1, len(pairs)):
-            q = M.supply_charge(w["time"], w["i(v_VPWR)"], S.clk_rise(k), S.clk_rise(k + 1))
+            # wrdata writes time to 8 digits, which can put the last sample a rounding step
+            # before the last CLK rise
+            end = min(S.clk_rise(k + 1), w["time"][-1])
+            q = M.supply_charge(w["time"], w["i(v_VPWR)"], S.clk_rise(k), end)
             charges[(pairs[k - 1], pairs[k])] = q
             value = cell.value(pairs[k])
             try:
