@@ -2,11 +2,11 @@ Design review: findings and the tests that hold them
 =====================================================
 
 One row per finding of the design review of the architecture: the first round (DR-1 to DR-11),
-the second review's probes and its reading between parts (P-1 to P-13), and the cases of the
-second reading. Each issue that builds the part a finding concerns adds the test or run that shows
-the fix holds and updates the row. State: **holds** (the test or run exists and passes), **open**
-(the part is not built yet; the part that will carry it is named by its step in the architecture's
-order of work, Section 12).
+the second review's probes and its reading between parts (P-1 to P-13), the third review (R-1 to
+R-12), the fourth (F-1 to F-15), and the cases of the second reading. Each issue that builds the
+part a finding concerns adds the test or run that shows the fix holds and updates the row.
+State: **holds** (the test or run exists and passes), **open** (the part is not built yet; the
+part that will carry it is named by its step in the architecture's order of work, Section 12).
 
 First round (DR-1 to DR-11)
 ---------------------------
@@ -312,6 +312,120 @@ Third review (R-1 to R-12)
        without VNB is found. signoff's lvs does not ask a cell without devices for its well labels
        (its pins may be joined to its rails), so this test, not signoff, judges them
      - holds
+
+Fourth review (F-1 to F-15)
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 46 24
+
+   * - id
+     - finding
+     - test or run that shows the fix
+     - state
+   * - F-1
+     - the characteriser's step bound follows the window, not the edges
+     - the largest step is CHAR_STEP_EDGE_SHARE (0.08) of the output edge the kit inverter of the
+       cell's drive makes into the run's load from the least input slew, never below
+       CHAR_STEP_PS_MIN (2.5 ps); the decks run KLU with a charge tolerance of 1e-16 C
+       (template.py gives each figure's measurement). ``tests/test_char_step.py``: inv_1 A->Y and
+       dr_and2_1 CLK->yT (evaluate and precharge) at tt, at the four corner entries and the middle,
+       within 0.5% or 0.5 ps of a run at a tenth of the step; twice the step, the just-past rule,
+       moves a figure past it. dr_and2_1's CLK->yT runs took 1,488 rows and 0.49 CPU-s each
+       against 4,021 rows and 2.18 s before, aT->yT 0.50 against 1.61 s (the arcs run side by
+       side, one ngspice each, at tt)
+     - holds (pytest in ``make test``); the characterisation time a corner is in "CI time by part"
+   * - F-2
+     - the just-past cases repeat whole benches
+     - ``tests/test_study_sim.py``: each case runs only its row's part; the twins run every case of
+       it and the past cases the twin's worst one (each checked to read the same alone); a hold
+       case is judged by 10 ms runs at the locked bound (``Bench.survives``), the past failing in
+       one case and the twin surviving all; the keeper cut the same way at both corners. The
+       second-simulation tests run one case or one sequence each, at their old tolerances.
+       Under ``taskset -c 0-3`` the file took 64 s and 176 CPU-s against 204 s and 605 CPU-s
+     - holds, past its goal: dr_and2_1's cases take about 138 CPU-s at tt against the goal of 120,
+       of which the two charge-sharing twins, which must run every sequence, take 73 s
+   * - F-3
+     - a cell's facts are typed in many places; char and study import each other
+     - one description a cell (``src/zedrail/library.py``) read by the generators, the
+       characteriser, the benches, the test block, the kit comparison, ``zedrail cells --domino``
+       and the Makefile's per-cell targets; one .subckt reader (``src/zedrail/netlist.py``) and the
+       waveform reader (``waves.py``) below both. ``tests/test_library.py``: each [[cell]] entry of
+       signoff/zedrail.toml against its description (ports, precharge, legal as the states it
+       admits), failing on each planted difference; no module of zedrail.char imports
+       zedrail.study or back (read with ast, imports inside functions included, planted cases
+       flagged); every drawn view was rebuilt identical (GDS by layout diff and XOR, LEF, block,
+       platform, Verilog)
+     - holds
+   * - F-4
+     - the slowest side state is picked at the middle entry only
+     - ``tests/test_char_pick.py``: every side state of CLK->yF, aF->yF and bF->yF at tt at the
+       four corner entries against the state picked at [3][3]; the misses found must equal
+       ``tests/cases/pick_misses.toml``, which lists none. The nearest is aF->yF, whose two
+       states differ by 0.14 to 0.38 ps at every entry, the same one slower throughout
+     - holds at tt (ss and the grid's edges between the corners are not run)
+   * - F-5
+     - dr_and2_1's pins cost the router 31 iterations
+     - every pin reaching two met1 tracks on its own; the test block in at most 5 iterations
+     - open: dr_and2_1 redrawn as a library cell (step 6c)
+   * - F-6
+     - the drawn dr_and2_1 is unbalanced where both rails share
+     - the shared foot and CLK on the axis of symmetry; the extracted spread at tt and ss (goal 1%)
+     - open: the redraw (step 6c)
+   * - F-7
+     - documents behind the cells
+     - dr_and2_1's layout and circuit-study notes say what has landed; the targets that write
+       documents name a commit of a clean tree and refuse a changed one, listing its files
+       (``zedrail.provenance``, ``tests/test_provenance.py``); the kit comparison and the test
+       block's figures regenerated at a clean commit
+     - holds
+   * - F-8
+     - the ring divider's NAND latch cannot hold return-to-zero inputs
+     - NOR latches; the shuttle's frequency and duty-cycle row, which a NAND variant must fail
+     - open: the shuttle macro (step 12)
+   * - F-9
+     - the per-cell budget shares did not close
+     - each part's share as runs times measured seconds, and its time on 8 and 2 cores in "CI
+       time by part"
+     - holds for the parts built; the register's and the macro's come with them
+   * - F-10
+     - a step-rule test only on the diagonal hides the hard entries
+     - the F-1 test covers the four corner entries and the middle, delays, slews and energies
+     - holds
+   * - F-11
+     - the race row cannot skew a register against itself
+     - the register's own qF replayed onto D, advanced by d; its just-past case at the margin plus
+       1 ps
+     - open: dr_dfxtp_1 (step 8)
+   * - F-12
+     - one input set cannot serve signoff and the benches
+     - ``tests/test_library.py``: dr_and2_1's legal set (9 states of its four rails, the spacer
+       among them) and valid set (4), both derived from its rail pairs, neither typed
+     - holds
+   * - F-13
+     - an inner label can name the wrong net unnoticed
+     - ``tests/test_labels.py`` (``src/zedrail/views/labels.py``): each cell's layout is extracted
+       by KLayout without its texts and matched to the CDL by topology, the supplies pinned by
+       position; every label must sit on the schematic net its layout net matches, and no text
+       on two nets. An ambiguous match fails. dF labelled x and aT's met1 labelled nT (test
+       inputs) fail it; every cell's labels pass
+     - holds (pin boxes are not judged, only texts)
+   * - F-14
+     - the characteriser's energies are not converged at today's step
+     - the static power of the states before and after an edge is the mean over the run's flat
+       opening and over the last tenth of its window, instead of one row at each end: once a
+       node's time constant is far below the step, ngspice's trapezoidal rule leaves the supply
+       current alternating from row to row (plus and minus 92 nW about 0.06 nW in dr_and2_1's
+       settled state). CLK->yT evaluate energy at [0][6]: 13.149 fJ as built, 14.334 fJ at a
+       tenth of that step; 14.334 fJ with the new rule and 14.327 fJ at a tenth of it. The F-1
+       test holds energies within 1% or 0.1 fJ
+     - holds
+   * - F-15
+     - signoff cannot judge this register's setup and hold
+     - the project's own bench: capture at the stated setup and hold, failure 30% short of them,
+       at both corners
+     - open: dr_dfxtp_1's timing views (step 8a)
 
 CI time (DR-8, P-13)
 --------------------
