@@ -111,7 +111,11 @@ thread) that loads the models once and runs every point in one session, in its o
 count; `-j` sets how many run at once; nothing is limited by time. A run whose output has not
 settled at the end of its window runs again with its settling time doubled, in a further ngspice
 process of the same job folder, at most twice (`CHAR_RERUNS`, `CHAR_RERUN_FACTOR`), and is then
-refused; the kit's xor2_1 at ss needs one such re-run for its largest loads. The tables are cell_rise,
+refused; the kit's xor2_1 at ss needs one such re-run for its largest loads. A run's largest time
+step follows its output edge, a share of the edge the kit inverter of the same drive makes into
+the run's load, with a floor (`CHAR_STEP_EDGE_SHARE`, `CHAR_STEP_PS_MIN`), and the decks run
+ngspice's KLU solver; `tests/test_char_step.py` holds the figures within 0.5% or 0.5 ps (energies
+1% or 0.1 fJ) of a run at a tenth of the step. The tables are cell_rise,
 cell_fall, rise_transition and fall_transition on the kit's 7 x 7 grid of the same drive and
 corner, internal energy per arc, leakage per input state and input capacitance; a delay is that of
 the slowest side state. The definitions of energy, leakage, capacitance, max_capacitance and
