@@ -139,7 +139,7 @@ views: lef lib verilog platform blocksrc
 	cp build/blocksrc/*.* block/
 
 pytest: setup extract block
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q --durations=10
 
 # OPEN (every failure is on signoff/pending) and PASS pass; FAIL and ERROR fail.
 signoff: gds lef lib verilog platform blocksrc block
