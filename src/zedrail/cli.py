@@ -1,35 +1,4 @@
-"""The `zedrail` command: build the library's views one step at a time.
-
-    zedrail gds [CELL ...]      flat GDS to build/gds/<cell>.gds
-    zedrail lef [CELL ...]      LEF from build/gds and cells/<cell>/<cell>.cdl into the view tree
-                                --out (cells/<cell>/<cell>.lef and lef/zr12t.lef below it)
-    zedrail cells               the cell names, one a line (--timed: those with timing views;
-                                --logic: those with outputs and timing views; --kit: the kit
-                                cells those are compared with; --domino: the domino cells)
-    zedrail liberty [--corner C] [-j N] [CELL ...]
-                                Liberty of each corner from ngspice runs on build/extracted/CELL.spice
-                                to --out (build/lib); kit cells (sky130_fd_sc_hd__*) too, by name
-    zedrail compare CELL ...    our cells beside their kit cells at the middle grid entry of every
-                                corner, both characterised from netlists extracted the same way
-                                (Markdown)
-    zedrail verilog [CELL ...]  each cell's Verilog with specify delays from the tt Liberty in
-                                --lib-dir (lib), to --out (build/verilog)
-    zedrail platform            the ORFS platform's generated files, to --out
-                                (build/platform/zedrail12t)
-    zedrail block               the test block's netlist, SDC and ORFS config, to --out
-                                (build/blocksrc)
-    zedrail antennas LOG        fails unless OpenROAD's check_antennas log has no violation
-    zedrail block-report DIR    the routed block's figures (Markdown) from the flow's files in DIR
-    zedrail margins CELL        a domino cell's keeper, charge-sharing and hold figures at one corner
-    zedrail onehot CELL         its one-rail violations at one corner
-    zedrail study CELL [NAME=NETLIST ...]
-                                the circuit study of candidate netlists at every corner (Markdown);
-                                by default the candidates of the cell's description
-    zedrail picture CELL        a PNG of the drawn cell from --gds (build/gds) to --out
-    zedrail parasitics CELL --netlist PATH
-                                wire capacitance and junctions of each net of an extracted netlist,
-                                and the match of the net pairs the study names (Markdown)
-"""
+"""The `zedrail` command: the library's build steps, one at a time."""
 
 import argparse
 import os

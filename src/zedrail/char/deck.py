@@ -1,11 +1,6 @@
-"""ngspice decks of one characterisation job: one arc of one cell at one corner, or one cell's
-leakage states. A deck loads the models once and runs every point in one session (alterparam and
-reset), writing each run's waveforms to its own file; nothing is measured in ngspice. A re-run
-deck holds only the runs that did not settle, each in a longer window.
-
-Every source that feeds the cell is named v_<port>; the input edge is a straight ramp whose 20-80%
-(the kit's slew thresholds) time is the table's input slew, as signoff drives its re-simulation.
-"""
+"""ngspice decks of one characterisation job. Every source that feeds the cell is named v_<port>,
+and the input edge is a straight ramp whose 20-80% time is the table's input slew, as signoff
+drives its re-simulation."""
 
 from dataclasses import dataclass, replace
 from pathlib import Path

@@ -1,12 +1,4 @@
-"""The job plan of a corner and its pool of ngspice processes (design review DR-9).
-
-A job is one arc of one cell at one corner, or one cell's leakage states: one ngspice process (one
-thread) that loads the models once and runs every point in one session, in its own run folder. A
-corner's plan holds at most template.CHAR_MAX_PROCESSES jobs; a fixed number run at once (-j). The
-runs of an arc whose output has not settled run again in a longer window, in a further ngspice
-process of the same folder, at most template.CHAR_RERUNS times. No limit is by time; a job ends
-when its last ngspice ends.
-"""
+"""The job plan of a corner and its pool of ngspice processes."""
 
 import os
 import subprocess

@@ -1,7 +1,4 @@
-"""The domino benches: keeper contention, charge sharing, hold, one rail, and the supply charge per
-cycle. Each runs one ngspice session at one corner on whichever netlist it is given, with the
-edits of zedrail.study.netlist applied, and returns its figures by name.
-"""
+"""The domino benches, each one ngspice session at one corner on whichever netlist it is given."""
 
 import itertools
 import math
