@@ -334,8 +334,11 @@ Fourth review (F-1 to F-15)
        within 0.5% or 0.5 ps of a run at a tenth of the step; twice the step, the just-past rule,
        moves a figure past it. dr_and2_1's CLK->yT runs took 1,488 rows and 0.49 CPU-s each
        against 4,021 rows and 2.18 s before, aT->yT 0.50 against 1.61 s (the arcs run side by
-       side, one ngspice each, at tt)
-     - holds (pytest in ``make test``); the characterisation time a corner is in "CI time by part"
+       side, one ngspice each, at tt). The library, characterised with ``-j 6`` from clones of
+       981e3ff and c98bede one after the other on one machine: tt 202 s against 63 s, ss 192 s
+       against 55 s, 1,802 against 552 CPU-s for both corners; dr_and2_1 alone at tt 922 against
+       249 CPU-s. signoff's arcs pass on the new Liberty at both corners
+     - holds (pytest in ``make test``); the CI's time a corner is in "CI time by part"
    * - F-2
      - the just-past cases repeat whole benches
      - ``tests/test_study_sim.py``: each case runs only its row's part; the twins run every case of
@@ -343,7 +346,8 @@ Fourth review (F-1 to F-15)
        case is judged by 10 ms runs at the locked bound (``Bench.survives``), the past failing in
        one case and the twin surviving all; the keeper cut the same way at both corners. The
        second-simulation tests run one case or one sequence each, at their old tolerances.
-       Under ``taskset -c 0-3`` the file took 64 s and 176 CPU-s against 204 s and 605 CPU-s
+       In runs of the file outside CI under ``taskset -c 0-3`` it took 64 s and 176 CPU-s
+       against 204 s and 605 CPU-s before
      - holds, past its goal: dr_and2_1's cases take about 138 CPU-s at tt against the goal of 120,
        of which the two charge-sharing twins, which must run every sequence, take 73 s
    * - F-3
@@ -438,6 +442,16 @@ CI time (DR-8, P-13)
      - cores
      - ``.ci/run`` wall time
      - budget
+   * - ``.ci/run`` on a clean clone of commit e24a233 with the shared copy beside it, empty HOME
+       (the characteriser's step rule, the just-past cases by part, the corner-entry pick, step
+       rule and label tests)
+     - 8
+     - 612 s (make 268 s, make test 335 s)
+     - 20 min
+   * - the same under ``taskset -c 0,1``, of commit 8cb7cff (four module docstrings since e24a233)
+     - 2
+     - 1200 s (make 605 s, make test 588 s)
+     - 60 min
    * - ``.ci/run`` on a clean clone of commit 4ff139d with the shared copy beside it, empty HOME
        (make runs two recipes at once; the margins command runs its three parts at once)
      - 8
@@ -554,8 +568,70 @@ both corners, runs its three parts at once (spec 128 s to 79 s, faults 168 s to 
 cores the overlap gains nothing (make 1499 s against 1391 s before it), and the run stays within
 its 60 minutes. Tried and not kept: a shorter settling before each input edge (0.5 ns instead of
 2 left the input arcs' energy 4% high; the template says where), and one pool for both corners'
-jobs (285 s against 253 s for two pools). The next domino cell needs its time found first; the router's passes at
-dr_and2_1's pins (DR-5) are the largest part left that does no measuring.
+jobs (285 s against 253 s for two pools). From e24a233 on, a run's step follows its output edge
+and the decks use KLU (F-1): a corner took 65 s and 56 s on 8 cores and 191 s and 205 s on 2,
+and pytest 153 s and 225 s with its just-past cases by part (F-2); the 8-core run took 612 s and
+the 2-core run 1200 s. The router's passes at dr_and2_1's pins (DR-5, F-5) are the largest part
+left that does no measuring.
+
+
+
+CI time by part
+~~~~~~~~~~~~~~~
+
+The parts of the first two runs of the table above, each against its share of the 60 minutes on
+2 cores (the plan's budget table), and what one more domino cell adds to it on 2 cores, estimated
+from these figures.
+The characterisation and the block's flow run side by side in ``make``, and signoff runs its
+checks at once, so a part's wall time includes its neighbours' load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 11 11 20 32
+
+   * - part
+     - 8 cores
+     - 2 cores
+     - share on 2 cores
+     - one more domino cell, 2 cores
+   * - characterisation, tt and ss (inv_1 and dr_and2_1, 11 jobs a corner)
+     - 65 s, 56 s
+     - 191 s, 205 s
+     - 15 min, every cell
+     - about 5 min: dr_and2_1 alone took 249 CPU-s at tt (399 runs with its picks, 0.47 CPU-s a
+       run and ten model loads), against 922 CPU-s before this step rule; a cell of some 490
+       runs takes about 300 CPU-s a corner
+   * - test block, place and route (beside the characterisation)
+     - 252 s
+     - 588 s
+     - 6 min, with the macro
+     - dr_and2_1's pins still cost the detailed router 31 iterations (F-5); a cell drawn by the
+       redraw's rules should add little
+   * - pytest, 815 tests
+     - 153 s
+     - 225 s
+     - 3 min for the just-past cases, 10 min with the rest
+     - about 1.5 min: dr_and2_1's just-past cases and the benches' second simulations are the
+       module fixture of ``tests/test_study_sim.py`` (33 s on 8 cores, 78 s on 2; about 138
+       CPU-s at tt for the cases alone), and its corner-entry pick 14 s and 21 s
+   * - signoff's spec (dr_and2_1's margins and one rail, two corners)
+     - 73 s
+     - 134 s
+     - 8 min, three cells
+     - about 2.5 min
+   * - signoff's faults (keeper cut, the swap twice, the tap strap)
+     - 100 s
+     - 217 s
+     - 10 min with the other checks
+     - about 2.5 min: a keeper cut and a swap of its own
+   * - signoff's other checks, at once with spec and faults
+     - 13 to 17 s each
+     - up to 136 s (arcs)
+     - in the 10 min above
+     - under a minute
+
+Two domino cells would then take some 32 of the 60 minutes on 2 cores, which leaves the register,
+the six static cells and the macro's rows about 28.
 
 Cases from the second reading
 -----------------------------
