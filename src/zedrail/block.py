@@ -283,8 +283,8 @@ def def_masters(path: Path) -> dict:
 
 
 def check_masters(found, row_cells) -> None:
-    """Refuses a block whose masters are not exactly the library's row cells (design review
-    DR-4): one missing or one from elsewhere fails, naming it."""
+    """Refuses a block whose masters are not exactly the library's row cells: one missing or one
+    from elsewhere fails, naming it."""
     missing = sorted(set(row_cells) - set(found))
     foreign = sorted(set(found) - set(row_cells))
     if missing or foreign:
@@ -369,7 +369,7 @@ def wall_seconds(path: Path) -> float:
 def diagonal_meetings(final_def: Path, widths: dict) -> dict:
     """{(master, master): count} of places where a cell's right edge in one row lies on the
     left edge of a cell in the row above or below: there the two meet at a corner only, which the
-    abutment check (side by side, and stacked on one edge) never tries (design review P-2)."""
+    abutment check (side by side, and stacked on one edge) never tries."""
     rows = {}
     for name, master, x, y in def_components(final_def):
         if master not in widths:

@@ -21,7 +21,7 @@ RAIL_LI1_WIDTH = rule("li.1")                # li1 under the met1 rail, as narro
 RAIL_MCON_PITCH = SITE_WIDTH                 # one mcon a site, on the site's centre line, so rails of
 RAIL_MCON_X0 = SITE_WIDTH / 2                # abutted cells carry one unbroken mcon row (ct.2 holds)
 
-# ---- pin access (design review DR-5) -------------------------------------------------------
+# ---- pin access ----------------------------------------------------------------------------
 # A pin covers at least one li1 track crossing with room for an mcon on it. The crossings form
 # the kit's li1 grid; it survives placement on the 0.46 site and flipping because SITE_WIDTH and
 # HEIGHT are whole multiples of its pitches (met1's 0.34 x grid does not survive it).
@@ -71,7 +71,7 @@ PSDM_Y0 = round(P_DIFF_Y0 - rule("nsd.5a"), 3)                     # 2.065
 # the row's implant (nsdm at VGND, psdm at VPWR) in a strip nsd.1 wide centred on each rail. Where
 # two cells of adjacent rows meet at one corner (a gap between them), their implants then share an
 # edge nsd.1 long; implants that stopped at the edge would touch at a single point (nsdm.1, nsdm.2,
-# psdm.1 and psdm.2 errors in a routed block: design review P-2).
+# psdm.1 and psdm.2 errors in a routed block).
 IMPLANT_PAST_EDGE = round(rule("nsd.1") / 2, 3)                    # 0.19
 NSDM_Y0 = -IMPLANT_PAST_EDGE                                       # -0.19
 PSDM_Y1 = round(HEIGHT + IMPLANT_PAST_EDGE, 3)                     # 4.27
@@ -97,7 +97,7 @@ MARKERS = ("areaid.sc", "prBoundary")        # 81/4 and 235/4 over every cell's 
 # ---- devices --------------------------------------------------------------------------------
 L_MIN = rule("poly.1a")                      # 0.15
 # Least drawn W: the models have no bin below 0.42 for nfet_01v8 and pfet_01v8_hvt (ngspice: 'could
-# not find a valid modelname' for nfet_01v8 at W 0.36; design review P-8), although difftap.2
+# not find a valid modelname' for nfet_01v8 at W 0.36), although difftap.2
 # allows 0.36 inside areaid.sc. Mos refuses less.
 W_MIN = 0.42
 
@@ -164,7 +164,7 @@ TAP_MARGIN = round(LATCHUP_MAX - worst_tap_distance(), 3)   # 1.2 um left under 
 # that our tables and the kit's sit on the same points; none is typed here.
 LIB_NAME = "zedrail_12t"                     # lib/zedrail_12t__<corner>.lib
 CHAR_GRID_CELL = "sky130_fd_sc_hd__inv_{drive}"
-CHAR_MAX_PROCESSES = 100                     # ngspice processes a corner (design review DR-9)
+CHAR_MAX_PROCESSES = 100                     # ngspice processes a corner; each loads the models
 # The input edge starts this long after the operating point at t = 0, so the run opens flat.
 CHAR_T0_NS = 0.05
 # A run lasts the input ramp, then CHAR_SETTLE_NS plus CHAR_SETTLE_NS_PER_PF for each pF of load.
