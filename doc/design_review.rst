@@ -442,6 +442,15 @@ CI time (DR-8, P-13)
      - cores
      - ``.ci/run`` wall time
      - budget
+   * - ``.ci/run`` on a clean clone of commit 9494d72 with the shared copy beside it, empty HOME
+       (comments only since 8cb7cff)
+     - 8
+     - 653 s (make 281 s, make test 363 s)
+     - 20 min
+   * - the same under ``taskset -c 0,1``
+     - 2
+     - 1204 s (make 634 s, make test 562 s)
+     - 60 min
    * - ``.ci/run`` on a clean clone of commit e24a233 with the shared copy beside it, empty HOME
        (the characteriser's step rule, the just-past cases by part, the corner-entry pick, step
        rule and label tests)
