@@ -349,7 +349,10 @@ Fourth review (F-1 to F-15)
        In runs of the file outside CI under ``taskset -c 0-3`` it took 64 s and 176 CPU-s
        against 204 s and 605 CPU-s before
      - holds, past its goal: dr_and2_1's cases take about 138 CPU-s at tt against the goal of 120,
-       of which the two charge-sharing twins, which must run every sequence, take 73 s
+       of which the two charge-sharing twins, which must run every sequence, take 73 s. The hold
+       pair as the search found it (2.6n, 2.55n) does not straddle the bound when judged by
+       survival, since the search reads hold_leak_x up to HOLD_BRACKET low; the past case is
+       2.62n, and the old pair stays as the listed miss hold_as_searched (a strict xfail)
    * - F-3
      - a cell's facts are typed in many places; char and study import each other
      - one description a cell (``src/zedrail/library.py``) read by the generators, the

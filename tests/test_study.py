@@ -161,6 +161,15 @@ def test_supply_charge_refuses_a_window_outside_the_run():
         M.supply_charge(t, t, 1e-9, 5e-9)
 
 
+def test_supply_charge_takes_a_last_sample_short_by_the_written_precision_only():
+    t = np.linspace(0, 4e-9, 41)
+    i = np.full_like(t, -1e-6)
+    within = 4e-9 * (1 + 0.9 * M.WRITTEN_TIME_REL)
+    assert M.supply_charge(t, i, 3e-9, within) == pytest.approx(1e-15)
+    with pytest.raises(StudyError, match="not inside"):
+        M.supply_charge(t, i, 3e-9, 4e-9 * (1 + 1.1 * M.WRITTEN_TIME_REL))
+
+
 @pytest.mark.parametrize("order", [(10e-15, 9e-15), (9e-15, 10e-15)])
 def test_spread_in_both_orders(order):
     s = M.spread({"a": order[0], "b": order[1]})

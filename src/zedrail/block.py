@@ -1,15 +1,4 @@
-"""The routed test block, which puts every row cell through the flow and signoff's routed check:
-its generated netlist and SDC, and the reading of the routed result (masters placed, antenna
-counts).
-
-The netlist instantiates every row cell of the library that the flow does not place itself: the
-static cells (LOGIC_CELLS) in chains and fan-outs (BLOCK_INPUTS trunks, each ending in a fan-out
-of BLOCK_FANOUT branches that end at output ports); the flow adds the tap (tapcell) and the fill
-cells (filler_placement). A cell joins LOGIC_CELLS or DOMINO_CELLS by the kind its description
-gives, and the stages take the cells in turn, so every one of them is placed and routed. The
-domino cells form a chain of their own, clocked from a port of its own. A drawn cell that awaits its timing views has no
-Liberty for the flow yet, so the block leaves it out until it has them.
-"""
+"""The routed test block: its generated netlist and SDC, and the reading of the routed result."""
 
 import re
 from itertools import cycle

@@ -480,10 +480,7 @@ class Bench:
         w = self.session.tran(tstop, T.STUDY_TMAX_PS * 1e-12, "charge.txt", vecs)
         charges, delays = {}, {1: {}, 0: {}}
         for k in range(1, len(pairs)):
-            # wrdata writes time to 8 digits, which can put the last sample a rounding step
-            # before the last CLK rise
-            end = min(S.clk_rise(k + 1), w["time"][-1])
-            q = M.supply_charge(w["time"], w["i(v_VPWR)"], S.clk_rise(k), end)
+            q = M.supply_charge(w["time"], w["i(v_VPWR)"], S.clk_rise(k), S.clk_rise(k + 1))
             charges[(pairs[k - 1], pairs[k])] = q
             value = cell.value(pairs[k])
             try:

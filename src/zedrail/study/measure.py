@@ -9,6 +9,9 @@ import numpy as np
 from zedrail import template as T
 from zedrail.study import StudyError
 
+# wrdata writes time to 8 digits, so a run's last sample may fall this share short of its stop
+WRITTEN_TIME_REL = 1e-6
+
 
 def worst(cases: dict, larger_is_worse: bool) -> tuple:
     """(case, value) of the worst of a figure's cases: the largest or the least value."""
@@ -102,8 +105,9 @@ def evaluation_faults(t: np.ndarray, true_rail: np.ndarray, false_rail: np.ndarr
 def supply_charge(t: np.ndarray, i_supply: np.ndarray, t0: float, t1: float) -> float:
     """Charge a supply delivers over [t0, t1], C, from ngspice's source current (negative while it
     delivers), by the trapezoid rule on the samples with the ends interpolated."""
-    if t0 < t[0] or t1 > t[-1] or t1 <= t0:
+    if t0 < t[0] or t1 > t[-1] * (1 + WRITTEN_TIME_REL) or t1 <= t0:
         raise StudyError(f"charge window [{t0:.4e}, {t1:.4e}] s is not inside the run")
+    t1 = min(t1, t[-1])
     inner = (t > t0) & (t < t1)
     tt = np.concatenate([[t0], t[inner], [t1]])
     ii = np.concatenate([[np.interp(t0, t, i_supply)], i_supply[inner],

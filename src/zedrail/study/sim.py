@@ -16,6 +16,7 @@ import numpy as np
 from zedrail.corners import corner as find_corner
 from zedrail.corners import library_section, model_library
 from zedrail.study import StudyError
+from zedrail.study import measure as M
 from zedrail.waves import RunError, read_wave
 
 FAILED = re.compile(r"(?i)\berror\b|aborted|timestep too small|singular matrix|no such vector|"
@@ -60,7 +61,7 @@ def read_run(path: Path, vectors: list[str], tstop: float) -> dict:
     keep = np.concatenate([[True], np.diff(t) > 0])
     if np.any(np.diff(t) < 0) or keep.sum() < 3:
         raise StudyError(f"{path}: time does not increase")
-    if t[-1] < tstop * (1 - 1e-6):
+    if t[-1] < tstop * (1 - M.WRITTEN_TIME_REL):
         raise StudyError(f"{path}: run ends at {t[-1]:.4e} s, before its stop {tstop:.4e} s")
     return {k: v[keep] for k, v in w.items()}
 
