@@ -73,11 +73,13 @@ def test_a_label_on_another_net_fails(variant, expected):
 
 
 # ---- cells without devices: supplies by position only ----
-def test_tap_1_rails_labelled_the_other_way_round_fail():
-    layout = layouts.relabelled("tap_1", "met1.label", "VGND", "VPWR")
-    errors = judged(layout).errors
-    assert "tap_1: label VPWR at 0.23,0 sits on schematic net VGND" in errors
-    assert "tap_1: label VPWR sits on 2 layout nets" in errors
+@pytest.mark.parametrize("cell,layer,old,new,where", [
+    ("tap_1", "met1.label", "VGND", "VPWR", "0.23,0"),
+    ("fill_1", "nwell.label", "VPB", "VNB", "0.23,4.08")])
+def test_supplies_labelled_the_other_way_round_fail(cell, layer, old, new, where):
+    errors = judged(layouts.relabelled(cell, layer, old, new)).errors
+    assert f"{cell}: label {new} at {where} sits on schematic net {old}" in errors
+    assert f"{cell}: label {new} sits on 2 layout nets" in errors
 
 
 def test_tap_1_nwell_is_vpwr():
@@ -85,13 +87,6 @@ def test_tap_1_nwell_is_vpwr():
     layout = draw("tap_1")
     label(layout.top_cell(), "nwell.label", "VPB", T.RAIL_MCON_X0, T.HEIGHT)
     assert judged(layout).errors == ["tap_1: label VPB at 0.23,4.08 sits on schematic net VPWR"]
-
-
-def test_fill_1_wells_labelled_the_other_way_round_fail():
-    layout = layouts.relabelled("fill_1", "nwell.label", "VPB", "VNB")
-    errors = judged(layout).errors
-    assert "fill_1: label VNB at 0.23,4.08 sits on schematic net VPB" in errors
-    assert "fill_1: label VNB sits on 2 layout nets" in errors
 
 
 # ---- labels the check cannot place ----
