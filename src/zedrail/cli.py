@@ -82,6 +82,8 @@ def main(argv=None) -> int:
     pc.add_argument("cell")
     pc.add_argument("--gds", default="build/gds")
     pc.add_argument("--out", required=True)
+    ac = sub.add_parser("pinaccess", help="landings of each signal pin on the li1 track grid")
+    ac.add_argument("cells", nargs="*")
     pa = sub.add_parser("parasitics", help="wire capacitance of each net and the matched pairs")
     pa.add_argument("cell")
     pa.add_argument("--netlist", required=True, help="the extracted netlist")
@@ -99,6 +101,8 @@ def main(argv=None) -> int:
             print(f"zedrail compare: {e}", file=sys.stderr)
             return 1
         return 0
+    if args.step == "pinaccess":
+        return pin_access(args.cells)
     if args.step == "picture":
         from zedrail.views.picture import write_picture
         try:
@@ -141,6 +145,30 @@ def main(argv=None) -> int:
             out = cell_view(Path(args.out), c, "lef")
             out.parent.mkdir(parents=True, exist_ok=True)
             print(write_lef(Path(args.gds) / f"{c}.gds", cell_view(Path("."), c, "cdl"), c, out))
+    return 0
+
+
+def pin_access(cells: list) -> int:
+    """Each cell's table of pin landings, drawn at R0 on site 0 of row 0; 1 when a pin fails."""
+    from zedrail.cells import build
+    from zedrail.pinaccess import failing, pin_landings, table
+    cells = cells or list(GENERATORS)
+    unknown = [c for c in cells if c not in GENERATORS]
+    if unknown:
+        print(f"zedrail pinaccess: no cell {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    failed = []
+    try:
+        for c in cells:
+            found = pin_landings(build(c), c)
+            print(table(c, found), end="")
+            failed += [f"{c} {p}" for p in failing(found)]
+    except ValueError as e:
+        print(f"zedrail pinaccess: {e}", file=sys.stderr)
+        return 1
+    if failed:
+        print(f"zedrail pinaccess: fewer than two met1 tracks: {', '.join(failed)}", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -200,7 +228,8 @@ def block_steps(args) -> int:
             print(block.report(d / "6_final.def", platform.lef_file(),
                                d / "logs" / "5_2_route.log", d / "antennas.log",
                                sorted((d / "logs").glob("[1-6]_*.log")),
-                               d / "flow_seconds.txt", args.run, args.cores), end="")
+                               d / "flow_seconds.txt", d / "pin_access.txt", args.run,
+                               args.cores), end="")
             return 0
     except (ValueError, FileNotFoundError) as e:
         print(f"zedrail {args.step}: {e}", file=sys.stderr)

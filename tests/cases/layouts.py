@@ -2,12 +2,14 @@
 
 Each returns a flat layout as zedrail.cells.draw gives it (no frame check), changed in the one way
 its name says. `old_edges_generator` is a cell generator that draws inv_1 with the old edges.
+The pin access cases at the end draw a bare frame instead of a cell.
 """
 
 import klayout.db as db
 
 from zedrail import template as T
 from zedrail.cells import GENERATORS, draw
+from zedrail.cells.frame import new_cell
 from zedrail.pcells.draw import box, label, layer
 from zedrail.tech import DBU, nm
 
@@ -28,7 +30,7 @@ def implants_at(name: str, below: float, above: float) -> db.Layout:
 
 
 def old_edges(name: str) -> db.Layout:
-    """`name` with both implants stopping at the outline, as the template drew them before P-2."""
+    """`name` with both implants stopping at the outline, as the template once drew them."""
     return implants_at(name, 0.0, 0.0)
 
 
@@ -78,10 +80,15 @@ def inv_1_with_inner_label() -> db.Layout:
 
 def without_label(name: str, text: str) -> db.Layout:
     """`name` with every label `text` deleted, on whatever layer it stands."""
+    return without_labels(name, (text,))
+
+
+def without_labels(name: str, texts) -> db.Layout:
+    """`name` with every label of `texts` deleted, on whatever layer it stands."""
     layout = draw(name)
     cell = layout.top_cell()
     for li in layout.layer_indexes():
-        doomed = [s for s in cell.shapes(li).each() if s.is_text() and s.text_string == text]
+        doomed = [s for s in cell.shapes(li).each() if s.is_text() and s.text_string in texts]
         for s in doomed:
             cell.shapes(li).erase(s)
     return layout
@@ -113,3 +120,62 @@ def dr_and2_1_df_labelled_x() -> db.Layout:
 def dr_and2_1_at_met1_labelled_nt() -> db.Layout:
     """aT's met1 labelled nT, a net of its own elsewhere."""
     return relabelled("dr_and2_1", "met1.label", "aT", "nT")
+
+
+# ---- pin access cases: a bare frame with li1 pins and met1 straps only -------------------------
+
+PIN_CASE = "pin_case"
+
+
+def crossing(i: int, j: int) -> tuple[float, float]:
+    """Track crossing i (x) and j (y) of the li1 grid, um."""
+    return round(T.PIN_X0 + i * T.PIN_DX, 3), round(T.PIN_Y0 + j * T.PIN_DY, 3)
+
+
+def li1_between(a: tuple, b: tuple) -> tuple:
+    """The li1 rectangle that holds exactly the mcon squares of crossings a and b."""
+    half = T.PIN_MCON / 2
+    return (round(min(a[0], b[0]) - half, 3), round(min(a[1], b[1]) - half, 3),
+            round(max(a[0], b[0]) + half, 3), round(max(a[1], b[1]) + half, 3))
+
+
+def pin_case(sites: int, pins: dict, straps=(), strap_label: str | None = None) -> db.Layout:
+    """A cell PIN_CASE of `sites` sites in the template's frame (rails, wells, implants), holding
+    only li1 pins {name: [rectangle um]}, each labelled at its first rectangle's centre, and met1
+    straps [rectangle um], each labelled `strap_label` on met1 when one is given."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    cell = new_cell(layout, PIN_CASE, sites)
+    for name, rects in pins.items():
+        for r in rects:
+            box(cell, "li1", *r)
+        x0, y0, x1, y1 = rects[0]
+        label(cell, "li1.label", name, round((x0 + x1) / 2, 3), round((y0 + y1) / 2, 3))
+    for x0, y0, x1, y1 in straps:
+        box(cell, "met1", x0, y0, x1, y1)
+        if strap_label:
+            label(cell, "met1.label", strap_label, round((x0 + x1) / 2, 3), round((y0 + y1) / 2, 3))
+    cell.flatten(True)
+    return layout
+
+
+def column_under_strap(bottom: float, strap_label: str | None = None) -> db.Layout:
+    """Pin A on the crossings of column 1, rows 1 to 3, and a met1 strap across the cell from
+    `bottom` um up over row 3, labelled `strap_label` when one is given."""
+    top = round(crossing(1, 3)[1] + T.PIN_DY / 2, 3)
+    w = round(3 * T.SITE_WIDTH, 3)
+    return pin_case(3, {"A": [li1_between(crossing(1, 1), crossing(1, 3))]},
+                    [(0, bottom, w, top)], strap_label)
+
+
+def stacked_pins(rows_between: int) -> db.Layout:
+    """Pins A on rows 1 and 2 and B on two rows further up, all in column 1, with
+    `rows_between` rows from A's upper crossing to B's lower one."""
+    b0 = 2 + rows_between
+    return pin_case(3, {"A": [li1_between(crossing(1, 1), crossing(1, 2))],
+                        "B": [li1_between(crossing(1, b0), crossing(1, b0 + 1))]})
+
+
+def bar_pin() -> db.Layout:
+    """Pin A along row 3 over the crossings of columns 0 and 1: two landings on one track."""
+    return pin_case(3, {"A": [li1_between(crossing(0, 3), crossing(1, 3))]})
