@@ -114,7 +114,13 @@ build/block/6_final.gds: build/block/6_final.odb $(CELL_GDS)
 	$(ORFS) do-gds
 	cp $(BLOCK_RESULTS)/6_final.gds $@
 
-block: build/block/6_final.gds
+# the access points that the detailed router kept for each master pin, read from the routed
+# database (the Python binding of OpenROAD; the route log gives only their sums)
+build/block/pin_access.txt: build/block/6_final.odb src/zedrail/odb_access_points.py
+	openroad -python -exit -no_init -no_splash src/zedrail/odb_access_points.py $< $@ \
+	  > build/block/pin_access.log 2>&1 || { cat build/block/pin_access.log; exit 1; }
+
+block: build/block/6_final.gds build/block/pin_access.txt
 	@set -o pipefail; $(ZEDRAIL) block-report build/block --cores $$(cat build/block/flow_cores.txt) \
 	  --run "$$($(RUN_NAME) --loose 'make block')" | tee build/block/report.md
 

@@ -1,6 +1,3 @@
-"""The test block's generator, the platform's generated files, and the reading of the routed block:
-masters (design review DR-4), antenna counts and the report's figures."""
-
 import os
 import re
 import subprocess
@@ -310,7 +307,7 @@ def test_merged_lef_refuses_a_missing_or_garbled_lef(tmp_path):
         P.merged_lef(tmp_path)
 
 
-# ---- DR-4: the masters of the routed block ----
+# ---- the masters of the routed block ----
 
 def test_routed_block_masters_are_exactly_the_row_cells():
     masters = B.def_masters(ROUTED_DEF)
@@ -502,3 +499,85 @@ def test_an_unplaced_component_is_refused_by_the_corner_count(tmp_path):
     assert B.def_masters(d)["inv_1"] == 3
     with pytest.raises(B.BlockError, match="u2 is not placed"):
         B.diagonal_meetings(d, {"inv_1": 1380, "tap_1": 460, "fill_1": 460})
+
+
+# ---- pin access and the route step's time ----
+
+REPORT = CASES / "report"
+
+
+def test_the_routers_pin_access_summary_is_read():
+    log = (REPORT / "logs" / "5_2_route.log").read_text()
+    assert B.pin_access_summary(log) == {"stdCellGenAp": 12, "stdCellValidPlanarAp": 1,
+                                         "stdCellValidViaAp": 9, "stdCellPinNoAp": 1,
+                                         "stdCellPinCnt": 4}
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("#stdCellPinNoAp        = 1\n", ""), "0 lines of #stdCellPinNoAp"),
+    (("#stdCellGenAp          = 12\n", "#stdCellGenAp          = 12\n" * 2),
+     "2 lines of #stdCellGenAp"),
+    (("#stdCellValidViaAp     = 9", "#stdCellValidViaAp     = nine"),
+     "1 lines of #stdCellValidViaAp \\('nine'\\)"),
+    (("#stdCellPinCnt         = 4", "#stdCellPinCnt         ="), "1 lines of #stdCellPinCnt"),
+])
+def test_a_missing_or_garbled_pin_access_summary_fails(edit, message):
+    log = (REPORT / "logs" / "5_2_route.log").read_text()
+    assert edit[0] in log
+    with pytest.raises(B.BlockError, match=message):
+        B.pin_access_summary(log.replace(*edit))
+
+
+def test_access_points_by_master_pin_are_read_and_counted():
+    points = B.read_pin_access(REPORT / "pin_access.txt")
+    assert points == {("inv_1", "A", "R0"): [("li1", 230, 1870), ("li1", 190, 1870),
+                                            ("met1", 230, 2210)],
+                      ("inv_1", "A", "MX"): [("li1", 230, 2210)],
+                      ("inv_1", "Y", "R0"): []}
+    rows = B.pin_access_table(points)
+    assert rows[2:] == ["| inv_1 | A | MX | 1 | 1 | 0 | 1 |",
+                        "| inv_1 | A | R0 | 3 | 2 | 1 | 2 |",
+                        "| inv_1 | Y | R0 | 0 | 0 | 0 | 0 |"]
+
+
+@pytest.mark.parametrize("line, message", [
+    ("inv_1 A R0 2 li1:230,1870", "2 access points announced, 1 given"),
+    ("inv_1 A R90 1 li1:230,1870", "unreadable line"),
+    ("inv_1 A R0 1 li1:230;1870", "unreadable line"),
+    ("inv_1 A R0", "unreadable line"),
+    ("inv_1 Y R0 0\ninv_1 Y R0 0", "inv_1 Y R0 given twice"),
+    ("# only a comment", "no access points"),
+])
+def test_a_garbled_access_point_file_fails(tmp_path, line, message):
+    path = tmp_path / "pin_access.txt"
+    path.write_text(f"# head\n{line}\n")
+    with pytest.raises(B.BlockError, match=message):
+        B.read_pin_access(path)
+    with pytest.raises(B.BlockError, match="no .*nothing.txt"):
+        B.read_pin_access(tmp_path / "nothing.txt")
+
+
+def test_the_report_has_the_route_steps_time_and_the_pin_access_figures():
+    """On a small written block: the route log's Elapsed time 2:20.91 is 140.91 s; the floorplan
+    log's 0:04.09 adds to it in the steps' sum."""
+    logs = REPORT / "logs"
+    text = B.report(REPORT / "6_final.def", ROOT / P.lef_file(), logs / "5_2_route.log",
+                    REPORT / "antennas.log", sorted(logs.glob("*.log")),
+                    REPORT / "flow_seconds.txt", REPORT / "pin_access.txt", "a test", 2)
+    assert "| the detailed route step (5_2_route) | 140.9 s |" in text
+    assert "| the flow's steps alone, summed | 145.0 s |" in text
+    assert "| detailed router's pin access: points generated, valid planar, valid via " \
+           "| 12, 1, 9 |" in text
+    assert "| cell pins without an access point | 1 of 4 |" in text
+    assert "| inv_1 | A | R0 | 3 | 2 | 1 | 2 |" in text
+    assert "| detailed-route violations by iteration | 3, 0 |" in text
+
+
+def test_the_report_fails_without_the_route_steps_time(tmp_path):
+    logs = REPORT / "logs"
+    route = tmp_path / "5_2_route.log"
+    route.write_text((logs / "5_2_route.log").read_text().replace("Elapsed time", "Elapsed"))
+    with pytest.raises(B.BlockError, match="0 'Elapsed time' lines"):
+        B.report(REPORT / "6_final.def", ROOT / P.lef_file(), route, REPORT / "antennas.log",
+                 [logs / "2_1_floorplan.log"], REPORT / "flow_seconds.txt",
+                 REPORT / "pin_access.txt", "a test", 2)

@@ -7,6 +7,7 @@ from pathlib import Path
 from zedrail import library
 from zedrail import template as T
 from zedrail.cells import AWAITING_TIMING_VIEWS, FUNCTIONS, GENERATORS
+from zedrail.pinaccess import ORIENTS
 from zedrail.views.cdl import read_cdl
 
 # Row cells that the netlist instantiates; the chain takes them in turn. One input, one output.
@@ -347,6 +348,48 @@ def elapsed_s(logs: list[Path]) -> float:
     return total
 
 
+PIN_ACCESS_FIGURES = ("stdCellGenAp", "stdCellValidPlanarAp", "stdCellValidViaAp",
+                      "stdCellPinNoAp", "stdCellPinCnt")
+
+
+def pin_access_summary(log: str) -> dict:
+    """The detailed router's pin-access figures of standard cells ({name: count}); each line
+    exactly once."""
+    figures = {}
+    for name in PIN_ACCESS_FIGURES:
+        hits = re.findall(rf"^#{name} +=\s*(\S*)$", log, re.M)
+        if len(hits) != 1 or not hits[0].isdigit():
+            raise BlockError(f"detailed route log: {len(hits)} lines of #{name}"
+                             + (f" ({hits[0]!r})" if len(hits) == 1 else "") + ", not one count")
+        figures[name] = int(hits[0])
+    return figures
+
+
+def read_pin_access(path: Path) -> dict:
+    """{(master, pin, orientation): [(layer, x, y)]} from zedrail.odb_access_points's file; a
+    missing, empty or garbled file raises."""
+    if not path.is_file():
+        raise BlockError(f"no {path}: read the routed database's access points first (make block)")
+    found = {}
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("#"):
+            continue
+        m = re.fullmatch(r"(\S+) (\S+) (\S+) (\d+)((?: \w+:-?\d+,-?\d+)*)", line)
+        if not m or m[3] not in ORIENTS:
+            raise BlockError(f"{path}:{n}: unreadable line {line[:60]!r}")
+        points = [(layer, int(x), int(y))
+                  for layer, x, y in re.findall(r" (\w+):(-?\d+),(-?\d+)", m[5])]
+        if len(points) != int(m[4]):
+            raise BlockError(f"{path}:{n}: {m[4]} access points announced, {len(points)} given")
+        key = (m[1], m[2], m[3])
+        if key in found:
+            raise BlockError(f"{path}:{n}: {' '.join(key)} given twice")
+        found[key] = points
+    if not found:
+        raise BlockError(f"{path}: no access points")
+    return found
+
+
 def wall_seconds(path: Path) -> float:
     """The flow's wall time, s, as `time -f %e` wrote it: one number alone."""
     text = path.read_text().strip() if path.is_file() else ""
@@ -398,12 +441,27 @@ def areas(final_def: Path, lef: Path) -> dict:
             "logic": sum(area.values()) - fill - taps, "taps": taps, "fill": fill}
 
 
+def pin_access_table(points: dict) -> list[str]:
+    """Markdown rows of each master pin's access points: count, on li1, on met1 and the met1
+    tracks (distinct y) they sit on."""
+    rows = ["| master | pin | orientation | access points | on li1 | on met1 | tracks |",
+            "|---|---|---|---|---|---|---|"]
+    for (master, pin, orient), found in sorted(points.items()):
+        on = {layer: sum(1 for lay, _, _ in found if lay == layer) for layer in ("li1", "met1")}
+        rows.append(f"| {master} | {pin} | {orient} | {len(found)} | {on['li1']} | {on['met1']} "
+                    f"| {len({y for _, _, y in found})} |")
+    return rows
+
+
 def report(final_def: Path, lef: Path, route_log: Path, antenna_log: Path, logs: list[Path],
-           wall: Path, run: str, cores: int) -> str:
-    """A short Markdown table of the routed block."""
+           wall: Path, pin_access: Path, run: str, cores: int) -> str:
+    """A short Markdown table of the routed block, then the router's access points by pin."""
     a = areas(final_def, lef)
     core, logic, taps, fill = a["core"], a["logic"], a["taps"], a["fill"]
-    viol = route_violations(route_log.read_text())
+    route = route_log.read_text()
+    viol = route_violations(route)
+    access = pin_access_summary(route)
+    points = read_pin_access(pin_access)
     ant = antenna_counts(antenna_log.read_text())
     dbu = int(re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", final_def.read_text(), re.M)[1])
     widths = {m: round(w * dbu) for m, (w, _) in lef_sizes(lef).items()}
@@ -423,7 +481,16 @@ def report(final_def: Path, lef: Path, route_log: Path, antenna_log: Path, logs:
              "| detailed-route violations by iteration | "
              + ", ".join(str(v) for v in viol) + " |",
              f"| detailed-route violations at the end | {viol[-1]} |",
+             "| detailed router's pin access: points generated, valid planar, valid via "
+             f"| {access['stdCellGenAp']}, {access['stdCellValidPlanarAp']}, "
+             f"{access['stdCellValidViaAp']} |",
+             f"| cell pins without an access point | {access['stdCellPinNoAp']} of "
+             f"{access['stdCellPinCnt']} |",
              f"| check_antennas | {ant['net']} net and {ant['pin']} pin violations |",
              f"| place and route, wall time on {cores} cores | {wall_seconds(wall):.1f} s |",
-             f"| the flow's steps alone, summed | {elapsed_s(logs):.1f} s |", ""]
+             f"| the flow's steps alone, summed | {elapsed_s(logs):.1f} s |",
+             f"| the detailed route step ({route_log.stem}) | {elapsed_s([route_log]):.1f} s |", "",
+             "The access points that the detailed router kept for each signal pin of each master, "
+             "read from the routed database, are counted below with the met1 tracks (distinct y) "
+             "they sit on.", "", *pin_access_table(points), ""]
     return "\n".join(lines)

@@ -71,6 +71,7 @@ description, which `tests/test_library.py` checks for every described cell.
 | `src/zedrail/library.py` | the description of every cell |
 | `src/zedrail/netlist.py`, `waves.py`, `corners.py` | what the characteriser and the benches share: the .subckt reader, the reader of ngspice's waveforms, and the corners of the locked configuration with the kit's models |
 | `src/zedrail/tech.py` | the kit's layer numbers and the design rules the PCells use, by rule name |
+| `src/zedrail/pinaccess.py` | the landings of each signal pin on the li1 track grid, placed and flipped (`zedrail pinaccess`); every pin needs landings on two met1 tracks |
 | `src/zedrail/pcells/` | our PCells on klayout.db: `mos.py`, `contacts.py`, `wells.py` |
 | `src/zedrail/cells/` | cell generators (`frame.py`: the outline, rails, wells, implant and hvtp bands all share, and the check that refuses a frame breaking the template; `wiring.py`: the li1 columns, mcons, met1 wires and gate pads that the domino cells draw with) |
 | `src/zedrail/views/` | the CDL's pin directions and devices, the LEF writer and its antenna areas, and the label check (`labels.py`: each label on the schematic net that its layout net matches) |
@@ -95,7 +96,7 @@ Built files go to `build/` and are never committed: `build/gds/<cell>.gds`, the 
 `build/extracted/` (the netlists `signoff extract` writes), `build/char/` (one folder a job, with
 its deck, log and waveforms), `build/lib/`, `build/verilog/`, `build/platform/`, `build/blocksrc/`,
 `build/block/` (the flow's work folder `orfs/`, and `6_final.odb`, `.def`, `.v`, `.gds`, the logs,
-the antenna log and `report.md`).
+the antenna log, `pin_access.txt` and `report.md`).
 
 ## Commands
 
@@ -161,13 +162,16 @@ that instantiates every row cell the flow does not place itself: 360 inv_1 in tw
 out to four branches each, ten ports; the flow adds tap_1 and fill_1. Every instance is dont_touch
 from the power-grid step on. `make block` runs ORFS on it (`NUM_CORES=$(JOBS)`, ORFS's steps one
 after another) into `build/block/orfs`, runs OpenROAD's check_antennas on the final database and
-fails on any violation, and prints `build/block/report.md` (rows, sites, utilisation, detailed-route
-violations by iteration, antennas, time). The route reads the committed platform and block files;
-the block's GDS is re-streamed from the cells' GDS whenever one of them changes, so a cell fault
-reaches signoff's routed LVS. signoff's `[routed]` checks that the block uses every row cell as now
-drawn and that its GDS passes DRC and LVS with each transistor's body; `tests/test_block.py`
-checks that its masters are exactly the row cells (design review DR-4). A cell drawn before its
-Liberty and Verilog delays is on `AWAITING_TIMING_VIEWS` in `zedrail.cells`, and the block, the
-characteriser and `zedrail verilog` leave it out until then (its routed `uses` item is pending,
-as are its logic, liberty and arcs items). The tap-strap fault
+fails on any violation, reads from that database the access points the detailed router kept for each
+master pin (`src/zedrail/odb_access_points.py`, run by OpenROAD's Python), and prints
+`build/block/report.md` (rows, sites, utilisation, detailed-route violations by iteration, the
+router's pin-access summary, antennas, the flow's and the route step's time, and the access points
+of each master pin with the met1 tracks they sit on). The route reads the committed platform and
+block files; the block's GDS is re-streamed from the cells' GDS whenever one of them changes, so a
+cell fault reaches signoff's routed LVS. signoff's `[routed]` checks that the block uses every row
+cell as now drawn and that its GDS passes DRC and LVS with each transistor's body;
+`tests/test_block.py` checks that its masters are exactly the row cells (design review DR-4). A cell
+drawn before its Liberty and Verilog delays is on `AWAITING_TIMING_VIEWS` in `zedrail.cells`, and
+the block, the characteriser and `zedrail verilog` leave it out until then (its routed `uses` item
+is pending, as are its logic, liberty and arcs items). The tap-strap fault
 (`tests/cases/faults/tap_strap_cut.patch`) must fail routed's LVS.
