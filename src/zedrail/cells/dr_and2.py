@@ -1,13 +1,3 @@
-"""dr_and2_1: the dual-rail domino AND2, drawn as mirror images about the cell's centre line.
-
-The n band holds the foot (left edge), the two output nfets and, between them, the eight pull-down
-gates in one diffusion, aF aT bF bF bT bT aT aF from left to right, so that dF and dT, y and nT
-sit in mirrored regions. The p band holds the output pfets above their nfets, a row of three
-precharge pfets turned on their side under one CLK poly line (y, x, nT), and at the top the
-keeper row V PF dF KF V KT dT PT V, whose CLK gates reach down to that line. Gate contacts of the
-pull-down sit below it; the keepers are contacted in the channel between the p rows.
-"""
-
 import math
 
 import klayout.db as db
@@ -18,233 +8,275 @@ from zedrail.cells.wiring import (HALF_CUT, HALF_LI, column, gate_pad, hwire, mc
                                   nearest_crossing, pad_extent, vwire)
 from zedrail.pcells import place
 from zedrail.pcells.draw import box, label
-from zedrail.pcells.mos import kind_and_vt, mos_geometry, stack_geometry
-from zedrail.tech import rule, snap_up
+from zedrail.pcells.mos import kind_and_vt, row_geometry
+from zedrail.tech import GRID, rule
 
 # Widths from the circuit study (its Sizing section); the keeper's from the template
 SIZES = {"dr_and2_1": {"pull": 0.84, "foot": 1.26, "out_n": 0.42, "out_p": 1.5, "pre": 0.42}}
-PULL_GATES = ("aF", "aT", "bF", "bF", "bT", "bT", "aT", "aF")
-PULL_REGIONS = ("x", "dF", "y", "f", "x", "f", "nT", "dT", "VPWR")
+
+
+def _row(cell, kind, vt, x, ls, ws, ys, contacts, widths):
+    place(cell, "Row", {"kind": kind, "vt": vt, "implant": False,
+                        "ls": ",".join(f"{v:g}" for v in ls), "ws": ",".join(f"{v:g}" for v in ws),
+                        "ys": ",".join(f"{v:g}" for v in ys), "contacts": ",".join(contacts),
+                        "widths": ",".join(f"{v:g}" for v in widths)}, x, 0)
+    return row_geometry(ls, ws, ys, contacts, widths)
+
 
 def draw_dr_and2(layout: db.Layout, name: str) -> db.Cell:
     size = SIZES[name]
-    l = T.L_MIN
-    gap = rule("difftap.3")
+    l, keeper = T.L_MIN, T.KEEPER_L
     n_kind, n_vt = kind_and_vt(T.DEVICE_ROLES["static_n"])
     p_kind, p_vt = kind_and_vt(T.DEVICE_ROLES["static_p"])
-
-    # ---- device geometry ----
-    g_foot = mos_geometry(size["foot"], l, "cc")
-    g_out = mos_geometry(size["out_n"], l, "cc")          # the output pfet has the same regions
-    g_pre = mos_geometry(size["pre"], l, "cc")
-    g_row = stack_geometry(T.KEEPER_W, (l, T.KEEPER_L, T.KEEPER_L, l), "ccccc")
+    foot = round(size["foot"] / 2, 3)                  # one finger beside each output
     (pad_hx, pad_hy), (pad_li_hx, pad_li_hy) = pad_extent()
-    # pull-down gates one pad plus poly.2 apart, so every gate has its own contact below
-    inner = round(2 * pad_hx + rule("poly.2") - l, 3)
-    g_pull = stack_geometry(size["pull"], (l,) * len(PULL_GATES), "c" * len(PULL_REGIONS), inner)
 
-    # ---- floorplan in x: foot, F output, keeper row, T output ----
-    x_foot = T.DIFF_SIDE
-    x_fout = round(x_foot + g_foot.width + gap, 3)
-    x_row = round(x_fout + g_out.width + gap, 3)
-    x_tout = round(x_row + g_row.width + gap, 3)
-    sites = math.ceil((x_tout + g_out.width + T.DIFF_SIDE) / T.SITE_WIDTH - 1e-9)
-    axis = round((x_fout + x_tout + g_out.width) / 2, 3)
-    x_pull = round(axis - g_pull.width / 2, 3)
+    # ---- N BAND ----
+    # F half from the left edge: yF | dF (ONF) | VGND | CLK (foot) | f | bT x bF f2 bF y aT dF aF | x
+    # T half from the right edge, mirrored: yT | dT | VGND | CLK | f | bT nT aT dT aF | VPWR
+    top = T.N_DIFF_Y1
+    y_out, y_foot, y_pull = (round(top - w, 3) for w in (size["out_n"], foot, size["pull"]))
+    # the VGND region widened so that the output gate's contact fits between the yF column and
+    # the foot's CLK poly
+    out_cut = rule("licon.5a") + rule("licon.1") / 2            # yF's cut from the row's end
+    out_region = rule("licon.5a") + rule("licon.1") + rule("licon.11")
+    x_out_pad = out_cut + HALF_LI + rule("li.3") + pad_li_hx   # from the row's end
+    vgnd = round(x_out_pad + pad_hx + rule("poly.2") - out_region - l, 3)
+    f_ls = (l,) * 7
+    f_ws = (size["out_n"], foot) + (size["pull"],) * 5
+    f_ys = (y_out, y_foot) + (y_pull,) * 5
+    f_cuts = ("c", "b1") + ("t1",) * 6
+    # y as wide as its mirror nT (below), so that their junctions match
+    f_widths = (0, vgnd, 0, 0, 0, round(2 * pad_hx + rule("poly.2") - l, 3), 0, 0)
+    t_ls = (l,) * 5
+    t_ws = (size["pull"],) * 3 + (foot, size["out_n"])
+    t_ys = (y_pull,) * 3 + (y_foot, y_out)
+    # nT widened so that the contacts of aT and bT below it keep poly.2 apart; f a grid step
+    # wider and its cut lower, so that the CLK contact fits between bT's poly and the dT contact
+    # and its li1 clears the CLK contact's
+    y_f_cut = round(T.PC_Y - pad_li_hy - rule("li.3") - pad_li_hy, 3)
+    t_cuts = ("t1",) * 3 + (f"y{y_f_cut:g}", "b1", "c")
+    t_widths = (0, 0, round(2 * pad_hx + rule("poly.2") - l, 3),
+                round(rule("poly.7") + rule("poly.4") + GRID, 3), vgnd, 0)
+    g_f = row_geometry(f_ls, f_ws, f_ys, f_cuts, f_widths)
+    g_t = row_geometry(t_ls, t_ws, t_ys, t_cuts, t_widths)
+    width_t = g_t.regions[-1][1]
 
-    def mirror(x):
-        return round(2 * axis - x, 3)
+    # ---- P BAND ----
+    # yF | dF (OPF) | VPWR | CLK (PF) | dF | yF (KF) | V | yT (KT) | dT | CLK (PT) | VPWR | dT (OPT) | yT
+    y_op = round(T.P_DIFF_Y1 - size["out_p"], 3)
+    y_keep = round(T.HEIGHT - T.POLY_SIDE - rule("poly.8") - T.KEEPER_W, 3)
+    p_ls = (l, l, keeper, keeper, l, l)
+    p_ws = (size["out_p"], T.KEEPER_W, T.KEEPER_W, T.KEEPER_W, T.KEEPER_W, size["out_p"])
+    p_ys = (y_op, y_keep, y_keep, y_keep, y_keep, y_op)
 
-    # ---- floorplan in y ----
-    y_n = T.N_DIFF_Y0
-    y_pull = round(T.N_DIFF_Y1 - size["pull"], 3)
-    y_out_p = round(T.P_DIFF_Y1 - size["out_p"], 3)
-    y_pre = T.P_DIFF_Y0
-    # keeper row as high as its gates' endcaps allow (POLY_SIDE from the top edge), for room to
-    # contact the keepers between the p rows
-    y_row = round(T.HEIGHT - T.POLY_SIDE - rule("poly.8") - T.KEEPER_W, 3)
-    y_bottom_pad = round(y_pull - rule("licon.14") - rule("licon.1") / 2, 3)
-    y_keeper_pad = round(y_row - rule("licon.9+psd.5a") - rule("licon.1") / 2, 3)
-    if y_bottom_pad - pad_li_hy < T.RAIL_LI1_WIDTH / 2 + rule("li.3") - 1e-9:
-        raise ValueError("pull-down gate contacts too near the VGND rail's li1")
+    # ---- width: the halves, the break between them for the middle pins, the p row ----
+    # the two halves as close as difftap.3 allows, then wider until the break holds an li1 track
+    # clear of the contacts on either side (the middle pins rise through it)
+    x_f = T.DIFF_SIDE
+    sites = math.ceil((2 * T.DIFF_SIDE + g_f.regions[-1][1] + rule("difftap.3") + width_t)
+                      / T.SITE_WIDTH - 1e-9)
+    while True:
+        width = round(sites * T.SITE_WIDTH, 3)
+        x_t = round(width - T.DIFF_SIDE - width_t, 3)
+        lo = x_f + g_f.contact_x(len(g_f.regions) - 1) + HALF_LI + rule("li.3") + HALF_LI
+        hi = x_t + g_t.contact_x(0) - HALF_LI - rule("li.3") - HALF_LI
+        x_mid = nearest_crossing(lo, "right")
+        if x_mid <= hi + 1e-9:
+            break
+        sites += 1
+    half_p = row_geometry(p_ls[:3], p_ws[:3], p_ys[:3], ("c",) * 4, (0, vgnd, 0, 0)).gates[2][2]
+    p_widths = (0, vgnd, 0, round(width - 2 * (T.DIFF_SIDE + half_p), 3), 0, vgnd, 0)
+    p_cuts = ("c", "c", "c", "c", "c", "c", "c")
 
     cell = new_cell(layout, name, sites)
-    width = round(sites * T.SITE_WIDTH, 3)
+    g_f = _row(cell, n_kind, n_vt, x_f, f_ls, f_ws, f_ys, f_cuts, f_widths)
+    g_t = _row(cell, n_kind, n_vt, x_t, t_ls, t_ws, t_ys, t_cuts, t_widths)
+    g_p = _row(cell, p_kind, p_vt, x_f, p_ls, p_ws, p_ys, p_cuts, p_widths)
 
-    # ---- devices ----
-    def mos(kind, vt, w, x, y, sd="cc", turns=0):
-        place(cell, "Mos", {"kind": kind, "vt": vt, "w": w, "l": l, "sd": sd, "implant": False},
-              x, y, turns)
-
-    mos(n_kind, n_vt, size["foot"], x_foot, y_n)
-    mos(p_kind, p_vt, size["pre"], x_foot, y_pre)
-    for x in (x_fout, x_tout):
-        mos(n_kind, n_vt, size["out_n"], x, y_n)
-        mos(p_kind, p_vt, size["out_p"], x, y_out_p)
-    place(cell, "Stack", {"kind": n_kind, "vt": n_vt, "w": size["pull"], "sd": g_pull.sd,
-                          "ls": ",".join(str(v) for v in g_pull.ls), "inner": inner,
-                          "implant": False}, x_pull, y_pull)
-    place(cell, "Stack", {"kind": p_kind, "vt": p_vt, "w": T.KEEPER_W, "sd": g_row.sd,
-                          "ls": ",".join(str(v) for v in g_row.ls), "implant": False}, x_row, y_row)
-    xr = [round(x_pull + g_pull.contact_x(i), 3) for i in range(len(PULL_REGIONS))]
-    xg = [round(x_pull + g + l / 2, 3) for g in g_pull.gates]
-    # precharge pfets of y, x and nT turned a quarter, drain below and source above their CLK gate,
-    # each over its pull-down region
-    pre_x = {"y": xr[2], "x": xr[4], "nT": xr[6]}
-    for x in pre_x.values():
-        mos(p_kind, p_vt, size["pre"], round(x + size["pre"] / 2, 3), y_pre, turns=1)
-    y_pre_drain = round(y_pre + g_pre.contact_x(0), 3)
-    y_pre_source = round(y_pre + g_pre.contact_x(1), 3)
-
-    # ---- rails: sources to VGND and VPWR ----
-    g_out_p = mos_geometry(size["out_p"], l, "cc")
-
-    def cx(g, x0, i):
+    def cut(g, x0, i):
         return round(x0 + g.contact_x(i), 3)
 
-    def li(g, y0):
-        return round(y0 + g.li_span()[0], 3), round(y0 + g.li_span()[1], 3)
+    def gate(g, x0, i):
+        return round(x0 + (g.gates[i][0] + g.gates[i][2]) / 2, 3)
 
-    x_foot_gnd, x_foot_f = cx(g_foot, x_foot, 0), cx(g_foot, x_foot, 1)
-    x_yf, x_fgnd = cx(g_out, x_fout, 0), cx(g_out, x_fout, 1)
-    x_tgnd, x_yt = cx(g_out, x_tout, 0), cx(g_out, x_tout, 1)
-    for x, g in ((x_foot_gnd, g_foot), (x_fgnd, g_out), (x_tgnd, g_out)):
-        column(cell, x, 0, li(g, y_n)[1])
-    for x, g, y in ((x_foot_gnd, g_pre, y_pre), (x_fgnd, g_out_p, y_out_p),
-                    (x_tgnd, g_out_p, y_out_p)):
-        column(cell, x, li(g, y)[0], T.HEIGHT)
-    row_x = [cx(g_row, x_row, i) for i in range(len(g_row.sd))]
-    row_li = li(g_row, y_row)
-    for i in (0, 2, 4):
-        column(cell, row_x[i], row_li[0], T.HEIGHT)
-    pull_li = li(g_pull, y_pull)
-    # DA's source reaches VPWR through the T output pfet's source, on met1 under the dT hop
-    y_x = round(T.PC_Y - rule("li.1") / 2 - rule("li.3") - HALF_CUT, 3)
-    column(cell, xr[8], pull_li[0], round(y_x + HALF_CUT, 3))
-    y_vpwr = round(li(g_out_p, y_out_p)[0] + HALF_CUT, 3)
-    mcon(cell, xr[8], y_x)
-    hwire(cell, xr[8], x_tgnd, y_x)
-    vwire(cell, x_tgnd, y_x, y_vpwr)
-    mcon(cell, x_tgnd, y_vpwr, along="y")
+    def li_of(g, x0, i):
+        x_a, y_a, x_b, y_b = g.li[i]
+        return round(x0 + x_a, 3), y_a, round(x0 + x_b, 3), y_b
 
-    # ---- foot, its precharge pfet and the CLK pin ----
-    gate_foot = round(x_foot + g_foot.gates[0], 3)
-    box(cell, "poly", gate_foot, y_n + size["foot"], gate_foot + l, y_pre)
-    (row_pad_hx, row_pad_hy), (row_li_hx, _) = pad_extent(upright=False)
-    x_clk_pin = max(round(T.POLY_SIDE + row_pad_hx, 3), T.PIN_X0)
-    gate_pad(cell, x_clk_pin, T.PC_Y, upright=False)
-    box(cell, "poly", x_clk_pin, T.PC_Y - row_pad_hy, gate_foot + l, T.PC_Y + row_pad_hy)
-    column(cell, x_foot_f, li(g_foot, y_n)[0], li(g_pre, y_pre)[1])
-    pin(cell, "CLK", T.PIN_X0, T.PC_Y)
+    # node x of every region, by name
+    xf = dict(zip(("yF", "VGND", "f", "x", "f2", "y", "dF", "x2"),
+                  (cut(g_f, x_f, i) for i in range(8))))
+    xt = dict(zip(("VPWR", "dT", "nT", "f", "VGND", "yT"), (cut(g_t, x_t, i) for i in range(6))))
+    gf = dict(zip(("out", "clk", "bT", "bF1", "bF2", "aT", "aF"),
+                  (gate(g_f, x_f, i) for i in range(7))))
+    gt = dict(zip(("aF", "aT", "bT", "clk", "out"), (gate(g_t, x_t, i) for i in range(5))))
+    xp = dict(zip(("yF", "VPWR", "dF", "V", "dT", "VPWR_T", "yT"),
+                  (cut(g_p, x_f, i) for i in range(7))))
+    pin_y = [round(T.PIN_Y0 + k * T.PIN_DY, 3) for k in range(T.TRACKS)]
+    y_pd = y_pull                                     # bottom of the pull-down
+    y_cut_top = round(li_of(g_f, x_f, 2)[1], 3)       # bottom of the pull-down cuts' li1
+    y_wire = pin_y[2]                                 # li1 run below the pull-down cuts
+    y_pad = round(y_wire - HALF_LI - rule("li.3") - pad_li_hy, 3)      # contacts below that
+    if (y_pad - pad_li_hy < T.RAIL_LI1_WIDTH / 2 + rule("li.3") - 1e-9
+            or y_pad > y_pd - rule("licon.14") - rule("licon.1") / 2 + 1e-9):
+        raise ValueError("no room for the pull-down gate contacts below the pull-down")
+    y_m_low, y_m_high = pin_y[3], pin_y[4]            # met1 straps across the pull-down
 
-    # ---- output inverters: gate columns, pads, output columns ----
-    y_out_li0, y_out_li1 = li(g_out, y_n)[0], li(g_out_p, y_out_p)[1]
-    out_pad = {}
-    for side, x0, x_out in (("F", x_fout, x_yf), ("T", x_tout, x_yt)):
-        gx = round(x0 + g_out.gates[0], 3)
-        box(cell, "poly", gx, y_n + size["out_n"], gx + l, y_out_p)
-        # pad beside the gate, on the side away from the output column
-        step = HALF_LI + rule("li.3") + row_li_hx
-        xp = round(x_out + step if side == "F" else x_out - step, 3)
-        gate_pad(cell, xp, T.PC_Y, upright=False)
-        box(cell, "poly", min(gx, xp), T.PC_Y - row_pad_hy, max(gx + l, xp), T.PC_Y + row_pad_hy)
-        out_pad[side] = xp
-        # output column, widened outwards over the nearest li1 track for the pin
-        xc = nearest_crossing(x_out, "left" if side == "F" else "right")
-        x0_li, x1_li = min(x_out - HALF_LI, xc - HALF_CUT), max(x_out + HALF_LI, xc + HALF_CUT)
-        box(cell, "li1", x0_li, y_out_li0, x1_li, y_out_li1)
-        pin(cell, "y" + side, xc, T.PIN_Y0 + 3 * T.PIN_DY)
+    # ---- rails ----
+    for x in (xf["VGND"], xt["VGND"]):
+        column(cell, x, 0, li_of(g_f, x_f, 1)[3])
+    for x in (xp["VPWR"], xp["VPWR_T"], xp["V"]):
+        column(cell, x, li_of(g_p, x_f, 1)[1] if x != xp["V"] else li_of(g_p, x_f, 3)[1],
+               T.HEIGHT)
 
-    # ---- pull-down: contacts below, b pairs joined in poly, a rails joined on met1 ----
-    for j in (0, 1, 6, 7):
-        gate_pad(cell, xg[j], y_bottom_pad)
-    for j, i in ((2, 3), (4, 5)):
-        x0 = round(x_pull + g_pull.gates[j], 3)
-        x1 = round(x_pull + g_pull.gates[j + 1] + l, 3)
-        box(cell, "poly", x0, y_bottom_pad - pad_hy, x1, y_bottom_pad + pad_hy)
-        gate_pad(cell, xr[i], y_bottom_pad)
-    npc_half = rule("licon.1") / 2 + rule("licon.15")
-    box(cell, "npc", xg[0] - npc_half, y_bottom_pad - npc_half, xg[7] + npc_half,
-        y_bottom_pad + npc_half)
-    # pins: each pad's li1 widened over its nearest free track
-    y_pins = round(T.PIN_Y0 + T.PIN_DY, 3)
-    pins = (("aT", xg[1], "right"), ("bF", xr[3], "right"), ("bT", xr[5], "left"),
-            ("aF", xg[7], "right"))
-    for net, x, side in pins:
+    # ---- outputs: one column from the output nfet to the output pfet, widened to a track ----
+    for net, x, side in (("yF", xf["yF"], "left"), ("yT", xt["yT"], "right")):
         xc = nearest_crossing(x, side)
-        box(cell, "li1", min(x - HALF_LI, xc - HALF_CUT), y_bottom_pad - pad_li_hy,
-            max(x + HALF_LI, xc + HALF_CUT), y_bottom_pad + pad_li_hy)
-        pin(cell, net, xc, y_pins)
-    # aT and aF on met1, each from its two pads up to its own track
-    y_at = round(y_pins + rule("via.1a") / 2 + rule("via.4a") + rule("m1.2") + rule("m1.1") / 2, 3)
-    y_af = round(y_at + rule("m1.1") + rule("m1.2"), 3)
-    for net, j0, j1, y in (("aT", 1, 6, y_at), ("aF", 0, 7, y_af)):
-        for j in (j0, j1):
-            mcon(cell, xg[j], y_pins)
-            vwire(cell, xg[j], y_pins, y)
-        hwire(cell, xg[j0], xg[j1], y)
-        label(cell, "met1.label", net, axis, y)
+        y0, y1 = pin_y[1] - HALF_CUT, li_of(g_p, x_f, 0)[3]
+        box(cell, "li1", min(x - HALF_LI, xc - HALF_CUT), y0, max(x + HALF_LI, xc + HALF_CUT), y1)
+        pin(cell, net, xc, pin_y[6])
 
-    # ---- x: both pull-down regions joined on met1, up to its precharge pfet ----
-    column(cell, xr[0], pull_li[0], round(y_x + HALF_CUT, 3))
-    column(cell, xr[4], pull_li[0], round(y_pre_drain + HALF_LI, 3))
-    for x in (xr[0], xr[4]):
-        mcon(cell, x, y_x)
-    hwire(cell, xr[0], xr[4], y_x)
-    label(cell, "li1.label", "x", xr[4], T.PC_Y)
+    # ---- output gates: poly from nfet to pfet, contact on the side away from the output ----
+    x_pad_out = round(x_f + x_out_pad, 3)
+    for x_g, xc in ((gf["out"], x_pad_out), (gt["out"], round(width - x_pad_out, 3))):
+        box(cell, "poly", x_g - l / 2, top, x_g + l / 2, y_op)
+        gate_pad(cell, xc, T.PC_Y)
+        box(cell, "poly", min(x_g, xc), T.PC_Y - pad_hy, max(x_g, xc), T.PC_Y + pad_hy)
 
-    # ---- y and nT: straight up to their precharge pfets ----
-    for net, i in (("y", 2), ("nT", 6)):
-        column(cell, xr[i], pull_li[0], round(y_pre_drain + HALF_LI, 3))
-        label(cell, "li1.label", net, xr[i], T.PC_Y)
-    # their sources to VPWR, over the keeper row (x's meets the row's middle source)
-    for x in pre_x.values():
-        column(cell, x, round(y_pre_source - HALF_LI, 3), T.HEIGHT)
-
-    # ---- f: the foot's drain and both pull-down regions on met1 at the gate contact row ----
-    for i in (3, 5):
-        column(cell, xr[i], pull_li[0], round(T.PC_Y + HALF_CUT, 3))
-        mcon(cell, xr[i], T.PC_Y)
-    mcon(cell, x_foot_f, T.PC_Y)
-    hwire(cell, x_foot_f, xr[5], T.PC_Y)
-    label(cell, "li1.label", "f", xr[3], y_pull + size["pull"] / 2)
-
-    # ---- dynamic nodes: hop to the output gate at the contact row, column up to the keeper row ----
-    hop = (round(T.PC_Y - HALF_LI, 3), round(T.PC_Y + HALF_LI, 3))
-    x_dnode = round(row_x[0] + rule("li.1") + rule("li.3"), 3)
-    for net, i, x_col, x_pad in (("dF", 1, x_dnode, out_pad["F"]),
-                                 ("dT", 7, mirror(x_dnode), out_pad["T"])):
-        column(cell, xr[i], pull_li[0], hop[1])
-        box(cell, "li1", min(xr[i], x_pad) - HALF_LI, hop[0], max(xr[i], x_pad) + HALF_LI, hop[1])
-        column(cell, x_col, hop[0], row_li[1])
-        label(cell, "li1.label", net, x_col, round((y_pre + y_row) / 2, 3))
-
-    # ---- CLK line: the turned precharge gates, joined to PF and PT ----
+    # ---- CLK: each foot's gate up to its precharge pfet, the turned precharge pfets between ----
+    for x_g in (gf["clk"], gt["clk"]):
+        box(cell, "poly", x_g - l / 2, top, x_g + l / 2, y_keep)
+    pre = size["pre"]
+    y_pre = T.P_DIFF_Y0
+    from zedrail.pcells.mos import mos_geometry
+    g_pre = mos_geometry(pre, l, "cc")
     y_line = round(y_pre + g_pre.regions[0][1], 3)
-    x_line0 = round(x_row + g_row.gates[0], 3)
-    x_line1 = round(x_row + g_row.gates[3] + l, 3)
-    box(cell, "poly", x_line0, y_line, x_line1, y_line + l)
-    for k in (0, 3):
-        gx = round(x_row + g_row.gates[k], 3)
-        box(cell, "poly", gx, y_line, gx + l, y_row - rule("poly.8"))
-    # its contact between PF's column and the y precharge pfet, then met1 to the CLK pin
-    x_pad = snap_up(x_dnode + HALF_LI + rule("li.3") + pad_li_hx)
-    y_clk = round(y_line + l / 2, 3)
-    gate_pad(cell, x_pad, y_clk)
-    mcon(cell, x_pad, y_clk)
-    hwire(cell, x_clk_pin, x_pad, y_clk)
-    vwire(cell, x_clk_pin, T.PC_Y, y_clk)
-    mcon(cell, x_clk_pin, T.PC_Y, along="y")
-    label(cell, "met1.label", "CLK", x_clk_pin, round((T.PC_Y + y_clk) / 2, 3))
+    box(cell, "poly", gf["clk"], y_line, gt["clk"], y_line + l)
+    x_foot_pre = round(gf["clk"] + l / 2 + rule("poly.4") + pre / 2, 3)
+    turned = {"f": x_foot_pre, "y": xf["y"], "x": xf["x2"], "nT": xt["nT"]}
+    for x in turned.values():
+        place(cell, "Mos", {"kind": p_kind, "vt": p_vt, "w": pre, "l": l, "sd": "cc",
+                            "implant": False}, round(x + pre / 2, 3), y_pre, 1)
+    y_pre_src = round(y_pre + g_pre.contact_x(1), 3)
+    src_li = (round(y_pre_src - HALF_LI, 3), round(y_pre_src + HALF_LI, 3))
+    # CLK pin: a contact on the right foot's gate in the gate contact row
+    x_clk = round(width - x_pad_out - 2 * pad_hx - rule("poly.2"), 3)
+    gate_pad(cell, x_clk, T.PC_Y)
+    x_clk_pin = nearest_crossing(x_clk, "left")
+    box(cell, "li1", x_clk_pin - HALF_CUT, T.PC_Y - HALF_CUT, x_clk_pin + HALF_CUT,
+        pin_y[6] + HALF_CUT)
+    pin(cell, "CLK", x_clk_pin, T.PC_Y)
 
-    # ---- keepers: contacts between the p rows, met1 to their outputs ----
-    for x_k, x_out in ((x_pad, x_yf), (mirror(x_pad), x_yt)):
-        gate_pad(cell, x_k, y_keeper_pad)
-        gy = round(y_row - rule("poly.8"), 3)
-        box(cell, "poly", x_k - pad_hx, y_keeper_pad, x_k + pad_hx, gy)
-        mcon(cell, x_k, y_keeper_pad)
-        mcon(cell, x_out, y_keeper_pad)
-        hwire(cell, min(x_k, x_out), max(x_k, x_out), y_keeper_pad)
-    npc_x = (x_pad - npc_half, x_pad + npc_half)
-    box(cell, "npc", npc_x[0], y_clk - npc_half, npc_x[1], y_keeper_pad + npc_half)
+    # ---- precharge pfets' sources: f's and y's to the left VPWR column, nT's to the right one,
+    # x's up to the keepers' source ----
+    box(cell, "li1", xp["VPWR"], src_li[0], turned["y"], src_li[1])
+    box(cell, "li1", turned["nT"], src_li[0], xp["VPWR_T"], src_li[1])
+    column(cell, turned["x"], src_li[0], li_of(g_p, x_f, 3)[1] + HALF_LI)
+    box(cell, "li1", min(turned["x"], xp["V"]) - HALF_LI, li_of(g_p, x_f, 3)[1],
+        max(turned["x"], xp["V"]) + HALF_LI, li_of(g_p, x_f, 3)[3])
+    # the dummy's VPWR source over to x's precharge pfet's source
+    column(cell, xt["VPWR"], y_cut_top, src_li[1])
+    box(cell, "li1", turned["x"], src_li[0], xt["VPWR"], src_li[1])
+
+    # ---- pull-down nodes up to their precharge pfets' drains ----
+    y_drain = round(y_pre + g_pre.contact_x(0), 3)
+    for net in ("y", "x2"):
+        column(cell, xf[net], y_cut_top, y_drain)
+    column(cell, xt["nT"], y_cut_top, y_drain)
+    # f: the left foot's drain up to the f precharge pfet, jogging clear of x's cut
+    column(cell, xf["f"], y_wire - HALF_LI, T.PC_Y - pad_li_hy)
+    box(cell, "li1", xf["f"] - HALF_LI, T.PC_Y - pad_li_hy, turned["f"] + HALF_LI, y_drain)
+
+    # ---- dynamic nodes: up to the keeper row, along it to the precharge and keeper drains ----
+    # dT sits nearer its output than dF does, so its runs carry stubs of the difference
+    keeper_li = li_of(g_p, x_f, 2)
+    x_pad_t = round(width - x_pad_out, 3)
+    stub = round((xf["dF"] - xp["dF"]) - (xp["dT"] - xt["dT"]), 3)
+    for x_node, x_drain, x_end in ((xf["dF"], xp["dF"], xf["dF"]),
+                                   (xt["dT"], xp["dT"], round(xt["dT"] - stub, 3))):
+        column(cell, x_node, y_cut_top, keeper_li[3])
+        box(cell, "li1", min(x_end, x_drain) - HALF_LI, keeper_li[1],
+            max(x_end, x_drain) + HALF_LI, keeper_li[3])
+    # and on met1 to the output gates' contacts
+    y_dm = pin_y[7]
+    for x_node, x_pad, x_end in ((xf["dF"], x_pad_out, xf["dF"]),
+                                 (xt["dT"], x_pad_t, round(xt["dT"] - stub, 3))):
+        mcon(cell, x_node, y_dm)
+        mcon(cell, x_pad, T.PC_Y, along="y")
+        hwire(cell, x_end, x_pad, y_dm)
+        vwire(cell, x_pad, T.PC_Y, y_dm)
+
+    # ---- keepers' gates: contacts between the turned pfets, met1 to the outputs ----
+    y_kpad = round(y_keep - rule("licon.9+psd.5a") - rule("licon.1") / 2, 3)
+    # each under its keeper's gate, clear of the source region beside it
+    hx = pad_extent(False)[0][0]
+    x_kf = round(round((turned["f"] + turned["y"]) / 2 / GRID) * GRID, 3)
+    x_kt = round(x_f + g_p.gates[3][0] + hx, 3)
+    for x_k, x_out in ((x_kf, xf["yF"]), (x_kt, xt["yT"])):
+        gate_pad(cell, x_k, y_kpad, upright=False)
+        box(cell, "poly", x_k - pad_extent(False)[0][0], y_kpad, x_k + pad_extent(False)[0][0],
+            y_keep)
+        mcon(cell, x_k, y_kpad)
+        mcon(cell, x_out, y_kpad)
+        hwire(cell, x_k, x_out, y_kpad)
+        label(cell, "met1.label", "yF" if x_out < x_k else "yT", round((x_k + x_out) / 2, 3),
+              y_kpad)
+    # yT's run crosses dT's column on its way out; yF's runs on over dF's column to match
+    hwire(cell, x_kf, round(xf["dF"] + xt["dT"] - x_kt, 3), y_kpad)
+
+    # ---- f and x across the pull-down on met1; f2 to f below x's cut ----
+    box(cell, "li1", xf["f"] - HALF_LI, y_wire - HALF_LI, xf["f2"] + HALF_LI, y_wire + HALF_LI)
+    column(cell, xf["f2"], y_wire - HALF_LI, y_cut_top)
+    for x in (xf["x"], xf["x2"]):
+        column(cell, x, y_m_low - HALF_CUT, y_cut_top)
+        mcon(cell, x, y_m_low)
+    hwire(cell, xf["x"], xf["x2"], y_m_low)
+    y_f_mcon = round(y_f_cut - HALF_LI + HALF_CUT, 3)
+    mcon(cell, xf["f"], y_m_high)
+    mcon(cell, xt["f"], y_f_mcon)
+    hwire(cell, xf["f"], xt["f"], y_m_high)
+    vwire(cell, xt["f"], y_f_mcon, y_m_high)
+
+    # ---- inputs below the pull-down: aT on li1, bT on met1 under it ----
+    endcap = round(y_pd - rule("poly.8"), 3)
+    for x_g in (gf["bT"], gf["aT"], gt["aT"], gt["bT"]):
+        box(cell, "poly", x_g - l / 2, y_pad, x_g + l / 2, endcap)
+        gate_pad(cell, x_g, y_pad)
+    npc = rule("licon.1") / 2 + rule("licon.15")
+    box(cell, "npc", gf["bT"] - npc, y_pad - npc, gt["bT"] + npc, y_pad + npc)
+    for x_g in (gf["aT"], gt["aT"]):
+        column(cell, x_g, y_pad, y_wire + HALF_LI)
+    box(cell, "li1", gf["aT"] - HALF_LI, y_wire - HALF_LI, gt["aT"] + HALF_LI, y_wire + HALF_LI)
+    column(cell, x_mid, y_wire - HALF_LI, y_m_low + HALF_CUT)
+    pin(cell, "aT", x_mid, y_m_low)
+    x_bt = nearest_crossing(gt["bT"], "right")
+    box(cell, "li1", gt["bT"] - HALF_LI, y_pad - pad_li_hy, x_bt + HALF_CUT, y_pad + pad_li_hy)
+    box(cell, "li1", x_bt - HALF_CUT, y_pad, x_bt + HALF_CUT, y_wire + HALF_CUT)
+    # the met1 also covers both of bT's own landings, so that the router's pads join it
+    for x in (gf["bT"], x_bt):
+        mcon(cell, x, pin_y[1])
+    hwire(cell, gf["bT"], x_bt, pin_y[1])
+    vwire(cell, x_bt, pin_y[1], pin_y[2])
+    label(cell, "met1.label", "bT", round((gf["bT"] + x_bt) / 2, 3), pin_y[1])
+    pin(cell, "bT", x_bt, pin_y[1])
+
+    # ---- inputs above the pull-down: bF's gate pair and aF's on poly, each with its contact ----
+    pc_hy = pad_extent(False)[0][1]
+    for net, x0, x1, x_c, upright in (("bF", gf["bF1"], gf["bF2"], xf["f2"], False),
+                                       ("aF", gf["aF"], gt["aF"], x_mid, True)):
+        for x_g in (x0, x1):
+            box(cell, "poly", x_g - l / 2, top, x_g + l / 2, T.PC_Y + pc_hy)
+        box(cell, "poly", x0 - l / 2, T.PC_Y - pc_hy, x1 + l / 2, T.PC_Y + pc_hy)
+        gate_pad(cell, x_c, T.PC_Y, upright=upright)
+        xc = nearest_crossing(x_c, "left")
+        box(cell, "li1", xc - HALF_CUT, T.PC_Y - HALF_CUT, max(xc, x_c) + HALF_CUT,
+            pin_y[6] + HALF_CUT)
+        pin(cell, net, xc, T.PC_Y)
+
+    # ---- internal nets named as in the schematic ----
+    for net, x, y in (("dF", xf["dF"], T.PC_Y), ("dT", xt["dT"], T.PC_Y), ("y", xf["y"], T.PC_Y),
+                      ("nT", xt["nT"], T.PC_Y), ("x", xf["x2"], T.PC_Y),
+                      ("f", xf["f2"], y_cut_top + HALF_LI)):
+        label(cell, "li1.label", net, x, y)
     return cell

@@ -64,6 +64,11 @@ def draw_inv(layout: db.Layout, name: str) -> db.Cell:
     box(cell, "poly", gate_x0, yn + size["wn"], gate_x0 + l, yp)      # n gate to p gate
     box(cell, "poly", xpc, T.PC_Y + pad[1], gate_x0 + l, T.PC_Y + pad[3])
 
+    # A's li1 runs over the crossings above and below too, so that the router reaches it on
+    # three met1 tracks
+    box(cell, "li1", xa - T.PIN_MCON / 2, T.PC_Y - T.PIN_DY - T.PIN_MCON / 2,
+        xa + T.PIN_MCON / 2, T.PC_Y + T.PIN_DY + T.PIN_MCON / 2)
+
     # pins
     pin(cell, "A", xa, T.PC_Y)
     pin(cell, "Y", x_out, T.PC_Y)
