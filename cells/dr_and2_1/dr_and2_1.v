@@ -51,16 +51,16 @@ module dr_and2_1 (
   // bT -> yF: cell_rise of zedrail_12t__tt_025C_1v80 [3][3]
   //   at input slew 0.1224740 ns, load 0.0095206 pF
   specify
-    (posedge CLK => (yT +: CLK)) = 0.237;
-    (negedge CLK => (yT +: CLK)) = 0.272;
-    (posedge aT => (yT +: aT)) = 0.198;
-    (posedge bT => (yT +: bT)) = 0.220;
-    (posedge CLK => (yF +: CLK)) = 0.245;
-    (negedge CLK => (yF +: CLK)) = 0.283;
-    (posedge aF => (yF +: aF)) = 0.205;
-    (posedge aT => (yF +: aT)) = 0.200;
-    (posedge bF => (yF +: bF)) = 0.228;
-    (posedge bT => (yF +: bT)) = 0.229;
+    (posedge CLK => (yT +: CLK)) = 0.246;
+    (negedge CLK => (yT +: CLK)) = 0.287;
+    (posedge aT => (yT +: aT)) = 0.204;
+    (posedge bT => (yT +: bT)) = 0.224;
+    (posedge CLK => (yF +: CLK)) = 0.264;
+    (negedge CLK => (yF +: CLK)) = 0.299;
+    (posedge aF => (yF +: aF)) = 0.220;
+    (posedge aT => (yF +: aT)) = 0.211;
+    (posedge bF => (yF +: bF)) = 0.245;
+    (posedge bT => (yF +: bT)) = 0.236;
   endspecify
   // END specify
 endmodule

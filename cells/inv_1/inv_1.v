@@ -27,7 +27,7 @@ module inv_1 (
   // A -> Y: cell_rise, cell_fall of zedrail_12t__tt_025C_1v80 [3][3]
   //   at input slew 0.1224740 ns, load 0.0095206 pF
   specify
-    (A => Y) = (0.151, 0.089);
+    (A => Y) = (0.152, 0.089);
   endspecify
   // END specify
 endmodule
