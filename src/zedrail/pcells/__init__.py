@@ -9,7 +9,7 @@ import klayout.db as db
 
 from zedrail.pcells.checked import errors
 from zedrail.pcells.contacts import ContactRow
-from zedrail.pcells.mos import Keeper, Mos, Stack
+from zedrail.pcells.mos import Keeper, Mos, Row, Stack
 from zedrail.pcells.wells import TapBlock, WellBlock
 
 LIB_NAME = "zedrail"
@@ -24,6 +24,7 @@ class ZedrailLibrary(db.Library):
         self.layout().register_pcell("Mos", Mos())
         self.layout().register_pcell("Stack", Stack())
         self.layout().register_pcell("Keeper", Keeper())
+        self.layout().register_pcell("Row", Row())
         self.layout().register_pcell("ContactRow", ContactRow())
         self.layout().register_pcell("TapBlock", TapBlock())
         self.layout().register_pcell("WellBlock", WellBlock())
