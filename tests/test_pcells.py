@@ -5,9 +5,9 @@ import pytest
 
 from zedrail import template as T
 from zedrail.pcells import place
-from zedrail.pcells.mos import kind_and_vt
+from zedrail.pcells.mos import draw_row, kind_and_vt, row_geometry
 from zedrail.pcells.draw import layer
-from zedrail.tech import nm, rule
+from zedrail.tech import GRID, nm, rule
 
 
 def draw(pcell, params):
@@ -35,13 +35,10 @@ def encloses(outer, inner, rule_name):
 
 def both_sides_one_direction(outer, inner, rule_name):
     """Each inner box has the rule's enclosure on both sides along x or along y."""
+    # the box grown, not the outer shape's bounding box, so that a notched diffusion counts
     e = d(rule_name)
-    for b in boxes(inner):
-        o = outer.interacting(db.Region(b)).bbox()
-        if not ((b.left - o.left >= e and o.right - b.right >= e) or
-                (b.bottom - o.bottom >= e and o.top - b.top >= e)):
-            return False
-    return True
+    return all((db.Region(b.enlarged(e, 0)) - outer).is_empty() or
+               (db.Region(b.enlarged(0, e)) - outer).is_empty() for b in boxes(inner))
 
 
 MOS = [{"kind": "n", "w": 0.42, "l": 0.15, "sd": "cc"},
@@ -257,3 +254,189 @@ def test_keeper_is_one_long_hvt_gate():
 def test_keeper_one_grid_step_narrow_is_refused():
     with pytest.raises(ValueError, match="least width"):
         draw("Keeper", {"w": round(T.KEEPER_W - 0.005, 3)})
+
+
+# ---- rows of gates of their own widths ----
+def numbers(text):
+    return [float(v) for v in text.split(",")] if text else []
+
+
+def row(ls, ws, ys, contacts, widths=(), kind="n"):
+    def text(values):
+        return ",".join(f"{v:g}" for v in values)
+    return {"kind": kind, "ls": text(ls), "ws": text(ws), "ys": text(ys),
+            "contacts": ",".join(contacts), "widths": text(widths)}
+
+
+def channels(r):
+    return sorted(boxes(r["poly"] & r["diff"]), key=lambda b: b.left)
+
+
+ROWS = [
+    # a stack's even row, its middle node bare
+    row((0.15, 0.15), (0.84, 0.84), (0, 0), ("c", "u", "c")),
+    # output nfet, foot finger and pull-down with their tops aligned, the output's source widened
+    row((0.15,) * 3, (0.42, 0.63, 0.84), (0.42, 0.21, 0), ("c", "b1", "t1", "t1"), (0, 0.395, 0, 0)),
+    # output pfets either side of a precharge pfet and a long keeper, both raised
+    {**row((0.15, 0.15, 1.5, 0.15), (1.5, 0.42, 0.42, 1.5), (0, 1.12, 1.12, 0), ("c",) * 5,
+           (0, 0.395, 0, 0.395, 0), kind="p"), "vt": "hvt"},
+    # a short gate between two taller ones, a bottom cut and a centred one
+    row((0.15,) * 3, (0.84, 0.42, 0.84), (0, 0.21, 0), ("c", "b1", "y0.42", "c"), (0, 0.4, 0.4, 0)),
+]
+
+
+@pytest.mark.parametrize("p", ROWS)
+def test_row_rules(p):
+    r = draw("Row", p)
+    diff, poly, licon = r["diff"], r["poly"], r["licon1"]
+    assert diff.width_check(d("difftap.1")).is_empty()
+    assert diff.space_check(d("difftap.3")).is_empty()
+    assert poly.width_check(d("poly.1a")).is_empty()
+    assert poly.space_check(d("poly.2")).is_empty()
+    assert all(b.width() == d("licon.1") and b.height() == d("licon.1") for b in boxes(licon))
+    assert licon.space_check(d("licon.2")).is_empty()
+    assert encloses(diff, licon, "licon.5a")
+    assert both_sides_one_direction(diff, licon, "licon.5c")
+    assert licon.separation_check(poly & diff, d("licon.11")).is_empty()
+    assert both_sides_one_direction(r["li1"], licon, "li.5")
+    assert r["li1"].space_check(d("li.3")).is_empty()
+    implant = r["nsdm"] if p["kind"] == "n" else r["psdm"]
+    assert encloses(implant, diff, "nsd.5a")
+    if p["kind"] == "p":
+        assert encloses(r["nwell"], diff, "difftap.8")
+    if p.get("vt") == "hvt":
+        assert encloses(r["hvtp"], diff, "hvtp.3")
+
+    # each gate as asked, and the rules about it over its own height
+    gates = channels(r)
+    assert [(g.width(), g.height(), g.bottom) for g in gates] == \
+        [(nm(l), nm(w), nm(y)) for l, w, y in zip(numbers(p["ls"]), numbers(p["ws"]), numbers(p["ys"]))]
+    for g in gates:
+        line = poly.interacting(db.Region(g)).bbox()
+        assert g.bottom - line.bottom >= d("poly.8") and line.top - g.top >= d("poly.8")
+        beside = (db.Box(g.left - d("poly.7"), g.bottom, g.left, g.top),
+                  db.Box(g.right, g.bottom, g.right + d("poly.7"), g.top))
+        assert all((db.Region(b) - diff).is_empty() for b in beside)
+        # no diffusion within poly.4 of the endcaps on field
+        for y0, y1 in ((line.bottom, g.bottom), (g.top, line.top)):
+            near = db.Box(line.left - d("poly.4"), y0, line.right + d("poly.4"), y1)
+            assert (diff & db.Region(near)).is_empty()
+
+
+@pytest.mark.parametrize("ws,ys,token", [((0.42, 0.84), (0.42, 0), "t1"),
+                                          ((0.84, 0.42), (0, 0), "b1")])
+def test_row_notch_is_set_back_poly4_from_the_shorter_gate(ws, ys, token):
+    r = draw("Row", row((0.15, 0.15), ws, ys, ("c", token, "c")))
+    left, right = channels(r)
+    short, tall = sorted((left, right), key=lambda g: g.height())
+    region = db.Region(db.Box(left.right, tall.bottom, right.left, tall.top))
+    notch = (r["diff"] & region) - db.Region(db.Box(left.right, short.bottom, right.left, short.top))
+    part = notch.bbox()
+    assert right.left - left.right == d("poly.7") + d("poly.4")
+    assert part.width() == d("poly.7")
+    assert (part.left - short.right if short is left else short.left - part.right) == d("poly.4")
+
+    # the region's width is a floor, so a grid step less keeps the rule's
+    least = round(rule("poly.7") + rule("poly.4"), 3)
+    asked = row_geometry((0.15, 0.15), ws, ys, ("c", token, "c"), (0, round(least - GRID, 3), 0))
+    assert asked == row_geometry((0.15, 0.15), ws, ys, ("c", token, "c"))
+
+
+def middle_cuts(token, w=0.84):
+    r = draw("Row", row((0.15, 0.15), (w, w), (0, 0), ("c", token, "c")))
+    left, right = channels(r)
+    return sorted((c for c in boxes(r["licon1"]) if left.right < c.left and c.right < right.left),
+                  key=lambda c: c.bottom)
+
+
+def test_row_cuts_from_the_top_or_bottom():
+    (top,) = middle_cuts("t1")
+    assert top.top == nm(0.84) - d("licon.5c")
+    bottom = middle_cuts("b2")
+    assert [c.bottom for c in bottom] == [d("licon.5c"), d("licon.5c") + d("licon.1") + d("licon.2")]
+    with pytest.raises(ValueError, match="3 cuts asked, 2 fit"):
+        middle_cuts("t3")
+    assert middle_cuts("u") == []
+
+
+@pytest.mark.parametrize("w", [0.42, 0.84, 1.5])
+def test_row_contacted_region_holds_as_many_cuts_as_fit(w):
+    fit = int((w - 2 * rule("licon.5c") + rule("licon.2")) / (rule("licon.1") + rule("licon.2")) + 1e-9)
+    assert len(middle_cuts("c", w)) == fit
+
+
+def test_row_cut_at_a_centre():
+    (cut,) = middle_cuts("y0.42")
+    assert cut.center().y == nm(0.42)
+    least = round(rule("licon.5c") + rule("licon.1") / 2, 3)
+    for centre in (least, round(0.84 - least, 3)):
+        assert middle_cuts(f"y{centre:g}")[0].center().y == nm(centre)
+    for centre in (round(least - GRID, 3), round(0.84 - least + GRID, 3)):
+        with pytest.raises(ValueError, match="not licon.5c inside"):
+            middle_cuts(f"y{centre:g}")
+    with pytest.raises(ValueError, match="manufacturing grid"):
+        middle_cuts("y0.422")
+
+
+@pytest.mark.parametrize("token", ["x1", "t0", "y", "", "b", "yz"])
+def test_row_garbled_contact_is_refused(token):
+    with pytest.raises(ValueError, match="region contacts are"):
+        middle_cuts(token)
+
+
+@pytest.mark.parametrize("params,why", [
+    ({"ws": "0.84"}, "one length, width and bottom"),
+    ({"ys": "0,0,0"}, "one length, width and bottom"),
+    ({"contacts": "c,c"}, "2 gates need 3 regions"),
+    ({"widths": "0,0"}, "2 gates need 3 region widths"),
+    ({"ws": "0.415,0.84"}, "least width"),
+    ({"ls": "0.15,0.145"}, "poly.1a"),
+    ({"ls": "0.152,0.15"}, "manufacturing grid"),
+    ({"ws": "0.84,0.842"}, "manufacturing grid"),
+    ({"ys": "0,0.002"}, "manufacturing grid"),
+    ({"widths": "0,0.283,0"}, "manufacturing grid"),
+    ({"ls": "0.15;0.15"}, "numbers separated by commas"),
+    ({"ws": "0.42,0.42", "ys": "0,0.5", "contacts": "c,c,c"}, "share no diffusion height"),
+    ({"ws": "0.42,0.84", "ys": "0,0"}, "bare region 1"),
+])
+def test_row_refuses(params, why):
+    with pytest.raises(ValueError, match=why):
+        draw("Row", {**row((0.15, 0.15), (0.84, 0.84), (0, 0), ("c", "u", "c")), **params})
+
+
+@pytest.mark.parametrize("ws,ys", [((0.84, 0.7), (0, 0)), ((0.7, 0.84), (0, 0)),
+                                   ((0.84, 0.7), (0, 0.14))])
+def test_row_cut_keeps_licon5a_from_a_gate_edge_just_past_it(ws, ys):
+    # the shorter gate ends 0.025 beyond the nearer cut of the middle column, and the diffusion
+    # beyond that edge is set back from it
+    contacts = ("c", "c", "c")
+    with pytest.raises(ValueError, match="no room for a licon"):
+        draw("Row", row((0.15, 0.15), ws, ys, contacts))
+    r = draw("Row", row((0.15, 0.15), ws, ys, contacts, (0, 0.4, 0)))
+    assert encloses(r["diff"], r["licon1"], "licon.5a")
+
+
+def test_row_cut_snaps_to_the_grid():
+    ws, ys, contacts = (0.42, 0.84), (0.42, 0), ("c", "t1", "c")
+    x0, x1 = row_geometry((0.15, 0.15), ws, ys, contacts).regions[1]
+    assert (nm(x0) + nm(x1)) % (2 * nm(GRID)) == nm(GRID)      # the region's centre is off the grid
+    r = draw("Row", row((0.15, 0.15), ws, ys, contacts))
+    cuts = boxes(r["licon1"])
+    assert all(v % nm(GRID) == 0 for c in cuts for v in (c.left, c.right, c.bottom, c.top))
+    (middle,) = [c for c in cuts if nm(x0) < c.left and c.right < nm(x1)]
+    assert abs(2 * middle.center().x - nm(x0) - nm(x1)) == nm(GRID)
+    assert r["licon1"].separation_check(r["poly"] & r["diff"], d("licon.11")).is_empty()
+
+
+@pytest.mark.parametrize("p", ROWS[1:3])
+def test_row_placed_as_drawn(p):
+    placed = draw("Row", p)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("t")
+    draw_row(cell, p["kind"], numbers(p["ls"]), numbers(p["ws"]), numbers(p["ys"]),
+             p["contacts"].split(","), numbers(p["widths"]), vt=p.get("vt", "std"))
+    for name, shapes in placed.items():
+        drawn = db.Region(cell.begin_shapes_rec(layer(layout, name))).merged()
+        assert (shapes ^ drawn).is_empty(), name
+    assert all(not placed[name].is_empty() for name in ("diff", "poly", "licon1", "li1"))
