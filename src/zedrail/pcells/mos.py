@@ -11,6 +11,7 @@ gates keep poly.2 between their pads; a stack's gates may differ in length (a ke
 beside a precharge gate).
 """
 
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -285,9 +286,13 @@ def row_geometry(ls, ws, ys, contacts, widths=()) -> RowGeometry:
             return token[0], int(token[1:])
         if token[:1] == "y":
             try:
-                return "y", float(token[1:])
+                centre = float(token[1:])
             except ValueError:
-                pass
+                centre = math.nan
+            if math.isfinite(centre):
+                if abs(centre / GRID - round(centre / GRID)) > 1e-6:
+                    raise ValueError(f"cut centre {centre} is off the {GRID} um manufacturing grid")
+                return "y", centre
         raise ValueError(f"region contacts are 'c', 'u', 't<n>', 'b<n>' or 'y<centre>', "
                          f"not {token!r}")
 
@@ -341,9 +346,10 @@ def row_geometry(ls, ws, ys, contacts, widths=()) -> RowGeometry:
                 else:
                     bottom = round(span[0] + rule("licon.5c") + half, 3)
                     ys_all = [round(bottom + k * step, 3) for k in range(count)]
-            lo_x, hi_x = x0, x1
+            # a band whose edge lies within licon.5a of a cut bounds it as well
+            lo_x, hi_x, reach = x0, x1, half + rule("licon.5a")
             for y0, y1, lo, hi in bands:
-                if y1 <= ys_all[0] - half + 1e-9 or y0 >= ys_all[-1] + half - 1e-9:
+                if y1 <= ys_all[0] - reach + 1e-9 or y0 >= ys_all[-1] + reach - 1e-9:
                     continue
                 lo_x = max(lo_x, lo + (rule("licon.11") if lo == x0 and left else
                                        rule("licon.5a")))
