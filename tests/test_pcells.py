@@ -378,7 +378,7 @@ def test_row_cut_at_a_centre():
         middle_cuts("y0.422")
 
 
-@pytest.mark.parametrize("token", ["x1", "t0", "y", "", "b", "yz"])
+@pytest.mark.parametrize("token", ["x1", "t0", "y", "", "b", "yz", "ynan"])
 def test_row_garbled_contact_is_refused(token):
     with pytest.raises(ValueError, match="region contacts are"):
         middle_cuts(token)
@@ -407,8 +407,8 @@ def test_row_refuses(params, why):
 @pytest.mark.parametrize("ws,ys", [((0.84, 0.7), (0, 0)), ((0.7, 0.84), (0, 0)),
                                    ((0.84, 0.7), (0, 0.14))])
 def test_row_cut_keeps_licon5a_from_a_gate_edge_just_past_it(ws, ys):
-    # the shorter gate ends 0.025 beyond the nearer cut of the middle column, and the diffusion
-    # beyond that edge is set back from it
+    # the shorter gate ends less than licon.5a beyond the middle column's nearer cut, and the
+    # diffusion past that edge is set back from it
     contacts = ("c", "c", "c")
     with pytest.raises(ValueError, match="no room for a licon"):
         draw("Row", row((0.15, 0.15), ws, ys, contacts))
