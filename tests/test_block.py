@@ -437,6 +437,25 @@ def test_route_violations_in_order_and_refused_when_counts_are_missing():
         B.route_violations("")
 
 
+@pytest.mark.parametrize("violations,errors", [
+    ([9, 3, 1, 1, 0], []),
+    ([9, 3, 1, 1, 1, 0], ["took 6 iterations"]),
+    ([9, 3, 1, 1, 1], ["ended with 1 violations"]),
+    ([9, 3, 1, 1, 1, 2], ["took 6 iterations", "ended with 2 violations"]),
+    ([], ["ran no iteration"]),
+])
+def test_route_errors_at_the_iteration_bound_and_past_it(violations, errors):
+    found = B.route_errors(violations, most=5)
+    assert len(found) == len(errors) and all(e in f for e, f in zip(errors, found))
+
+
+def test_the_routed_block_converges_within_its_iterations():
+    """The routed block of `make block`: its pins are reached without trial."""
+    log = ROOT / "build/block/logs/5_2_route.log"
+    assert log.exists(), f"{log} is missing: make block first"
+    assert B.route_errors(B.route_violations(log.read_text())) == []
+
+
 def test_elapsed_and_wall_time_readers(tmp_path):
     a, b = tmp_path / "a.log", tmp_path / "b.log"
     a.write_text("x\nElapsed time: 0:01.50[h:]min:sec. CPU time: user 1\n")

@@ -55,14 +55,15 @@ def test_every_signal_pin_lands_on_two_met1_tracks(cell, orient, site, row):
 
 
 def test_inv_1_landings_by_hand():
-    """A's li1 is the gate contact's, 0.105 to 0.435 by 1.785 to 1.955 (PIN_MCON wide around
-    the crossing), so it holds the one crossing x = 0.23, y = 0.17 + 5 x 0.34 = 1.87. Y's column
+    """A's li1 is the gate contact's, 0.105 to 0.435 by 1.785 to 1.955, and a strip PIN_MCON wide
+    round x = 0.23 from 1.445 to 2.295, so it holds the crossings x = 0.23, y = 0.17 + k x 0.34
+    for k = 4, 5, 6 (1.53, 1.87, 2.21), with no met1 near them. Y's column
     sits on track x = 0.23 + 2 x 0.46 = 1.15 and runs from 0.265 to 3.81, so it holds the rows
     y = 0.17 + k x 0.34 for k = 1 to 10 (0.51 to 3.57); rows 0 and 11 lie on the rails' li1.
     The 0.23 um tall pad at 0.51 keeps 0.51 - 0.115 - 0.24 = 0.155 from VGND's met1 (m1.2 is
     0.14), and the row 10 pad the same from VPWR's, so every crossing lands."""
     found = PA.pin_landings(build("inv_1"), "inv_1")
-    a = [(T.PIN_X0, T.PC_Y)]
+    a = [(T.PIN_X0, T.PIN_Y0 + k * T.PIN_DY) for k in (4, 5, 6)]
     y = [(T.PIN_X0 + 2 * T.PIN_DX, T.PIN_Y0 + k * T.PIN_DY) for k in range(1, 11)]
 
     def rounded(points):
@@ -71,7 +72,7 @@ def test_inv_1_landings_by_hand():
     assert rounded(found["A"].landings) == rounded(a)
     assert rounded(found["Y"].landings) == rounded(y)
     assert len(found["Y"].tracks) == 10 and found["Y"].passes
-    assert len(found["A"].tracks) == 1 and not found["A"].passes
+    assert len(found["A"].tracks) == 3 and found["A"].passes
 
 
 def test_the_routers_li1_access_points_of_inv_1_sit_on_our_tracks():
@@ -120,6 +121,16 @@ def test_landings_that_clash_count_for_neither_pin():
     assert case_tracks(layouts.stacked_pins(2), ("A", "B")) == {"A": 2, "B": 2}
 
 
+@pytest.mark.parametrize("dy, tracks", [
+    (0.0, 2),                # the cell's cut is the router's own at row 3; row 2's is 0.17 off
+    (round(T.PIN_MCON + rule("ct.2"), 3), 3),  # just clear of row 3's by ct.2
+    (round(T.PIN_MCON + rule("ct.2") - 0.005, 3), 2),  # one grid step nearer
+    (0.125, 2),                                # dr_and2_1's first output mcon, 0.125 off a track
+])
+def test_a_crossing_too_near_the_cells_own_mcon_is_not_counted(dy, tracks):
+    assert case_tracks(layouts.column_with_mcon(dy)) == {"A": tracks}
+
+
 def test_two_landings_on_one_track_fail():
     found = PA.pin_landings(layouts.bar_pin(), CASE, signals=("A",))["A"]
     assert (len(found.landings), len(found.tracks), found.passes) == (2, 1, False)
@@ -139,8 +150,10 @@ def test_an_unknown_cell_or_one_missing_from_the_layout_is_refused():
         PA.pin_landings(build("inv_1"), "dr_and2_1")
 
 
-def test_the_command_fails_on_a_failing_pin_and_an_unknown_cell(capsys):
-    assert main(["pinaccess", "tap_1", "fill_1"]) == 0
+def test_the_command_fails_on_a_failing_pin_and_an_unknown_cell(capsys, monkeypatch):
+    assert main(["pinaccess", "tap_1", "fill_1", "inv_1", "dr_and2_1"]) == 0
+    capsys.readouterr()
+    monkeypatch.setitem(GENERATORS, "inv_1", layouts.inv_1_a_on_one_track_generator)
     assert main(["pinaccess", "inv_1"]) == 1
     out = capsys.readouterr()
     assert re.search(r"^  A +1 +1 +1  FAIL$", out.out, re.M)

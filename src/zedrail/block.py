@@ -335,6 +335,20 @@ def route_violations(log: str) -> list[int]:
     return [int(c) for c in counts]
 
 
+def route_errors(violations: list[int], most: int = T.BLOCK_ROUTE_ITERATIONS_MAX) -> list[str]:
+    """What in a detailed route's violations by iteration breaks the block's route; empty when it
+    finished within `most` iterations with none left."""
+    errs = []
+    if not violations:
+        errs.append("the detailed route ran no iteration")
+        return errs
+    if len(violations) > most:
+        errs.append(f"the detailed route took {len(violations)} iterations, more than {most}")
+    if violations[-1]:
+        errs.append(f"the detailed route ended with {violations[-1]} violations")
+    return errs
+
+
 def elapsed_s(logs: list[Path]) -> float:
     """Sum of the flow steps' 'Elapsed time' lines, s; each log holds exactly one."""
     total = 0.0

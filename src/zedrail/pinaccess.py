@@ -166,8 +166,9 @@ def pin_landings(layout: db.Layout, name: str, site: int = 0, row: int = 0, orie
                  signals=None, pads=None) -> dict[str, PinLandings]:
     """Each signal pin's landings in the built cell `name`, placed and oriented.
 
-    A crossing counts for a pin when its mcon square lies inside the pin's li1 and one of the
-    pads keeps m1.2 from the cell's own met1 and from every candidate landing of another pin.
+    A crossing counts for a pin when its mcon square lies inside the pin's li1, is one of the
+    cell's own mcons or keeps ct.2 from them, and one of the pads keeps m1.2 from the cell's own
+    met1 and from every candidate landing of another pin.
     signals: the pins (default: the library's ports of `name` but the supplies); each needs a
     label on the pin's li1. pads: met1 pads in nm (default: li1_met1_pads()).
     """
@@ -185,6 +186,9 @@ def pin_landings(layout: db.Layout, name: str, site: int = 0, row: int = 0, orie
         raise PinAccessError(f"{name}: no li1 label for pin {', '.join(unlabelled)}")
     trans = placement(box.width() * layout.dbu, site, row, orient)
     met1 = db.Region(top.begin_shapes_rec(layer(layout, "met1"))).merged().transformed(trans)
+    mcons = [b.bbox() for b in db.Region(top.begin_shapes_rec(layer(layout, "mcon")))
+             .transformed(trans).each()]
+    cut_space, half = _nm(rule("ct.2")), _nm(T.PIN_MCON / 2)
     own_met1, _ = labelled_shapes(top, "met1.label", "met1")
     space = _nm(rule("m1.2"))
 
@@ -200,6 +204,10 @@ def pin_landings(layout: db.Layout, name: str, site: int = 0, row: int = 0, orie
         found[pin] = points
         candidates[pin] = []
         for x, y in points:
+            # the router's mcon is the cell's own there, or keeps ct.2 from every mcon of the cell
+            cut = db.Box(x - half, y - half, x + half, y + half)
+            if not all(m == cut or apart(cut, m, cut_space) for m in mcons):
+                continue
             for pad in pads:
                 placed_pad = pad.moved(x, y)
                 apart_from_own = [boxes for part, boxes in own_parts

@@ -290,6 +290,10 @@ BLOCK_CORE_MARGIN = 2.0                      # um from die to core; the flow sna
 BLOCK_ASPECT_RATIO = 1.0                     # core height over width
 # A combinational block: a virtual clock of this period times its port-to-port paths.
 BLOCK_PERIOD_NS = 10.0
+# The detailed router must finish the block within this many iterations, the last clean: a cell
+# whose pins it reaches only by trial (dr_and2_1 as first drawn cost 31) would not route in a
+# denser block. The block of inv_1 alone took 2.
+BLOCK_ROUTE_ITERATIONS_MAX = 5
 
 
 def check_template() -> list[str]:

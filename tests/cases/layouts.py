@@ -44,6 +44,28 @@ def old_edges_generator(layout: db.Layout, name: str) -> db.Cell:
     return cell
 
 
+_INV_1 = GENERATORS["inv_1"]      # held: tests swap the entry for the generators below
+
+
+def inv_1_a_on_one_track_generator(layout: db.Layout, name: str) -> db.Cell:
+    """A generator for zedrail.cells.GENERATORS: inv_1 whose pin A keeps only the gate
+    contact's li1 on its crossing of the gate contact row, as inv_1 was first drawn."""
+    cell = _INV_1(layout, name)
+    cell.flatten(True)
+    li1 = layer(layout, "li1")
+    keep = db.Region(cell.begin_shapes_rec(li1))
+    a_column = db.Region(db.Box(0, nm(T.PC_Y - 1.5 * T.PIN_DY), nm(T.PIN_X0 + T.PIN_MCON / 2),
+                                nm(T.PC_Y + 1.5 * T.PIN_DY)))
+    row = db.Region(db.Box(0, nm(T.PC_Y - T.PIN_MCON / 2), nm(T.PIN_X0 + T.PIN_DX),
+                           nm(T.PC_Y + T.PIN_MCON / 2)))
+    clipped = ((keep - a_column) + (keep & a_column & row)).merged()
+    polygons = [p for p in clipped.each()]
+    cell.shapes(li1).clear()
+    for p in polygons:
+        cell.shapes(li1).insert(p)
+    return cell
+
+
 def tap_without_strips() -> db.Layout:
     """tap_1 whose own implants run to the edges over its rails (no row implant in the strips)."""
     layout = draw("tap_1")
@@ -174,6 +196,18 @@ def stacked_pins(rows_between: int) -> db.Layout:
     b0 = 2 + rows_between
     return pin_case(3, {"A": [li1_between(crossing(1, 1), crossing(1, 2))],
                         "B": [li1_between(crossing(1, b0), crossing(1, b0 + 1))]})
+
+
+def column_with_mcon(dy: float) -> db.Layout:
+    """Pin A on the crossings of column 1, rows 1 to 3, with a cut of the cell's own mcon layer
+    `dy` um above row 3's crossing and no met1 over it, so that only the cut stands in the way."""
+    layout = pin_case(3, {"A": [li1_between(crossing(1, 1), crossing(1, 3))]})
+    cell = layout.cell(PIN_CASE)
+    x, y = crossing(1, 3)
+    y = round(y + dy, 3)
+    half = T.PIN_MCON / 2
+    box(cell, "mcon", x - half, y - half, x + half, y + half)
+    return layout
 
 
 def bar_pin() -> db.Layout:

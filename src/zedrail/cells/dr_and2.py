@@ -213,17 +213,23 @@ def draw_dr_and2(layout: db.Layout, name: str) -> db.Cell:
     hx = pad_extent(False)[0][0]
     x_kf = round(round((turned["f"] + turned["y"]) / 2 / GRID) * GRID, 3)
     x_kt = round(x_f + g_p.gates[3][0] + hx, 3)
-    for x_k, x_out in ((x_kf, xf["yF"]), (x_kt, xt["yT"])):
+    # The run to the output lies on a track and lands on one of the output pin's own crossings,
+    # where the router's mcon, if it drops one there, is the same square.
+    y_krun = round(T.PIN_Y0 + math.ceil((y_kpad - T.PIN_Y0) / T.PIN_DY)
+                                        * T.PIN_DY, 3)
+    for x_k, x_out, side in ((x_kf, xf["yF"], "left"), (x_kt, xt["yT"], "right")):
         gate_pad(cell, x_k, y_kpad, upright=False)
         box(cell, "poly", x_k - pad_extent(False)[0][0], y_kpad, x_k + pad_extent(False)[0][0],
             y_keep)
+        x_land = nearest_crossing(x_out, side)
         mcon(cell, x_k, y_kpad)
-        mcon(cell, x_out, y_kpad)
-        hwire(cell, x_k, x_out, y_kpad)
-        label(cell, "met1.label", "yF" if x_out < x_k else "yT", round((x_k + x_out) / 2, 3),
-              y_kpad)
+        mcon(cell, x_land, y_krun)
+        vwire(cell, x_k, y_kpad, y_krun)
+        hwire(cell, x_k, x_land, y_krun)
+        label(cell, "met1.label", "yF" if side == "left" else "yT", round((x_k + x_out) / 2, 3),
+              y_krun)
     # yT's run crosses dT's column on its way out; yF's runs on over dF's column to match
-    hwire(cell, x_kf, round(xf["dF"] + xt["dT"] - x_kt, 3), y_kpad)
+    hwire(cell, x_kf, round(xf["dF"] + xt["dT"] - x_kt, 3), y_krun)
 
     # ---- f and x across the pull-down on met1; f2 to f below x's cut ----
     box(cell, "li1", xf["f"] - HALF_LI, y_wire - HALF_LI, xf["f2"] + HALF_LI, y_wire + HALF_LI)
@@ -250,11 +256,14 @@ def draw_dr_and2(layout: db.Layout, name: str) -> db.Cell:
     box(cell, "li1", gf["aT"] - HALF_LI, y_wire - HALF_LI, gt["aT"] + HALF_LI, y_wire + HALF_LI)
     column(cell, x_mid, y_wire - HALF_LI, y_m_low + HALF_CUT)
     pin(cell, "aT", x_mid, y_m_low)
+    # bT's met1 reaches its li1 by an mcon ct.2 clear of the two crossings of its pin, and covers
+    # both of them, so that the router's pads join it
     x_bt = nearest_crossing(gt["bT"], "right")
-    box(cell, "li1", gt["bT"] - HALF_LI, y_pad - pad_li_hy, x_bt + HALF_CUT, y_pad + pad_li_hy)
+    x_bt_cut = round(x_bt - 2 * HALF_CUT - rule("ct.2"), 3)
+    box(cell, "li1", min(gt["bT"] - HALF_LI, x_bt_cut - HALF_CUT), y_pad - pad_li_hy,
+        x_bt + HALF_CUT, y_pad + pad_li_hy)
     box(cell, "li1", x_bt - HALF_CUT, y_pad, x_bt + HALF_CUT, y_wire + HALF_CUT)
-    # the met1 also covers both of bT's own landings, so that the router's pads join it
-    for x in (gf["bT"], x_bt):
+    for x in (gf["bT"], x_bt_cut):
         mcon(cell, x, pin_y[1])
     hwire(cell, gf["bT"], x_bt, pin_y[1])
     vwire(cell, x_bt, pin_y[1], pin_y[2])
