@@ -1,9 +1,9 @@
 # Just-past cases of dr_and2_1's margin and one-rail rows, each with a twin that meets the limit.
 # A case is a list of netlist edits that the bench applies at run time to whichever netlist it
 # simulates (zedrail.study.netlist). The values were found at tt_025C_1v80 on the "rc" netlist that
-# signoff extracts from the drawn cell, and are found again whenever the drawing moves them: on the
-# hand-written CDL the cases were keeper w 4.4/4.2, couple f dT 1.35f/1.3f, couple yT yF 8.2f/8f
-# and leak dT 2.7n/2.6n, which the drawn cell's extra wiring on dT and the outputs shifts.
+# signoff extracts from the cell as drawn on 15 sites, and are found again whenever the drawing
+# moves them. On the 17-site drawing the cases were keeper w 3.9/3.85, couple f dT 1.6f/1.55f and
+# couple yT yF 8.6f/8.5f; the leak pair on dT is the same on both.
 # A hold case is judged by runs with the row's bound as the added leak, not by the search, which
 # reads hold_leak_x up to HOLD_BRACKET low. A variant with a `miss` is a listed miss.
 
@@ -12,24 +12,24 @@
 row = "dr_and2_1_keeper_trip"
 bench = "margins:keeper"
 figure = "keeper_trip_pct"
-past = ["keeper w 3.9"]
-twin = ["keeper w 3.85"]
+past = ["keeper w 3.65"]
+twin = ["keeper w 3.6"]
 
 # the shared foot, which falls in every evaluation, coupled to dT
 [cs_droop]
 row = "dr_and2_1_cs_droop"
 bench = "margins:sharing"
 figure = "cs_droop_pct"
-past = ["couple f dT 1.6f"]
-twin = ["couple f dT 1.55f"]
+past = ["couple f dT 1.75f"]
+twin = ["couple f dT 1.7f"]
 
 # the two output rails coupled: the one that rises lifts the one that must stay low
 [cs_glitch]
 row = "dr_and2_1_cs_glitch"
 bench = "margins:sharing"
 figure = "cs_glitch_pct"
-past = ["couple yT yF 8.6f"]
-twin = ["couple yT yF 8.5f"]
+past = ["couple yT yF 7.9f"]
+twin = ["couple yT yF 7.8f"]
 
 # a fixed leak on dT: the keeper then holds less than 1000 times the node's own leakage
 [hold]
@@ -39,8 +39,8 @@ figure = "hold_leak_x"
 past = ["leak dT 2.62n"]
 twin = ["leak dT 2.55n"]
 
-# the past case as the search found it: the search read hold_leak_x = 998.8 for it at tt_025C_1v80
-# on this netlist, yet every case survives the row's bound
+# the past case as the search finds it: at tt_025C_1v80 on this netlist the search reads
+# hold_leak_x = 994.8 for it and 1014.4 for the twin, yet every case survives the row's bound
 [hold_as_searched]
 row = "dr_and2_1_hold"
 bench = "margins:hold"
