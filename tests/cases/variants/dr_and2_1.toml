@@ -28,8 +28,8 @@ twin = ["couple f dT 1.7f"]
 row = "dr_and2_1_cs_glitch"
 bench = "margins:sharing"
 figure = "cs_glitch_pct"
-past = ["couple yT yF 7.9f"]
-twin = ["couple yT yF 7.8f"]
+past = ["couple yT yF 7.8f"]
+twin = ["couple yT yF 7.7f"]
 
 # a fixed leak on dT: the keeper then holds less than 1000 times the node's own leakage
 [hold]
@@ -40,7 +40,7 @@ past = ["leak dT 2.62n"]
 twin = ["leak dT 2.55n"]
 
 # the past case as the search finds it: at tt_025C_1v80 on this netlist the search reads
-# hold_leak_x = 994.8 for it and 1014.4 for the twin, yet every case survives the row's bound
+# hold_leak_x = 994.8 for it and 1014.3 for the twin, yet every case survives the row's bound
 [hold_as_searched]
 row = "dr_and2_1_hold"
 bench = "margins:hold"
