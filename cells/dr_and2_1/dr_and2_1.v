@@ -54,10 +54,10 @@ module dr_and2_1 (
     (posedge CLK => (yT +: CLK)) = 0.246;
     (negedge CLK => (yT +: CLK)) = 0.287;
     (posedge aT => (yT +: aT)) = 0.204;
-    (posedge bT => (yT +: bT)) = 0.224;
-    (posedge CLK => (yF +: CLK)) = 0.264;
+    (posedge bT => (yT +: bT)) = 0.223;
+    (posedge CLK => (yF +: CLK)) = 0.263;
     (negedge CLK => (yF +: CLK)) = 0.299;
-    (posedge aF => (yF +: aF)) = 0.220;
+    (posedge aF => (yF +: aF)) = 0.219;
     (posedge aT => (yF +: aT)) = 0.211;
     (posedge bF => (yF +: bF)) = 0.245;
     (posedge bT => (yF +: bT)) = 0.236;
