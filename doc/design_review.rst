@@ -44,17 +44,21 @@ First round (DR-1 to DR-11)
        (doc/test_block.md)
    * - DR-5
      - pin access grid does not survive placement
-     - ``tests/test_cells.py``: every signal pin of every cell the package draws (inv_1's and
-       dr_and2_1's) holds an mcon square on an li1 track crossing at sites 0, 1, 7, 30, rows 0, 1, 4, in
-       N, FS, FN and S; ``tests/test_template.py``: a pin exactly round one crossing is reached in
-       all four, the same pin one 5 nm grid step off is reached in none, and a pin on met1's 0.17 x
-       grid is not reached
-     - holds (pytest in ``make test``); tap_1 and fill_1 have no signal pins; a new cell is tested
-       without editing the test, and dr_and2_1's seven pins pass it. In the routed block its pins
-       cost the detailed router 31 iterations (2 before it joined): bF and bT sit inside the U of
-       aT's joining met1, aT inside aF's, and the router shorts aT to aF, bT to bF and yT to yF
-       until the last iterations (doc/test_block.md, make block at b682545-dirty). The drawing's
-       pin access is open: the joining met1 must leave room for a met1 escape from each pin
+     - ``tests/test_cells.py``: every signal pin of every cell the package draws holds an mcon
+       square on an li1 track crossing at sites 0, 1, 7, 30, rows 0, 1, 4, in N, FS, FN and S;
+       ``tests/test_template.py``: a pin exactly round one crossing is reached in all four, the
+       same pin one 5 nm grid step off is reached in none, and a pin on met1's 0.17 x grid is not
+       reached. ``tests/test_pinaccess.py`` (``zedrail pinaccess``): every signal pin of every
+       drawn cell lands on two met1 tracks in every orientation, where a landing is a crossing
+       whose router cut is the cell's own or keeps ct.2 from the cell's mcons and whose pad (the
+       tech LEF's L1M1_PR, either way round) keeps m1.2 from the cell's met1 and from other
+       pins' landings; planted cases: a strap over all but one row, a strap just clear by m1.2 and
+       one step nearer, landings that clash, two landings on one track, the cell's own cut on,
+       just clear of and near a crossing; inv_1's landings by hand; OpenROAD's li1 access points
+       of inv_1 in the routed block on our tracks
+     - holds (pytest in ``make test``); tap_1 and fill_1 have no signal pins. inv_1's A now
+       reaches three tracks (it reached one). The routed block's table of access points by
+       master pin (doc/test_block.md) gives every pin at least two tracks
    * - DR-6
      - Icarus samples a precharged zero
      - the Icarus/ngspice comparison run; a test that a planted flipped LFSR bit is reported with
@@ -175,8 +179,9 @@ Second review (P-1 to P-13)
        the foot's edge (0.25 and 0.16 fF against 0.08 and 0.003 fF for yT); netlist edits that
        mirror those couplings bring it to 1.08%. The side-channel rows come with the side-channel
        study
-     - holds on the schematic; on the extracted netlist the spread meets the stretch bound of 5%
-       but not the schematic's figure: open (the redraw, step 6c, and the side-channel study, step 11)
+     - holds on the schematic; on the extracted netlist of the redrawn cell the spread is 1.33%
+       (F-6), within the stretch bound of 5% but not the schematic's figure: open (the
+       side-channel study, step 11)
    * - P-7
      - characterisation on a "c" netlist drops real resistance
      - parasitics "rc" for every cell with devices; signoff's pex and arcs on that netlist
@@ -374,12 +379,26 @@ Fourth review (F-1 to F-15)
      - holds at tt (ss and the grid's edges between the corners are not run)
    * - F-5
      - dr_and2_1's pins cost the router 31 iterations
-     - every pin reaching two met1 tracks on its own; the test block in at most 5 iterations
-     - open: dr_and2_1 redrawn as a library cell (step 6c)
+     - every pin reaching two met1 tracks on its own (``tests/test_pinaccess.py``, DR-5); no
+       joining met1 around another pin; the test block's detailed route within
+       ``BLOCK_ROUTE_ITERATIONS_MAX`` (5) iterations, the last clean
+       (``test_the_routed_block_converges_within_its_iterations``, with cases at and just past the
+       bound). dr_and2_1 redrawn: the block routes in 4 iterations (29, 7, 10, 0) and its route
+       step takes 5 s, against 31 iterations and 141 s on this machine before
+       (doc/test_block.md, doc/dr_and2_1_layout.md)
+     - holds (pytest in ``make test``)
    * - F-6
      - the drawn dr_and2_1 is unbalanced where both rails share
-     - the shared foot and CLK on the axis of symmetry; the extracted spread at tt and ss (goal 1%)
-     - open: the redraw (step 6c)
+     - the foot, its CLK poly and the precharge of each rail drawn twice, once beside each output,
+       as mirror images (a single foot on the centre line does not fit: the F rail has two more
+       pull-down devices than the T rail); the extracted spread at tt and ss; the rail pairs' pin
+       capacitances in the Liberty. ``make layout-doc``: spread 1.33% and 1.31% with domino
+       inputs (2.29% before), 2.04% and 2.02% with early inputs (3.93%); dT/dF and nT/y within
+       the bound. The tt Liberty: aT 2.70, aF 2.48 fF; bT 4.08, bF 2.97 fF (bT's join crosses the
+       cell beside the VGND rail, bF's gates are neighbours)
+     - open: the spread misses its goal of 1% and the pairs' pin capacitances miss 2%
+       (doc/dr_and2_1_layout.md gives the couplings left); the cell is 15 sites against the goal
+       of 14
    * - F-7
      - documents behind the cells
      - dr_and2_1's layout and circuit-study notes say what has landed; the targets that write

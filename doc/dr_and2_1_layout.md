@@ -1,51 +1,88 @@
 # dr_and2_1: the layout
 
 dr_and2_1 is drawn on the 12-track template from the schematic the circuit study chose
-(`cells/dr_and2_1/dr_and2_1.cdl`), by `src/zedrail/cells/dr_and2.py` through our PCells. The two
-rails are mirror images about the cell's vertical centre line wherever the logic allows, so that
-dT and dF, and the internal nodes nT and y, carry the same wiring. The foot and its precharge
-pfet, which both rails share, sit at the left edge.
+(`cells/dr_and2_1/dr_and2_1.cdl`), by `src/zedrail/cells/dr_and2.py` through our PCells. It is
+15 sites wide, each output column stands at an edge, and what both rails share is drawn twice,
+once beside each output, as mirror images: the foot is split into two fingers of half its width,
+each sharing VGND with its rail's output nfet, and the CLK poly of each finger runs up to that
+rail's precharge pfet. Every signal pin reaches two met1 tracks on its own li1, and no met1 of the
+cell surrounds another pin.
 
 ![dr_and2_1 drawn from build/gds/dr_and2_1.gds by KLayout (make layout-doc)](dr_and2_1_layout.png)
 
 ## Placement
 
-The n band holds, from left to right, the foot, the F output nfet, the pull-down and the T output
-nfet. The eight pull-down gates share one diffusion, aF aT bF bF bT bT aT aF, with the regions
-x dF y f x f nT dT VPWR between and beside them; dF and dT, y and nT sit in mirrored regions,
-each between the same two gates. Every internal node is contacted for its precharge pfet. The
-gates are 0.48 um apart, one gate contact plus poly.2, so that each has its own contact below the
-diffusion; the two bF gates and the two bT gates are joined in poly there, and aT and aF each join
-their two gates on met1.
+The n band holds two diffusions, one a rail, each drawn by the Row PCell with the devices' own
+widths (the output nfet 0.42, the foot finger 0.63, the pull-down 0.84, aligned at the top of the
+band). From the left edge the F rail reads yF, ONF, VGND, foot, f, then its pull-down bT x bF f bF
+y aT dF aF x. From the right edge the T rail reads yT, ONT, VGND, foot, f, bT nT aT dT aF and
+VPWR, the source of the dummy XDA. The two rails mirror each other up to their first pull-down
+gate; the F rail then has the two devices from x to f (bT and bF) that the T rail has no
+counterpart for, so dF and y sit two gates further from the F edge than dT and nT from theirs.
+Each internal node has one cut at the top of its region, which leaves the lower part of the
+pull-down free for the input wiring.
 
-The p band holds the output pfets above their nfets and, between them, two rows. The lower row is
-the precharge pfets of y, x and nT, turned a quarter so that one horizontal CLK poly line is their
-three gates, each drain straight above its pull-down region. The upper row is V PF dF KF V KT dT PT
-V in one diffusion (keepers 0.42/1.5), raised until its gates' endcaps keep half of poly.2 from
-the top edge, which leaves room between the rows to contact the keepers. The gates of PF and PT
-run down to the CLK line, so one contact serves all five CLK pfets of the core.
+The p band holds one diffusion across the cell: yF, OPF, VPWR, PF (on the left foot's CLK poly),
+dF, the keeper KF, a shared keeper source, KT, dT, PT (on the right foot's CLK poly), VPWR, OPT,
+yT. The output pfets span the band; the precharge pfets of dF and dT and the keepers (0.42/1.5)
+sit at its top, raised until their gates' endcaps keep half of poly.2 from the top edge. Below
+them, one CLK poly line joins the two foot columns and gates the precharge pfets of f, y, x and
+nT, turned a quarter so that each drain sits over its node's column.
 
 | device | where | size |
 |---|---|---|
-| XFOOT, XPFOOT | left edge, one gate column (the CLK pin) | 1.26, 0.42 |
-| XONF, XOPF | F output column | 0.42, 1.5 |
-| XNF1 XNF4 XNF5 XNF3 XNF2 XNT2 XNT1 XDA | the pull-down row | 0.84 each |
-| XPY, XPX, XPNT | turned, under the CLK line | 0.42 |
-| XPF XKF XKT XPT | the upper p row | 0.42, keepers 0.42/1.5 |
-| XONT, XOPT | T output column | 0.42, 1.5 |
+| XONF, XFOOT (one finger), XOPF, XPF | F edge: the output column and the left CLK poly | 0.42, 0.63, 1.5, 0.42 |
+| XNF2 XNF3 XNF5 XNF4 XNF1 | F rail's pull-down, from its foot inward | 0.84 each |
+| XDA XNT1 XNT2 | T rail's pull-down, from the middle outward | 0.84 each |
+| XONT, XFOOT (one finger), XOPT, XPT | T edge, mirrored | 0.42, 0.63, 1.5, 0.42 |
+| XKF, XKT | top of the p band, sharing their source | 0.42/1.5 |
+| XPFOOT, XPY, XPX, XPNT | turned on the CLK line | 0.42 |
 
-| pin | layer | where |
+The extracted netlist holds 22 devices: the foot is two transistors of 0.63, which LVS merges
+into the schematic's 1.26.
+
+## Pins and wiring
+
+| pin | li1 crossings | joined by |
 |---|---|---|
-| aT, aF | li1 at a gate contact below the pull-down, and the met1 that joins that input's gates | crossings (3.45, 0.51), (6.21, 0.51) |
-| bF, bT | li1 over the contacts of their poly-joined gate pairs | (3.91, 0.51), (4.83, 0.51) |
-| CLK | li1 at the foot's gate contact, and its met1 to the CLK line | (0.23, 1.87) |
-| yF, yT | li1 output columns | (1.15, 1.19), (7.59, 1.19) |
+| aT | (2.99, 3.91, 4.37 and 4.83, 0.85) along its run, (3.91, 1.19) in the gap between the rails | li1 below the pull-down |
+| aF | (3.91, 1.87), (3.91, 2.21) | poly above the pull-down |
+| bT | (5.75, 0.51), (5.75, 0.85) | met1 below the pull-down, along the VGND rail |
+| bF | (2.07, 1.87), (2.07, 2.21) | poly between its adjacent gates |
+| CLK | (5.75, 1.87), (5.75, 2.21) | the two foot columns and the CLK line in poly |
+| yF, yT | (0.23 and 6.67, every track from 0.51 to 3.57) | li1 columns at the edges |
+
+The inputs' gates are contacted below the pull-down (aT, bT) or above it (aF, bF), wherever the
+nodes that rise to the p band leave room for a contact. aT and bT are joined below it: aT on li1 one track above
+its contacts, bT on met1 along the bottom track, which runs under aT's li1 but crosses none of
+aT's landings. bF's two gates are neighbours and share one poly contact; aF's two gates are
+joined by one poly bar above the pull-down, across the gap between the rails. The met1 of a pin
+reaches both of its own landings, so the router's pads join it.
+
+Inside the cell, met1 carries x (1.19) and f (1.53) across the pull-down, each dynamic node from
+its column to its output gate's contact (2.55), and each output to its keeper's gate (3.10). The
+dT runs are longer than they need be by the difference between dF's and dT's distances from
+their precharge drains, and yF's run continues over dF's column as yT's crosses dT's, so that the
+two dynamic nodes carry the same wiring. `zedrail pinaccess dr_and2_1` prints every pin's
+landings; each has two met1 tracks or more, in every orientation.
 
 ## Width
 
-The cell is 17 sites, 7.82 um wide and 31.9 um2 (signoff's area figure), as the study estimated.
-The kit's sky130_fd_sc_hd__and2_1 is 6.26 um2 on its 2.72 um row. The p band sets the width: the
-upper row (4.67 um, two 1.5 um keepers) and the two output pfets with their spacing.
+The cell is 15 sites, 6.90 um wide and 28.2 um2 (signoff's area figure), against 17 sites and
+31.9 um2 as first drawn; the kit's sky130_fd_sc_hd__and2_1 is 6.26 um2 on its 2.72 um row. The
+n band sets the width. Its two rows at their least regions would fit 14 sites; three things
+widen them to 15:
+- each VGND region by 0.07 um, so that the output gate's contact fits between the output column
+  and the foot's CLK poly;
+- y and nT by 0.05 um, so that the contacts below them (aT and bF on the F side, aT and bT on the
+  T side) keep poly.2;
+- the gap between the rails, to 0.545 um, so that an li1 track there clears the contacts on both
+  sides for aT's and aF's pins.
+
+The 14-site goal is missed by these 0.52 um. A single foot on the centre line, as first asked, is
+not drawn: the F rail's pull-down holds two more devices than the T rail's, both between x and
+f, and XDA's VPWR ends the T rail, so the two rails cannot sit as mirror images on either side of
+one foot; a foot in the middle of the F rail's side costs two sites.
 
 ## Wiring balance and margins on the extracted netlist
 
@@ -112,36 +149,47 @@ Wiring sensitivity of extracted at tt_025C_1v80 (domino inputs): 1 fF added at o
 | y | 5.013 | 2.754 | 1.53 |
 <!-- END generated by make -->
 
-Every margin row holds at both corners on the extracted netlist, with room: keeper_trip 43.2 and
-46.2% of VDD (at most 50), cs_droop 1.76 and 1.34% (at most 20), cs_glitch 1.47 and 1.98% (at most
-10), hold_leak_x 7.6e6 and 2.0e5 (at least 1000), no one-rail violation (tt, then ss). signoff's
-spec check gives the same figures from the same benches. cs_droop and cs_glitch rise from the
-schematic's because the drawn nodes couple to their neighbours. The output stage is slower, 184
-against 135 ps from CLK to yT at tt into 5 fF: the poly and li1 of the drawn gates add resistance
-and the wiring adds about 1 fF on dT, dF and each output.
+Every margin row holds at both corners on the extracted netlist, with room: keeper_trip 43.5 and
+46.3% of VDD (at most 50), cs_droop 1.09 and 0.78% (at most 20), cs_glitch 1.84 and 1.83% (at most
+10), hold_leak_x 7.5e6 and 2.1e5 (at least 1000), no one-rail violation (tt, then ss). signoff's
+spec check gives the same figures from the same benches. The output stage is slower than the
+schematic's, 191 ps from CLK to yT and 210 ps to yF at tt into 5 fF, against 135 and 137 ps: the
+drawn gates' poly and li1 add resistance, and the wiring adds about 1.5 fF on each dynamic node
+and each output. yF is the slower because its output column also carries the run over dF's
+column that matches yT's crossing of dT's.
 
 The wire capacitances of dT and dF, and of nT and y, match within the bound, and their junctions
-are equal, yet the extracted cell's charge spread is about 2.3% at both corners (the stretch row
-allows 5%). The imbalance is in the outputs: the foot's column at the left edge, with the CLK pin
-and the f wiring beside and across the yF column, couples yF to CLK by 0.25 fF and to f by
-0.16 fF, against 0.08 and 0.003 fF for yT. Adding the missing coupling to yT as netlist edits
-(`couple yT CLK 0.17f`, `couple yT f 0.16f`) brings the spread at tt from 2.29% to 1.39% and 1.38%
-each, and with the smaller dT/dF differences to CLK, x, f and VPWR to 1.08%. A foot column at each
-edge, or dummy CLK and f wiring by yT, would mirror it; neither is drawn yet.
+are equal. The extracted cell spreads its supply charge by 1.33% at tt and 1.31% at ss with
+domino inputs, against 2.29% for the drawing at 17 sites, and by 2.0% with early inputs, against
+3.9%; the goal of 1% is not met. The extracted couplings that the two rails do not share are
+these: dF neighbours x, which falls in every evaluation, where dT neighbours the dummy's VPWR
+(0.086 fF); nT couples to CLK by 0.03 fF more than y; y couples to f and bF by 0.05 and 0.04 fF
+that nT lacks. Charge at the dynamic nodes and at nT moves the spread by 1.1 to 1.8 fC a
+femtofarad (the sensitivity table); which of these couplings sets the remaining 0.71 fC was not
+separated by netlist edits.
+
+The input rails' pin capacitances do not match within the 2% asked. In the tt Liberty aT has
+2.70 fF and aF 2.48 fF (9% apart), bT 4.08 fF and bF 2.97 fF (37% apart), against 3.06 and 3.35,
+2.89 and 2.90 fF at 17 sites. bT's two gates lie in different rails, next to each foot, so its
+join crosses the cell on met1 beside the VGND rail (0.61 fF to VGND alone), while bF's two gates
+are neighbours in the F rail and share one contact. The driver of bT therefore pays about 2 fC a
+cycle more than the driver of bF, which is what raises the spread with real drivers to 2.25%
+(2.20% at ss). No dummy wire on bF that keeps every pin's two tracks and no met1 around a pin
+was found in this drawing.
 
 ## Sign-off
 
 dr_and2_1 is in signoff/zedrail.toml's library with parasitics "rc", precharge "!CLK" and legal
 "!(aT & aF) & !(bT & bF)". Its drc (KLayout and Magic), lvs, pex, lef, abutment and original items
 pass, and its margin and one-rail rows pass on the extracted netlist at tt_025C_1v80 and
-ss_100C_1v60. Two faults of the specification are planted in the drawing and caught:
+ss_100C_1v60. Three faults of the specification are planted in the drawing and caught:
 
-- keeper_cut (tests/cases/faults/keeper_cut.patch) wires the T keeper's gate to VPWR, so the
-  keeper no longer holds dT; the hold row fails at both corners. The keeper shares its drain
-  region with dT's precharge pfet in this drawing, so no single cut opens the keeper alone, and
-  the patch turns it off instead.
-- swap_rails_lvs (tests/cases/faults/swap_aT_aF.patch) trades the aT and aF pins; lvs fails.
+- keeper_cut (tests/cases/faults/keeper_cut.patch) wires the T keeper's gate contact to VPWR
+  instead of yT, so the keeper no longer holds dT; the hold row fails at both corners. The keeper
+  shares its drain region with dT's precharge pfet in the p row, so no single cut opens the
+  keeper alone, and the patch turns it off instead.
+- swap_rails_lvs and swap_rails_logic (tests/cases/faults/swap_aT_aF.patch) trade the aT and aF
+  pins; lvs and logic fail.
 
-Its logic, Liberty and arcs items pass at both corners, the routed test block places and routes six
-of it, and the aT/aF swap also fails logic (swap_rails_logic), since the cell has its Liberty and
-Verilog model.
+Its logic, Liberty and arcs items pass at both corners, and the routed test block places and
+routes six of it (doc/test_block.md): the detailed route takes 4 iterations and ends clean.
