@@ -117,9 +117,9 @@ def dr_and2_1_df_labelled_x() -> db.Layout:
     return relabelled("dr_and2_1", "li1.label", "dF", "x")
 
 
-def dr_and2_1_at_met1_labelled_nt() -> db.Layout:
-    """aT's met1 labelled nT, a net of its own elsewhere."""
-    return relabelled("dr_and2_1", "met1.label", "aT", "nT")
+def dr_and2_1_bt_met1_labelled_nt() -> db.Layout:
+    """bT's met1, an input's, labelled nT, a net of its own elsewhere."""
+    return relabelled("dr_and2_1", "met1.label", "bT", "nT")
 
 
 # ---- pin access cases: a bare frame with li1 pins and met1 straps only -------------------------
