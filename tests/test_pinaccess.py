@@ -55,14 +55,15 @@ def test_every_signal_pin_lands_on_two_met1_tracks(cell, orient, site, row):
 
 
 def test_inv_1_landings_by_hand():
-    """A's li1 is the gate contact's, 0.105 to 0.435 by 1.785 to 1.955 (PIN_MCON wide around
-    the crossing), so it holds the one crossing x = 0.23, y = 0.17 + 5 x 0.34 = 1.87. Y's column
+    """A's li1 is the gate contact's, 0.105 to 0.435 by 1.785 to 1.955, and a strip PIN_MCON
+    wide on x = 0.23 from 1.87 - 0.34 - 0.085 = 1.445 to 1.87 + 0.34 + 0.085 = 2.295, so it holds
+    the crossings y = 0.17 + k x 0.34 for k = 4 to 6 (1.53, 1.87, 2.21). Y's column
     sits on track x = 0.23 + 2 x 0.46 = 1.15 and runs from 0.265 to 3.81, so it holds the rows
     y = 0.17 + k x 0.34 for k = 1 to 10 (0.51 to 3.57); rows 0 and 11 lie on the rails' li1.
     The 0.23 um tall pad at 0.51 keeps 0.51 - 0.115 - 0.24 = 0.155 from VGND's met1 (m1.2 is
     0.14), and the row 10 pad the same from VPWR's, so every crossing lands."""
     found = PA.pin_landings(build("inv_1"), "inv_1")
-    a = [(T.PIN_X0, T.PC_Y)]
+    a = [(T.PIN_X0, T.PC_Y + k * T.PIN_DY) for k in (-1, 0, 1)]
     y = [(T.PIN_X0 + 2 * T.PIN_DX, T.PIN_Y0 + k * T.PIN_DY) for k in range(1, 11)]
 
     def rounded(points):
@@ -71,7 +72,7 @@ def test_inv_1_landings_by_hand():
     assert rounded(found["A"].landings) == rounded(a)
     assert rounded(found["Y"].landings) == rounded(y)
     assert len(found["Y"].tracks) == 10 and found["Y"].passes
-    assert len(found["A"].tracks) == 1 and not found["A"].passes
+    assert len(found["A"].tracks) == 3 and found["A"].passes
 
 
 def test_the_routers_li1_access_points_of_inv_1_sit_on_our_tracks():
@@ -139,8 +140,9 @@ def test_an_unknown_cell_or_one_missing_from_the_layout_is_refused():
         PA.pin_landings(build("inv_1"), "dr_and2_1")
 
 
-def test_the_command_fails_on_a_failing_pin_and_an_unknown_cell(capsys):
+def test_the_command_fails_on_a_failing_pin_and_an_unknown_cell(capsys, monkeypatch):
     assert main(["pinaccess", "tap_1", "fill_1"]) == 0
+    monkeypatch.setitem(GENERATORS, "inv_1", layouts.inv_1_a_on_one_track_generator)
     assert main(["pinaccess", "inv_1"]) == 1
     out = capsys.readouterr()
     assert re.search(r"^  A +1 +1 +1  FAIL$", out.out, re.M)

@@ -10,6 +10,7 @@ import klayout.db as db
 from zedrail import template as T
 from zedrail.cells import GENERATORS, draw
 from zedrail.cells.frame import new_cell
+from zedrail.cells.inv import draw_inv
 from zedrail.pcells.draw import box, label, layer
 from zedrail.tech import DBU, nm
 
@@ -41,6 +42,23 @@ def old_edges_generator(layout: db.Layout, name: str) -> db.Cell:
     cell.flatten(True)
     for implant in ("nsdm", "psdm"):
         _clip(cell, implant, 0.0, T.HEIGHT)
+    return cell
+
+
+def inv_1_a_on_one_track_generator(layout: db.Layout, name: str) -> db.Cell:
+    """A generator for zedrail.cells.GENERATORS: inv_1 with A's li1 cut back to its gate contact's
+    pad, which holds the one crossing at PC_Y, so that A lands on one met1 track."""
+    cell = draw_inv(layout, name)
+    cell.flatten(True)
+    li = layer(layout, "li1")
+    half = T.PIN_MCON / 2
+    strips = db.Region()
+    for y0, y1 in ((T.PC_Y - T.PIN_DY - half, T.PC_Y - half),
+                   (T.PC_Y + half, T.PC_Y + T.PIN_DY + half)):
+        strips.insert(db.Box(nm(T.PIN_X0 - half), nm(y0), nm(T.PIN_X0 + half), nm(y1)))
+    keep = db.Region(cell.shapes(li)) - strips
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(keep)
     return cell
 
 
