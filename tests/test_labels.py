@@ -1,6 +1,3 @@
-"""Every label of every drawn cell names the schematic net that a match of its layout net gives,
-the match made without the labels; mutants, garbled inputs and an undecided match fail."""
-
 from pathlib import Path
 
 import klayout.db as db

@@ -1,5 +1,3 @@
-"""CDL reader and LEF writer: good input gives the views; missing or garbled input fails clearly."""
-
 from pathlib import Path
 
 import klayout.db as db

@@ -1,9 +1,5 @@
-"""Test inputs: variants of our drawn cells, written for the tests (not product layouts).
-
-Each returns a flat layout as zedrail.cells.draw gives it (no frame check), changed in the one way
-its name says. `old_edges_generator` is a cell generator that draws inv_1 with the old edges.
-The pin access cases at the end draw a bare frame instead of a cell.
-"""
+"""Test inputs, not product layouts: variants of our drawn cells, each changed in the one way its
+name says, and bare frames that hold only pins for the pin access tests."""
 
 import klayout.db as db
 
