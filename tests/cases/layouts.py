@@ -1,9 +1,5 @@
-"""Test inputs: variants of our drawn cells, written for the tests (not product layouts).
-
-Each returns a flat layout as zedrail.cells.draw gives it (no frame check), changed in the one way
-its name says. `old_edges_generator` is a cell generator that draws inv_1 with the old edges.
-The pin access cases at the end draw a bare frame instead of a cell.
-"""
+"""Test inputs, not product layouts: variants of our drawn cells, each changed in the one way its
+name says, and bare frames that hold only pins for the pin access tests."""
 
 import klayout.db as db
 
@@ -139,9 +135,9 @@ def dr_and2_1_df_labelled_x() -> db.Layout:
     return relabelled("dr_and2_1", "li1.label", "dF", "x")
 
 
-def dr_and2_1_at_met1_labelled_nt() -> db.Layout:
-    """aT's met1 labelled nT, a net of its own elsewhere."""
-    return relabelled("dr_and2_1", "met1.label", "aT", "nT")
+def dr_and2_1_bt_met1_labelled_nt() -> db.Layout:
+    """bT's met1, an input's, labelled nT, a net of its own elsewhere."""
+    return relabelled("dr_and2_1", "met1.label", "bT", "nT")
 
 
 # ---- pin access cases: a bare frame with li1 pins and met1 straps only -------------------------
