@@ -59,7 +59,7 @@ def test_the_match_reads_no_label():
 @pytest.mark.parametrize("variant,expected", [
     ("dr_and2_1_df_labelled_x", ["label x at 3.05,1.87 sits on schematic net dF",
                                  "label x sits on 2 layout nets"]),
-    ("dr_and2_1_bt_met1_labelled_nt", ["label nT at 3.623,0.51 sits on schematic net bT",
+    ("dr_and2_1_bt_met1_labelled_nt", ["label nT at 5.39,0.51 sits on schematic net bT",
                                        "label nT sits on 2 layout nets"]),
 ])
 def test_a_label_on_another_net_fails(variant, expected):

@@ -226,8 +226,7 @@ def draw_dr_and2(layout: db.Layout, name: str) -> db.Cell:
         mcon(cell, x_land, y_krun)
         vwire(cell, x_k, y_kpad, y_krun)
         hwire(cell, x_k, x_land, y_krun)
-        label(cell, "met1.label", "yF" if side == "left" else "yT", round((x_k + x_out) / 2, 3),
-              y_krun)
+        label(cell, "met1.label", "yF" if side == "left" else "yT", x_k, y_krun)
     # yT's run crosses dT's column on its way out; yF's runs on over dF's column to match
     hwire(cell, x_kf, round(xf["dF"] + xt["dT"] - x_kt, 3), y_krun)
 
@@ -267,7 +266,7 @@ def draw_dr_and2(layout: db.Layout, name: str) -> db.Cell:
         mcon(cell, x, pin_y[1])
     hwire(cell, gf["bT"], x_bt, pin_y[1])
     vwire(cell, x_bt, pin_y[1], pin_y[2])
-    label(cell, "met1.label", "bT", round((gf["bT"] + x_bt) / 2, 3), pin_y[1])
+    label(cell, "met1.label", "bT", x_bt_cut, pin_y[1])
     pin(cell, "bT", x_bt, pin_y[1])
 
     # ---- inputs above the pull-down: bF's gate pair and aF's on poly, each with its contact ----
