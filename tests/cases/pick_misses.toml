@@ -3,5 +3,12 @@
 # (output "rise" or "fall"), entry ([slew index, load index]) and state (the slower state's
 # Liberty when), with the measured amount in ps and % in a comment on its state line.
 #
-# None is listed: at the corner entries [0][0], [0][6], [6][0] and [6][6] the state picked for
-# CLK->yF (each edge), aF->yF and bF->yF is the slowest.
+# On the 15-site drawing one corner entry misses: at the slowest input slew and the least load,
+# CLK->yF rises 0.36% later with the b pair true than with it false, the state picked at the
+# middle. Why the order of the two states turns at this entry was not traced.
+
+[[miss]]
+arc = "CLK->yF"
+edge = "rise"
+entry = [6, 0]
+state = "aF&!aT&!bF&bT"    # 1.19 ps (0.36%) slower than aF&!aT&bF&!bT at 334.18 ps
