@@ -374,9 +374,10 @@ Fourth review (F-1 to F-15)
      - the slowest side state is picked at the middle entry only
      - ``tests/test_char_pick.py``: every side state of CLK->yF, aF->yF and bF->yF at tt at the
        four corner entries against the state picked at [3][3]; the misses found must equal
-       ``tests/cases/pick_misses.toml``, which lists none. The nearest is aF->yF, whose two
-       states differ by 0.14 to 0.38 ps at every entry, the same one slower throughout
-     - holds at tt (ss and the grid's edges between the corners are not run)
+       ``tests/cases/pick_misses.toml``. On the 15-site drawing it lists one: CLK->yF rise at
+       [6][0], where the state with bT high is 1.19 ps (0.36%) later than the state picked at the
+       middle
+     - holds at tt with its listed miss (ss and the grid's edges between the corners are not run)
    * - F-5
      - dr_and2_1's pins cost the router 31 iterations
      - every pin reaching two met1 tracks on its own (``tests/test_pinaccess.py``, DR-5); no
