@@ -72,7 +72,7 @@ description, which `tests/test_library.py` checks for every described cell.
 | `src/zedrail/netlist.py`, `waves.py`, `corners.py` | what the characteriser and the benches share: the .subckt reader, the reader of ngspice's waveforms, and the corners of the locked configuration with the kit's models |
 | `src/zedrail/tech.py` | the kit's layer numbers and the design rules the PCells use, by rule name |
 | `src/zedrail/pinaccess.py` | the landings of each signal pin on the li1 track grid, placed and flipped (`zedrail pinaccess`); every pin needs landings on two met1 tracks |
-| `src/zedrail/pcells/` | our PCells on klayout.db: `mos.py`, `contacts.py`, `wells.py` |
+| `src/zedrail/pcells/` | our PCells on klayout.db: `mos.py` (devices, series stacks, keepers, and rows of devices of their own widths on one notched diffusion), `contacts.py`, `wells.py` |
 | `src/zedrail/cells/` | cell generators (`frame.py`: the outline, rails, wells, implant and hvtp bands all share, and the check that refuses a frame breaking the template; `wiring.py`: the li1 columns, mcons, met1 wires and gate pads that the domino cells draw with) |
 | `src/zedrail/views/` | the CDL's pin directions and devices, the LEF writer and its antenna areas, and the label check (`labels.py`: each label on the schematic net that its layout net matches) |
 | `src/zedrail/char/` | the characteriser: jobs, ngspice decks, measurements, Liberty writer, Verilog delays |
