@@ -465,6 +465,15 @@ CI time (DR-8, P-13)
      - cores
      - ``.ci/run`` wall time
      - budget
+   * - ``.ci/run`` on a clean clone of commit b141c8c with the shared copy beside it, empty HOME
+       (dr_and2_1 redrawn on 15 sites; the block routes in 4 iterations)
+     - 8
+     - 481 s (make 160 s, make test 313 s)
+     - 20 min
+   * - the same under ``taskset -c 0,1``
+     - 2
+     - 833 s (make 321 s, make test 504 s)
+     - 60 min
    * - ``.ci/run`` on a clean clone of commit 9494d72 with the shared copy beside it, empty HOME
        (comments only since 8cb7cff)
      - 8
@@ -604,16 +613,17 @@ jobs (285 s against 253 s for two pools). From e24a233 on, a run's step follows 
 and the decks use KLU (F-1): a corner took 65 s and 56 s on 8 cores and 191 s and 205 s on 2,
 and pytest 153 s and 225 s with its just-past cases by part (F-2); the 8-core run took 612 s and
 the 2-core run 1200 s. The router's passes at dr_and2_1's pins (DR-5, F-5) are the largest part
-left that does no measuring.
+left that does no measuring. With dr_and2_1 redrawn (F-5) the block's detailed route takes 4
+iterations, its step 6.7 s on 8 cores and 15.9 s on 2, and the CI of b141c8c took 481 s and 833 s.
 
 
 
 CI time by part
 ~~~~~~~~~~~~~~~
 
-The parts of the first two runs of the table above, each against its share of the 60 minutes on
-2 cores (the plan's budget table), and what one more domino cell adds to it on 2 cores, estimated
-from these figures.
+The parts of the first two runs of the table above (b141c8c), each against its share of the 60
+minutes on 2 cores (the plan's budget table), and what one more domino cell adds to it on 2 cores,
+estimated from these figures.
 The characterisation and the block's flow run side by side in ``make``, and signoff runs its
 checks at once, so a part's wall time includes its neighbours' load.
 
@@ -627,43 +637,43 @@ checks at once, so a part's wall time includes its neighbours' load.
      - share on 2 cores
      - one more domino cell, 2 cores
    * - characterisation, tt and ss (inv_1 and dr_and2_1, 11 jobs a corner)
-     - 65 s, 56 s
-     - 191 s, 205 s
+     - 71 s, 62 s
+     - 189 s, 102 s
      - 15 min, every cell
-     - about 5 min: dr_and2_1 alone took 249 CPU-s at tt (399 runs with its picks, 0.47 CPU-s a
-       run and ten model loads), against 922 CPU-s before this step rule; a cell of some 490
-       runs takes about 300 CPU-s a corner
+     - about 5 min: dr_and2_1 alone took 249 CPU-s at tt at 17 sites (399 runs with its picks,
+       0.47 CPU-s a run and ten model loads); a cell of some 490 runs takes about 300 CPU-s a
+       corner
    * - test block, place and route (beside the characterisation)
-     - 252 s
-     - 588 s
+     - 85 s
+     - 89 s
      - 6 min, with the macro
-     - dr_and2_1's pins still cost the detailed router 31 iterations (F-5); a cell drawn by the
-       redraw's rules should add little
-   * - pytest, 815 tests
-     - 153 s
-     - 225 s
+     - little: the detailed route takes 4 iterations (6.7 s and 15.9 s), every pin of a cell
+       drawn by dr_and2_1's rules on two tracks
+   * - pytest, 946 tests
+     - 171 s
+     - 185 s
      - 3 min for the just-past cases, 10 min with the rest
      - about 1.5 min: dr_and2_1's just-past cases and the benches' second simulations are the
-       module fixture of ``tests/test_study_sim.py`` (33 s on 8 cores, 78 s on 2; about 138
-       CPU-s at tt for the cases alone), and its corner-entry pick 14 s and 21 s
+       module fixture of ``tests/test_study_sim.py`` (about 104 CPU-s at tt for the cases alone,
+       half of it the two charge-sharing twins), and its corner-entry pick 23 s
    * - signoff's spec (dr_and2_1's margins and one rail, two corners)
-     - 73 s
-     - 134 s
+     - 49 s
+     - 118 s
      - 8 min, three cells
-     - about 2.5 min
+     - about 2 min
    * - signoff's faults (keeper cut, the swap twice, the tap strap)
-     - 100 s
-     - 217 s
+     - 83 s
+     - 192 s
      - 10 min with the other checks
      - about 2.5 min: a keeper cut and a swap of its own
    * - signoff's other checks, at once with spec and faults
-     - 13 to 17 s each
-     - up to 136 s (arcs)
+     - 2 to 14 s each
+     - up to 119 s (arcs)
      - in the 10 min above
      - under a minute
 
-Two domino cells would then take some 32 of the 60 minutes on 2 cores, which leaves the register,
-the six static cells and the macro's rows about 28.
+Two domino cells would then take some 26 of the 60 minutes on 2 cores, which leaves the register,
+the six static cells and the macro's rows about 34.
 
 Cases from the second reading
 -----------------------------
