@@ -397,9 +397,10 @@ Fourth review (F-1 to F-15)
        inputs (2.29% before), 2.04% and 2.02% with early inputs (3.93%); dT/dF and nT/y within
        the bound. The tt Liberty: aT 2.70, aF 2.48 fF; bT 4.08, bF 2.97 fF (bT's join crosses the
        cell beside the VGND rail, bF's gates are neighbours)
-     - open: the spread misses its goal of 1% and the pairs' pin capacitances miss 2%
-       (doc/dr_and2_1_layout.md gives the couplings left); the cell is 15 sites against the goal
-       of 14
+     - open: the spread misses its goal of 1% and the pairs' pin capacitances miss 2%. Netlist
+       edits place the cause in bT's join, which couples bT to the precharged f and x by about
+       0.2 fF more than bF: 0.35 fF added between bF and x brings the three spreads to 0.16%,
+       0.72% and 1.0% (doc/dr_and2_1_layout.md). The cell is 15 sites against the goal of 14
    * - F-7
      - documents behind the cells
      - dr_and2_1's layout and circuit-study notes say what has landed; the targets that write

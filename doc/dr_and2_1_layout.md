@@ -162,21 +162,25 @@ column that matches yT's crossing of dT's.
 The wire capacitances of dT and dF, and of nT and y, match within the bound, and their junctions
 are equal. The extracted cell spreads its supply charge by 1.33% at tt and 1.31% at ss with
 domino inputs, against 2.29% for the drawing at 17 sites, and by 2.0% with early inputs, against
-3.9%; the goal of 1% is not met. The extracted couplings that the two rails do not share are
-these: dF neighbours x, which falls in every evaluation, where dT neighbours the dummy's VPWR
-(0.086 fF); nT couples to CLK by 0.03 fF more than y; y couples to f and bF by 0.05 and 0.04 fF
-that nT lacks. Charge at the dynamic nodes and at nT moves the spread by 1.1 to 1.8 fC a
-femtofarad (the sensitivity table); which of these couplings sets the remaining 0.71 fC was not
-separated by netlist edits.
+3.9%; the goal of 1% is not met. The charge a cycle splits by the b pair: 53.34 and 53.42 fC
+in the cycles where bT rises, 52.71 and 52.77 fC where bF does (tt, domino inputs). bT couples
+to the precharged nodes f and x by 0.18 and 0.12 fF, bF by 0.08 and 0.01 fF; when the input
+falls back in precharge it pulls those nodes down, and their precharge pfets restore them from
+VDD. Netlist edits confirm it: 0.35 fF added between bF and x brings the spread at tt to 0.16%
+with domino inputs, 0.72% with real drivers and 1.0% with early inputs, and 0.15 fF to f with
+0.2 fF to x does about the same. The couplings come with bT's join: in test extractions of the
+drawing, leaving out bT's met1 takes its coupling to f from 0.18 to 0.04 fF, and leaving out the
+met1 that joins x's two regions takes bT's to x from 0.12 to 0.02 fF. No run of bF's was found
+that adds as much to x without closing a pin's track.
 
 The input rails' pin capacitances do not match within the 2% asked. In the tt Liberty aT has
 2.70 fF and aF 2.48 fF (9% apart), bT 4.08 fF and bF 2.97 fF (37% apart), against 3.06 and 3.35,
 2.89 and 2.90 fF at 17 sites. bT's two gates lie in different rails, next to each foot, so its
 join crosses the cell on met1 beside the VGND rail (0.61 fF to VGND alone), while bF's two gates
 are neighbours in the F rail and share one contact. The driver of bT therefore pays about 2 fC a
-cycle more than the driver of bF, which is what raises the spread with real drivers to 2.25%
-(2.20% at ss). No dummy wire on bF that keeps every pin's two tracks and no met1 around a pin
-was found in this drawing.
+cycle more than the driver of bF, which raises the spread with real drivers to 2.25% (2.20% at
+ss); 1.1 fF added to bF in the netlist brings it to 0.77% at tt. No dummy wire on bF that keeps
+every pin's two tracks and no met1 around a pin was found in this drawing.
 
 ## Sign-off
 
