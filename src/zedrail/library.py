@@ -119,6 +119,14 @@ CELLS = {c.name: c for c in (
                 ("svt_outputs", "benches/dr_and2_1/precharged_svt_outputs.cdl"),
                 ("independent", "benches/dr_and2_1/independent.cdl"),
                 ("tree", "benches/dr_and2_1/tree.cdl"))),
+    Cell("dr_xor2_1", "domino", "dr_xor2", ("CLK", "aF", "aT", "bF", "bT", *SUPPLY_PORTS, "yF", "yT"),
+         {"yT": "CLK & ((aT & bF) | (aF & bT))", "yF": "CLK & ((aT & bT) | (aF & bF))"},
+         clock="CLK", pairs=("a", "b"), out="y", dynamic=("dT", "dF"),
+         matched=(("dT", "dF"), ("xT", "xF")), kit_twin="sky130_fd_sc_hd__xor2_1",
+         study=(("crossed", "cells/dr_xor2_1/dr_xor2_1.cdl"),
+                ("crossed_floating", "benches/dr_xor2_1/crossed_floating.cdl"),
+                ("precharged_stacks", "benches/dr_xor2_1/precharged_stacks.cdl"),
+                ("independent", "benches/dr_xor2_1/independent.cdl"))),
 )}
 
 
