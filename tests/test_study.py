@@ -1,11 +1,15 @@
 """The domino benches' post-processing on synthetic waveforms, their netlist edits and stimuli,
 and the candidate schematics' junctions. No ngspice here; tests/test_study_sim.py runs it."""
 
+import threading
+import time
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from zedrail import library
 from zedrail import template as T
 from zedrail.study import measure as M
 from zedrail.study import stimulus as S
@@ -20,6 +24,9 @@ CASES = ROOT / "tests/cases/study"
 CHOSEN = ROOT / "cells/dr_and2_1/dr_and2_1.cdl"
 RC = CASES / "dr_and2_1_rc.spice"
 CANDIDATES = [CHOSEN, *sorted((ROOT / "benches/dr_and2_1").glob("*.cdl"))]
+XOR = ROOT / "cells/dr_xor2_1/dr_xor2_1.cdl"
+# (cell, netlist) of every candidate of every domino cell's study
+STUDIED = [(c, ROOT / p) for c in library.names("domino") for _, p in library.cell(c).study]
 VDD = 1.8
 
 
@@ -389,9 +396,18 @@ def test_bad_netlists_are_refused(name, message):
 
 
 # ---- the candidate schematics ----
-@pytest.mark.parametrize("path", CANDIDATES, ids=lambda p: p.stem)
-def test_every_junction_is_a_pcell_region(path):
-    for name, nets, model, p in read_cdl(path, "dr_and2_1").devices:
+def studied_id(case):
+    return f"{case[0]}-{case[1].stem}" if isinstance(case, tuple) else None
+
+
+def test_the_studied_candidates_include_dr_and2_1s():
+    assert sorted(p for c, p in STUDIED if c == "dr_and2_1") == sorted(CANDIDATES)
+    assert ("dr_xor2_1", XOR) in STUDIED
+
+
+@pytest.mark.parametrize("cell, path", STUDIED, ids=[studied_id(c) for c in STUDIED])
+def test_every_junction_is_a_pcell_region(cell, path):
+    for name, nets, model, p in read_cdl(path, cell).devices:
         for side, area, perim in (("drain", "ad", "pd"), ("source", "as", "ps")):
             assert matches(p["w"], p[area], p[perim]) is not None, f"{path.name} {name} {side}"
 
@@ -410,18 +426,29 @@ def test_every_input_rail_loads_the_same_gates(path):
     assert len({tuple(v) for v in loads.values()}) == 1, loads
 
 
-@pytest.mark.parametrize("path", CANDIDATES, ids=lambda p: p.stem)
-def test_every_keeper_is_a_long_hvt_pfet(path):
-    sub = read_subckt(path, "dr_and2_1")
+@pytest.mark.parametrize("cell, path", STUDIED, ids=[studied_id(c) for c in STUDIED])
+def test_both_rails_of_a_pair_load_the_same_gates(cell, path):
+    """Whichever rail of a pair rises charges the same gates. dr_xor2_1's crossed network gives
+    aT and aF one gate each and bT and bF two."""
+    sub = read_cdl(path, cell)
+    for pair in library.cell(cell).pairs:
+        t, f = (sorted((p["w"], p["l"]) for _, nets, _, p in sub.devices if nets[1] == r)
+                for r in library.cell(cell).rails(pair))
+        assert t and t == f, (pair, t, f)
+
+
+@pytest.mark.parametrize("cell, path", STUDIED, ids=[studied_id(c) for c in STUDIED])
+def test_every_keeper_is_a_long_hvt_pfet(cell, path):
+    sub = read_subckt(path, cell)
     for node in ("dT", "dF"):
         (keeper,) = sub.keepers(node)
         assert keeper.model == "sky130_fd_pr__pfet_01v8_hvt"
         assert float(dict(p.split("=") for p in keeper.params)["l"]) > T.L_MIN
 
 
-@pytest.mark.parametrize("path", CANDIDATES, ids=lambda p: p.stem)
-def test_every_width_has_a_model_bin(path):
-    for name, _, _, p in read_cdl(path, "dr_and2_1").devices:
+@pytest.mark.parametrize("cell, path", STUDIED, ids=[studied_id(c) for c in STUDIED])
+def test_every_width_has_a_model_bin(cell, path):
+    for name, _, _, p in read_cdl(path, cell).devices:
         assert p["w"] >= T.W_MIN, name
 
 
@@ -467,3 +494,162 @@ def test_margin_parts_run_in_folders_of_their_own_and_their_figures_join(monkeyp
         run.margins("dr_and2_1", Path("n.spice"), None, tmp_path)
     with pytest.raises(StudyError, match="no margin part leak"):
         run.margins("dr_and2_1", Path("n.spice"), None, tmp_path, (), ("leak",))
+
+
+# ---- the buffers of the real-driver run, from the description ----
+def test_the_held_value_passes_the_pair_through_and_or_xor():
+    assert [dual_rail("dr_and2_1").passing_value(i) for i in (0, 1)] == [1, 1]
+    assert [dual_rail("dr_xor2_1").passing_value(i) for i in (0, 1)] == [0, 0]
+
+
+def test_a_cell_that_passes_a_pair_for_no_held_value_is_refused():
+    """yT = bT alone: no value of b lets a copy of it pass a through."""
+    cell = replace(library.cell("dr_and2_1"), functions={"yT": "CLK & bT", "yF": "CLK & bF"})
+    rail = type(dual_rail("dr_and2_1"))(cell)
+    assert rail.passing_value(1) in (0, 1)
+    with pytest.raises(StudyError, match="passes pair a through for no held value"):
+        rail.passing_value(0)
+
+
+class Stop(Exception):
+    pass
+
+
+def driver_lines(cell: str, path: Path) -> list[str]:
+    """The instance lines of the driving copies that Bench.charge(drivers=True) writes."""
+    bench = Bench.__new__(Bench)
+    bench.cell, bench.sub = dual_rail(cell), read_subckt(path, cell)
+    seen = {}
+
+    def load(name, sources, sub=None, params=None, extra=None):
+        seen["extra"] = extra
+        raise Stop
+
+    bench.load = load
+    with pytest.raises(Stop):
+        bench.charge(drivers=True)
+    return [line for line in seen["extra"] if line.startswith("xdrive_")]
+
+
+@pytest.mark.parametrize("cell, path, held", [
+    ("dr_and2_1", CHOSEN, {"T": "VPWR", "F": "VGND"}),        # the other pair held true
+    ("dr_xor2_1", XOR, {"T": "VGND", "F": "VPWR"}),           # held false
+])
+def test_the_driving_copies_hold_the_other_pair_at_the_passing_value(cell, path, held):
+    h = held
+    assert driver_lines(cell, path) == [
+        f"xdrive_a CLK drive_aF drive_aT {h['F']} {h['T']} VGND VNB VPB VPWR aF aT {cell}",
+        f"xdrive_b CLK {h['F']} {h['T']} drive_bF drive_bT VGND VNB VPB VPWR bF bT {cell}"]
+
+
+# ---- the study's tables, with the benches stood in for ----
+class StandIns:
+    """The study's benches, each answering at once with figures that name what it was given;
+    the charge with 1 fF added at NODE spreads by a share that grows with the node's name."""
+
+    def __init__(self):
+        self.calls, self.lock, self.running, self.most = [], threading.Lock(), 0, 0
+
+    def _run(self, what):
+        with self.lock:
+            self.running += 1
+            self.most = max(self.most, self.running)
+            self.calls.append(what)
+        time.sleep(0.001)
+        with self.lock:
+            self.running -= 1
+
+    def margins(self, cell, netlist, setup, folder, edits=(), parts=("keeper", "sharing", "hold")):
+        assert len(parts) == 1, parts                # one session a job
+        self._run(("margins", parts[0], folder))
+        return {"keeper": {"keeper_trip_pct": 43.0, "keeper_trip_min_pct": 42.9},
+                "sharing": {"cs_droop_pct": 0.0, "cs_glitch_pct": 0.5},
+                "hold": {"hold_leak_x": 6e6, "hold_ms": 20.0}}[parts[0]]
+
+    def onehot(self, cell, netlist, setup, folder, edits=()):
+        self._run(("onehot", folder))
+        return {"violations": 0}
+
+    def charges(self, cell, netlist, corner, folder, edits=(),
+                kinds=("domino", "drivers", "early")):
+        self._run(("charge", tuple(edits), folder))
+        low = 40e-15 - (len(edits[0].split()[1]) * 1e-16 if edits else 1e-20)
+        q = {((0, 0), (0, 1)): 40e-15, ((0, 1), (1, 0)): low}
+        return {k: {**M.spread(q), "delay_T_ps": 130.0, "delay_F_ps": 131.0, "charges": q}
+                for k in kinds}
+
+
+@pytest.fixture
+def stand_ins(monkeypatch):
+    from zedrail.study import report
+    s = StandIns()
+    monkeypatch.setattr(report, "margins", s.margins)
+    monkeypatch.setattr(report, "onehot", s.onehot)
+    monkeypatch.setattr(report, "_charges", s.charges)
+    monkeypatch.setattr(report, "setup_for", lambda corner: Setup("", VDD, corner))
+    return s
+
+
+def table_rows(text: str, header: str) -> list[list[str]]:
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith(header)) + 2
+    rows = []
+    for line in lines[start:]:
+        if not line.startswith("|"):
+            break
+        rows.append([w.strip() for w in line.strip("|").split("|")])
+    return rows
+
+
+@pytest.mark.parametrize("cell, nodes, devices, sites", [
+    ("dr_and2_1", ["dF", "dT", "f", "nT", "x", "y"], 21, 17),
+    ("dr_xor2_1", ["dF", "dT", "f", "xF", "xT"], 18, 16),
+])
+def test_the_study_reads_the_cells_own_nodes_and_sizes(stand_ins, cell, nodes, devices, sites):
+    from zedrail.study import report
+    chosen, path = library.cell(cell).study[0]
+    text = report.study(cell, [(chosen, ROOT / path)], 2, "a test")
+    sens = table_rows(text, "| node |")
+    assert [r[0] for r in sens] == ["none", *nodes]
+    # 1 fF at a node of a longer name moved more charge: each row is its own node's run
+    assert [float(r[3]) for r in sens[1:]] == pytest.approx([len(n) * 0.1 for n in nodes], abs=1e-3)
+    sized = table_rows(text, "| candidate | corner | devices |")
+    assert {(r[2], r[3]) for r in sized} == {(str(devices), str(sites))}
+    assert "CLK->yT ps | CLK->yF ps" in text
+
+
+def test_the_study_runs_one_session_a_job_and_the_longest_first(stand_ins):
+    from zedrail.study import report
+    report.study("dr_xor2_1", [("crossed", XOR)], 1, "a test")
+    kinds = [c[1] if c[0] == "margins" else ("cap" if c[0] == "charge" and c[1] else c[0])
+             for c in stand_ins.calls]
+    assert kinds == sorted(kinds, key=report.JOB_ORDER.index)
+    assert kinds[:2] == ["hold", "hold"] and kinds.count("cap") == 5
+    stand_ins.calls.clear()
+    report.study("dr_xor2_1", [("crossed", XOR)], 3, "a test")
+    assert stand_ins.most <= 3 and len(stand_ins.calls) == 2 * 5 + 5
+
+
+@pytest.mark.parametrize("cell, chosen", [("dr_and2_1", CHOSEN), ("dr_xor2_1", XOR)])
+def test_a_missing_or_garbled_candidate_fails_before_any_bench(stand_ins, tmp_path, cell, chosen):
+    from zedrail.study import report
+    garbled = tmp_path / "garbled.cdl"
+    lines = chosen.read_text().splitlines()
+    garbled.write_text("\n".join(lines[:-1] + [".param x=1", lines[-1]]) + "\n")
+    for bad, message in ((tmp_path / "none.cdl", "no such netlist"), (garbled, "cannot read")):
+        with pytest.raises(StudyError, match=message):
+            report.study(cell, [("chosen", chosen), ("bad", bad)], 2, "a test")
+    with pytest.raises(StudyError, match="candidates chosen named twice"):
+        report.study(cell, [("chosen", chosen), ("chosen", chosen)], 2, "a test")
+    assert stand_ins.calls == []
+
+
+@pytest.mark.parametrize("value, text", [
+    (0.126, "0.126"),            # dr_and2_1's spread at ss: as before
+    (0.0012, "0.001"),
+    (2.6e-4, "2.6e-04"),         # dr_xor2_1's, which three decimals print as 0.000
+    (0.0, "0.000"),
+])
+def test_a_spread_keeps_its_figure_below_three_decimals(value, text):
+    from zedrail.study.report import percent
+    assert percent(value) == text

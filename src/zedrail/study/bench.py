@@ -55,6 +55,16 @@ class DualRail:
     def rail(self, value: int) -> str:
         return self.cell.outputs()[0 if value else 1]
 
+    def passing_value(self, i: int) -> int:
+        """The valid value at which every pair but the i-th makes the cell pass that pair
+        through, from the description's function (1 for an AND, 0 for an XOR). A copy of the cell
+        with the other pairs held there buffers pair i."""
+        for hold in (1, 0):
+            if all(self.value(tuple(v if j == i else hold for j in range(len(self.pairs)))) == v
+                   for v in (0, 1)):
+                return hold
+        raise StudyError(f"{self.name} passes pair {self.pairs[i]} through for no held value")
+
 
 def dual_rail(name: str) -> DualRail:
     domino = library.names("domino")
@@ -432,11 +442,11 @@ class Bench:
         pair), over a sequence holding every valid pair after every valid pair; its spread and
         NSD; and the CLK to output delay (50% to 50%) of each rail, the slowest over the pairs.
 
-        drivers: each input pair comes from a copy of the cell as a buffer (its other pair held
-        at the valid value that passes the first), on the same VPWR, so the charge the input
-        stages draw is counted. early: the pairs change halfway through the precharge, so they
-        are valid before CLK rises, instead of the domino timing. pairs: the cycles to run instead
-        of that sequence, the first a warm-up."""
+        drivers: each input pair comes from a copy of the cell as a buffer (its other pairs held
+        at passing_value: true for an AND, false for an XOR), on the same VPWR, so the charge the
+        input stages draw is counted. early: the pairs change halfway through the precharge, so
+        they are valid before CLK rises, instead of the domino timing. pairs: the cycles to run
+        instead of that sequence, the first a warm-up."""
         cell = self.cell
         pairs = self.sequence() if pairs is None else list(pairs)
         if len(pairs) < 3 or any(p not in cell.valid() for p in pairs):
@@ -457,7 +467,7 @@ class Bench:
         extra = []
         if drivers:
             for i, p in enumerate(cell.pairs):
-                hold = self._buffer_value(i)
+                hold = cell.passing_value(i)
                 ports = []
                 for port in self.sub.ports:
                     pair = port[:-1]
@@ -494,12 +504,3 @@ class Bench:
         figures["delay_F_ps"] = M.worst(delays[0], True)[1] * 1e12
         figures["charges"] = charges
         return figures
-
-    def _buffer_value(self, i: int) -> int:
-        """A valid value of every pair but the i-th that makes the cell pass that pair through."""
-        cell = self.cell
-        for hold in (1, 0):
-            if all(cell.value(tuple(v if j == i else hold for j in range(len(cell.pairs)))) == v
-                   for v in (0, 1)):
-                return hold
-        raise StudyError(f"{cell.name} passes pair {cell.pairs[i]} through for no held value")
