@@ -16,7 +16,8 @@ PENDING = ROOT / "signoff/pending"
 ROWS = ("zedrail:logic:{cell}*", "zedrail:liberty:{cell}*", "zedrail:arcs:{cell}*",
         "zedrail:routed:uses/{cell}")
 # faults judged by logic, by the cell they patch
-FAULTS = {"zedrail:faults:swap_rails_logic": "dr_and2_1"}
+FAULTS = {"zedrail:faults:swap_rails_logic": "dr_and2_1",
+          "zedrail:faults:xor_swap_rails_logic": "dr_xor2_1"}
 KEY = re.compile(r"[\w*.-]+:[\w*]+(:\S+)?")
 
 

@@ -124,6 +124,7 @@ CELLS = {c.name: c for c in (
          clock="CLK", pairs=("a", "b"), out="y", dynamic=("dT", "dF"),
          matched=(("dT", "dF"), ("xT", "xF")), kit_twin="sky130_fd_sc_hd__xor2_1",
          study=(("crossed", "cells/dr_xor2_1/dr_xor2_1.cdl"),
+                ("precharged_foot", "benches/dr_xor2_1/crossed_precharged_foot.cdl"),
                 ("crossed_floating", "benches/dr_xor2_1/crossed_floating.cdl"),
                 ("precharged_stacks", "benches/dr_xor2_1/precharged_stacks.cdl"),
                 ("independent", "benches/dr_xor2_1/independent.cdl"))),

@@ -14,7 +14,7 @@ GENERATORS = {name: getattr(import_module(f"zedrail.cells.{c.family}"), f"draw_{
               for name, c in library.CELLS.items()}
 
 # drawn, but no Liberty or Verilog delays yet, so liberty, verilog and the test block skip them
-AWAITING_TIMING_VIEWS = ()
+AWAITING_TIMING_VIEWS = ("dr_xor2_1",)
 
 # Liberty function of each output; physical cells (tap, fill) have none and no arcs.
 FUNCTIONS = {name: dict(c.functions) for name, c in library.CELLS.items()}
