@@ -100,7 +100,7 @@ def test_a_description_naming_no_port_or_kind_is_refused():
 
 def test_the_per_cell_targets_query_the_domino_cells_and_their_candidates(monkeypatch, capsys):
     assert main(["cells", "--domino"]) == 0
-    assert capsys.readouterr().out.split() == library.names("domino") == ["dr_and2_1"]
+    assert capsys.readouterr().out.split() == library.names("domino") == ["dr_and2_1", "dr_xor2_1"]
     seen = []
     monkeypatch.setattr(report, "study", lambda cell, found, jobs, run: seen.append(found) or "")
     assert main(["study", "dr_and2_1", "--run", "a test"]) == 0
