@@ -10,25 +10,36 @@ from zedrail import template as T
 from zedrail.corners import corners
 from zedrail.study import measure as M
 from zedrail.study import stimulus as S
-from zedrail.study.bench import Bench, dual_rail
+from zedrail.study.bench import SUPPLY_LEVELS, Bench, dual_rail
 from zedrail.study.netlist import StudyError, apply_edits
 from zedrail.study.sim import Session, setup_for
 from zedrail.waves import read_wave
 
 ROOT = Path(__file__).resolve().parents[1]
-NETLIST = ROOT / "build/extracted/dr_and2_1.spice"     # the netlist signoff simulates
-VARIANTS = ROOT / "tests/cases/variants/dr_and2_1.toml"
+CASES = ROOT / "tests/cases/variants"      # CELL.toml: the just-past cases of each domino cell
 RUNS = ROOT / "build/test_study"
 TT, SS = (c.name for c in corners())
 DROOP_CC = (0.5e-15, 1e-15)
 DROOP_CD = 5e-15
-CELL = dual_rail("dr_and2_1")
 RUNNERS = {"margins:keeper": "keeper_trip", "margins:sharing": "charge_sharing",
            "margins:hold": "survives", "onehot": "one_rail"}
 PER_CASE = {"keeper_trip_pct": "keeper_cases", "cs_droop_pct": "droop_cases",
             "cs_glitch_pct": "glitch_cases"}
 HISTORY_PCT = 1e-3          # of VDD: a case run alone against the same case in the full run
-NOMINAL_CASE = ((None, None), 1)
+# the internal nodes that get 1 fF each in the charge test, and how many of them every valid pair
+# discharges from VDD (each cell's schematic header says which)
+CHARGE_NODES = {"dr_and2_1": (("dT", "dF", "nT", "x", "y", "f"), 4),
+                "dr_xor2_1": (("dT", "dF", "xT", "xF", "f"), 3)}
+
+
+def cells() -> list[str]:
+    """Every domino cell that has just-past cases."""
+    return sorted(p.stem for p in CASES.glob("*.toml"))
+
+
+def netlist(cell: str) -> Path:
+    """The netlist signoff simulates. A cell not extracted yet fails its tests."""
+    return ROOT / "build/extracted" / f"{cell}.spice"
 
 
 def limits() -> dict:
@@ -36,97 +47,172 @@ def limits() -> dict:
         return {r["name"]: r for r in tomllib.load(f)["spec"]}
 
 
-def variants() -> dict:
-    with open(VARIANTS, "rb") as f:
+def variants(cell: str) -> dict:
+    with open(CASES / f"{cell}.toml", "rb") as f:
         return tomllib.load(f)
 
 
-def run_bench(corner: str, edits: list, folder: str, *calls) -> list:
+def nominal_case(cell: str) -> tuple:
+    """Every input pair at the spacer, the true rail unevaluated."""
+    return (None,) * len(dual_rail(cell).pairs), 1
+
+
+def new_bench(cell: str, corner: str, folder: Path, edits=()) -> Bench:
+    path = netlist(cell)
+    if not path.exists():
+        pytest.fail(f"{path} does not exist: {cell}'s tests run on its extracted netlist "
+                    f"(make extract)")
+    return Bench(dual_rail(cell), path, setup_for(corner), folder, edits)
+
+
+def run_bench(cell: str, corner: str, edits: list, folder: str, *calls) -> list:
     """The results of (method, args) calls on one bench, in one session."""
-    bench = Bench(CELL, NETLIST, setup_for(corner), RUNS / folder, edits)
+    bench = new_bench(cell, corner, RUNS / cell / folder, edits)
     try:
         return [getattr(bench, method)(*args) for method, args in calls]
     finally:
         bench.close()
 
 
-def run_one(corner: str, edits: list, folder: str, method: str, *args):
-    return run_bench(corner, edits, folder, (method, args))[0]
+def run_one(cell: str, corner: str, edits: list, folder: str, method: str, *args):
+    return run_bench(cell, corner, edits, folder, (method, args))[0]
 
 
-def run_on_worst(twin, row: dict, per_case: str, edits: list, folder: str, method: str) -> dict:
+def run_on_worst(cell: str, twin, row: dict, per_case: str, edits: list, folder: str,
+                 method: str) -> dict:
     """The bench on the one case where the twin's figure is worst."""
     worst = M.worst(twin.result()[per_case], "max" in row)[0]
-    return run_one(TT, edits, folder, method, [worst])
+    return run_one(cell, TT, edits, folder, method, [worst])
 
 
-@pytest.fixture(scope="module")
-def results():
+def droop_nets(cell: str) -> tuple[str, str]:
+    """The two nets the cs_droop case couples: the shared foot, which falls from VDD to 0 in
+    every evaluation, and the dynamic node it droops."""
+    (edit,) = variants(cell)["cs_droop"]["past"]
+    op, *nets, _ = edit.split()
+    assert op == "couple" and len(nets) == 2, f"{cell}: cs_droop's case {edit!r} couples no nets"
+    return tuple(nets)
+
+
+def run_cases(cell: str) -> dict:
     """Each just-past case and its twin run only the bench part their row reads. A twin runs every
     case of that part, and a past case whose figure is the worst over cases only the twin's worst
     case: its figure there bounds its worst. A hold case runs survival runs at the row's bound,
     which its figure meets exactly when every case survives, so a past case and the cut keeper
     stop at the first case that does not."""
-    hold_bound = limits()["dr_and2_1_hold"]["min"]
+    if not netlist(cell).exists():
+        pytest.fail(f"{netlist(cell)} does not exist: {cell}'s just-past cases run on its "
+                    f"extracted netlist (make extract)")
+    cases, node = variants(cell), dual_rail(cell).node(1)
+    hold_bound = limits()[f"{cell}_hold"]["min"]
     with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
         runs, shared = {}, {}
 
         def variant(name: str, side: str) -> None:
-            v = variants()[name]
+            v = cases[name]
             method, row = RUNNERS[v["bench"]], limits()[v["row"]]
             # a past hold case stops at its first case that does not survive
             args = (row["min"], None, side == "past") if method == "survives" else ()
             same = (v["bench"], tuple(v[side]), side)
             if same not in shared:
-                shared[same] = pool.submit(run_one, TT, v[side], f"{name}_{side}", method, *args)
+                shared[same] = pool.submit(run_one, cell, TT, v[side], f"{name}_{side}", method,
+                                           *args)
             runs[(name, side)] = shared[same]
 
         # longest first: the sharing and keeper twins, then the keeper cut's 20 ms runs
-        names = list(variants())
-        for name in sorted(names, key=lambda n: RUNNERS[variants()[n]["bench"]] not in
+        names = list(cases)
+        for name in sorted(names, key=lambda n: RUNNERS[cases[n]["bench"]] not in
                            ("charge_sharing", "keeper_trip")):
             variant(name, "twin")
         runs[("keeper_cut", TT)] = pool.submit(
-            run_bench, TT, ["cut_keeper dT"], f"keeper_cut_{TT}",
+            run_bench, cell, TT, [f"cut_keeper {node}"], f"keeper_cut_{TT}",
             ("survives", (hold_bound, None, True)), ("hold_times", ()))
-        runs[("keeper_cut", SS)] = pool.submit(run_bench, SS, ["cut_keeper dT"], f"keeper_cut_{SS}",
-                                               ("survives", (hold_bound, None, True)))
-        runs[("nominal", "hold")] = pool.submit(run_one, TT, [], "nominal_hold", "hold",
-                                                [NOMINAL_CASE])
+        runs[("keeper_cut", SS)] = pool.submit(
+            run_bench, cell, SS, [f"cut_keeper {node}"], f"keeper_cut_{SS}",
+            ("survives", (hold_bound, None, True)))
+        runs[("nominal", "hold")] = pool.submit(run_one, cell, TT, [], "nominal_hold", "hold",
+                                                [nominal_case(cell)])
         for name in names:
-            if variants()[name]["figure"] not in PER_CASE:
+            if cases[name]["figure"] not in PER_CASE:
                 variant(name, "past")
 
         # then what runs on a twin's worst case, queued behind every run above, so that each twin
         # it waits for has started
         for name in names:
-            v = variants()[name]
+            v = cases[name]
             if v["figure"] in PER_CASE:
                 row, method = limits()[v["row"]], RUNNERS[v["bench"]]
                 for key, side in (("past", "past"), ("twin alone", "twin")):
                     runs[(name, key)] = pool.submit(
-                        run_on_worst, runs[(name, "twin")], row, PER_CASE[v["figure"]], v[side],
-                        f"{name}_{key.replace(' ', '_')}", method)
-        droop = variants()["cs_droop"]
+                        run_on_worst, cell, runs[(name, "twin")], row, PER_CASE[v["figure"]],
+                        v[side], f"{name}_{key.replace(' ', '_')}", method)
+        foot, dynamic = droop_nets(cell)
         for cc in DROOP_CC:
             for cd in (0.0, DROOP_CD):
-                edits = [f"couple f dT {cc}"] + ([f"cap dT {cd}"] if cd else [])
+                edits = [f"couple {foot} {dynamic} {cc}"] + ([f"cap {dynamic} {cd}"] if cd else [])
                 runs[("ratio", cc, cd)] = pool.submit(
-                    run_on_worst, runs[("cs_droop", "twin")], limits()[droop["row"]],
-                    "droop_cases", edits, f"ratio_{cc:g}_{cd:g}", "charge_sharing")
+                    run_on_worst, cell, runs[("cs_droop", "twin")],
+                    limits()[cases["cs_droop"]["row"]], "droop_cases", edits,
+                    f"ratio_{cc:g}_{cd:g}", "charge_sharing")
         return {k: f.result() for k, f in runs.items()}
+
+
+@pytest.fixture(scope="module")
+def studies():
+    """cell -> the results of its just-past runs, run once, on the first test that asks."""
+    done = {}
+
+    def get(cell: str) -> dict:
+        if cell not in done:
+            try:
+                done[cell] = (run_cases(cell), None)
+            except (Exception, pytest.fail.Exception) as e:     # every later test fails alike
+                done[cell] = (None, e)
+        value, error = done[cell]
+        if error is not None:
+            raise error
+        return value
+
+    return get
+
+
+class Later:
+    """What `make` returns, made on first use: inside the test, so that a cell whose netlist is
+    missing fails each test rather than erring in its setup."""
+
+    def __init__(self, make):
+        self._make, self._made = make, None
+
+    def made(self):
+        if self._made is None:
+            self._made = self._make()
+        return self._made
+
+    def __getitem__(self, key):
+        return self.made()[key]
+
+    def __getattr__(self, name):
+        return getattr(self.made(), name)
+
+
+@pytest.fixture
+def results(studies, cell):
+    return Later(lambda: studies(cell))
 
 
 def meets(row: dict, value: float) -> bool:
     return ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
 
 
-@pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(raises=AssertionError, strict=True,
-                                               reason=v["miss"]))
-    if "miss" in v else name for name, v in variants().items()])
-def test_just_past_case_fails_and_its_twin_passes(results, name):
-    v = variants()[name]
+per_cell = pytest.mark.parametrize("cell", cells())
+
+
+@pytest.mark.parametrize("cell, name", [
+    pytest.param(cell, name, marks=pytest.mark.xfail(raises=AssertionError, strict=True,
+                                                     reason=v["miss"]))
+    if "miss" in v else (cell, name) for cell in cells() for name, v in variants(cell).items()])
+def test_just_past_case_fails_and_its_twin_passes(results, cell, name):
+    v = variants(cell)[name]
     row = limits()[v["row"]]
     past, twin = results[(name, "past")], results[(name, "twin")]
     if RUNNERS[v["bench"]] == "survives":
@@ -143,23 +229,26 @@ def test_just_past_case_fails_and_its_twin_passes(results, name):
             assert alone == pytest.approx(twin[per_case][case], abs=HISTORY_PCT), case
 
 
-@pytest.mark.parametrize("corner", [TT, SS])
-def test_a_cut_keeper_fails_the_hold_row(results, corner):
+@pytest.mark.parametrize("cell, corner", [(cell, c) for cell in cells() for c in (TT, SS)])
+def test_a_cut_keeper_fails_the_hold_row(results, cell, corner):
     *survived, last = results[("keeper_cut", corner)][0].values()
     assert all(survived) and not last
 
 
-def test_a_case_the_bench_does_not_have_is_refused(bench):
+@per_cell
+def test_a_case_the_bench_does_not_have_is_refused(bench, cell):
+    c = bench.cell
     with pytest.raises(StudyError, match="no keeper case"):
-        bench.keeper_trip([((1, 1), "cT")])
+        bench.keeper_trip([(c.valid()[-1], "cT")])
     with pytest.raises(StudyError, match="no sharing sequence chosen"):
         bench.charge_sharing([])
-    # (1, 1) raises yT, so its dT is no hold case
+    # a pair that raises yT leaves no dT unevaluated, so it is no hold case of dT
+    raised = next(values for values in c.valid() if c.value(values) == 1)
     for method, args in (("survives", (1000,)), ("hold", ()), ("hold_times", ())):
         with pytest.raises(StudyError, match="no hold case"):
-            getattr(bench, method)(*args, [((1, 1), 1)])
+            getattr(bench, method)(*args, [(raised, 1)])
     with pytest.raises(StudyError, match="charge sequence"):
-        bench.charge(pairs=[(0, 0), (1, 2), (1, 1)])
+        bench.charge(pairs=[(0,) * len(c.pairs), (1, 2), c.valid()[-1]])
 
 
 def test_an_ngspice_error_stops_the_bench(tmp_path):
@@ -178,28 +267,47 @@ def test_a_run_that_writes_nothing_is_not_read_from_an_earlier_file(tmp_path):
 
 # ---- hand calculations and second simulations ----
 @pytest.fixture
-def bench(tmp_path):
-    b = Bench(CELL, NETLIST, setup_for(TT), tmp_path)
+def bench(tmp_path, cell):
+    b = Later(lambda: new_bench(cell, TT, tmp_path))
     yield b
-    b.close()
+    if b._made is not None:
+        b.close()
 
 
-def test_keeper_trip_against_a_dc_sweep(bench):
-    """The ramped trip level of aT with bT valid against a .dc sweep of aT from the precharged
-    state: the dynamic node crosses VDD/2 at the same aT, within 1% of VDD."""
-    ramped = bench.keeper_trip([((1, 1), "aT")])["keeper_cases"][((1, 1), "aT")]
-    rails = {"CLK": "{vdd}", "aT": "0", "aF": "0", "bT": "{vdd}", "bF": "0"}
-    bench.load("dc", rails, extra=[".nodeset v(xdut.dT)={vdd}"])
+def dc_rails(cell, values: tuple) -> dict:
+    """Each input rail at the level a valid pair's values give it, CLK high (evaluation)."""
+    rails = {"CLK": "{vdd}"}
+    for p, v in zip(cell.pairs, values):
+        rails.update({r: "{vdd}" if level else "0" for r, level in S.rails(p, v).items()})
+    return rails
+
+
+@per_cell
+def test_keeper_trip_against_a_dc_sweep(bench, cell):
+    """The ramped trip level of the first pair's true rail, with the other pairs valid at values
+    that make the true rail evaluate (read off the cell's function), against a .dc sweep of that
+    rail from the precharged state: the probed dynamic node crosses VDD/2 at the same level,
+    within 1% of VDD."""
+    c = bench.cell
+    values = next(v for v in c.valid() if v[0] == 1 and c.value(v) == 1)
+    swept, node = f"{c.pairs[0]}T", c.node(1)
+    case = (values, swept)
+    ramped = bench.keeper_trip([case])["keeper_cases"][case]
+    rails = {**dc_rails(c, values), swept: "0"}
+    bench.load("dc", rails, extra=[f".nodeset v(xdut.{node})={{vdd}}"])
     # The sweep stops 2% of VDD past the ramped level: a node that flips later fails anyway.
     stop = min(1.0, (ramped + 2.0) / 100) * bench.vdd
-    bench.session.command([f"dc v_at 0 {stop:.4f} 1e-3", "wrdata dc.txt v(aT) v(xdut.dT)"])
-    w = read_wave(bench.folder / "dc.txt", ["v(aT)", "v(xdut.dT)"])
-    below = [a for a, d in zip(w["v(aT)"], w["v(xdut.dT)"]) if d < bench.vdd / 2]
+    probe = [f"v({swept})", f"v(xdut.{node})"]
+    bench.session.command([f"dc v_{swept.lower()} 0 {stop:.4f} 1e-3",
+                           f"wrdata dc.txt {' '.join(probe)}"])
+    w = read_wave(bench.folder / "dc.txt", probe)
+    below = [a for a, d in zip(w[probe[0]], w[probe[1]]) if d < bench.vdd / 2]
     assert below, "the dc sweep never flips the node"
     assert 100 * below[0] / bench.vdd == pytest.approx(ramped, abs=1.0)
 
 
-def test_droop_against_the_capacitance_ratio(results):
+@per_cell
+def test_droop_against_the_capacitance_ratio(results, cell):
     """A coupling Cc from the foot, which falls from VDD to 0 in every evaluation, to dT: dT
     droops by Cc / C of VDD, C being all that dT holds. Two values of Cc give the slope 1 / C,
     free of the fixed bump the CLK edge adds through the precharge pfet; Cd added to ground on dT
@@ -211,18 +319,21 @@ def test_droop_against_the_capacitance_ratio(results):
     assert size[DROOP_CD] - size[0.0] == pytest.approx(DROOP_CD, rel=0.08)
 
 
-def test_hold_against_the_keeper_current_at_the_hold_level(results, bench):
-    """With both inputs at the spacer, the leak dT survives is the current its keeper delivers
+@per_cell
+def test_hold_against_the_keeper_current_at_the_hold_level(results, bench, cell):
+    """With every input at the spacer, the leak dT survives is the current its keeper delivers
     with dT held at HOLD_LEVEL x VDD (less the node's leakage there), by a DC operating point;
     over the node's own leakage at VDD it is the bench's hold_leak_x of that case."""
     nominal = results[("nominal", "hold")]
-    case = NOMINAL_CASE
+    case = nominal_case(cell)
+    c = bench.cell
+    node, other = c.node(1), c.node(0)
     currents = {}
     for level in (0.9, 1.0):
         held = apply_edits(bench.sub, [])
-        held.added.append(f"v_force dT 0 {{vdd*{level}}}")
-        rails = {"CLK": "{vdd}", **{r: "0" for r in ("aT", "aF", "bT", "bF")}}
-        bench.load(f"force_{level}", rails, sub=held, extra=[".nodeset v(xdut.dF)={vdd}"])
+        held.added.append(f"v_force {node} 0 {{vdd*{level}}}")
+        rails = {"CLK": "{vdd}", **{r: "0" for p in c.pairs for r in S.rails(p, None)}}
+        bench.load(f"force_{level}", rails, sub=held, extra=[f".nodeset v(xdut.{other})={{vdd}}"])
         w = bench.session.op(f"force_{level}.txt", ["i(v.xdut.v_force)"])
         currents[level] = float(w["i(v.xdut.v_force)"][0])
     own = -currents[1.0]
@@ -230,52 +341,74 @@ def test_hold_against_the_keeper_current_at_the_hold_level(results, bench):
     assert nominal["hold_cases"][case] == pytest.approx(currents[0.9] / own, rel=0.03)
 
 
-def every_pair_once() -> list[tuple]:
+def every_pair_once(cell) -> list[tuple]:
     """Every valid pair once, after a warm-up cycle of the last."""
-    return CELL.valid()[-1:] + CELL.valid()
+    return cell.valid()[-1:] + cell.valid()
 
 
-def test_charge_against_the_capacitance_that_switches(bench):
-    """1 fF added on every internal node: each cycle discharges exactly four of them (the foot,
-    x, one of nT and y, one of dT and dF) from VDD, so every pair's charge grows by 4 fF x VDD."""
-    base = bench.charge(pairs=every_pair_once())["charges"]
-    nodes = ("dT", "dF", "nT", "x", "y", "f")
-    b = Bench(CELL, NETLIST, setup_for(TT), bench.folder / "loaded", [f"cap {n} 1f" for n in nodes])
+@per_cell
+def test_charge_against_the_capacitance_that_switches(bench, cell):
+    """1 fF added on every internal node: each cycle discharges a fixed number of them from VDD
+    (dr_and2_1: the foot, x, one of nT and y, one of dT and dF; dr_xor2_1: the foot, one of xT and
+    xF, one of dT and dF), so every pair's charge grows by that many fF x VDD."""
+    nodes, discharged = CHARGE_NODES[cell]
+    base = bench.charge(pairs=every_pair_once(bench.cell))["charges"]
+    b = new_bench(cell, TT, bench.folder / "loaded", [f"cap {n} 1f" for n in nodes])
     try:
-        loaded = b.charge(pairs=every_pair_once())["charges"]
+        loaded = b.charge(pairs=every_pair_once(bench.cell))["charges"]
     finally:
         b.close()
     for key in base:
-        assert loaded[key] - base[key] == pytest.approx(4e-15 * bench.vdd, rel=0.03), key
+        assert loaded[key] - base[key] == pytest.approx(discharged * 1e-15 * bench.vdd,
+                                                        rel=0.03), key
 
 
-def test_clk_to_output_delay_against_a_second_run(bench):
-    """The early-input bench's CLK->yT delay of the pair (1, 1) against one cycle with DC inputs,
-    read off its own waveform."""
-    early = bench.charge(early=True, pairs=every_pair_once())["delay_T_ps"]
+@per_cell
+def test_clk_to_output_delay_against_a_second_run(bench, cell):
+    """The early-input bench's CLK->yT delay, the slowest over the pairs that raise yT, against one
+    cycle of each such pair with DC inputs, read off its own waveform."""
+    c = bench.cell
+    early = bench.charge(early=True, pairs=every_pair_once(c))["delay_T_ps"]
     half, edge = 2e-9, 50e-12
     clk = f"pwl(0 0 {half} 0 {half + edge} {{vdd}})"
-    bench.load("single", {"CLK": clk, "aT": "{vdd}", "aF": "0", "bT": "{vdd}", "bF": "0"})
-    w = bench.session.tran(2 * half, 1e-12, "single.txt", ["v(CLK)", "v(yT)"])
-    t, clk_v, y = w["time"], w["v(CLK)"], w["v(yT)"]
 
-    def cross(v):
+    def cross(t, v):
         k = next(i for i in range(1, len(t)) if v[i - 1] < bench.vdd / 2 <= v[i])
         return t[k - 1] + (bench.vdd / 2 - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1])
 
-    assert early == pytest.approx((cross(y) - cross(clk_v)) * 1e12, abs=2.0)
+    delays = []
+    for k, values in enumerate(v for v in c.valid() if c.value(v) == 1):
+        bench.load(f"single_{k}", {**dc_rails(c, values), "CLK": clk})
+        w = bench.session.tran(2 * half, 1e-12, f"single_{k}.txt", ["v(CLK)", f"v({c.rail(1)})"])
+        delays.append(cross(w["time"], w[f"v({c.rail(1)})"]) - cross(w["time"], w["v(CLK)"]))
+    assert early == pytest.approx(max(delays) * 1e12, abs=2.0)
     assert not math.isnan(early)
 
 
-def test_violations_of_a_tied_rail_against_a_count_by_hand(results, bench):
-    """aT tied high: a pair (0, 1) then raises yT (aT.bT) and yF (aF.bT) both, and no other pair
-    goes wrong (with a = 0 and b = 0, yT needs bT). So the count is the sequence's (0, 1) cycles."""
-    assert variants()["one_rail"]["past"] == ["tie aT VPWR"]
-    expected = sum(1 for pair in bench.sequence() if pair == (0, 1))
+@per_cell
+def test_violations_of_a_tied_rail_against_a_count_by_hand(results, bench, cell):
+    """The one_rail case ties an input rail to a supply: a cycle then goes wrong exactly when the
+    cell's functions, with that rail at the supply's level, raise both output rails (the tie only
+    adds conduction, so the rail that should rise still does). dr_and2_1 with aT tied high: the
+    pairs (0, 1); dr_xor2_1: the pairs (0, 0) and (0, 1). So the count is those cycles of the
+    sequence."""
+    c = bench.cell
+    (edit,) = variants(cell)["one_rail"]["past"]
+    op, tied, supply = edit.split()
+    assert op == "tie" and supply in SUPPLY_LEVELS, edit
+
+    def both_rise(values):
+        state = {**dict(zip(c.cell.valid_values(), c.cell.valid_states()))[values],
+                 tied: SUPPLY_LEVELS[supply], c.cell.clock: 1}
+        return all(c.cell.evaluate(rail, state) for rail in c.cell.outputs())
+
+    expected = sum(1 for pair in bench.sequence() if both_rise(pair))
+    assert expected > 0
     assert results[("one_rail", "past")]["violations"] == expected
 
 
-def test_hold_time_of_a_cut_keeper_against_a_second_run(results, bench):
+@per_cell
+def test_hold_time_of_a_cut_keeper_against_a_second_run(results, bench, cell):
     """The cut keeper's hold time in its worst case against a run of that case alone, written
     here: CLK rising once after a precharge, the inputs of the state rising STUDY_INPUT_DELAY_NS
     later (on the extracted netlist their edges couple into dT, so they are part of the case), and
@@ -283,35 +416,38 @@ def test_hold_time_of_a_cut_keeper_against_a_second_run(results, bench):
     times = results[("keeper_cut", TT)][1]
     (state, value), held = min(times.items(), key=lambda kv: kv[1])
     assert value == 1 and held < 0.01, "the cut keeper of dT should lose dT within the window"
-    cut = apply_edits(bench.sub, ["cut_keeper dT"])
+    node = bench.cell.node(1)
+    cut = apply_edits(bench.sub, [f"cut_keeper {node}"])
     half, edge = 2e-9, 50e-12
     rails = {"CLK": f"pwl(0 0 {half} 0 {half + edge} {{vdd}})"}
     t_in = half + T.STUDY_INPUT_DELAY_NS * 1e-9
     up = f"pwl(0 0 {t_in} 0 {t_in + edge} {{vdd}})"
-    for pair, v in zip(CELL.pairs, state):
+    for pair, v in zip(bench.cell.pairs, state):
         rails.update({f"{pair}T": up if v == 1 else "0", f"{pair}F": up if v == 0 else "0"})
     bench.load("cut", rails, sub=cut)
     # the run stops 10% past the bench's time: a later crossing fails anyway
-    w = bench.session.tran(half + 1.1 * held, 1e-6, "cut.txt", ["v(xdut.dT)"])
-    t, v = w["time"], w["v(xdut.dT)"]
+    w = bench.session.tran(half + 1.1 * held, 1e-6, "cut.txt", [f"v(xdut.{node})"])
+    t, v = w["time"], w[f"v(xdut.{node})"]
     level = 0.9 * bench.vdd
     k = next(i for i in range(1, len(t)) if v[i] < level)
     crossing = t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1])
     assert held == pytest.approx(crossing - half, rel=0.05)
 
 
-def test_glitch_against_a_second_run(results, bench):
+@per_cell
+def test_glitch_against_a_second_run(results, bench, cell):
     """The rails coupled as in the cs_glitch past case: the bench's glitch in the sequence where
     the twin's is worst, on the rail that must stay low, against one evaluation of that sequence's
     second pair with DC inputs, read off its own waveform."""
+    c = bench.cell
     (_, pair, _), = results[("cs_glitch", "past")]["glitch_cases"]
     glitch = results[("cs_glitch", "past")]["cs_glitch_pct"]
-    coupled = apply_edits(bench.sub, variants()["cs_glitch"]["past"])
+    coupled = apply_edits(bench.sub, variants(cell)["cs_glitch"]["past"])
     half, edge = 2e-9, 50e-12
     rails = {"CLK": f"pwl(0 0 {half} 0 {half + edge} {{vdd}})"}
-    for p, v in zip(CELL.pairs, pair):
+    for p, v in zip(c.pairs, pair):
         rails.update({r: "{vdd}" if level else "0" for r, level in S.rails(p, v).items()})
-    low = CELL.rail(1 - CELL.value(pair))
+    low = c.rail(1 - c.value(pair))
     bench.load("glitch", rails, sub=coupled)
     w = bench.session.tran(2 * half, 1e-12, "glitch.txt", [f"v({low})"])
     second = 100 * max(w[f"v({low})"][w["time"] >= half]) / bench.vdd
