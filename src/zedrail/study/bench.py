@@ -16,6 +16,7 @@ from zedrail.study.sim import Session, Setup
 from zedrail.waves import RunError, crossing
 
 SUPPLY_LEVELS = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
+HOLD_OHM, OPEN_OHM = 1.0, 1e18      # a resistor that holds a node, and one that is open beside gmin
 
 
 @dataclass(frozen=True)
@@ -245,21 +246,28 @@ class Bench:
         rails = [f"{p}{r}" for p in self.cell.pairs for r in "TF"]
         for value in (1, 0):
             node = self.cell.node(value)
+            other = self.cell.node(1 - value)
             sub = apply_edits(self.sub, [])
             sub.added.append(f"v_own {node} 0 {{vdd}}")
-            params = {f"s_{r.lower()}": 0.0 for r in rails}
             # Both dynamic nodes start at VDD, as a precharge leaves them. Without it the operating
             # point may put the other, unforced node at its inverter's threshold (dT at 0.80 V with
             # yT at 1.39 V, seen on the extracted netlist), where that inverter draws crowbar current
             # whose IR drop on the extracted VPWR wiring flows through the forced node as a leak.
+            # Where the other rail does not evaluate either (a pair at the spacer), nothing but its
+            # keeper holds it, so a cut keeper leaves it there whatever the nodeset: a resistor to
+            # VDD holds it then, and is opened where that rail evaluates.
+            sub.added += [f"v_other other_vdd 0 {{vdd}}", f"r_other {other} other_vdd {{r_other}}"]
+            params = {f"s_{r.lower()}": 0.0 for r in rails}
+            params["r_other"] = OPEN_OHM
             held = [f".nodeset v(xdut.{self.cell.node(v)})={{vdd}}" for v in (1, 0)]
             self.load(f"own_{node}", {"CLK": "{vdd}", **{r: f"{{vdd*s_{r.lower()}}}" for r in rails}},
                       sub=sub, params=params, extra=held)
             for k, (state, v) in enumerate(self.hold_cases()):
                 if v != value:
                     continue
-                self.session.command([f"alterparam {p}={x:g}"
-                                      for p, x in self._state_params(state).items()])
+                r_other = HOLD_OHM if None in state else OPEN_OHM
+                self.session.command([f"alterparam {p}={x:g}" for p, x in
+                                      {**self._state_params(state), "r_other": r_other}.items()])
                 w = self.session.op(f"own_{node}_{k}.txt", ["i(v.xdut.v_own)"])
                 current = -float(w["i(v.xdut.v_own)"][0])
                 if not current > 0:
