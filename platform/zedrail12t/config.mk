@@ -17,7 +17,7 @@ export RCX_RULES = $(SKY130HD)/rcx_patterns.rules
 # Our cells: one SC_LEF (the SITE first), the Liberty of the tt corner, the drawn GDS.
 export SC_LEF = $(PLATFORM_DIR)/lef/zedrail_12t.lef
 export LIB_FILES = $(ZEDRAIL_ROOT)/lib/zedrail_12t__tt_025C_1v80.lib $(ADDITIONAL_LIBS)
-export GDS_FILES = $(foreach c,inv_1 tap_1 fill_1 dr_and2_1,$(ZEDRAIL_ROOT)/build/gds/$(c).gds) $(ADDITIONAL_GDS)
+export GDS_FILES = $(foreach c,inv_1 tap_1 fill_1 dr_and2_1 dr_xor2_1,$(ZEDRAIL_ROOT)/build/gds/$(c).gds) $(ADDITIONAL_GDS)
 export PLACE_SITE = zr12t
 export TAP_CELL_NAME = tap_1
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
