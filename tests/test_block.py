@@ -184,9 +184,9 @@ def test_the_rail_check_finds_a_swapped_pair_and_an_inverted_domino_rail(none_aw
 
 
 def test_an_awaiting_domino_cell_leaves_the_netlist_as_without_it(monkeypatch):
-    """While dr_and2_1 awaits its timing views the block has no domino chain, clock port or
-    chain outputs: the netlist is the one generated with no domino cell at all."""
-    monkeypatch.setattr(B, "AWAITING_TIMING_VIEWS", ("dr_and2_1",))
+    """While the domino cells await their timing views the block has no domino chain, clock port
+    or chain outputs: the netlist is the one generated with no domino cell at all."""
+    monkeypatch.setattr(B, "AWAITING_TIMING_VIEWS", ("dr_and2_1", "dr_xor2_1"))
     text = B.netlist()
     assert text == B.netlist(domino=())
     assert "dr_and2_1" not in text and B.CLOCK_PORT not in port_names(text)[0]

@@ -9,8 +9,11 @@ Liberty at tt and ss from our own characteriser, an ORFS platform (`platform/zed
 routed test block of every row cell. `dr_and2_1` is drawn (`doc/dr_and2_1_layout.md`) on the
 circuit its study chose (`doc/dr_and2_1_study.md`); its dynamic margins are signed off on its
 extracted netlist, it has Liberty and a Verilog model with precharge and evaluate paths, it routes
-in the test block, and `doc/kit_comparison.md` sets it beside the kit's and2_1. Everything not
-built yet is a row of `signoff/pending`, which `make test` prints.
+in the test block, and `doc/kit_comparison.md` sets it beside the kit's and2_1. `dr_xor2_1` is
+drawn (`doc/dr_xor2_1_layout.md`) on the circuit its study chose (`doc/dr_xor2_1_study.md`), and
+its dynamic margins are signed off on its extracted netlist; it awaits its timing views, so the
+characteriser, the Verilog writer and the test block leave it out. Everything not built yet is a
+row of `signoff/pending`, which `make test` prints.
 
 ## On a fresh machine
 
@@ -77,7 +80,7 @@ description, which `tests/test_library.py` checks for every described cell.
 | `src/zedrail/views/` | the CDL's pin directions and devices, the LEF writer and its antenna areas, and the label check (`labels.py`: each label on the schematic net that its layout net matches) |
 | `src/zedrail/char/` | the characteriser: jobs, ngspice decks, measurements, Liberty writer, Verilog delays |
 | `src/zedrail/study/` | the domino benches (keeper, charge sharing, hold, one rail, supply charge), the netlist edits they apply, and the circuit study |
-| `benches/dr_and2_1/` | the topologies the circuit study set beside the chosen `cells/dr_and2_1/dr_and2_1.cdl` |
+| `benches/<cell>/` | the topologies each domino cell's circuit study set beside its chosen `cells/<cell>/<cell>.cdl` |
 | `cells/<cell>/` | every committed view of a cell: the hand-written CDL, the Verilog (its `specify` block written by `zedrail verilog`) and the LEF written from the drawn GDS by `make views` (signoff compares it with a rebuild) |
 | `lef/` | the SITE's LEF, `zr12t.lef` |
 | `lib/` | Liberty of each corner, written by `make views` from `make lib` (committed; compared likewise) |
@@ -88,6 +91,7 @@ description, which `tests/test_library.py` checks for every described cell.
 | `doc/kit_comparison.md` | our cells beside the kit's, written by `make compare` |
 | `doc/dr_and2_1_layout.md` | dr_and2_1's drawing: placement, pins, width, and the extracted wiring and margins beside the schematic's; tables written by `make layout-doc` |
 | `doc/dr_and2_1_study.md` | dr_and2_1's circuit study: candidates, figures at tt and ss, the choice, sizes, the layout match it needs; tables written by `make study` |
+| `doc/dr_xor2_1_layout.md`, `doc/dr_xor2_1_study.md` | the same for dr_xor2_1 |
 | `doc/design_review.rst` | the design review's findings, the test or run that shows each fix, and the CI times |
 | `tests/` | pytest; `tests/cases` holds test inputs written here (CDL files, layout variants, the domino rows' just-past cases in `variants/`) |
 

@@ -6,31 +6,32 @@ have arrived. yT = aT.bF + aF.bT and yF = aT.bT + aF.bF, so every pull-down path
 of each input pair and no rail can rise early. Each dynamic node has a keeper (pfet_01v8_hvt, long
 L) gated by its output and drives a skewed output inverter, as in dr_and2_1.
 
-The chosen network is crossed: aT and aF connect the shared precharged foot f to the internal
-nodes xT and xF, and the b rails steer them to the dynamic nodes (bF joins xT to dT and xF to dF,
-bT joins xF to dT and xT to dF). The two rails share the a devices, so the pull-down holds six
-nfets where a stack for each term needs eight. While CLK is low, xT, xF and f are precharged with
-dT and dF, so every valid pair discharges f, one of xT and xF, and one dynamic node, each from
-VDD, whatever pair came before. We chose it by simulation before the layout, as for dr_and2_1:
+The chosen network is crossed: aT and aF connect the shared foot f to the internal nodes xT and
+xF, and the b rails steer them to the dynamic nodes (bF joins xT to dT and xF to dF, bT joins xF
+to dT and xT to dF). The two rails share the a devices, so the pull-down holds six nfets where a
+stack for each term needs eight. While CLK is low, xT and xF are precharged with dT and dF, so
+every valid pair discharges one of xT and xF and one dynamic node, each from VDD, whatever pair
+came before; f is held low by the foot in every evaluation and needs no precharge pfet. We chose it by simulation before the layout, as for dr_and2_1:
 the same supply charge for every pair after every pair, with every margin row of the
 specification met at tt_025C_1v80 and ss_100C_1v60.
 
 ## Candidates
 
-The four topologies use dr_and2_1's device sizes (below), the same keepers and output stages. In
+The five netlists use dr_and2_1's device sizes (below), the same keepers and output stages. In
 each, both rails of a pair load the same gates: in the crossed networks aT and aF drive one gate
 of 0.84/0.15 each and bT and bF two; in the other two every input rail drives two.
 
 | candidate | netlist | pull-down |
 |---|---|---|
-| crossed (chosen) | `cells/dr_xor2_1/dr_xor2_1.cdl` | aT and aF from the shared foot f to xT and xF, steered to dT and dF by the b rails (6 nfets); xT, xF and f precharged; 18 devices |
-| crossed_floating | `benches/dr_xor2_1/crossed_floating.cdl` | the same network without the precharge pfets of xT, xF and f; 15 devices |
+| crossed (chosen) | `cells/dr_xor2_1/dr_xor2_1.cdl` | aT and aF from the shared foot f to xT and xF, steered to dT and dF by the b rails (6 nfets); xT and xF precharged; 17 devices |
+| precharged_foot | `benches/dr_xor2_1/crossed_precharged_foot.cdl` | the same with a precharge pfet on f as well, as dr_and2_1 has it; 18 devices |
+| crossed_floating | `benches/dr_xor2_1/crossed_floating.cdl` | the same network with nothing precharged below dT and dF; 15 devices |
 | precharged_stacks | `benches/dr_xor2_1/precharged_stacks.cdl` | a stack for each term (8 nfets), every internal node precharged, one precharged foot shared by both rails; 22 devices |
 | independent | `benches/dr_xor2_1/independent.cdl` | the plain form: each rail with its own precharge, foot and two stacks; internal nodes float between cycles; 18 devices |
 
 ## Benches
 
-The benches are dr_and2_1's (doc/dr_and2_1_study.md, Benches), the same code on this cell's
+The benches are dr_and2_1's (the dr_and2_1 circuit study, Benches), the same code on this cell's
 description and netlists, with the same timing, edges, loads and cases: 8 keeper ramps, 48
 charge-sharing sequences, 14 hold cases, 16 transitions of every pair after every pair. What
 differs:
@@ -86,33 +87,34 @@ Wiring sensitivity of crossed at tt_025C_1v80 (domino inputs): 1 fF added at one
 
 ## The choice
 
-The crossed topology is chosen. It meets every binding row at both corners with room:
-keeper_trip 43.0% at tt and 46.0% at ss (limit 50), cs_droop under 0.01% (limit 20), cs_glitch
-0.47% and 0.66% (limit 10), hold_leak_x 6.1e6 and 1.6e5 (limit 1000), no one-rail violation. It
-draws the same supply charge for every pair after every pair to within 0.0004%, with ideal
-inputs, real driving stages or static inputs, at both corners.
+The crossed topology is chosen. It meets every binding row at both corners with room (the
+tables above give each figure) and draws the same supply charge for every pair after every pair,
+with ideal inputs, real driving stages or static inputs, to far below what any wiring will hold.
 
-precharged_stacks meets the same rows and balances as well (its spread is lower still, both
-far below what any wiring will hold), but it costs four devices and an estimated two sites more,
-draws 4.4 to 4.7 fC (13%) more a cycle, and is 3 to 5 ps slower from CLK to the output. The
-crossed network shares the a devices between the rails, so it has fewer nodes to precharge.
+The precharge of xT and xF is what balances the crossed network. The rail that does not evaluate
+is always joined, through the b device that conducts, to the x node that its a device leaves
+off; without its precharge (crossed_floating) that node holds what the pair before left. The
+dynamic node then droops by up to 16% of VDD (under the limit of 20, with little room), and the
+charge spreads by 1.3 to 3.3%. The foot needs no precharge: f is low at the end of every
+evaluation and stays low through the precharge, since aT and aF are both off, so every pair finds
+it at the same level. precharged_foot, which precharges it as dr_and2_1 does, meets the same rows
+and balances as well, but draws more charge a cycle and is slower from CLK to the output, and its
+pfet would have to stand on the axis where the CLK pin is drawn.
 
-The precharge of xT, xF and f is what balances the crossed network. The rail that does not
-evaluate is always joined, through the b device that conducts, to the x node that its a device
-leaves off; without its precharge (crossed_floating) that node holds what the pair before left.
-The dynamic node then droops by up to 16% of VDD (under the limit of 20, with little room), and the
-charge spreads by 1.3 to 3.3%. The independent rails droop by up to 5.7% and spread their charge
-by 1.3 to 3.3% with domino or driven inputs, and by 13 to 14% with static inputs: which internal
-nodes discharge, and from what level, depends on the pair and on the pair before.
+precharged_stacks meets the same rows and balances as well, but it costs five devices and an
+estimated two sites more, draws more charge a cycle and is slower from CLK to the output. The
+crossed network shares the a devices between the rails, so it has fewer nodes to precharge. The
+independent rails droop by up to 5.7% and spread their charge by 1.3 to 3.3% with domino or
+driven inputs, and by 13 to 14% with static inputs: which internal nodes discharge, and from what
+level, depends on the pair and on the pair before.
 
-The crossed network's hold_leak_x is below precharged_stacks' and the independent rails' (1.6e5
-at ss against 2.5e5 and 2.2e5): the same keeper holds a node whose own leakage is larger (9.0 pA
-in its worst case at ss, against 5.6 pA for precharged_stacks and 6.6 pA for dr_and2_1's chosen
-network, from `zedrail margins --parts hold`). It is still two decades over the bound.
+The crossed network's hold_leak_x is below precharged_stacks' and the independent rails': the
+same keeper holds a node whose own leakage is larger (9.0 pA in its worst case at ss, against 5.6
+pA for precharged_stacks and 6.6 pA for dr_and2_1's chosen network). It is still two decades over
+the bound.
 
-CLK->yT and CLK->yF are equal (130 ps at tt, 200 ps at ss), 5 to 11 ps faster than dr_and2_1's
-(135 to 137 and 207 to 211 ps). For scale, the kit's sky130_fd_sc_hd__xor2_1 Liberty gives 140 to
-175 ps from A or B to X rising at tt, interpolated to 5 fF, for input slews of 10 to 53 ps.
+For scale, the kit's sky130_fd_sc_hd__xor2_1 Liberty gives 140 to 175 ps from A or B to X rising
+at tt, interpolated to 5 fF, for input slews of 10 to 53 ps.
 
 ## Sizes
 
@@ -123,9 +125,9 @@ dr_and2_1's sizes hold without change: every path of the crossed network is thre
 |---|---|---|
 | pull-down nfets | 0.84/0.15 | at dr_and2_1's first sizes (pull-down and foot 0.65, keeper 0.42/1.0, output pfets 1.26) the crossed network's last input had to reach 50.2% of VDD at ss (46.9% at tt), over the 50% limit, as dr_and2_1's did (a copy of the CDL at those sizes, `zedrail margins --parts keeper`) |
 | keeper | pfet_01v8_hvt 0.42/1.5 | with the wider pull-down it puts the trip level at 46.0% at ss; it still holds 1.6e5 (ss) to 6.1e6 (tt) times its node's leakage |
-| shared foot | 1.26/0.15 | it discharges the precharged foot, one x node and one dynamic node at every evaluation |
+| shared foot | 1.26/0.15 | it discharges one x node and one dynamic node at every evaluation |
 | output inverter | p 1.5, n 0.42 | fast rise in evaluation, slow fall in precharge |
-| precharge pfets | 0.42/0.15 | the least width, for dT, dF, xT, xF and f; 2 ns of precharge leaves them ample time |
+| precharge pfets | 0.42/0.15 | the least width, for dT, dF, xT and xF; 2 ns of precharge leaves them ample time |
 
 Every pfet is pfet_01v8_hvt, as the template's hvtp band covers the p band (dr_and2_1's study,
 Sizes, on standard-Vt output pfets). No size moved in this study.
@@ -139,22 +141,20 @@ dF within 0.22 fF and xT must match xF within 0.21 fF: about a fifth of a femtof
 tighter than the template's STUDY_MATCH_FF (0.25 fF, set from dr_and2_1's figures), at which a
 mismatch on either pair alone would spread the charge by about 1.2%.
 
-Against dr_and2_1 the cell balances more easily on the schematic: its spread is under 0.0004%
-with ideal inputs, real drivers and static inputs at both corners, where dr_and2_1's chosen
-network spreads by 0.002% and 0.126% (ideal inputs, tt and ss), 0.058% and 0.141% (real
-drivers) and 0.007% and 0.010% (static inputs). The network is its own mirror image: exchanging
-aT with aF, xT with xF and dT with dF (the b rails in place) maps it onto itself, so the nodes
-that a pair raising yT discharges are images, with equal junctions, of those that a pair raising
-yF discharges, and it needs no dummy. dr_and2_1's rails differ (one path for yT, three for yF),
-and its aF dummy matches only the gate loads and dT's diffusion. On the wiring the
-two cells are alike per femtofarad (1.75 against 1.76 fC per fF at dT and dF; 1.82 at xT and xF
-against 1.86 at nT and y), but this cell draws less charge a cycle (37.4 fC against 43.2 at tt),
-so the same mismatch is a larger share: its bound is 0.21 to 0.22 fF against dr_and2_1's 0.23
-to 0.25 fF. The planned row, xT | dF | xF | f | VGND | f | xT | dT | xF, mirrors about the foot's
-VGND terminal, so a mirrored drawing matches dT to dF and xT to xF by construction, with the
-foot's two fingers and CLK either side of the axis. Each b rail gates one device in each half
-(bT: dF to xT at the left end, dT to xF at the right end), so its wire crosses the axis; its
-couplings to xT and xF, and to dT and dF, must match too, since dr_and2_1's remaining spread came
-from bT's join coupling to its precharged nodes (doc/dr_and2_1_layout.md, review row F-6).
+Against dr_and2_1 the cell balances more easily on the schematic, by two to three decades at
+both corners (dr_and2_1's chosen network spreads by 0.002% and 0.126% with ideal inputs at tt and
+ss, 0.058% and 0.141% with real drivers). The network is its own mirror image: exchanging aT with
+aF, xT with xF and dT with dF (the b rails in place) maps it onto itself, so the nodes that a pair
+raising yT discharges are images, with equal junctions, of those that a pair raising yF
+discharges, and it needs no dummy. dr_and2_1's rails differ (one path for yT, three for yF), and
+its aF dummy matches only the gate loads and dT's diffusion. On the wiring the two cells are alike
+per femtofarad (1.75 against 1.76 fC per fF at dT and dF, 1.82 at xT and xF against 1.86 at nT and
+y), but this cell draws less charge a cycle, so the same mismatch is a larger share: its bound is
+0.21 to 0.22 fF against dr_and2_1's 0.23 to 0.25 fF. The drawn cell mirrors its two halves about
+the axis; each b rail gates one device in each half, so its wire crosses the axis, and its
+couplings to xT and xF and to dT and dF must match as well, since dr_and2_1's remaining spread came
+from bT's join coupling to its precharged nodes (design review, row F-6).
 
-The figures above come from the study on the hand-written CDL, before the cell is drawn.
+The figures above come from the study on the hand-written CDL. The drawn cell's wiring, and the
+benches on its extracted netlist beside the schematic's, are in the layout notes of dr_xor2_1
+(its section on wiring balance and margins on the extracted netlist).

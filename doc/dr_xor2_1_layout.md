@@ -1,0 +1,89 @@
+# dr_xor2_1: the layout
+
+dr_xor2_1 is drawn on the 12-track template from the schematic the circuit study chose
+(`cells/dr_xor2_1/dr_xor2_1.cdl`), by `src/zedrail/cells/dr_xor2.py` through our PCells. It is
+15 sites wide. The two rails are mirror images about the cell's vertical axis, with each output
+column at an edge. What both rails share is drawn on the axis or twice as mirror images: the CLK
+pin and the CLK line sit on the axis, the foot is split into two fingers beside the outputs, and
+each input pair's rails are joined across the axis. Every signal pin reaches two met1 tracks on its
+own li1.
+
+![dr_xor2_1 drawn from build/gds/dr_xor2_1.gds by KLayout (make layout-doc)](dr_xor2_1_layout.png)
+
+## Placement
+
+The n band holds two diffusions, one a half, each drawn by the Row PCell with the devices' own
+widths (the output nfet 0.42, the foot finger 0.63, the pull-down 0.84, aligned at the top of the
+band). From the left edge the F half reads yF, ONF, VGND, foot, f, aF, xF, bF, dF, bT and xT. The
+T half is its mirror image from the right edge: yT, ONT, VGND, foot, f, aT, xT, bF, dT, bT and xF.
+The mirror exchanges aT with aF, xT with xF and dT with dF and leaves the b rails in place, which
+maps the crossed network onto itself, so the two halves hold the same devices in the same
+regions. Each internal node has one cut at the top of its region.
+
+The p band holds one diffusion across the cell, as in dr_and2_1: yF, OPF, VPWR, PF, dF, the keeper
+KF, a shared keeper source on the axis, KT, dT, PT, VPWR, OPT and yT. The VPWR regions are as wide
+as the n band's VGND regions, so that each precharge pfet's gate lies over its foot finger's and
+one CLK poly column runs from each foot to its precharge pfet. Below the keepers, one CLK poly line
+joins the two columns and gates the precharge pfets of xT and xF, turned a quarter over the two
+middle regions of the n band.
+
+| device | where | size |
+|---|---|---|
+| XONF, XFOOT (one finger), XOPF, XPF | F edge: the output column and the left CLK column | 0.42, 0.63, 1.5, 0.42 |
+| XNB XNF2 XNF1 | F half's pull-down, from its foot inward | 0.84 each |
+| XNT2 XNT1 XNA | T half's pull-down, from the middle outward | 0.84 each |
+| XONT, XFOOT (one finger), XOPT, XPT | T edge, mirrored | 0.42, 0.63, 1.5, 0.42 |
+| XKF, XKT | top of the p band, sharing their source on the axis | 0.42/1.5 |
+| XPXT, XPXF | turned on the CLK line | 0.42 |
+
+The extracted netlist holds 18 devices: the foot is two transistors of 0.63, which LVS merges into
+the schematic's 1.26.
+
+The shared foot f is the one node that every evaluation discharges; its two regions are joined by
+met1 over the p band. The circuit study's chosen network carries no precharge pfet on f, because
+the foot holds it low in every evaluation (the study's precharged_foot candidate has one). A
+single foot on the axis, as dr_and2_1's issue asked, is not drawn: the two halves meet at the axis
+in xT and xF, which the mirror exchanges, and a foot there would need f's two regions, the CLK
+pin and a precharge pfet in the same place.
+
+## Pins and wiring
+
+| pin | li1 crossings | joined by |
+|---|---|---|
+| aF | (1.15, 0.51), (1.15, 0.85) | one gate, contacted below the pull-down |
+| aT | (5.75, 0.51), (5.75, 0.85) | one gate, contacted below the pull-down |
+| bT | (3.45, 0.51), (3.45, 0.85) on the axis | poly below the pull-down between its two middle gates |
+| bF | (2.99, 1.87), (2.99, 2.21) | poly above the pull-down between its two outer gates |
+| CLK | (3.45, 2.21), (3.45, 2.55), (3.45, 2.89) on the axis | the two foot columns and the CLK line in poly |
+| yF, yT | (0.23 and 6.67, every track from 0.51 to 3.57) | li1 columns at the edges |
+
+Each b rail gates one device in each half, so its wire crosses the axis: bT's two middle gates are
+joined by a poly bar under the pull-down, contacted on the axis, and bF's two outer gates by a poly
+bar above it, raised over bT's gate ends. aT and aF each drive one gate, contacted below the
+pull-down, with the pin on the track outside the gate so that it clears the drops of xT and xF.
+No met1 of the cell surrounds or crosses a pin's landing.
+
+Inside the cell, met1 carries xT (1.19) and xF (1.53) across the middle, one over the other,
+since the mirror puts each node's two regions on either side of the axis; f over the p band
+(2.55); each dynamic node from its column to its output gate's contact (2.21); and each output to
+its keeper's gate (3.23). `zedrail pinaccess dr_xor2_1` prints every pin's landings; each has two
+met1 tracks or more, in every orientation.
+
+## Width
+
+The cell is 15 sites, 6.90 um wide and 28.2 um2 (signoff's area figure), as dr_and2_1; the kit's
+sky130_fd_sc_hd__xor2_1 is 8.76 um2 on its 2.72 um row. The two halves of the n band hold 2.56 um
+each and the p band 6.63 um at its least regions, so 14 sites would hold the devices. The gap
+between the halves sets the 15th: it holds the CLK pin, bF's contact and the two turned precharge
+pfets side by side, each with its contact spacing to the others (licon.9 + psd.5a between bF's
+contact and the pfets). The 14-site goal is missed by 0.46 um.
+
+## Wiring balance and margins on the extracted netlist
+
+The tables below come from `make layout-doc`: `zedrail parasitics` on the "rc" netlist that
+`signoff extract` writes, then the study's benches on that netlist and on the schematic. The
+bound on the wiring of each matched pair is the template's (0.25 fF); the circuit study states a
+tighter one for this cell (about 0.21 fF), which the drawing meets as well.
+
+<!-- BEGIN generated by make; edits below are overwritten -->
+<!-- END generated by make -->
