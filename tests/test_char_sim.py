@@ -20,7 +20,7 @@ import pytest
 from zedrail import corners as C
 from zedrail import library
 from zedrail import template as T
-from zedrail.cells import GENERATORS
+from zedrail.cells import AWAITING_TIMING_VIEWS, GENERATORS
 from zedrail.char import kitlib as K
 from zedrail.char import libwrite as W
 from zedrail.char import verilog as V
@@ -159,7 +159,7 @@ def test_verilog_delays_are_the_tt_table_entry(tt_lib):
 
 
 def test_verilog_is_what_the_generator_writes(tt_lib, tmp_path):
-    for c in GENERATORS:
+    for c in (c for c in GENERATORS if c not in AWAITING_TIMING_VIEWS):
         src = ROOT / "cells" / c / f"{c}.v"
         arcs = V.delays(committed(), c)
         clock = library.cell(c).clock

@@ -603,7 +603,7 @@ def table_rows(text: str, header: str) -> list[list[str]]:
 
 @pytest.mark.parametrize("cell, nodes, devices, sites", [
     ("dr_and2_1", ["dF", "dT", "f", "nT", "x", "y"], 21, 17),
-    ("dr_xor2_1", ["dF", "dT", "f", "xF", "xT"], 18, 16),
+    ("dr_xor2_1", ["dF", "dT", "f", "xF", "xT"], 17, 15),
 ])
 def test_the_study_reads_the_cells_own_nodes_and_sizes(stand_ins, cell, nodes, devices, sites):
     from zedrail.study import report

@@ -162,7 +162,9 @@ def outputs(cell: str) -> list[str]:
     for c in domino_cells()])
 def test_every_domino_output_has_a_precharge_path(cell):
     clock = library.cell(cell).clock
-    model = (ROOT / "cells" / cell / f"{cell}.v").read_text()
+    path = ROOT / "cells" / cell / f"{cell}.v"
+    assert path.exists(), f"no Verilog model {path}"
+    model = path.read_text()
     assert V.missing_precharge(model, outputs(cell), clock) == []
 
 

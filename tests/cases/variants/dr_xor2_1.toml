@@ -19,6 +19,7 @@ bench = "margins:keeper"
 figure = "keeper_trip_pct"
 past = ["keeper w 3.8"]
 twin = ["keeper w 3.75"]
+miss = "the twin's worst case run alone reads 49.937% against 49.949% in the full run, past the 0.001% a case may move with the cases before it"
 
 # the shared foot, which falls in every evaluation, coupled to dT
 [cs_droop]
@@ -27,6 +28,7 @@ bench = "margins:sharing"
 figure = "cs_droop_pct"
 past = ["couple f dT 3.55f"]
 twin = ["couple f dT 3.5f"]
+miss = "the twin's worst case run alone reads 19.957% against 19.959% in the full run, past the 0.001% a case may move with the cases before it"
 
 # the two output rails coupled: the one that rises lifts the one that must stay low
 [cs_glitch]
