@@ -18,15 +18,7 @@ CASES = ROOT / "tests/cases"
 INV_CDL = cell_view(ROOT, "inv_1", "cdl")
 
 
-# A cell whose schematic maps onto itself (the mirror of dr_xor2_1 exchanges aT with aF, xT with
-# xF and dT with dF) leaves the name-blind match ambiguous, so its nets match only with a warning.
-LABEL_MISSES = {"dr_xor2_1": "the match by topology alone is ambiguous on a cell that is its own "
-                             "mirror image (MatchWithWarning on every net)"}
-
-
-@pytest.fixture(params=[pytest.param(c, marks=pytest.mark.xfail(
-    raises=AssertionError, strict=True, reason=LABEL_MISSES[c])) if c in LABEL_MISSES else c
-    for c in sorted(GENERATORS)])
+@pytest.fixture(params=sorted(GENERATORS))
 def cell(request):
     return request.param
 
@@ -193,3 +185,34 @@ def test_a_cell_without_outline_fails():
     layout.top_cell().shapes(layer(layout, "prBoundary")).clear()
     with pytest.raises(LabelError, match="no prBoundary outline"):
         judged(layout, INV_CDL)
+
+
+def swapped_texts(layout, a: str, b: str):
+    """The layout with the texts a and b traded wherever they stand."""
+    top = layout.top_cell()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            text = shape.text_string
+            if text in (a, b):
+                shape.text_string = b if text == a else a
+    return layout
+
+
+def test_a_mirror_image_cell_matches_once_its_ports_are_pinned():
+    """dr_xor2_1 is its own mirror image (aT with aF, xT with xF, dT with dF): by topology alone
+    every net matches only with a warning, so its signal ports are pinned by their pin labels."""
+    layout = draw("dr_xor2_1")              # held: a cell needs its layout alive
+    top = layout.top_cell()
+    schematic, spelling = read_schematic(cell_view(ROOT, top.name, "cdl"), top.name)
+    extraction = Extraction(top)
+    _, problems = match_nets(extraction.netlist, extraction.circuit, schematic, spelling,
+                             extraction.supplies())
+    assert problems and all("MatchWithWarning" in p for p in problems)
+    assert judged(draw("dr_xor2_1")).errors == []
+
+
+@pytest.mark.parametrize("a, b", [("dT", "dF"), ("xT", "xF")])
+def test_mirror_image_inner_labels_traded_are_found(a, b):
+    report = judged(swapped_texts(draw("dr_xor2_1"), a, b))
+    assert any(f"label {a} " in e and f"schematic net {b}" in e for e in report.errors)
+    assert any(f"label {b} " in e and f"schematic net {a}" in e for e in report.errors)

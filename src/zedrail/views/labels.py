@@ -161,6 +161,12 @@ class Extraction:
         own = self.l2n.shapes_of_net(net, region, True)
         return net if any(poly.inside(spot) for poly in own.each()) else None
 
+    @staticmethod
+    def ports(schematic: db.Netlist, name: str) -> list:
+        """The port names of the schematic's circuit `name`, as its reader spells them."""
+        circuit = schematic.circuit_by_name(name)
+        return [] if circuit is None else [p.name() for p in circuit.each_pin()]
+
     def supplies(self) -> dict:
         """{supply: layout net or None} of the rails, the nwell and the substrate, by position."""
         found = {name: self.net_at("met1", db.DPoint(self.width / 2, y))
@@ -182,7 +188,8 @@ class Extraction:
 def match_nets(layout: db.Netlist, circuit: db.Circuit, schematic: db.Netlist, spelling: dict,
                pins: dict):
     """({layout net name: schematic net} of the nets matched without doubt, the reasons the match
-    fails). `pins` gives the layout net of each supply, found by position; no other name is used.
+    fails). `pins` gives the layout net of each supply, found by position, and of any signal port
+    the caller pins; no other name is used.
     A net left unmatched, matched with a warning (as an ambiguity is) or mismatched is a reason."""
     reference = schematic.circuit_by_name(circuit.name)
     if reference is None:
@@ -253,8 +260,16 @@ def check_labels(top: db.Cell, cdl: Path) -> LabelReport:
     schematic, spelling = read_schematic(cdl, top.name)
     extraction = Extraction(top)
     report = LabelReport(top.name)
-    names, problems = match_nets(extraction.netlist, extraction.circuit, schematic, spelling,
-                                 extraction.supplies())
+    pins = extraction.supplies()
+    # A cell that is its own mirror image (dr_xor2_1 exchanges aT with aF, xT with xF, dT with
+    # dF) matches by topology alone only with a warning on every net: its signal ports are pinned
+    # by their own pin labels too, which signoff's lvs checks by name, so the inner labels are
+    # still judged by the match alone.
+    ports = {spelling[p] for p in extraction.ports(schematic, top.name) if p in spelling}
+    for text, kind, at, info in texts(top):
+        if text in ports and text not in pins and kind == "li1.label":
+            pins[text] = extraction.net_at(LABEL_LAYERS[kind], at)
+    names, problems = match_nets(extraction.netlist, extraction.circuit, schematic, spelling, pins)
     report.errors += [f"{top.name}: {p}" for p in problems]
 
     # each text on its net
