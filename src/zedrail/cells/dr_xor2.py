@@ -13,7 +13,7 @@ from zedrail.tech import GRID, rule
 
 # Widths from the circuit study (its Sizes section); the keeper's from the template
 SIZES = {"dr_xor2_1": {"pull": 0.84, "foot": 1.26, "out_n": 0.42, "out_p": 1.5, "pre": 0.42}}
-SITES = {"dr_xor2_1": 15}
+SITES = {"dr_xor2_1": 14}
 
 
 def _row(cell, kind, vt, x, ls, ws, ys, contacts, widths):
@@ -146,7 +146,7 @@ def draw_dr_xor2(layout: db.Layout, name: str) -> db.Cell:
     # CLK pin: a contact on the line at the axis, its li1 down to a second track
     y_clk = round(y_line + l / 2, 3)
     gate_pad(cell, axis, y_clk, upright=False)
-    x_clk = nearest_crossing(axis, "left")
+    x_clk = nearest_crossing(axis, "right")
     # its li1 from the track below the line to the track above it; f's met1 takes the one between
     k_lo = max(k for k in range(T.TRACKS) if pin_y[k] < y_clk - T.PIN_DY / 2)
     box(cell, "li1", x_clk - HALF_CUT, pin_y[k_lo] - HALF_CUT, x_clk + HALF_CUT,
@@ -218,11 +218,15 @@ def draw_dr_xor2(layout: db.Layout, name: str) -> db.Cell:
     y_bar_t = round(endcap - rule("poly.2") - l, 3)
     for x_g in (gf["bT"], gt["bT"]):
         box(cell, "poly", x_g - l / 2, y_bar_t, x_g + l / 2, endcap)
-    box(cell, "poly", gf["bT"] - l / 2, y_bar_t, gt["bT"] + l / 2, y_bar_t + l)
+    # The bar runs on under bF's gate ends as far as poly.2 from aF's and aT's contacts, and the
+    # pin's li1 covers the tracks either side of the axis, so that bT carries about the wiring
+    # that bF's longer bar above the pull-down gives bF.
+    x_bar = round(gf["aF"] + pad_hx + rule("poly.2"), 3)
+    box(cell, "poly", x_bar, y_bar_t, mirror(x_bar), y_bar_t + l)
     gate_pad(cell, axis, y_bt)
     box(cell, "poly", axis - pad_hx, y_bar_t, axis + pad_hx, y_bt)
     x_bt = nearest_crossing(axis, "left")
-    box(cell, "li1", min(x_bt, axis) - HALF_CUT, y_bt - pad_li_hy, max(x_bt, axis) + HALF_CUT,
+    box(cell, "li1", x_bt - HALF_CUT, y_bt - pad_li_hy, mirror(x_bt) + HALF_CUT,
         pin_y[2] + HALF_CUT)
     pin(cell, "bT", x_bt, pin_y[1])
 
