@@ -363,9 +363,12 @@ def test_charge_against_the_capacitance_that_switches(bench, cell):
                                                         rel=0.03), key
 
 
-# On dr_xor2_1's extracted netlist the single cycles from rest read the slowest CLK->yT 2.16 ps
-# later than the early-input bench's steady cycles, past the 2 ps the check allows.
-CLK_DELAY_MISSES = {"dr_xor2_1": "a cycle from rest is 2.16 ps slower than the bench's cycles"}
+# On dr_xor2_1's extracted netlist the single cycles from rest read the slowest CLK->yT about
+# 2.2 ps later than the early-input bench's steady cycles, past the 2 ps the check allows. The
+# bench's figure moves by 0.2 ps at a fifth of its time step, so the rest is the difference
+# between a first cycle and the cycles after it.
+CLK_DELAY_MISSES = {"dr_xor2_1": "a cycle from rest is about 2.2 ps slower than the bench's "
+                                 "cycles, the bench's own step accounting for 0.2 ps of it"}
 
 
 @pytest.mark.parametrize("cell", [

@@ -7,13 +7,16 @@
 # A hold case is judged by runs with the row's bound as the added leak, not by the search, which
 # reads hold_leak_x up to HOLD_BRACKET low. A variant with a `miss` is a listed miss.
 
-# a stronger keeper: the last input must rise further before the pull-down wins
+# a stronger keeper: the last input must rise further before the pull-down wins. The trip level
+# moves by up to 0.02% of VDD with a tenth of the bench's time step, so the twin keeps a step of
+# width more below the limit than the search gave: keeper w 3.6 reads 50.011% at a tenth of the
+# step, 3.55 reads 49.909%.
 [keeper_trip]
 row = "dr_and2_1_keeper_trip"
 bench = "margins:keeper"
 figure = "keeper_trip_pct"
 past = ["keeper w 3.65"]
-twin = ["keeper w 3.6"]
+twin = ["keeper w 3.55"]
 
 # the shared foot, which falls in every evaluation, coupled to dT
 [cs_droop]

@@ -4,22 +4,25 @@
 # signoff extracts from the cell as drawn on 15 sites (build/extracted/dr_xor2_1.spice), by
 #   PYTHONPATH=src python3 tests/cases/variants/calibrate.py dr_xor2_1 \
 #     --netlist build/extracted/dr_xor2_1.spice
-# and are found again so whenever the drawing moves them. There the pairs read: keeper_trip_pct
-# 50.04/49.95, cs_droop_pct 20.31/19.96, cs_glitch_pct 10.05/9.97; leak dT 2.61n fails 1000 x in
-# ((0, 0), 1) while 2.6n survives it in every case; tie aT VPWR gives 9 violations (the cycles whose
-# pair has a = 0). On the schematic they were keeper w 4.25/4.2, couple f dT 1.35f/1.3f, couple yT
-# yF 8.2f/8.1f and leak dT 2.68n/2.67n.
+# and are found again so whenever the drawing moves them. On the 14-site drawing the same script
+# found every pair as it was: keeper_trip_pct 50.08/49.99 (the twin since moved, below), cs_droop_pct 20.32/19.97, cs_glitch_pct
+# 10.05/9.97; leak dT 2.61n fails 1000 x in ((0, 0), 1) while 2.6n survives it in every case; tie
+# aT VPWR gives 9 violations (the cycles whose pair has a = 0). On the schematic they were keeper
+# w 4.25/4.2, couple f dT 1.35f/1.3f, couple yT yF 8.2f/8.1f and leak dT 2.68n/2.67n.
 # A hold case is judged by runs with the row's bound as the added leak, not by the search, which
 # reads hold_leak_x up to HOLD_BRACKET low. A variant with a `miss` is a listed miss.
 
-# a stronger keeper: the last input must rise further before the pull-down wins
+# a stronger keeper: the last input must rise further before the pull-down wins. The trip level
+# moves by up to 0.02% of VDD with a tenth of the bench's time step, so the twin keeps a step of
+# width more below the limit than the search gave: keeper w 3.75 reads 50.002% at a tenth of the
+# step, 3.7 reads 49.905%.
 [keeper_trip]
 row = "dr_xor2_1_keeper_trip"
 bench = "margins:keeper"
 figure = "keeper_trip_pct"
 past = ["keeper w 3.8"]
-twin = ["keeper w 3.75"]
-miss = "the twin's worst case run alone reads 49.937% against 49.949% in the full run, past the 0.001% a case may move with the cases before it"
+twin = ["keeper w 3.7"]
+miss = "the twin's worst case reads 49.893% alone against 49.886% in the full run, past the 0.001% allowed; the difference is the bench's time step, since at a tenth of it the case reads the same alone and in the full run to 2e-7%"
 
 # the shared foot, which falls in every evaluation, coupled to dT
 [cs_droop]
@@ -28,7 +31,7 @@ bench = "margins:sharing"
 figure = "cs_droop_pct"
 past = ["couple f dT 3.55f"]
 twin = ["couple f dT 3.5f"]
-miss = "the twin's worst case run alone reads 19.957% against 19.959% in the full run, past the 0.001% a case may move with the cases before it"
+miss = "the twin's worst case reads 19.963% alone against 19.966% in the full run, past the 0.001% allowed; a tenth of the bench's time step moves the case itself by 0.08%"
 
 # the two output rails coupled: the one that rises lifts the one that must stay low
 [cs_glitch]

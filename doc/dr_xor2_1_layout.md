@@ -2,10 +2,10 @@
 
 dr_xor2_1 is drawn on the 12-track template from the schematic the circuit study chose
 (`cells/dr_xor2_1/dr_xor2_1.cdl`), by `src/zedrail/cells/dr_xor2.py` through our PCells. It is
-15 sites wide. The two rails are mirror images about the cell's vertical axis, with each output
+14 sites wide. The two rails are mirror images about the cell's vertical axis, with each output
 column at an edge. What both rails share is drawn on the axis or twice as mirror images: the CLK
-pin and the CLK line sit on the axis, the foot is split into two fingers beside the outputs, and
-each input pair's rails are joined across the axis. Every signal pin reaches two met1 tracks on its
+line and its contact sit on the axis, the foot is split into two fingers beside the outputs, and
+each b rail's two gates are joined across the axis. Every signal pin reaches two met1 tracks on its
 own li1.
 
 ![dr_xor2_1 drawn from build/gds/dr_xor2_1.gds by KLayout (make layout-doc)](dr_xor2_1_layout.png)
@@ -51,15 +51,18 @@ pin and a precharge pfet in the same place.
 | pin | li1 crossings | joined by |
 |---|---|---|
 | aF | (1.15, 0.51), (1.15, 0.85) | one gate, contacted below the pull-down |
-| aT | (5.75, 0.51), (5.75, 0.85) | one gate, contacted below the pull-down |
-| bT | (3.45, 0.51), (3.45, 0.85) on the axis | poly below the pull-down between its two middle gates |
+| aT | (5.29, 0.51), (5.29, 0.85) | one gate, contacted below the pull-down |
+| bT | (2.99 and 3.45, 0.51 and 0.85), either side of the axis | poly below the pull-down between its two middle gates |
 | bF | (2.99, 1.87), (2.99, 2.21) | poly above the pull-down between its two outer gates |
-| CLK | (3.45, 2.21), (3.45, 2.55), (3.45, 2.89) on the axis | the two foot columns and the CLK line in poly |
-| yF, yT | (0.23 and 6.67, every track from 0.51 to 3.57) | li1 columns at the edges |
+| CLK | (3.45, 2.21), (3.45, 2.55), (3.45, 2.89) | the two foot columns and the CLK line in poly, contacted on the axis |
+| yF, yT | (0.23 and 6.21, every track from 0.51 to 3.57) | li1 columns at the edges |
 
 Each b rail gates one device in each half, so its wire crosses the axis: bT's two middle gates are
 joined by a poly bar under the pull-down, contacted on the axis, and bF's two outer gates by a poly
-bar above it, raised over bT's gate ends. aT and aF each drive one gate, contacted below the
+bar above it, raised over bT's gate ends. bF's bar is the longer, so bT's runs on under bF's gate
+ends as far as poly.2 from the a contacts, and bT's pin covers both tracks beside the axis: the two
+rails then carry 0.83 and 0.80 fF of wiring (0.63 and 0.79 fF before). The axis of a 14-site cell
+falls between two tracks, so CLK's pin takes the track right of it and bF's the one left of it. aT and aF each drive one gate, contacted below the
 pull-down, with the pin on the track outside the gate so that it clears the drops of xT and xF.
 No met1 of the cell surrounds or crosses a pin's landing.
 
@@ -71,12 +74,12 @@ met1 tracks or more, in every orientation.
 
 ## Width
 
-The cell is 15 sites, 6.90 um wide and 28.2 um2 (signoff's area figure), as dr_and2_1; the kit's
-sky130_fd_sc_hd__xor2_1 is 8.76 um2 on its 2.72 um row. The two halves of the n band hold 2.56 um
-each and the p band 6.63 um at its least regions, so 14 sites would hold the devices. The gap
-between the halves sets the 15th: it holds the CLK pin, bF's contact and the two turned precharge
-pfets side by side, each with its contact spacing to the others (licon.9 + psd.5a between bF's
-contact and the pfets). The 14-site goal is missed by 0.46 um.
+The cell is 14 sites, 6.44 um wide and 26.3 um2 (signoff's area figure), against dr_and2_1's 15
+sites; the kit's sky130_fd_sc_hd__xor2_1 is 8.76 um2 on its 2.72 um row. The two halves of the n
+band hold 2.56 um each, and the gap of 1.05 um between them holds the CLK contact, bF's contact
+and the two turned precharge pfets, which stand high enough over bF's bar that its contact keeps
+licon.9 + psd.5a from them. The p band needs 6.03 um at its least regions; its shared keeper
+source on the axis takes the rest.
 
 ## Wiring balance and margins on the extracted netlist
 
