@@ -14,6 +14,8 @@ from zedrail.tech import GRID, rule
 # Widths from the circuit study (its Sizes section); the keeper's from the template
 SIZES = {"dr_xor2_1": {"pull": 0.84, "foot": 1.26, "out_n": 0.42, "out_p": 1.5, "pre": 0.42}}
 SITES = {"dr_xor2_1": 14}
+XF_STUBS = (0.78, 0.0)                   # um past xF's run's left and right ends
+XF_RISE = 2.4                            # um, top of xF's dummy li1 above the pull-down
 
 
 def _row(cell, kind, vt, x, ls, ws, ys, contacts, widths):
@@ -210,7 +212,13 @@ def draw_dr_xor2(layout: db.Layout, name: str) -> db.Cell:
     hwire(cell, xf["xT"], xt["xT"], y_xt)
     for x in (xf["xF"], xt["xF"]):
         mcon(cell, x, y_xf)
+        column(cell, x, y_xt - HALF_CUT, y_cut_top)     # li1 as xT's drops
+    # and a dummy li1 up from xF's left region, where xT's left region has its precharge pfet
+    column(cell, xf["xF"], y_cut_high, XF_RISE)
     hwire(cell, xf["xF"], xt["xF"], y_xf)
+    # xT's run lies below the cuts and drops to them on li1, xF's sits on them: stubs on xF's run
+    # past its ends give xF the wiring that the drops give xT
+    hwire(cell, round(xf["xF"] - XF_STUBS[0], 3), round(xt["xF"] + XF_STUBS[1], 3), y_xf)
 
     # ---- bT: the two middle gates joined by poly below the pull-down, its pin on the axis ----
     endcap = round(y_pull - rule("poly.8"), 3)
