@@ -69,7 +69,16 @@ No met1 of the cell surrounds or crosses a pin's landing.
 Inside the cell, met1 carries xT (1.19) and xF (1.53) across the middle, one over the other,
 since the mirror puts each node's two regions on either side of the axis; f over the p band
 (2.55); each dynamic node from its column to its output gate's contact (2.21); and each output to
-its keeper's gate (3.23). `zedrail pinaccess dr_xor2_1` prints every pin's landings; each has two
+its keeper's gate (3.23).
+
+The two x nodes are the one place where the mirror does not hold, and they set the balance: a pair
+with a = 1 discharges xT, one with a = 0 discharges xF. As first drawn, xT's run lay below the cuts
+and dropped to them on li1 while xF's sat on them, and the pairs with a = 1 drew 0.2 fC more a
+cycle (spread 0.90% with domino inputs, 1.50% with early inputs at tt). Netlist edits showed that
+about 0.1 fF more on xF would balance them, so xF carries dummy wiring: li1 drops as xT's, a stub on
+its met1 run past its left end, and a dummy li1 column up from its left region, where xT's left
+region has its precharge pfet. Its wire capacitance is then larger than xT's (the table below), and
+the charge a cycle no longer depends on a. `zedrail pinaccess dr_xor2_1` prints every pin's landings; each has two
 met1 tracks or more, in every orientation.
 
 ## Width
