@@ -128,7 +128,12 @@ Second review (P-1 to P-13)
        times its node's leakage. The [[fault]] keeper_cut (``tests/cases/faults/keeper_cut.patch``)
        wires the T keeper's gate to VPWR in the drawing, because the keeper shares its drain region
        with dT's precharge pfet and no single cut opens it alone; signoff catches it with
-       hold_leak_x 0 at both corners
+       hold_leak_x 0 at both corners. dr_xor2_1 likewise: the [[fault]]
+       xor_keeper_cut turns its T keeper off and fails spec:dr_xor2_1_hold. Its first run erred
+       instead of failing: with the keeper off, the other dynamic node settled at its inverter's
+       threshold while the bench found a node's own leakage, and the crowbar current's IR drop read
+       -0.17 nA on the forced node. The bench now holds the other node at VDD through a resistor
+       in the states where its rail does not evaluate either (valid states unchanged within 0.02%)
      - holds (the clean-clone CI runs in "CI time")
    * - P-2
      - implants stop at the rail edge
@@ -224,7 +229,13 @@ Second review (P-1 to P-13)
        each past case fails its row and its twin meets it at tt. They went stale as the review
        said they would: found on the CDL, four of the five no longer straddled their limits on the
        drawn cell's extracted netlist, and were found again there (keeper w 3.9/3.85, couple f dT
-       1.6f/1.55f, couple yT yF 8.6f/8.5f, leak dT 2.6n/2.55n)
+       1.6f/1.55f, couple yT yF 8.6f/8.5f, leak dT 2.6n/2.55n). ``tests/cases/variants/dr_xor2_1.toml`` holds the same kinds for
+       dr_xor2_1, found on its extracted netlist by ``tests/cases/variants/calibrate.py``. A run at
+       a tenth of the benches' time step moved keeper_trip by up to 0.02% and cs_droop by up to
+       0.08% of VDD, past the margin of both keeper twins (dr_and2_1's 3.6 read 50.011%), so a pair
+       whose past or twin lies within that of its limit is a step wider (keeper w 3.55 and 3.7).
+       dr_xor2_1's keeper and droop twins read 0.007% and 0.003% apart alone and in the full run,
+       past the test's 0.001%, from the same time step: two listed misses
    * - P-13
      - the CI budget was looser than the request
      - ``.ci/run`` on a clean clone within 60 minutes under ``taskset -c 0,1`` and 20 on all cores
@@ -386,7 +397,9 @@ Fourth review (F-1 to F-15)
        (``test_the_routed_block_converges_within_its_iterations``, with cases at and just past the
        bound). dr_and2_1 redrawn: the block routes in 4 iterations (29, 7, 10, 0) and its route
        step takes 5 s, against 31 iterations and 141 s on this machine before
-       (doc/test_block.md, doc/dr_and2_1_layout.md)
+       (doc/test_block.md, doc/dr_and2_1_layout.md). dr_xor2_1, drawn by the same rules on 14
+       sites, gives every pin two tracks on its own li1 (``zedrail pinaccess``); it joins the test
+       block with its timing views
      - holds (pytest in ``make test``)
    * - F-6
      - the drawn dr_and2_1 is unbalanced where both rails share
@@ -400,7 +413,13 @@ Fourth review (F-1 to F-15)
      - open: the spread misses its goal of 1% and the pairs' pin capacitances miss 2%. Netlist
        edits place the cause in bT's join, which couples bT to the precharged f and x by about
        0.2 fF more than bF: 0.35 fF added between bF and x brings the three spreads to 0.16%,
-       0.72% and 1.0% (doc/dr_and2_1_layout.md). The cell is 15 sites against the goal of 14
+       0.72% and 1.0% (doc/dr_and2_1_layout.md). The cell is 15 sites against the goal of 14.
+       dr_xor2_1 meets both goals on 14 sites (``make layout-doc`` at 0b92912): its two halves
+       mirror each other about the axis, which carries the CLK line and its contact, and every
+       spread is under 1% at tt and ss (0.24% domino, 0.33% real drivers, 0.80% early inputs at
+       tt), once xF carries the dummy wiring that balances xT's drops and precharge pfet; its b
+       rails' wiring is 0.83 and 0.81 fF, its a rails' 0.34 and 0.34 fF (pin capacitances come with
+       its Liberty)
    * - F-7
      - documents behind the cells
      - dr_and2_1's layout and circuit-study notes say what has landed; the targets that write
