@@ -5,7 +5,8 @@ import klayout.db as db
 from zedrail import template as T
 from zedrail.cells.frame import new_cell, pin
 from zedrail.cells.wiring import (HALF_CUT, HALF_LI, column, gate_pad, hwire, mcon,
-                                  nearest_crossing, pad_extent, vwire)
+                                  nearest_crossing, pad_extent, place_row, vwire,
+                                  row_cut as cut, row_gate as gate, row_li as li_of)
 from zedrail.pcells import place
 from zedrail.pcells.draw import box, label
 from zedrail.pcells.mos import kind_and_vt, row_geometry
@@ -14,13 +15,6 @@ from zedrail.tech import GRID, rule
 # Widths from the circuit study (its Sizing section); the keeper's from the template
 SIZES = {"dr_and2_1": {"pull": 0.84, "foot": 1.26, "out_n": 0.42, "out_p": 1.5, "pre": 0.42}}
 
-
-def _row(cell, kind, vt, x, ls, ws, ys, contacts, widths):
-    place(cell, "Row", {"kind": kind, "vt": vt, "implant": False,
-                        "ls": ",".join(f"{v:g}" for v in ls), "ws": ",".join(f"{v:g}" for v in ws),
-                        "ys": ",".join(f"{v:g}" for v in ys), "contacts": ",".join(contacts),
-                        "widths": ",".join(f"{v:g}" for v in widths)}, x, 0)
-    return row_geometry(ls, ws, ys, contacts, widths)
 
 
 def draw_dr_and2(layout: db.Layout, name: str) -> db.Cell:
@@ -90,19 +84,9 @@ def draw_dr_and2(layout: db.Layout, name: str) -> db.Cell:
     p_cuts = ("c", "c", "c", "c", "c", "c", "c")
 
     cell = new_cell(layout, name, sites)
-    g_f = _row(cell, n_kind, n_vt, x_f, f_ls, f_ws, f_ys, f_cuts, f_widths)
-    g_t = _row(cell, n_kind, n_vt, x_t, t_ls, t_ws, t_ys, t_cuts, t_widths)
-    g_p = _row(cell, p_kind, p_vt, x_f, p_ls, p_ws, p_ys, p_cuts, p_widths)
-
-    def cut(g, x0, i):
-        return round(x0 + g.contact_x(i), 3)
-
-    def gate(g, x0, i):
-        return round(x0 + (g.gates[i][0] + g.gates[i][2]) / 2, 3)
-
-    def li_of(g, x0, i):
-        x_a, y_a, x_b, y_b = g.li[i]
-        return round(x0 + x_a, 3), y_a, round(x0 + x_b, 3), y_b
+    g_f = place_row(cell, n_kind, n_vt, x_f, f_ls, f_ws, f_ys, f_cuts, f_widths)
+    g_t = place_row(cell, n_kind, n_vt, x_t, t_ls, t_ws, t_ys, t_cuts, t_widths)
+    g_p = place_row(cell, p_kind, p_vt, x_f, p_ls, p_ws, p_ys, p_cuts, p_widths)
 
     # node x of every region, by name
     xf = dict(zip(("yF", "VGND", "f", "x", "f2", "y", "dF", "x2"),

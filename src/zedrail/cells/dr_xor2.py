@@ -5,7 +5,8 @@ import klayout.db as db
 from zedrail import template as T
 from zedrail.cells.frame import new_cell, pin
 from zedrail.cells.wiring import (HALF_CUT, HALF_LI, column, gate_pad, hwire, mcon,
-                                  nearest_crossing, pad_extent, vwire)
+                                  nearest_crossing, pad_extent, place_row, vwire,
+                                  row_cut as cut, row_gate as gate, row_li as li_of)
 from zedrail.pcells import place
 from zedrail.pcells.draw import box, label
 from zedrail.pcells.mos import kind_and_vt, mos_geometry, row_geometry
@@ -17,13 +18,6 @@ SITES = {"dr_xor2_1": 14}
 XF_STUBS = (0.78, 0.0)                   # um past xF's run's left and right ends
 XF_RISE = 2.4                            # um, top of xF's dummy li1 above the pull-down
 
-
-def _row(cell, kind, vt, x, ls, ws, ys, contacts, widths):
-    place(cell, "Row", {"kind": kind, "vt": vt, "implant": False,
-                        "ls": ",".join(f"{v:g}" for v in ls), "ws": ",".join(f"{v:g}" for v in ws),
-                        "ys": ",".join(f"{v:g}" for v in ys), "contacts": ",".join(contacts),
-                        "widths": ",".join(f"{v:g}" for v in widths)}, x, 0)
-    return row_geometry(ls, ws, ys, contacts, widths)
 
 
 def _snap(v):
@@ -83,20 +77,10 @@ def draw_dr_xor2(layout: db.Layout, name: str) -> db.Cell:
     p_widths = (0, vgnd, 0, round(width - 2 * (T.DIFF_SIDE + half_p), 3), 0, vgnd, 0)
 
     cell = new_cell(layout, name, sites)
-    g_f = _row(cell, n_kind, n_vt, x_f, h_ls, h_ws, h_ys, h_cuts, h_widths)
-    g_t = _row(cell, n_kind, n_vt, x_t, h_ls[::-1], h_ws[::-1], h_ys[::-1], h_cuts[::-1],
+    g_f = place_row(cell, n_kind, n_vt, x_f, h_ls, h_ws, h_ys, h_cuts, h_widths)
+    g_t = place_row(cell, n_kind, n_vt, x_t, h_ls[::-1], h_ws[::-1], h_ys[::-1], h_cuts[::-1],
                h_widths[::-1])
-    g_p = _row(cell, p_kind, p_vt, x_f, p_ls, p_ws, p_ys, p_cuts, p_widths)
-
-    def cut(g, x0, i):
-        return round(x0 + g.contact_x(i), 3)
-
-    def gate(g, x0, i):
-        return round(x0 + (g.gates[i][0] + g.gates[i][2]) / 2, 3)
-
-    def li_of(g, x0, i):
-        x_a, y_a, x_b, y_b = g.li[i]
-        return round(x0 + x_a, 3), y_a, round(x0 + x_b, 3), y_b
+    g_p = place_row(cell, p_kind, p_vt, x_f, p_ls, p_ws, p_ys, p_cuts, p_widths)
 
     xf = dict(zip(("yF", "VGND", "f", "xF", "dF", "xT"), (cut(g_f, x_f, i) for i in range(6))))
     xt = dict(zip(("xF", "dT", "xT", "f", "VGND", "yT"), (cut(g_t, x_t, i) for i in range(6))))

@@ -5,6 +5,7 @@ import math
 from zedrail import template as T
 from zedrail.pcells import place
 from zedrail.pcells.contacts import row_extent
+from zedrail.pcells.mos import row_geometry
 from zedrail.pcells.draw import box
 from zedrail.tech import rule
 
@@ -55,3 +56,29 @@ def nearest_crossing(x, side):
     k = (x - T.PIN_X0) / T.PIN_DX
     k = math.floor(k + 1e-9) if side == "left" else math.ceil(k - 1e-9)
     return round(T.PIN_X0 + k * T.PIN_DX, 3)
+
+
+# ---- rows of devices ----
+def place_row(cell, kind, vt, x, ls, ws, ys, contacts, widths):
+    """A Row PCell at (x, 0), its implants left to the frame, and its geometry."""
+    place(cell, "Row", {"kind": kind, "vt": vt, "implant": False,
+                        "ls": ",".join(f"{v:g}" for v in ls), "ws": ",".join(f"{v:g}" for v in ws),
+                        "ys": ",".join(f"{v:g}" for v in ys), "contacts": ",".join(contacts),
+                        "widths": ",".join(f"{v:g}" for v in widths)}, x, 0)
+    return row_geometry(ls, ws, ys, contacts, widths)
+
+
+def row_cut(g, x0, i):
+    """x of region i's cuts, for a row placed at x0."""
+    return round(x0 + g.contact_x(i), 3)
+
+
+def row_gate(g, x0, i):
+    """x of gate i's centre."""
+    return round(x0 + (g.gates[i][0] + g.gates[i][2]) / 2, 3)
+
+
+def row_li(g, x0, i):
+    """(x0, y0, x1, y1) of the li1 over region i's cuts."""
+    x_a, y_a, x_b, y_b = g.li[i]
+    return round(x0 + x_a, 3), y_a, round(x0 + x_b, 3), y_b
