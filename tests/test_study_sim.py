@@ -365,10 +365,10 @@ def test_charge_against_the_capacitance_that_switches(bench, cell):
 
 # On dr_xor2_1's extracted netlist the single cycles from rest read the slowest CLK->yT about
 # 2.2 ps later than the early-input bench's steady cycles, past the 2 ps the check allows. The
-# bench's figure moves by 0.2 ps at a fifth of its time step, so the rest is the difference
-# between a first cycle and the cycles after it.
+# bench's figure moves by 0.2 ps at a fifth of its time step; measured in the second evaluation
+# (the test after this one) the two agree within 2 ps, so the rest is the first cycle's own.
 CLK_DELAY_MISSES = {"dr_xor2_1": "a cycle from rest is about 2.2 ps slower than the bench's "
-                                 "cycles, the bench's own step accounting for 0.2 ps of it"}
+                                 "cycles; after one cycle it agrees within 2 ps"}
 
 
 @pytest.mark.parametrize("cell", [
@@ -394,6 +394,31 @@ def test_clk_to_output_delay_against_a_second_run(bench, cell):
         delays.append(cross(w["time"], w[f"v({c.rail(1)})"]) - cross(w["time"], w["v(CLK)"]))
     assert early == pytest.approx(max(delays) * 1e12, abs=2.0)
     assert not math.isnan(early)
+
+
+@per_cell
+def test_clk_to_output_delay_against_a_second_run_after_a_cycle(bench, cell):
+    """The same second run, measured in each pair's second evaluation, so that it sees the cycles
+    the bench sees rather than a first cycle from rest."""
+    c = bench.cell
+    early = bench.charge(early=True, pairs=every_pair_once(c))["delay_T_ps"]
+    half, edge = 2e-9, 50e-12
+    clk = (f"pwl(0 0 {half} 0 {half + edge} {{vdd}} {2 * half} {{vdd}} {2 * half + edge} 0 "
+           f"{3 * half} 0 {3 * half + edge} {{vdd}})")
+
+    def cross(t, v, after):
+        k = next(i for i in range(1, len(t))
+                 if t[i] > after and v[i - 1] < bench.vdd / 2 <= v[i])
+        return t[k - 1] + (bench.vdd / 2 - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1])
+
+    delays = []
+    for k, values in enumerate(v for v in c.valid() if c.value(v) == 1):
+        bench.load(f"warm_{k}", {**dc_rails(c, values), "CLK": clk})
+        w = bench.session.tran(4 * half, 1e-12, f"warm_{k}.txt", ["v(CLK)", f"v({c.rail(1)})"])
+        t0 = 3 * half
+        delays.append(cross(w["time"], w[f"v({c.rail(1)})"], t0)
+                      - cross(w["time"], w["v(CLK)"], t0))
+    assert early == pytest.approx(max(delays) * 1e12, abs=2.0)
 
 
 @per_cell
