@@ -42,9 +42,9 @@ the schematic's 1.26.
 The shared foot f is the one node that every evaluation discharges; its two regions are joined by
 met1 over the p band. The circuit study's chosen network carries no precharge pfet on f, because
 the foot holds it low in every evaluation (the study's precharged_foot candidate has one). A
-single foot on the axis, as dr_and2_1's issue asked, is not drawn: the two halves meet at the axis
-in xT and xF, which the mirror exchanges, and a foot there would need f's two regions, the CLK
-pin and a precharge pfet in the same place.
+single foot on the axis is not drawn: the two halves meet at the axis in xT and xF, which the
+mirror exchanges, and a foot there would need f's two regions and the CLK contact in the same
+place.
 
 ## Pins and wiring
 
@@ -61,10 +61,11 @@ Each b rail gates one device in each half, so its wire crosses the axis: bT's tw
 joined by a poly bar under the pull-down, contacted on the axis, and bF's two outer gates by a poly
 bar above it, raised over bT's gate ends. bF's bar is the longer, so bT's runs on under bF's gate
 ends as far as poly.2 from the a contacts, and bT's pin covers both tracks beside the axis: the two
-rails then carry 0.83 and 0.80 fF of wiring (0.63 and 0.79 fF before). The axis of a 14-site cell
-falls between two tracks, so CLK's pin takes the track right of it and bF's the one left of it. aT and aF each drive one gate, contacted below the
-pull-down, with the pin on the track outside the gate so that it clears the drops of xT and xF.
-No met1 of the cell surrounds or crosses a pin's landing.
+rails then carry 0.83 and 0.81 fF of wiring (0.63 and 0.79 fF before). The axis of a 14-site cell
+falls between two tracks, so CLK's pin takes the track right of it and bF's the one left of it.
+aT and aF each drive one gate, contacted below the pull-down, with the pin on the track outside
+the gate so that it clears the drops of xT and xF. No met1 of the cell surrounds or crosses a
+pin's landing.
 
 Inside the cell, met1 carries xT (1.19) and xF (1.53) across the middle, one over the other,
 since the mirror puts each node's two regions on either side of the axis; f over the p band
