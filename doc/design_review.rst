@@ -485,6 +485,16 @@ CI time (DR-8, P-13)
      - cores
      - ``.ci/run`` wall time
      - budget
+   * - ``.ci/run`` on a clean clone of commit 8d9a24e with the shared copy beside it, empty HOME
+       (dr_xor2_1 drawn on 14 sites, its margins signed off on its extracted netlist; awaiting
+       its timing views)
+     - 8
+     - 463 s (make 117 s, make test 341 s)
+     - 20 min
+   * - the same under ``taskset -c 0,1``
+     - 2
+     - 720 s (make 203 s, make test 511 s)
+     - 60 min
    * - ``.ci/run`` on a clean clone of commit b141c8c with the shared copy beside it, empty HOME
        (dr_and2_1 redrawn on 15 sites; the block routes in 4 iterations)
      - 8
@@ -641,9 +651,8 @@ iterations, its step 6.7 s on 8 cores and 15.9 s on 2, and the CI of b141c8c too
 CI time by part
 ~~~~~~~~~~~~~~~
 
-The parts of the first two runs of the table above (b141c8c), each against its share of the 60
-minutes on 2 cores (the plan's budget table), and what one more domino cell adds to it on 2 cores,
-estimated from these figures.
+The parts of the first two runs of the table above (8d9a24e), each against its share of the 60
+minutes on 2 cores (the plan's budget table), and what dr_xor2_1 added to them.
 The characterisation and the block's flow run side by side in ``make``, and signoff runs its
 checks at once, so a part's wall time includes its neighbours' load.
 
@@ -655,45 +664,41 @@ checks at once, so a part's wall time includes its neighbours' load.
      - 8 cores
      - 2 cores
      - share on 2 cores
-     - one more domino cell, 2 cores
+     - dr_xor2_1's part
    * - characterisation, tt and ss (inv_1 and dr_and2_1, 11 jobs a corner)
-     - 71 s, 62 s
-     - 189 s, 102 s
+     - 56 s, 40 s
+     - 103 s, 78 s
      - 15 min, every cell
-     - about 5 min: dr_and2_1 alone took 249 CPU-s at tt at 17 sites (399 runs with its picks,
-       0.47 CPU-s a run and ten model loads); a cell of some 490 runs takes about 300 CPU-s a
-       corner
+     - none yet: it awaits its timing views; about 5 min on 2 cores once it has them (some 490
+       runs a corner at about 0.5 CPU-s)
    * - test block, place and route (beside the characterisation)
-     - 85 s
-     - 89 s
+     - 63 s
+     - 56 s
      - 6 min, with the macro
-     - little: the detailed route takes 4 iterations (6.7 s and 15.9 s), every pin of a cell
-       drawn by dr_and2_1's rules on two tracks
-   * - pytest, 946 tests
-     - 171 s
-     - 185 s
+     - none yet; the detailed route takes 3.6 s and 7.4 s
+   * - pytest, 1078 tests
+     - 162 s
+     - 205 s
      - 3 min for the just-past cases, 10 min with the rest
-     - about 1.5 min: dr_and2_1's just-past cases and the benches' second simulations are the
-       module fixture of ``tests/test_study_sim.py`` (about 104 CPU-s at tt for the cases alone,
-       half of it the two charge-sharing twins), and its corner-entry pick 23 s
-   * - signoff's spec (dr_and2_1's margins and one rail, two corners)
-     - 49 s
-     - 118 s
+     - its just-past cases and keeper cuts 81 CPU-s at tt (dr_and2_1's 110), run outside CI
+   * - signoff's spec (margins and one rail of both domino cells, two corners)
+     - 54 s
+     - 134 s
      - 8 min, three cells
-     - about 2 min
-   * - signoff's faults (keeper cut, the swap twice, the tap strap)
-     - 83 s
-     - 192 s
+     - about half of it
+   * - signoff's faults (two keeper cuts, four swaps, the tap strap)
+     - 119 s
+     - 166 s
      - 10 min with the other checks
-     - about 2.5 min: a keeper cut and a swap of its own
+     - its keeper cut and two swaps
    * - signoff's other checks, at once with spec and faults
-     - 2 to 14 s each
-     - up to 119 s (arcs)
+     - 2 to 30 s each
+     - up to 134 s (arcs)
      - in the 10 min above
-     - under a minute
+     - its drawn checks, a few seconds
 
-Two domino cells would then take some 26 of the 60 minutes on 2 cores, which leaves the register,
-the six static cells and the macro's rows about 34.
+Two domino cells take some 12 of the 60 minutes on 2 cores today; dr_xor2_1's characterisation
+will add about 5, which leaves the register, the six static cells and the macro's rows over 40.
 
 Cases from the second reading
 -----------------------------
