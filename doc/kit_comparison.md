@@ -6,8 +6,9 @@ the kit's 7 x 7 grid of that drive and corner. Both are extracted by `signoff ex
 capacitances only, as it extracts a kit cell, and characterised by our characteriser with the same
 models, thresholds and definitions, so the two columns differ only by the cells. The kit's own
 Liberty is the third column. Our committed Liberty is characterised from netlists that also carry
-wire resistance, so its figures lie a few percent above the first column's; `make compare` refuses
-a pair extracted two ways.
+wire resistance, so its delays lie above the first column's, by 3 to 5% for inv_1, by up to about a
+sixth on dr_and2_1's rising arcs and by 3 to 7% on its falling ones (the Liberty committed at
+876b1f2 against the table below, at both corners). `make compare` refuses a pair extracted two ways.
 
 A domino cell shares no arc with a static gate, so its table lists each cell's own pins and arcs
 and writes "none" where the other cell has no such figure. dr_and2_1 is timed from CLK, rising
